@@ -1,0 +1,59 @@
+ILFD testbench: restored ring clock into strobe_ilfd, restored output into the TSPC clock load
+.include @HEADER@
+.include @ROOT@/ip/strobe_wires.inc
+.include @ROOT@/ip/strobe_window.inc
+.include @ROOT@/ip/strobe_devices.inc
+.include @CELLS@
+.include @KIT@
+
+.param fin=6.4g drive=1 vr=0.45 b0=0 b1=0 b2=0 c0=0 c1=0 c2=0
+.param sweep=0 lead=1n seg=2n edge=10p
+
+* SUPPLIES
+* The ILFD takes its own vdd source, so its current is read apart from the driver's.
+Vdrive vdrive 0 {vdd}
+Vdd vdd 0 {vdd}
+Vreg vreg 0 {vr}
+
+* INJECTION DRIVER
+* drive=0 holds inj low for the free-running runs.
+Vsrc src 0 pulse(0 {drive*vdd} 0 12p 12p {0.5/fin-12p} {1/fin})
+Xbuffer 0 vdrive src src_n INVx2_ASAP7_75t_R
+Xdriver 0 vdrive src_n inj INVx4_ASAP7_75t_R
+
+* BAND AND CODE
+* With sweep=1 the code bits count up from 0 to 7, one step every seg after lead.
+Vband0 band0 0 {b0*vdd}
+Vband1 band1 0 {b1*vdd}
+Vband2 band2 0 {b2*vdd}
+Vcode0 code0 0 pulse({(1-sweep)*c0*vdd} {(sweep+(1-sweep)*c0)*vdd} {lead+seg} {edge} {edge} {seg-edge} {2*seg})
+Vcode1 code1 0 pulse({(1-sweep)*c1*vdd} {(sweep+(1-sweep)*c1)*vdd} {lead+2*seg} {edge} {edge} {2*seg-edge} {4*seg})
+Vcode2 code2 0 pulse({(1-sweep)*c2*vdd} {(sweep+(1-sweep)*c2)*vdd} {lead+4*seg} {edge} {edge} {4*seg-edge} {8*seg})
+
+* DEVICE UNDER TEST
+Xilfd vdd vreg 0 inj band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd
+Cclock ilfd_out 0 {2f*cscale}
+
+* WIRES
+Cw_src_n src_n 0 {cwire_local*cscale}
+Cw_inj inj 0 {cwire_block*cscale}
+Cw_vreg vreg 0 {cwire_block*cscale}
+Cw_ilfd_out ilfd_out 0 {cwire_block*cscale}
+Cw_band0 band0 0 {cwire_block*cscale}
+Cw_band1 band1 0 {cwire_block*cscale}
+Cw_band2 band2 0 {cwire_block*cscale}
+Cw_code0 code0 0 {cwire_block*cscale}
+Cw_code1 code1 0 {cwire_block*cscale}
+Cw_code2 code2 0 {cwire_block*cscale}
+
+* START STATE
+* The core starts away from its balanced point and the restorer starts at its trip point,
+* so neither the oscillation nor the restorer bias has to build up from noise.
+.ic v(xilfd.out1p)=0.4 v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3
+.ic v(xilfd.xrestore.x)={vdd/2} v(xilfd.xrestore.y)={vdd/2}
+
+.options method=trap
+.control
+@RUNS@
+.endc
+.end

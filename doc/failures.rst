@@ -1,0 +1,122 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed and brought up, with its cause and the
+fix that was kept. Figures are from schematic runs at tt unless an entry says otherwise.
+
+Ring and restorer
+-----------------
+
+- **Restorer too weak at ss.** The first-cut restorer swung only 0.04 to 0.53 V at 6.4 GHz into
+  8 fF, with 41% duty. Its driver was undersized and had equal fins on a PMOS about 30% weaker.
+  The slicer and driver are now 4/5 and 8/10 fins, which give full swing and 49 to 51% duty.
+- **Restorer duty on slow inputs.** With a 200 kOhm bias resistor a 1.6 GHz triangle gave 57 to 64%
+  duty, because the resistor carried about 30% of the coupled current. 1 MOhm brings a sine to 49%.
+- **Band switches too resistive.** lvt switches of 20, 40 and 80 fins (11 ps of RC) moved band 0
+  from 4.08 to 4.84 GHz and made frequency follow vdd. slvt switches of 64, 128 and 256 fins fix it.
+
+Bias, regulator and filter
+--------------------------
+
+- **Slow bias start-up.** The kick released at about 2 uA and the core crept up over 100 ns while
+  charging a 1 pF line capacitor. The line capacitor is now 0.2 pF, and a sense device with a 1 MOhm
+  pull-up holds the kick until the core is near full current.
+- **Beta multiplier mismatch.** A plain 4:1 cell moved 30% per 10 mV of offset. A 32:1 pair, a
+  degenerated PMOS mirror and a separate line diode cut the seed spread to 17% sigma at tt.
+- **Pump reference through a PMOS mirror.** Each mirror device moved the current by 14% per 10 mV.
+  The reference current now leaves the V/R loop directly, with no mirror in its path.
+- **Regulator offset at ss.** At 4 mA the amplifier's gain of about 35 left 7 to 9 mV of offset.
+  Cascodes and rvt sinks bring it within 4.3 mV.
+- **Regulator phase margin with more load capacitance.** It was 49 degrees at 1 pF. A 1 kOhm
+  nulling resistor in series with the Miller capacitor gives at least 56 degrees there.
+- **Follower held off VMID.** lvt diode loads left the input device 65 mV of headroom, and at ss an
+  slvt pass gate left the amplifier a gain of about 5, so the follower sat 7 to 23 mV off. slvt loads
+  of low current density and an rvt pass device fix both.
+- **Hold-switch leakage.** lvt PMOS hold switches leak 0.2 nA per fin at VCTRL = 0.55 V at ss, so
+  the hold switch is rvt (0.034 nA per fin).
+
+Detector and pump
+-----------------
+
+- **Plain mirrored pump.** The up current fell 20 to 30% at the top of the window, because the PMOS
+  source sat in triode with about 100 mV of headroom at ss. The up bias is now trimmed by a loop.
+- **Unity-gain buffer on the replica node.** The buffer had to carry the random up/down mismatch
+  current, the replica node moved up to 100 mV, and one seed gave -47 ps of static phase error. An
+  amplifier now holds the replica node at VCTRL by trimming the up bank, so its output current is
+  the mismatch itself and the node stays put.
+- **Amplifier range.** The amplifier output could not reach the 0.2 V up bias needed at the top of
+  the window at ss. A weak NMOS driving a diode-connected PMOS gives the range.
+- **Steering switches.** NMOS-only switches do not turn on at VCTRL 0.55 V with vdd 0.665 V,
+  transmission gates gave 1.8 ps of error per ps of skew, and PMOS on both sides lost down charge at
+  low VCTRL. PMOS steers the up side and NMOS the down side, each fed from its source's side.
+- **Hold with the sources disabled.** The replica node floated, an slvt enable device leaked 60 nA at
+  ss, and the amplifier took 120 ns to settle after release. Only the paths to VCTRL open now.
+- **Reset pulse over corners.** Plain gate delays vary 1.8 times between ss and ff against an allowed
+  1.5. The reset NOR's pull-up is starved by a device biased near threshold, whose current rises
+  with temperature and cancels most of the slower gates at ss.
+- **Order dependence of the reset.** A floating middle node in the reset stack made the pulse depend
+  on history, and a single stack shifted it 3.5 ps with edge order. Two mirrored stacks fix it.
+- **Detector operating point.** Dynamic nodes with no DC definition made Newton fail at ff. Weak
+  leakers now hold the second-stage nodes.
+
+TSPC divider and gate
+---------------------
+
+- **Divider output droop.** With the clock device on the ground side of the output stage, a high
+  output floating through the low phase shared charge with the stack node and lost 0.2 V. The clock
+  device now sits next to the output.
+- **Two div edges per period at /7.** The first feedback function counted right but was not clean.
+  The function was searched again with one edge per period as a condition.
+- **Slow div edge.** A 4-fin output inverter gave a 47 ps rise at ss and a 9% dip. An 8-fin output
+  PMOS and stronger second stages fix both.
+- **Short pulse on reset.** The asynchronous set changes the synchronised enable at any moment, and
+  when that landed just before ck rose the gating latch closed mid-transition (45% at tt). A master
+  latch now keeps every change away from the gating latch while it is open.
+- **Reset hold cut a pulse at ss (42%).** A plain RC delay short enough to release in time also cut
+  running pulses, and recharged too slowly. A NOR with fast release and a PMOS recharge fix it.
+- **Weak buffer at ss.** The first buffer gave 57 ps edges and 2 to 94% swing into 50 fF. A
+  fan-out-4 chain gives 28 ps edges and full swing.
+
+ILFD
+----
+
+These come from the ILFD bench's runs while the first cut was sized, as the notes beside the devices
+in ``strobe_ilfd`` record.
+
+- **Starved stages.** With 4-fin tail devices the stage was starved and the core stopped under
+  injection. The tails are 8 fins.
+- **Injection switch too strong.** With 6 fins the core stopped below the upper lock edge, and with
+  3 the upper edge at ff fell from 23% to 13% above twice the free-running frequency. The switch is
+  2 fins, and the 3 fF tail capacitor (1.5 fF gave 15% at ff) restores the upper edge.
+- **Band switch leakage.** An lvt PMOS band switch, open with its plate 0.2 V above vdd, leaked
+  150 nA; rvt leaks 18 nA.
+- **Above the upper lock edge** the core stops in a common-mode state and the restorer passes the
+  ring's own frequency. The TSPC then counts twice as fast, so the detector should lower VCTRL and
+  bring the ring back into the lock range. That reasoning is not yet shown by any loop run.
+
+Loop bring-up
+-------------
+
+- **Detector started in the wrong state.** With ref 100 ps ahead of div but a div edge first after
+  t = 0, the detector read a lead of a period less 100 ps and pumped VCTRL down for a whole period
+  of slips. The bench now starts with div 100 ps ahead and ref's first edge after div's, so the
+  detector's first state reads the intended error.
+- **Transient from the gate's operating point.** The kit flip-flops have no reliable operating
+  point, and a run started from the one ngspice found needed about 20 Newton iterations a step. The
+  bench takes the analog blocks' operating point with a behavioural gate, and starts every run with
+  uic from those voltages, the logic from zero.
+- **.ic ignored by .op.** The first start point came from an .op run, where .ic holds nothing, so
+  VCTRL floated to 0.12 V. It is now the first point of a 2 ps transient.
+- **Step collapse at ref edges.** Control pins driven straight from ideal sources, and bridge outputs
+  of the behavioural models driving gates, failed Newton's test on their tiny branch currents at some
+  ref edges and the step fell to 1e-24 s. Every control pin is now driven through 1 kOhm, and every
+  bridge output through 200 Ohm.
+- **Preset VCTRL off by 2 mV.** A fit of the ring on an ideal VREG missed the regulator's offset and
+  the effect of 47 mV of VREG ripple, so the loop had to move VCTRL by 2 mV, a frequency step that
+  settles with the filter's slow pole. The preset now comes from the regulator and ring driven from
+  VCTRL, with one secant step (0.453 V at tt, where the loop settles).
+- **Slow tail after the phase step.** With the transistor ring, the phase error crept by some 40 ps
+  between 60 and 180 ns after the step, so 180 ns of settling left 11.6 ps of drift in the window.
+  The run was lengthened to 260 ns after the pump is enabled. The suspected cause is the pump's
+  matching loop, which crosses near 5 MHz, inside the loop's bandwidth, and settles a VCTRL step in
+  about 80 ns. It has not been isolated yet, and moving that loop away from the PLL bandwidth is open.

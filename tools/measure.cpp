@@ -1,0 +1,171 @@
+// Command-line measurements on ngspice raw files for the benches.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "raw_file.hpp"
+#include "waveform.hpp"
+
+using namespace strobe;
+
+namespace {
+
+const char* usage =
+    "usage: measure ends RAW TSTOP\n"
+    "       measure freq RAW SIGNAL LEVEL FROM TO\n"
+    "       measure duty RAW SIGNAL LEVEL FROM TO\n"
+    "       measure average RAW SIGNAL FROM TO\n"
+    "       measure edges RAW SIGNAL LEVEL rising|falling\n"
+    "       measure phases RAW REF DIV LEVEL [FROM]\n"
+    "       measure sample RAW SIGNAL STEP\n"
+    "       measure lock RAW REF DIV OUT LEVEL CYCLES COUNT WINDOW_PS DRIFT_PS\n"
+    "       measure ic RAW PREFIX...\n";
+
+double number(const char* text) {
+    char* end = nullptr;
+    const double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value)) throw MeasureError(std::string("not a number: ") + text);
+    return value;
+}
+
+int whole(const char* text) {
+    const double value = number(text);
+    if (value != std::floor(value) || value < 1) throw MeasureError(std::string("not a positive count: ") + text);
+    return static_cast<int>(value);
+}
+
+// Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
+std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
+    return crossings(plot["time"], plot[signal], level, edge, 0.2 * std::abs(level));
+}
+
+void print(const char* name, double value) { std::printf("%s = %.9g\n", name, value); }
+
+int run(int count, char** words) {
+    if (count < 3) throw MeasureError(usage);
+    const std::string command = words[1];
+
+    // Initial conditions from the first point of a transient, which is its operating point with
+    // the deck's .ic held, for the node voltages under the given prefixes
+    if (command == "ic" && count >= 4) {
+        const Plot start = read_transient(words[2]);
+        int found = 0;
+        for (std::size_t index = 0; index < start.variables.size(); ++index) {
+            const std::string& name = start.variables[index];
+            if (name.size() < 4 || name.compare(0, 2, "v(") != 0) continue;
+            const std::string node = name.substr(2, name.size() - 3);
+            for (int prefix = 3; prefix < count; ++prefix) {
+                if (node.compare(0, std::string(words[prefix]).size(), words[prefix]) != 0) continue;
+                std::printf(".ic v(%s)=%.9g\n", node.c_str(), start.values[index][0]);
+                ++found;
+                break;
+            }
+        }
+        if (found == 0) throw MeasureError("no node under the given prefixes");
+        return 0;
+    }
+
+    const Plot plot = read_transient(words[2]);
+    const auto& time = plot["time"];
+
+    if (command == "ends" && count == 4) {
+        const double stop = number(words[3]);
+        print("points", static_cast<double>(plot.points()));
+        print("end_s", time.back());
+        return time.back() >= stop * (1 - 1e-6) ? 0 : 1;
+    }
+    if (command == "freq" && count == 7) {
+        const auto rising = window(edges(plot, words[3], number(words[4]), Edge::rising), number(words[5]), number(words[6]));
+        print("freq_hz", frequency(rising));
+        print("periods", static_cast<double>(rising.size() - 1));
+        return 0;
+    }
+    if (command == "duty" && count == 7) {
+        const double level = number(words[4]), from = number(words[5]), to = number(words[6]);
+        const auto widths = pulse_widths(window(edges(plot, words[3], level, Edge::rising), from, to),
+                                         window(edges(plot, words[3], level, Edge::falling), from, to));
+        print("duty_mean", widths.mean_duty);
+        print("high_min", widths.shortest_high);
+        print("low_min", widths.shortest_low);
+        print("periods", widths.periods);
+        return 0;
+    }
+    if (command == "average" && count == 6) {
+        print("average", average(time, plot[words[3]], number(words[4]), number(words[5])));
+        return 0;
+    }
+    if (command == "edges" && count == 6) {
+        const std::string sense = words[5];
+        if (sense != "rising" && sense != "falling") throw MeasureError(usage);
+        for (double edge : edges(plot, words[3], number(words[4]), sense == "rising" ? Edge::rising : Edge::falling))
+            std::printf("%.12g\n", edge);
+        return 0;
+    }
+    if (command == "phases" && (count == 6 || count == 7)) {
+        const double level = number(words[5]);
+        const auto reference = window(edges(plot, words[3], level, Edge::rising), count == 7 ? number(words[6]) : time.front(), time.back());
+        const auto errors = phase_errors(reference, edges(plot, words[4], level, Edge::rising));
+        std::printf("time_s,phase_error_ps\n");
+        for (std::size_t index = 0; index < errors.size(); ++index) std::printf("%.12g,%.4f\n", reference[index], errors[index] * 1e12);
+        return 0;
+    }
+    if (command == "sample" && count == 5) {
+        const double step = number(words[4]);
+        if (!(step > 0)) throw MeasureError("the sample step must be positive");
+        const auto& value = plot[words[3]];
+        std::printf("time_s,%s\n", words[3]);
+        for (double moment = time.front(); moment + step <= time.back(); moment += step)
+            std::printf("%.12g,%.9g\n", moment, average(time, value, moment, moment + step));
+        return 0;
+    }
+    if (command == "lock" && count == 11) {
+        const double level = number(words[6]);
+        const int cycles = whole(words[7]), expected = whole(words[8]);
+        const double limit = number(words[9]) * 1e-12, most_drift = number(words[10]) * 1e-12;
+
+        // the last CYCLES whole reference cycles
+        auto reference = edges(plot, words[3], level, Edge::rising);
+        if (static_cast<int>(reference.size()) < cycles + 1) throw MeasureError("fewer reference cycles than the lock window");
+        reference.erase(reference.begin(), reference.end() - (cycles + 1));
+        const auto errors = phase_errors(reference, edges(plot, words[4], level, Edge::rising));
+        const auto counts = counts_per_cycle(reference, edges(plot, words[5], level, Edge::rising));
+
+        double lowest = 1e300, highest = -1e300;
+        for (double error : errors) {
+            lowest = std::min(lowest, error);
+            highest = std::max(highest, error);
+        }
+        int fewest = counts.front(), most = counts.front();
+        for (int value : counts) {
+            fewest = std::min(fewest, value);
+            most = std::max(most, value);
+        }
+        const double moved = drift(reference, errors);
+        const bool locked = highest <= limit && lowest >= -limit && std::abs(moved) < most_drift && fewest == expected && most == expected;
+
+        print("window_cycles", cycles);
+        print("phase_error_min_ps", lowest * 1e12);
+        print("phase_error_max_ps", highest * 1e12);
+        print("phase_error_last_ps", errors.back() * 1e12);
+        print("drift_ps", moved * 1e12);
+        print("count_min", fewest);
+        print("count_max", most);
+        print("locked", locked ? 1 : 0);
+        return 0;
+    }
+    throw MeasureError(usage);
+}
+
+} // namespace
+
+int main(int count, char** words) {
+    try {
+        return run(count, words);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "measure: %s\n", error.what());
+        return 2;
+    }
+}

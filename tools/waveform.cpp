@@ -1,0 +1,135 @@
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace strobe {
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value, double level, Edge edge,
+                              double hysteresis) {
+    if (time.size() != value.size()) throw MeasureError("time and value differ in length");
+    if (hysteresis < 0) throw MeasureError("negative hysteresis");
+    const double sense = edge == Edge::rising ? 1.0 : -1.0;
+    std::vector<double> found;
+    bool armed = false;
+    for (std::size_t point = 0; point < value.size(); ++point) {
+        const double here = sense * (value[point] - level);
+        if (here < -hysteresis) armed = true;
+        if (!armed || point == 0 || here < 0) continue;
+        const double before = sense * (value[point - 1] - level);
+        if (before >= 0) continue;
+        const double span = here - before;
+        found.push_back(time[point - 1] + (time[point] - time[point - 1]) * (-before / span));
+        armed = false;
+    }
+    return found;
+}
+
+std::vector<double> window(const std::vector<double>& edges, double from, double to) {
+    std::vector<double> kept;
+    for (double edge : edges)
+        if (edge >= from && edge <= to) kept.push_back(edge);
+    return kept;
+}
+
+double frequency(const std::vector<double>& rising) {
+    if (rising.size() < 2) throw MeasureError("fewer than two edges, so no period");
+    return static_cast<double>(rising.size() - 1) / (rising.back() - rising.front());
+}
+
+double average(const std::vector<double>& time, const std::vector<double>& value, double from, double to) {
+    if (time.size() != value.size() || time.size() < 2) throw MeasureError("too few points to average");
+    if (!(to > from)) throw MeasureError("empty averaging window");
+    // A run's last point can fall short of its stop time by the rounding of a double, so ends
+    // within a billionth of the run's span are taken as the run's own ends.
+    const double slack = 1e-9 * (time.back() - time.front());
+    if (from < time.front() - slack || to > time.back() + slack) throw MeasureError("averaging window outside the run");
+    from = std::max(from, time.front());
+    to = std::min(to, time.back());
+    if (!(to > from)) throw MeasureError("empty averaging window");
+    auto at = [&](double moment) {
+        const auto upper = std::upper_bound(time.begin(), time.end(), moment);
+        if (upper == time.begin()) return value.front();
+        if (upper == time.end()) return value.back();
+        const std::size_t point = upper - time.begin();
+        const double step = time[point] - time[point - 1];
+        return step > 0 ? value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step : value[point];
+    };
+    double area = 0, last_time = from, last_value = at(from);
+    for (std::size_t point = 0; point < time.size(); ++point) {
+        if (time[point] <= from) continue;
+        if (time[point] >= to) break;
+        area += 0.5 * (value[point] + last_value) * (time[point] - last_time);
+        last_time = time[point];
+        last_value = value[point];
+    }
+    area += 0.5 * (at(to) + last_value) * (to - last_time);
+    return area / (to - from);
+}
+
+PulseWidths pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling) {
+    PulseWidths widths;
+    widths.shortest_high = widths.shortest_low = 1e300;
+    double duty_sum = 0;
+    for (std::size_t index = 0; index + 1 < rising.size(); ++index) {
+        const double start = rising[index], end = rising[index + 1];
+        const auto fall = std::upper_bound(falling.begin(), falling.end(), start);
+        if (fall == falling.end() || *fall >= end) throw MeasureError("a period without a falling edge");
+        if (fall + 1 != falling.end() && *(fall + 1) < end) throw MeasureError("a period with two falling edges");
+        const double period = end - start;
+        const double high = (*fall - start) / period;
+        widths.shortest_high = std::min(widths.shortest_high, high);
+        widths.shortest_low = std::min(widths.shortest_low, 1.0 - high);
+        duty_sum += high;
+        ++widths.periods;
+    }
+    if (widths.periods == 0) throw MeasureError("no whole period");
+    widths.mean_duty = duty_sum / widths.periods;
+    return widths;
+}
+
+std::vector<double> phase_errors(const std::vector<double>& reference, const std::vector<double>& divided) {
+    if (reference.size() < 2) throw MeasureError("fewer than two reference edges");
+    if (divided.empty()) throw MeasureError("no divided edge");
+    std::vector<double> errors;
+    for (std::size_t index = 0; index < reference.size(); ++index) {
+        const double period = index + 1 < reference.size() ? reference[index + 1] - reference[index] : reference[index] - reference[index - 1];
+        const auto next = std::lower_bound(divided.begin(), divided.end(), reference[index]);
+        double best = 1e300;
+        if (next != divided.end()) best = *next - reference[index];
+        if (next != divided.begin() && std::abs(*(next - 1) - reference[index]) < std::abs(best)) best = *(next - 1) - reference[index];
+        if (std::abs(best) >= 0.5 * period) throw MeasureError("a reference edge with no divided edge within half a period");
+        errors.push_back(best);
+    }
+    return errors;
+}
+
+std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast) {
+    if (reference.size() < 2) throw MeasureError("fewer than two reference edges");
+    std::vector<int> counts;
+    for (std::size_t index = 0; index + 1 < reference.size(); ++index) {
+        const auto first = std::lower_bound(fast.begin(), fast.end(), reference[index]);
+        const auto last = std::lower_bound(fast.begin(), fast.end(), reference[index + 1]);
+        counts.push_back(static_cast<int>(last - first));
+    }
+    return counts;
+}
+
+double drift(const std::vector<double>& reference, const std::vector<double>& errors) {
+    if (reference.size() != errors.size() || errors.size() < 2) throw MeasureError("drift needs two or more paired errors");
+    const double count = static_cast<double>(errors.size());
+    double mean_time = 0, mean_error = 0;
+    for (std::size_t index = 0; index < errors.size(); ++index) {
+        mean_time += reference[index] / count;
+        mean_error += errors[index] / count;
+    }
+    double covariance = 0, variance = 0;
+    for (std::size_t index = 0; index < errors.size(); ++index) {
+        covariance += (reference[index] - mean_time) * (errors[index] - mean_error);
+        variance += (reference[index] - mean_time) * (reference[index] - mean_time);
+    }
+    if (variance <= 0) throw MeasureError("reference edges coincide");
+    return covariance / variance * (reference.back() - reference.front());
+}
+
+} // namespace strobe

@@ -1,0 +1,50 @@
+// Edge, period, duty, count and phase measurements on sampled waveforms.
+#pragma once
+
+#include <stdexcept>
+#include <vector>
+
+namespace strobe {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+enum class Edge { rising, falling };
+
+// Times where v crosses level in the given sense, interpolated linearly. After a crossing the
+// signal must come back past level -/+ hysteresis before the next one counts, so ringing near
+// the threshold is not taken for an edge.
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value, double level, Edge edge,
+                              double hysteresis);
+
+// Edges inside [from, to]
+std::vector<double> window(const std::vector<double>& edges, double from, double to);
+
+// Mean frequency over the whole periods between the first and last edge
+double frequency(const std::vector<double>& rising);
+
+// Time average of v over [from, to], trapezoidal, with the ends interpolated
+double average(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
+struct PulseWidths {
+    double shortest_high = 0; // as a share of the period it sits in
+    double shortest_low = 0;
+    double mean_duty = 0;
+    int periods = 0;
+};
+
+// High and low times between consecutive rising edges
+PulseWidths pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling);
+
+// For each reference edge, the nearest divided edge less the reference edge (positive: div lags).
+// An edge with no divided edge within half a reference period is an error.
+std::vector<double> phase_errors(const std::vector<double>& reference, const std::vector<double>& divided);
+
+// Fast edges in each interval [reference[k], reference[k + 1])
+std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast);
+
+// Change of the least-squares line through the errors over their span, in the errors' unit
+double drift(const std::vector<double>& reference, const std::vector<double>& errors);
+
+} // namespace strobe
