@@ -33,8 +33,11 @@ Loss of reference and hold
 - The div domain watches ref divided by four through a two-flop synchroniser and flags a loss after
   8 div cycles with no change.
 - On a loss, or on a hold request, the div domain gates ck_out, disables the pump, and then closes
-  the hold switches so that VCTRL is parked at VMID. Leakage would otherwise move VCTRL by about
-  0.19 V per ms and can stop the ring. The switches open again when the pump is re-enabled.
+  the hold switches so that VCTRL is parked at VMID. With the switches open, leakage moves VCTRL on
+  82.7 pF: the filter bench gives 0.12 nA at tt at the window top (1.5 mV per ms), the ss run of the
+  same bench up to 6.5 nA (79 mV per ms), and the phase-error budget's 16 nA would give 0.19 V per
+  ms, enough to stop the ring and the div clock that must see ref return. The switches open again
+  when the pump is re-enabled.
 - The div-domain loss flag clears lock and sets a sticky lor asynchronously, so both flags are right
   while ref is missing. Their release is synchronised to ref.
 - A loss before the first lock aborts calibration, which restarts from the start when ref returns.

@@ -115,8 +115,17 @@ Loop bring-up
   the effect of 47 mV of VREG ripple, so the loop had to move VCTRL by 2 mV, a frequency step that
   settles with the filter's slow pole. The preset now comes from the regulator and ring driven from
   VCTRL, with one secant step (0.453 V at tt, where the loop settles).
-- **Slow tail after the phase step.** With the transistor ring, the phase error crept by some 40 ps
-  between 60 and 180 ns after the step, so 180 ns of settling left 11.6 ps of drift in the window.
-  The run was lengthened to 260 ns after the pump is enabled. The suspected cause is the pump's
-  matching loop, which crosses near 5 MHz, inside the loop's bandwidth, and settles a VCTRL step in
-  about 80 ns. It has not been isolated yet, and moving that loop away from the PLL bandwidth is open.
+- **Slow tail after the phase step (open).** With the transistor ring the loop does not settle
+  within 260 ns of the pump's enable. In the whole transistor deck at tt (``bash bench/loop/run.sh
+  full``), the phase error at the detector fell from -110 ps to -36 ps within 40 ns, stayed at
+  -36 ps with VCTRL flat from 47 to 87 ns, then climbed to +15 ps at 247 ns, and drifted 4.2 ps
+  across the last 16 cycles, so that run prints locked = 0. Bring-up runs 2 and 3 show the same
+  shape (drift 3.3 and 4.2 ps). The fallback's settling run, with the behavioural ring, shows the
+  same kind of wander but smaller (from +4 to +11 and back to +8 ps) and locks. A flat VCTRL with a
+  steady -36 ps error means the pump delivered no net charge at that error, so its effective offset
+  moves by some 50 ps over 200 ns. The first suspect is the pump's matching loop, which trims the
+  up bank and crosses near 5 MHz, inside the PLL's bandwidth. The second is ripple on VCTRL coupled
+  back through the regulator from the transistor ring's 47 mV of VREG ripple, which the behavioural
+  ring does not make. Neither has been isolated: the run saves only the loop's top-level nodes. Moving that loop well away from the PLL's bandwidth, or adding
+  decoupling on VREG, is the next step. A longer run of the whole deck is recorded in the loop
+  bench's notes in the datasheet.

@@ -269,11 +269,29 @@ start_point() {
         loop_body "$top" 1e-9 0
         echo ".ic v(xpll.xfilter.inner)=$vreg_lock"
         ring_start "$behavioural"
+        echo "*OPTIONS*"
         echo ".tran 1p 2p"
         echo ".end"
-    } >"$run_dir/$name.sp"
-    ngspice -b "$run_dir/$name.sp" -r "$run_dir/$name.raw" >"$run_dir/$name.log" 2>&1 || die "ngspice failed on $name.sp"
-    grep -Eq '^[[:space:]]*(Error|ERROR|Fatal)' "$run_dir/$name.log" && die "ngspice reported an error on $name.sp"
+    } >"$run_dir/$name.base"
+    # The operating point of the whole loop can hit a singular matrix (the filter's inner node at
+    # ss and ff). As in the pump bench, a failed one is retried with a single gmin step, then with
+    # a 1 TOhm shunt on every node (0.5 pA at 0.5 V, against nA of leakage on VCTRL). Only this
+    # start point takes them; every loop run starts from its voltages with uic and no such option.
+    local options served=
+    for options in "" "noopiter gminsteps=1" "rshunt=1e12" "noopiter gminsteps=1 rshunt=1e12"; do
+        if [ -n "$options" ]; then
+            sed "s|^\*OPTIONS\*\$|.options $options|" "$run_dir/$name.base" >"$run_dir/$name.sp"
+        else
+            sed '/^\*OPTIONS\*$/d' "$run_dir/$name.base" >"$run_dir/$name.sp"
+        fi
+        if ngspice -b "$run_dir/$name.sp" -r "$run_dir/$name.raw" >"$run_dir/$name.log" 2>&1 \
+            && ! grep -Eq '^[[:space:]]*(Error|ERROR|Fatal)|aborted' "$run_dir/$name.log"; then
+            served=1
+            break
+        fi
+    done
+    [ -n "$served" ] || die "ngspice failed on $name.sp with every option set, see $run_dir/$name.log"
+    log "run $name: operating point with options '${options}'"
     "$tools/measure" ic "$run_dir/$name.raw" xpll.xbias. xpll.xfilter. xpll.xpump. xpll.xldo. \
         xpll.ibias_amp xpll.ibias_pump xpll.vmid xpll.vreg >"$run_dir/$name.ic" || die "no operating point in $name.raw"
 }
