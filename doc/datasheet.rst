@@ -208,7 +208,50 @@ direction that shrinks the error. The whole transistor deck run until settled is
    * - CPU time and time steps of the fallback pair, with the preset runs
      - 697 s; 414,294
      - fallback
-FULL_ROWS
+
+The whole transistor deck, run until settled (``make loop MODE=full CORNER=tt``), takes over 20
+CPU-minutes, which is why ``signoff run`` uses the fallback pair. Two full runs were made at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Figure at tt, whole transistor deck
+     - Value
+     - Run
+   * - locked
+     - 0 (drift 4.24 ps)
+     - full, 260 ns after the enable
+   * - phase error over the last 16 cycles; drift
+     - 12.7 to 16.9 ps; 4.24 ps
+     - full, 260 ns after the enable
+   * - CPU time and time steps, with the preset runs
+     - 1,653 s; 326,416
+     - full, 260 ns after the enable
+   * - locked
+     - 0 (drift -2.14 ps)
+     - full, 460 ns after the enable (``SETTLE_NS=460``)
+   * - phase error over the last 16 cycles; drift; 16 counts in each
+     - 14.7 to 16.8 ps; -2.14 ps; yes
+     - full, 460 ns after the enable
+   * - div's rising edge after ref's rising edge at the pin
+     - 31.2 ps
+     - full, 460 ns after the enable
+   * - power from the supply over the last 16 cycles
+     - 2.83 mW
+     - full, 460 ns after the enable
+   * - CPU time and time steps, with the preset runs
+     - 2,837 s; 527,376
+     - full, 460 ns after the enable
+
+In both, the error stays within 20 ps once settled and the count is 16 in every cycle, but it
+wanders slowly (a peak of 19.8 ps near 350 ns), so the drift across 16 cycles is still over 2 ps.
+VCTRL ends where the fallback's does (0.4530 V). The wander is the pump's matching loop, as the
+design failure notes describe; the lock transient plot shows both runs.
+
+At ss and ff, ``signoff run`` gives the fallback's figures at each corner. At ss the settling run
+still reads 53 ps after 260 ns, so ``lock`` is unmet there; at ff it locks. Both are in the
+pending list with their figures.
 
 Channels at tt
 --------------

@@ -126,6 +126,16 @@ Loop bring-up
   moves by some 50 ps over 200 ns. The first suspect is the pump's matching loop, which trims the
   up bank and crosses near 5 MHz, inside the PLL's bandwidth. The second is ripple on VCTRL coupled
   back through the regulator from the transistor ring's 47 mV of VREG ripple, which the behavioural
-  ring does not make. Neither has been isolated: the run saves only the loop's top-level nodes. Moving that loop well away from the PLL's bandwidth, or adding
-  decoupling on VREG, is the next step. A longer run of the whole deck is recorded in the loop
-  bench's notes in the datasheet.
+  ring does not make.
+
+  A rerun of the fallback's settling deck at ss that saves the pump's nodes (the deck that
+  ``signoff run`` wrote, with more nodes saved) points at the first. After 260 ns the detector still
+  reads 53 ps, the matching amplifier's output is still moving (0.475 V at 100 ns, 0.429 V at
+  240 ns), dump sits 12.7 mV above VCTRL, and VCTRL stands 0.47 mV above C1, so the pump pushes
+  about 157 nA into C1: what 8 uA delivers in 49 ps of each 2.5 ns period. That deck has the
+  behavioural ring, so no VREG ripple takes part. The matching loop reads the charge that the PLL
+  diverts from dump while it corrects the phase step as a mismatch, trims the up bank, and then
+  unwinds that trim on its own slow time scale, which the PLL follows with its phase error. The
+  fix is a trim that does not see the PLL's correction, such as a replica branch that is never
+  steered, or a trim loop far below the PLL's zero; it is open. A longer run of the whole deck at
+  tt is in the datasheet's loop table.

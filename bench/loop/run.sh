@@ -261,8 +261,9 @@ ring_start() {
 # no reliable operating point, and a transient started from one they do find needs some 20
 # Newton iterations a step, so the gate is behavioural here and every loop run starts with uic
 # from these voltages, the logic from zero.
+# A third argument lets the caller take a failed start point: it then returns 1.
 start_point() {
-    local name=$1 behavioural=$2 top=$run_dir/strobe_pll_$1.sp
+    local name=$1 behavioural=$2 may_fail=${3:-} top=$run_dir/strobe_pll_$1.sp
     loop_top "$top" "$behavioural gate"
     {
         deck_head "operating point for the loop, $name"
@@ -290,7 +291,10 @@ start_point() {
             break
         fi
     done
-    [ -n "$served" ] || die "ngspice failed on $name.sp with every option set, see $run_dir/$name.log"
+    if [ -z "$served" ]; then
+        [ -n "$may_fail" ] && { log "run $name: no operating point with any option set"; return 1; }
+        die "ngspice failed on $name.sp with every option set, see $run_dir/$name.log"
+    fi
     log "run $name: operating point with options '${options}'"
     "$tools/measure" ic "$run_dir/$name.raw" xpll.xbias. xpll.xfilter. xpll.xpump. xpll.xldo. \
         xpll.ibias_amp xpll.ibias_pump xpll.vmid xpll.vreg >"$run_dir/$name.ic" || die "no operating point in $name.raw"
@@ -388,7 +392,14 @@ case $mode in
         # and the error must shrink.
         settle=$(calc "10.4 * $period")
         stop=$(calc "$warmup + $settle")
-        start_point transistor_start ""
+        # At ff no option set gives the whole transistor deck an operating point (a singular
+        # matrix at the filter's short switch). The bias, filter, pump and regulator are the same
+        # blocks in the settling deck, whose start point then serves; the 6 ns warm-up with the
+        # pump off lets the regulator take the transistor ring's load before ref starts.
+        if ! start_point transistor_start "" may_fail; then
+            cp "$run_dir/settle_start.ic" "$run_dir/transistor_start.ic"
+            log "run transistor_start: the settling run's start point serves"
+        fi
         loop_deck transistor_warm "$(calc "$warmup + 2 * $period")" 1e-9 0 "" transistor_start
         start=$(aligned_start transistor_warm)
         log "run transistor: ref starts at $start s, pump enabled at $warmup s, stop at $stop s"

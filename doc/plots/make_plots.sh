@@ -26,23 +26,37 @@ plot for [band=0:7] "$tuning" using (\$1 == band ? \$2 : 1/0):3 skip 1 with line
 PLOT
 
 # LOCK TRANSIENT
-raw=$root/build/bench/loop/tt/$run.raw
-[ -s "$raw" ] || { echo "make_plots: no $raw; run make loop CORNER=tt" >&2; exit 1; }
-"$measure" sample "$raw" xpll.vctrl 1e-9 >"$work/vctrl.csv"
-"$measure" phases "$raw" xpll.ref_buf xpll.div 0.35 12e-9 >"$work/phase.csv"
+# One curve for each loop run named in LOOP_RUNS (make loop CORNER=tt leaves settle, and
+# make loop MODE=full CORNER=tt leaves full).
+runs=${LOOP_RUNS:-settle full}
+vplot= pplot=
+for run in $runs; do
+    raw=$root/build/bench/loop/tt/$run.raw
+    [ -s "$raw" ] || { echo "make_plots: no $raw; run make loop CORNER=tt (MODE=full for the full run)" >&2; exit 1; }
+    "$measure" sample "$raw" xpll.vctrl 1e-9 >"$work/vctrl_$run.csv"
+    "$measure" phases "$raw" xpll.ref_buf xpll.div 0.35 6e-9 >"$work/phase_$run.csv"
+    case $run in
+        settle) label="fallback settling run (behavioural oscillator and dividers)" ;;
+        full) label="full run (whole transistor deck)" ;;
+        *) label="$run run" ;;
+    esac
+    vplot="$vplot${vplot:+, }\"$work/vctrl_$run.csv\" using (\$1 * 1e9):2 skip 1 with lines title \"$label\""
+    pplot="$pplot${pplot:+, }\"$work/phase_$run.csv\" using (\$1 * 1e9):2 skip 1 with linespoints pointtype 7 pointsize 0.3 title \"$label\""
+done
 gnuplot <<PLOT
-set terminal pngcairo size 720,560 font ",10"
+set terminal pngcairo size 760,600 font ",10"
 set output "$out/lock_transient_tt.png"
 set datafile separator ","
-set multiplot layout 2,1 title "Loop at 6.4 GHz, tt, schematic ($run run of the loop bench)"
+set multiplot layout 2,1 title "Loop at 6.4 GHz, tt, schematic: 100 ps step at the pump's enable (6 ns)"
 set grid
+set key right bottom
 set ylabel "VCTRL (V)"
 unset xlabel
-plot "$work/vctrl.csv" using (\$1 * 1e9):2 skip 1 with lines notitle
-set ylabel "phase error (ps)"
+plot $vplot
+set ylabel "phase error at the detector (ps)"
 set xlabel "time (ns)"
 set yrange [-130:40]
-plot "$work/phase.csv" using (\$1 * 1e9):2 skip 1 with linespoints pointtype 7 pointsize 0.4 notitle
+plot $pplot
 unset multiplot
 PLOT
 echo "plots written to $out"

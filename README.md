@@ -29,7 +29,8 @@ every corner.
 | phase error on transistors alone, first to tenth cycle | -109.6 to -88.5 ps | `make loop CORNER=tt` (fallback pair), transistor run |
 | power from the supply in lock | 2.81 mW | `make loop CORNER=tt` (fallback pair), transistor run |
 | loop bench CPU time; time steps | 697 s; 414,294 | `make loop CORNER=tt` (fallback pair) |
-FULL_ROW| ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | ring bench, `make bench-ring CORNER=tt` |
+| whole transistor deck, 460 ns after the step: error over the last 16 cycles; drift; locked | 14.7 to 16.8 ps; -2.14 ps; 0 | `make loop MODE=full CORNER=tt SETTLE_NS=460` |
+| ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | ring bench, `make bench-ring CORNER=tt` |
 | ILFD lock range at the 3.2 GHz output (band 5, code 3), as input frequency | 3.114 to 7.752 GHz | ILFD bench, `make bench-ilfd CORNER=tt` |
 | pump current at code 7, up and down | 13.92, 13.88 uA | pump bench, `make bench-pump CORNER=tt` |
 | static phase error, worst of 16 mismatch seeds | 19.7 ps | pump bench, `make bench-pump CORNER=tt` |
