@@ -209,6 +209,10 @@ direction that shrinks the error. The whole transistor deck run until settled is
      - 697 s; 414,294
      - fallback
 
+The CPU times count the preset, warm-up and loop runs. They leave out the 2 ps start-point runs
+that give each deck its operating point, which took 2 and 9 s in the fallback at tt and 10 s in the
+full run.
+
 The whole transistor deck, run until settled (``make loop MODE=full CORNER=tt``), takes over 20
 CPU-minutes, which is why ``signoff run`` uses the fallback pair. Two full runs were made at tt:
 
@@ -249,9 +253,13 @@ wanders slowly (a peak of 19.8 ps near 350 ns), so the drift across 16 cycles is
 VCTRL ends where the fallback's does (0.4530 V). The wander is the pump's matching loop, as the
 design failure notes describe; the lock transient plot shows both runs.
 
-At ss and ff, ``signoff run`` gives the fallback's figures at each corner. At ss the settling run
-still reads 53 ps after 260 ns, so ``lock`` is unmet there; at ff it locks. Both are in the
-pending list with their figures.
+``signoff run`` runs the fallback pair at every corner. At ss the settling run still reads 53 ps
+after 260 ns and the ten transistor cycles hold the error at -110 ps, so ``lock`` is unmet there
+and stands in the pending list with its figures. At ff it locks: the settling run reads -0.18 to
+1.38 ps with 1.21 ps of drift, and the ten transistor cycles count 16 and bring the error from
+-110 to -31 ps. The whole ff deck finds no operating point, so those cycles start from the
+settling deck's (same bias, filter, pump and regulator), and the log says so. Power at ff is
+4.02 mW.
 
 Channels at tt
 --------------
