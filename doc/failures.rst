@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed and brought up, with its cause and the
-fix that was kept. Figures are from schematic runs at tt unless an entry says otherwise.
+fix that was kept. Figures are from schematic runs at tt unless an entry says otherwise: a block's
+entries come from that block's own bench (``make bench-NAME CORNER=c``), and the loop entries from
+the loop bench in the mode they name (``make loop MODE=m``) or from ``signoff run``.
 
 Ring and restorer
 -----------------
@@ -115,6 +117,16 @@ Loop bring-up
   the effect of 47 mV of VREG ripple, so the loop had to move VCTRL by 2 mV, a frequency step that
   settles with the filter's slow pole. The preset now comes from the regulator and ring driven from
   VCTRL, with one secant step (0.453 V at tt, where the loop settles).
+- **No operating point for the whole loop at ss and ff.** Under ``signoff run`` the 2 ps run that
+  gives each loop deck its start voltages stopped on a singular matrix at the filter's short
+  switch: at ss for the whole transistor deck, at ff for the settling deck too. The cause is not
+  isolated. The start point is now retried with a single gmin step, then with a 1 TOhm shunt on
+  every node, which served at ss and for ff's settling deck. At ff the whole transistor deck finds
+  none with any option, so its ten cycles start from the settling deck's point (same bias, filter,
+  pump and regulator) after the 6 ns warm-up, and the log says so.
+- **Power average on a rounding error.** In bring-up step 3 the run's last point fell a double's
+  rounding short of the stop time, and the averaging window was refused. The measure tool now takes
+  window ends within a billionth of the run's span as the run's own ends, with a unit test.
 - **Slow tail after the phase step (open).** With the transistor ring the loop does not settle
   within 260 ns of the pump's enable. In the whole transistor deck at tt (``bash bench/loop/run.sh
   full``), the phase error at the detector fell from -110 ps to -36 ps within 40 ns, stayed at

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Draws the committed plots from bench results: make bench-ring and make loop at tt come first.
+# Draws the committed plots from bench results. First run make bench-ring CORNER=tt, make loop
+# CORNER=tt (the settle run) and make loop MODE=full CORNER=tt SETTLE_NS=460 (the full run).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 measure=$root/build/tools/measure
