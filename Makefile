@@ -6,8 +6,11 @@ CORNER ?= tt
 MODE ?= fallback
 BUILD := build
 
-TOOL_SOURCES := tools/raw_file.cpp tools/waveform.cpp
-TOOL_HEADERS := tools/raw_file.hpp tools/waveform.hpp
+# Every tools/*.cpp but the command's own main is a library source, and every
+# tests/tools/test_*.cpp is a unit-test program of its own.
+TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
+TOOL_HEADERS := $(wildcard tools/*.hpp)
+TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
 .PHONY: all tools test test-tools tables loop loop-bringup bench-% signoff pending plots clean
 
@@ -20,13 +23,13 @@ $(BUILD)/tools/measure: tools/measure.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ tools/measure.cpp $(TOOL_SOURCES)
 
-$(BUILD)/tests/test_measure: tests/tools/test_measure.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
+$(BUILD)/tests/test_%: tests/tools/test_%.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/tools/test_measure.cpp $(TOOL_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(TOOL_SOURCES)
 
-test-tools: $(BUILD)/tests/test_measure $(BUILD)/tools/measure $(BUILD)/spice/.spiceinit
+test-tools: $(TOOL_TESTS) $(BUILD)/tools/measure $(BUILD)/spice/.spiceinit
 	@mkdir -p $(BUILD)/tests/unit
-	$(BUILD)/tests/test_measure $(BUILD)/tests/unit
+	for program in $(TOOL_TESTS); do $$program $(BUILD)/tests/unit || exit 1; done
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice tests/tools/run_cli_tests.sh
 
 $(BUILD)/spice/.spiceinit:

@@ -99,3 +99,86 @@ run_ngspice() {
     "$tools/measure" ends "$raw" "$stop" >/dev/null || die "$deck stopped before $stop s, see $log"
 }
 
+
+# KIT CELLS FOR THE BENCH'S OWN DRIVERS
+# kit_cells CELL...: writes $run_dir/kit.sp with the named kit cells that the cell netlist does not
+# carry already, since signoff's own netlist may hold some of them.
+kit_cells() {
+    local wanted=() cell
+    for cell in "$@"; do
+        grep -qi "^\.subckt $cell " "$cells" || wanted+=("$cell")
+    done
+    if [ ${#wanted[@]} -eq 0 ]; then
+        echo "* kit cells are in the cell netlist" >"$run_dir/kit.sp"
+    else
+        bash "$root/bench/lib/kitcells.sh" "${wanted[@]}" >"$run_dir/kit.sp" || die "kit cells ${wanted[*]} not found"
+    fi
+}
+
+# DECKS
+# fill_deck TEMPLATE OUT [SED-ARGUMENT...]: the corner's header, the cells, the project root, the
+# kit cells and the run folder go in for @HEADER@, @CELLS@, @ROOT@, @KIT@ and @RUN@. A line that
+# reads @RUNS@ takes the file given as runs_file, for decks with a control section.
+fill_deck() {
+    local template=$1 out=$2
+    shift 2
+    [ -f "$template" ] || die "no deck template $template"
+    local insert=()
+    [ -n "${runs_file:-}" ] && insert=(-e "/^@RUNS@\$/{r $runs_file" -e "d}")
+    sed -e "s|@HEADER@|$header|g" -e "s|@CELLS@|$cells|g" -e "s|@ROOT@|$root|g" \
+        -e "s|@KIT@|$run_dir/kit.sp|g" -e "s|@RUN@|$run_dir|g" "${insert[@]}" "$@" "$template" >"$out"
+    if grep -q '@[A-Z0-9_]*@' "$out"; then
+        die "$out keeps a placeholder: $(grep -o '@[A-Z0-9_]*@' "$out" | sort -u | tr '\n' ' ')"
+    fi
+}
+
+# RUNS, WITH THEIR COUNT AND CPU TIME
+# run_deck NAME: runs $run_dir/NAME.sp in the run folder, log in NAME.log. A deck whose
+# operating point fails is retried with each option set of retry_options in turn (empty: no
+# retry), so a bench that allows it says so where it sets them. Every analysis line of the deck
+# counts as a run, and the user and system time of every attempt counts.
+runs_total=0
+cpu_total=0
+retry_options=()
+analysis_pattern='^[[:space:]]*\.?(tran|ac|dc|op|noise)([[:space:]]|$)'
+failure_pattern='^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector'
+
+run_deck() {
+    local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp seconds
+    [ -f "$deck" ] || die "no deck $deck"
+    for options in "" "${retry_options[@]}"; do
+        if [ -n "$options" ]; then
+            sed "1a .options $options" "$deck" >"$attempt"
+        else
+            cp "$deck" "$attempt"
+        fi
+        local status=0
+        (cd "$run_dir" && /usr/bin/time -f '%U %S' -o "$name.cpu" ngspice -b "$name.run.sp" >"$log" 2>&1) || status=$?
+        seconds=$(awk 'END { print $1 + $2 }' "$run_dir/$name.cpu" 2>/dev/null || echo 0)
+        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
+        if [ $status -eq 0 ] && ! grep -Eiq "$failure_pattern" "$log"; then
+            runs_total=$((runs_total + $(grep -Eic "$analysis_pattern" "$deck")))
+            last_cpu=$seconds
+            [ -n "$options" ] && echo "$name: ran with .options $options" >>"$run_dir/retries.log"
+            return 0
+        fi
+    done
+    die "$name did not run cleanly with any option set, see $log"
+}
+
+# values_of NAME: the "name = number" lines that a deck printed
+values_of() { grep -E '^[a-z_][a-z_0-9]* += +[-+0-9.eE]+[[:space:]]*$' "$run_dir/$1.log" || true; }
+
+# value_in NAME KEY: one printed value, which must be there
+value_in() {
+    local found
+    found=$(awk -v key="$2" '$1 == key && $2 == "=" { print $3; exit }' "$run_dir/$1.log")
+    [ -n "$found" ] || die "$1 printed no $2, see $run_dir/$1.log"
+    echo "$found"
+}
+
+# bench_totals: the bench's run count and CPU time, as figures
+bench_totals() {
+    echo "runs = $runs_total"
+    echo "cpu_s = $cpu_total"
+}
