@@ -37,6 +37,48 @@ $(BUILD)/spice/.spiceinit:
 	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
 	    "osdi $$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $@
 
+# CONTROL LOGIC: make rtl runs lint, synthesis, the reset test and the directed sequences
+RTL_LIST := rtl/strobe_ctrl.f
+RTL_SOURCES := $(shell cat $(RTL_LIST))
+RTL_BUILD := $(BUILD)/rtl
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+
+.PHONY: rtl rtl-lint rtl-synth rtl-reset rtl-sequence
+
+rtl: rtl-lint rtl-synth rtl-reset rtl-sequence
+
+rtl-lint: $(RTL_SOURCES)
+	@command -v verilator >/dev/null || { echo "rtl-lint FAIL: verilator not found"; exit 1; }
+	verilator --lint-only -Wall --top-module strobe_ctrl -f $(RTL_LIST)
+	@echo "rtl-lint PASS"
+
+rtl-synth: $(RTL_SOURCES) tests/rtl/synth.ys
+	@command -v yosys >/dev/null || { echo "rtl-synth FAIL: yosys not found"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	@rm -f $(RTL_BUILD)/cells.txt
+	yosys -q -l $(RTL_BUILD)/synth.log -s tests/rtl/synth.ys
+	@if grep -qiE 'latch inferred|logic loop' $(RTL_BUILD)/synth.log; then \
+	    echo "rtl-synth FAIL: latch or loop in $(RTL_BUILD)/synth.log"; exit 1; fi
+	@cells=$$(awk '$$2 == "cells" { print $$1; exit }' $(RTL_BUILD)/cells.txt 2>/dev/null); \
+	    [ -n "$$cells" ] || { echo "rtl-synth FAIL: no cell count in $(RTL_BUILD)/cells.txt"; exit 1; }; \
+	    echo "rtl-synth PASS: $$cells generic cells, no latch"
+
+rtl-reset: $(RTL_SOURCES) tests/rtl/reset_test.sv
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "rtl-reset FAIL: iverilog not found"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	iverilog $(IVERILOG_FLAGS) -o $(RTL_BUILD)/reset_test -c $(RTL_LIST) tests/rtl/reset_test.sv
+	vvp -n $(RTL_BUILD)/reset_test > $(RTL_BUILD)/reset_test.log; status=$$?; cat $(RTL_BUILD)/reset_test.log; \
+	    [ $$status -eq 0 ] && grep -q '^RESET TEST PASS' $(RTL_BUILD)/reset_test.log \
+	    || { echo "rtl-reset FAIL: no pass verdict"; exit 1; }
+
+rtl-sequence: $(RTL_SOURCES) tests/rtl/sequence_test.sv tests/rtl/divider_standin.sv
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "rtl-sequence FAIL: iverilog not found"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	iverilog $(IVERILOG_FLAGS) -o $(RTL_BUILD)/sequence_test -c $(RTL_LIST) tests/rtl/divider_standin.sv tests/rtl/sequence_test.sv
+	vvp -n $(RTL_BUILD)/sequence_test > $(RTL_BUILD)/sequence_test.log; status=$$?; cat $(RTL_BUILD)/sequence_test.log; \
+	    [ $$status -eq 0 ] && grep -q '^SEQUENCE TEST PASS' $(RTL_BUILD)/sequence_test.log \
+	    || { echo "rtl-sequence FAIL: no pass verdict"; exit 1; }
+
 # SIZING TABLES (committed; rerun after a model change)
 tables:
 	bash sizing/make_tables.sh
