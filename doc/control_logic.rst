@@ -169,7 +169,7 @@ States
      - hold open, pump on, lock windows running
    * - 6
      - LOCKED
-     - lock declared once, gate out of reset, gate_en follows output enable
+     - lock declared once, gate_en follows output enable
    * - 7
      - DRAIN
      - gate_en and pump off, waiting before the gate reset
@@ -276,9 +276,9 @@ Release and lock
 
 On release the hold switches open and the pump is enabled on the same edge, with inj_en high. The
 lock windows start at the release and run back to back. Lock is declared at the end of the fourth
-window in a row with a div count of exactly 32, and on that edge the gate's reset is released and
-gate_en follows output enable. After that a window with any other count clears lock until four good
-windows come again, while the gate stays as it was.
+window in a row with a div count of exactly 32. From then on gate_en follows output enable, and the
+gate's reset is released with the first gate_en. After that a window with any other count clears
+lock until four good windows come again, while the gate stays as it was.
 
 Reference polarity
 ------------------
@@ -396,17 +396,17 @@ channel. The self-checking bench around the loop model is separate.
      - no warning, no waiver
    * - Yosys (read_slang) generic synthesis
      - ``make rtl-synth``
-     - 2952 cells, 280 of them flip-flops, no latch and no combinational loop
+     - 2839 cells, 280 of them flip-flops, no latch and no combinational loop
    * - Icarus reset test, every output and reg_rdata at every address
      - ``make rtl-reset``
      - no unknown value in 20 cycles of reset and 3000 after it
    * - Icarus directed sequences
      - ``make rtl-sequence``
-     - 19 cases pass
+     - 20 cases pass
 
 The directed cases are lock from power-good on every channel, a locked divider at 63.5 counts
 (DR1), a free-running divider with a 3% step (DR1), pass-through at every code and at codes 0 to 4
 (DR12), a passing run of codes 0 to 5 (DR2), 10,000 locked cycles with div edges within 20 ps of
 ref (DR5), ref stopped after lock (R1, R4), ref stopped in the first trial (DR6), ref stopped in a
 trial after a channel change (DR15), a hold request, a channel change (R3), run cleared and set,
-and the override.
+the override, and output enable cleared at lock and while locked.

@@ -315,7 +315,10 @@ module strobe_seq
                 target = ST_LOCKED;
               end
             end
-            if (state == ST_LOCKED) gate_en <= output_enable;
+            if (state == ST_LOCKED) begin
+              gate_en <= output_enable;
+              if (output_enable) gate_rst_n <= 1'b1;
+            end
           end
 
           // PARKING
@@ -415,7 +418,7 @@ module strobe_seq
             gate_rst_n <= 1'b0;
           end
           ST_LOCKED: begin
-            gate_rst_n <= 1'b1;
+            gate_rst_n <= output_enable;
           end
           ST_DRAIN: ;
           default: begin

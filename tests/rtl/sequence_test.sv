@@ -458,6 +458,30 @@ module sequence_test;
                                         lock_cycles));
   endtask
 
+  // Output enable low at lock keeps the gate in reset, and later only gates it
+  task automatic output_enable();
+    int   lock_cycles;
+    logic at_lock;
+    logic enabled;
+    logic gated;
+    standin_defaults();
+    power_up();
+    write_reg(3'd0, 8'h07);
+    wait_lock(4 * LOCK_BUDGET, lock_cycles);
+    repeat (4) @(posedge ref_clk);
+    at_lock = (lock_cycles > 0) && !gate_en && !gate_rst_n && !hold && pump_en;
+    write_reg(3'd0, 8'h17);
+    repeat (2) @(posedge ref_clk);
+    enabled = gate_en && gate_rst_n && lock;
+    write_reg(3'd0, 8'h07);
+    repeat (2) @(posedge ref_clk);
+    gated = !gate_en && gate_rst_n && lock && (dut.state == ST_LOCKED);
+    write_reg(3'd0, 8'h17);
+    report("output_enable", at_lock && enabled && gated && (gate_faults == 0),
+           $sformatf("in reset at lock %0b, enabled %0b, gated without reset %0b", at_lock, enabled,
+                     gated));
+  endtask
+
   task automatic override_release();
     int   lock_cycles;
     logic ok;
@@ -494,6 +518,7 @@ module sequence_test;
     loss_in_first_trial();
     loss_after_channel_change();
     override_release();
+    output_enable();
 
     if (cases == 0) $display("SEQUENCE TEST FAIL: no case ran");
     else if (failures != 0) $display("SEQUENCE TEST FAIL: %0d of %0d cases failed", failures, cases);
