@@ -8,6 +8,9 @@ module sequence_test;
   localparam int  REF_HALF     = 1250;
   localparam int  LOCK_BUDGET  = 3144;  // cycles, power-good to lock
   localparam int  EXPECT_CODE  = 3;     // all eight codes divide by default
+  localparam int  COUNT_CYCLES = 72;    // one count, settling included
+  localparam int  GATE_WAIT    = 8;     // gate_en low to gate reset and hold closed
+  localparam int  FIRST_COUNT  = 130;   // pg to the first count: synchroniser and precharge
 
   logic       pg;
   logic       ref_clk = 1'b0;
@@ -82,12 +85,12 @@ module sequence_test;
     if ((dut.state == ST_FREE) && (inj_en || (code != 3'd4))) free_faults <= free_faults + 1;
   end
 
-  // Every count takes MEASURE cycles, so while counting the band, code and injection settings
+  // Every count takes COUNT_CYCLES, so while counting the band, code and injection settings
   // change only at multiples of it.
   always @(posedge ref_clk) begin
     if ({band, code, inj_en} != last_settings) begin
       if (counting(dut.state) && counting(last_state)) begin
-        if ((cycle - last_change) % MEASURE != 0) measure_faults <= measure_faults + 1;
+        if ((cycle - last_change) % COUNT_CYCLES != 0) measure_faults <= measure_faults + 1;
         measure_changes <= measure_changes + 1;
       end
       last_change <= cycle;
@@ -209,7 +212,7 @@ module sequence_test;
     if (lock_cycles >= 0) lock_cycles = cycle;
     ok = (lock_cycles > 0) && outputs_running(channel) && (band == expected_band(channel))
       && (code == 3'(EXPECT_CODE)) && (measure_faults == 0) && (entries[ST_FAIL] == 0);
-    if (channel == 3) ok = ok && (lock_cycles <= LOCK_BUDGET);
+    if (channel == 3) ok = ok && (lock_cycles <= LOCK_BUDGET) && (first_count == FIRST_COUNT);
     name = $sformatf("lock_channel_%0d", channel);
     report(name, ok, $sformatf("lock at cycle %0d, first count at %0d, band %0d code %0d, %0d counts, %0d off the count grid",
                                lock_cycles, first_count, band, code, measure_changes, measure_faults));
@@ -370,7 +373,7 @@ module sequence_test;
       end
     join
     wait_lock(4 * LOCK_BUDGET, lock_cycles);
-    ok = (lock_cycles > 0) && (reset_cycle - gate_cycle == DRAIN_CYCLES)
+    ok = (lock_cycles > 0) && (reset_cycle - gate_cycle == GATE_WAIT)
       && (hold_cycle == reset_cycle) && (entries[ST_FREE] == 4) && outputs_running(to)
       && (band == expected_band(to));
     report($sformatf("channel_change_%0d_to_%0d", from, to), ok,
@@ -435,7 +438,7 @@ module sequence_test;
     repeat (100) @(posedge ref_clk);
     status = reg_rdata;
     ok = hold && !pump_en && !gate_en && !lock && status[3] && (dut.state == ST_HOLD)
-      && (hold_cycle - gate_cycle == DRAIN_CYCLES);
+      && (hold_cycle - gate_cycle == GATE_WAIT);
     write_reg(3'd0, ctrl_value(3, 1'b1, 1'b0));
     wait_lock(2000, lock_cycles);
     ok = ok && (lock_cycles > 0) && (entries[ST_FREE] == 0) && outputs_running(3);
