@@ -37,6 +37,49 @@ $(BUILD)/spice/.spiceinit:
 	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
 	    "osdi $$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $@
 
+# LOOP MODEL
+# The model builds without the logic. make model-rtl Verilates rtl/strobe_ctrl.sv into a second
+# binary, which is the one that runs power-good to lock.
+MODEL_SOURCES := $(filter-out model/main.cpp model/rtl_controller.cpp model/rtl_absent.cpp,$(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_TESTS := $(patsubst tests/model/%.cpp,$(BUILD)/tests/model/%,$(wildcard tests/model/test_*.cpp))
+VERILATOR ?= verilator
+
+.PHONY: model model-rtl test-model test-model-rtl
+
+model: $(BUILD)/model/strobe_model
+
+$(BUILD)/model/strobe_model: model/main.cpp model/rtl_absent.cpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/main.cpp model/rtl_absent.cpp $(MODEL_SOURCES)
+
+$(BUILD)/tests/model/test_%: tests/model/test_%.cpp tests/model/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -Itests/model -o $@ $< model/rtl_absent.cpp $(MODEL_SOURCES)
+
+test-model: $(MODEL_TESTS) $(BUILD)/model/strobe_model
+	@mkdir -p $(BUILD)/tests/model/scratch
+	$(BUILD)/tests/model/test_fit tests/cases $(BUILD)/tests/model/scratch
+	$(BUILD)/tests/model/test_linear
+	$(BUILD)/tests/model/test_simulator tests/cases
+	tests/model/run_cli_tests.sh $(BUILD)/model/strobe_model tests/cases
+
+# MODEL_RTL names the logic to Verilate. The wrapper's own test uses the stand-in in tests/model.
+MODEL_RTL ?= rtl/strobe_ctrl.sv
+MODEL_RTL_DIR ?= $(BUILD)/model/rtl
+
+model-rtl:
+	@test -f $(MODEL_RTL) || { echo "model-rtl: $(MODEL_RTL) is missing, so there is no logic to Verilate" >&2; exit 1; }
+	@command -v $(VERILATOR) >/dev/null || { echo "model-rtl: $(VERILATOR) is not installed" >&2; exit 1; }
+	@mkdir -p $(MODEL_RTL_DIR)
+	$(VERILATOR) --cc --exe --build -j 1 --no-timing -Wno-fatal -Irtl --top-module strobe_ctrl \
+	    -Mdir $(MODEL_RTL_DIR) -o strobe_model_rtl -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
+	    $(MODEL_RTL) $(addprefix $(CURDIR)/,model/main.cpp model/rtl_controller.cpp $(MODEL_SOURCES))
+
+test-model-rtl:
+	$(MAKE) model-rtl MODEL_RTL=tests/model/strobe_ctrl_stub.sv MODEL_RTL_DIR=$(BUILD)/model/stub
+	tests/model/run_stub_test.sh $(BUILD)/model/stub/strobe_model_rtl tests/cases
+
 # SIZING TABLES (committed; rerun after a model change)
 tables:
 	bash sizing/make_tables.sh
@@ -64,7 +107,7 @@ plots: tools
 
 # The test command of the README and of CI: the pending list, then signoff whole, whose last
 # line is the verdict
-test: tools test-tools
+test: tools test-tools test-model
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	signoff run signoff/nova_strobe.toml
 

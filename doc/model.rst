@@ -1,0 +1,341 @@
+Loop model
+==========
+
+The loop model (``model/``) is an event-driven C++17 simulator of the whole PLL around the control
+logic. Each analog block is an equation whose parameters come from a fit file of one corner, and
+the logic is either a preset controller in C++ or the Verilated ``strobe_ctrl``. The model gives
+the lock time, bandwidth and peaking rows at every corner, and the phase-step trajectory that is
+compared with the transistor loop. Every figure it prints is a model figure.
+
+Blocks
+------
+
+All quantities are in SI units inside the model. The fit file's keys are listed further down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Model
+   * - Ring
+     - Frequency against VREG in each of the 8 bands, a least-squares quadratic through the measured
+       points. Outside the points the curve goes on along its end tangent and never falls below
+       zero, so the ring stops at a low VREG during start-up. Kvco is the slope at the lock point
+       times the regulator's gain.
+   * - Regulator
+     - VREG moves towards its target with a single pole at the measured closed-loop bandwidth. The
+       target is gain times VCTRL plus the offset, capped by the pass segments that are on: with
+       one, two or three segments at the soft-start bench's VREG for that count, with all four at
+       the supply less the dropout, and at zero with none.
+   * - ILFD
+     - The free-running frequency of every band and code is measured at one VREG and scaled by the
+       ring's own VREG dependence in the same band. With r the input frequency over twice the
+       free-running one, the ILFD divides by two for r between the code's lock edges, passes the
+       ring clock through above the upper edge, and below the lower edge runs at half the input
+       plus a fitted share of the way to its free-running frequency. With inj_en low it runs free.
+   * - TSPC
+     - Divides the ILFD output by 5 + mod. div is high for the first half of the count (rounded
+       down).
+   * - Detector
+     - Tri-state, rising edges only. When both flip-flops are set, the reset lands one reset pulse
+       later, and both currents flow until then. The detector's ref input lags the pin by the fitted
+       offset.
+   * - Pump
+     - Up and down currents for each code 0 to 15, gated by pump_en.
+   * - Filter
+     - C2 on VCTRL, R in series with C1, and the leakage current drawn from VCTRL. R and the
+       capacitors are the nominal values times rscale and cscale. In hold R is shorted, so C1 and
+       C2 share their charge at once and are pulled to VMID with the precharge time constant.
+
+The settled error at the detector is not the offset alone. In lock div leads the detector's ref
+when the up current is the stronger, so the down current flows for the reset pulse plus that lead.
+The settled error (div less ref) is then
+
+   offset - t_reset (Iup - Idn) / Idn + T I_leak / Idn
+
+which is 8.448 ps for the hand-made tt fit (8.5 ps offset, 0.07 ps from the 0.3% current mismatch,
+0.02 ps from 0.12 nA of leakage). The fit should therefore carry the offset that makes this sum
+equal the transistors' settled error.
+
+Simulator
+---------
+
+The simulator keeps a queue of edge events, earliest first, with events at the same time taken in
+the order they were pushed. The queued events are the rising and falling edges of ref at the pin,
+ref at the detector, the end of the detector's reset pulse and power-good. The analog state (C1,
+VCTRL, VREG, the ring phase and the ILFD's own phase) is advanced between events by fourth-order
+Runge-Kutta sub-steps of at most 10 ps. The pump current is constant within a sub-step, because
+every change of it is an event.
+
+- Ring edges are not on a grid. When the ring phase passes a whole cycle within a sub-step, the
+  time of the crossing is found by Newton's method on the integrated phase, started from a straight
+  line between the sub-step's ends, and the state is advanced to exactly that time.
+- While the ILFD divides or passes the ring through, its edges are counted off the ring's rising
+  edges. Below its range and with injection off it runs on its own phase, whose crossings are found
+  the same way. The output phase carries over when the ILFD changes state, and the state is checked
+  at every ring edge and every sub-step.
+- ILFD, TSPC and div edges come at the instant of the ring edge that makes them. Their delays in
+  the transistors are part of the fitted offset.
+- The controller is evaluated at both edges of ref and of div, and on a change of pg. The new
+  inputs are applied first, then the outputs are read, and a change of an output acts at once.
+- A register write is presented at a falling edge of ref, taken by the next rising edge and removed
+  at the falling edge after it.
+- Ref can be stopped for given intervals (``RunOptions::ref_gaps``) for the loss-of-reference cases.
+- Nothing is random, so two runs with the same inputs give the same edges.
+
+Two controllers share the ports of ``strobe_ctrl``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Controller
+     - Use
+   * - ``PresetController``
+     - Fixed band, code, mod and pump code, injection on, every segment on, hold low, pump enabled
+       from a given time. Used for the phase step, the settling runs and the unit tests.
+   * - ``make_rtl_controller()``
+     - The Verilated ``rtl/strobe_ctrl.sv``, in the binary that ``make model-rtl`` builds. The
+       plain build carries a stand-in that fails with a message naming that target.
+
+Linear analysis
+---------------
+
+Each channel is analysed at its lock point. The band is the one whose crossing of the channel
+frequency lies nearest VMID, as the band search finds it, and the code is the middle of the run of
+codes that hold the channel there (the lower middle for an even run). The pump code defaults to the
+ICP registers' reset value, 8 (16 uA).
+
+The open loop is
+
+   G(s) = Icp Kvco Z(s) P(s) exp(-s T/2) / (N s)
+
+with Icp the mean of the up and down currents, Z(s) the filter's impedance, P(s) the regulator's
+pole, T the reference period and Kvco in Hz/V. The -3 dB bandwidth is the first frequency above
+the peak where G/(1+G) falls to 0.707, and the peaking is its largest magnitude in dB.
+
+Every noise source has its own transfer to the output phase (``from_reference``, ``from_ring``,
+``from_vreg``, ``from_pump``, ``from_resistor``), and ``integrated_jitter`` integrates a source's
+spectrum through its transfer over a band. The jitter and ripple_jitter rows will use them once the
+noise spectra and the regulator's supply rejection are fitted.
+
+The linear step response is the same loop in time, with the pump's mean current following the
+detector error and the half-period delay as a (2, 2) Pade section. The ``check`` command compares
+it with an event-driven step at one channel. The event-driven loop leads by up to 0.7 ps of a 10 ps
+step in the first ten cycles, because each cycle's charge lands at the edge, while the linear loop
+spreads it over the period behind the half-period delay. Without the delay the worst difference
+falls from 6.8% to 3.6% at channel 3. The delay is kept, as it makes the bandwidth and peaking
+figures slightly conservative.
+
+Fit file
+--------
+
+A fit file holds one corner. Each line is ``key = value ...`` with the values separated by blanks,
+and ``#`` starts a comment. Units are part of the key names. The reader is strict.
+
+- Every key below must be there, once, with the number of values given.
+- A key that the model does not read is an error, so a misspelt key cannot hide a missing one.
+- Every value must parse as a number in full (``15.9O86`` is an error).
+- A file whose last line has no newline is taken as truncated.
+- A ring band whose frequencies do not rise with VREG, or whose quadratic falls inside the
+  points, is an error, and so is a negative current, a lower lock edge at or above the upper one,
+  or an ILFD table that does not rise with the code.
+
+Every error names the key (and the line, where there is one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key
+     - Values
+     - Meaning
+   * - ``corner``
+     - 1 word
+     - corner name
+   * - ``rscale``, ``cscale``
+     - 1 each
+     - passive scale of the corner
+   * - ``vdd_v``
+     - 1
+     - supply
+   * - ``ring_vreg_v``
+     - 3 or more
+     - VREG of the ring points, rising
+   * - ``ring_band0_ghz`` to ``ring_band7_ghz``
+     - as many as ``ring_vreg_v``
+     - ring frequency at those VREG values
+   * - ``reg_gain_v_per_v``
+     - 1
+     - VREG per VCTRL
+   * - ``reg_offset_mv``
+     - 1
+     - VREG less VCTRL
+   * - ``reg_bandwidth_mhz``
+     - 1
+     - closed-loop bandwidth of VREG from VCTRL
+   * - ``reg_ceiling_v``
+     - 3
+     - VREG with one, two and three segments on, VCTRL at VMID, against the ring's load
+   * - ``reg_dropout_mv``
+     - 1
+     - dropout with all four segments at full ring current
+   * - ``ilfd_vreg_v``
+     - 1
+     - VREG of the free-running table
+   * - ``ilfd_bandB_free_ghz``
+     - 8
+     - free-running output of codes 0 to 7 in band B, rising
+   * - ``ilfd_bandB_lock_low_frac``, ``ilfd_bandB_lock_high_frac``
+     - 8 each
+     - lock edges of codes 0 to 7, as input frequency over twice the free-running output
+   * - ``ilfd_below_pull_frac``
+     - 1
+     - below the lower edge, the output's share of the way from half the input to its
+       free-running frequency
+   * - ``pfd_reset_ps``
+     - 1
+     - detector reset pulse
+   * - ``pump_up_ua``, ``pump_down_ua``
+     - 16 each
+     - currents of codes 0 to 15
+   * - ``pump_offset_ps``
+     - 1
+     - lag of the detector's ref input
+   * - ``filter_r_ohm``, ``filter_c1_pf``, ``filter_c2_pf``
+     - 1 each
+     - nominal values, before rscale and cscale
+   * - ``filter_leak_na``
+     - 1
+     - leakage drawn from VCTRL, not negative
+   * - ``filter_vmid_v``
+     - 1
+     - VMID
+   * - ``filter_precharge_tau_ns``
+     - 1
+     - time constant of VCTRL towards VMID in hold
+
+``tests/cases/model_fit_tt.txt`` is a hand-made tt fit, typed in from the block figures of the
+datasheet and one soft-start run of the regulator bench. It is not the model bench's output. Where
+a figure was measured at one point only (the ILFD's lock range at band 5 code 3, for one), it
+stands for every band and code, and the file says so beside each group. The model bench will write
+a file of the same form at every corner.
+
+Commands
+--------
+
+``make model`` builds ``build/model/strobe_model``, which reads a fit file and runs one command.
+Figures are printed as ``name = value``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 46 42
+
+   * - Command
+     - Run
+     - Output
+   * - ``analysis``
+     - linear analysis of every channel (``--icp`` one code or four)
+     - ``chC_band``, ``chC_code``, ``chC_vctrl_v``, ``chC_kvco_ghz_per_v``, ``chC_icp_ua``,
+       ``chC_bw_mhz``, ``chC_peaking_db``, ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``
+   * - ``step``
+     - preset codes and VCTRL at the lock point, pump on from the start, first error
+       ``--error-ps`` (default -100, div leading)
+     - ``time_s,phase_error_ps`` at every ref edge, as ``measure phases`` prints it
+   * - ``check``
+     - 200 cycles in lock, then every ref edge moved by ``--step-ps`` (default 10), against the
+       linear step response (``--trace`` writes both trajectories)
+     - ``check_worst_diff_pct`` (worst difference as a share of the step) and the figures beside it
+   * - ``settle``
+     - preset codes with VCTRL at VMID, as calibration leaves it, for 10 us
+     - ``settle_chC_us``, the last time the error is more than ``--tolerance-ps`` (default 5) from
+       its final value, and ``settle_us``, the worst
+   * - ``lock``
+     - cold start, power-good at 10 ns, the channel written to CTRL at the first falling ref edge
+       after it (channel 3 is the reset value), until the lock flag or ``--limit-us`` (default 40)
+     - ``chC_lock_us`` and ``lock_us``. A channel that does not lock makes the command fail.
+
+The unit tests run with ``make test-model``, which is part of ``make test``. ``make model-rtl``
+Verilates ``rtl/strobe_ctrl.sv`` (with ``-Irtl`` for the files it includes) together with the model
+into ``build/model/rtl/strobe_model_rtl``, and fails with a message when the file is missing.
+``make test-model-rtl`` builds the same wrapper around ``tests/model/strobe_ctrl_stub.sv``, a
+stand-in with the same ports that presets each channel's codes and raises lock 1000 ref cycles
+after power-good, and checks the lock time (2.4975 us) and the ring frequency of every channel.
+
+Results at tt
+-------------
+
+From the hand-made tt fit, with pump code 8 on every channel. These are model figures and check
+the model, not the design at a corner, until the model bench writes the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Band
+     - Code
+     - VCTRL (V)
+     - Kvco (GHz/V)
+     - Icp (uA)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Step check (%)
+     - Settling from VMID (us)
+   * - 4.0 GHz
+     - 0
+     - 3
+     - 0.4374
+     - 18.70
+     - 15.89
+     - 10.78
+     - 0.74
+     - 7.3
+     - 1.25
+   * - 4.8 GHz
+     - 2
+     - 3
+     - 0.4444
+     - 21.60
+     - 15.89
+     - 10.34
+     - 0.76
+     - 7.0
+     - 1.07
+   * - 5.6 GHz
+     - 4
+     - 3
+     - 0.4404
+     - 25.20
+     - 15.89
+     - 10.34
+     - 0.76
+     - 7.0
+     - 1.19
+   * - 6.4 GHz
+     - 5
+     - 3
+     - 0.4494
+     - 27.40
+     - 15.89
+     - 9.78
+     - 0.79
+     - 6.8
+     - 0.59
+
+The bandwidth and peaking come from ``strobe_model tests/cases/model_fit_tt.txt analysis``, the
+step check from ``check --channel C``, and the settling from ``settle``. The four settling runs
+take 0.57 CPU-seconds together.
+
+The phase step at 6.4 GHz (``step --cycles 800``) starts at -100 ps, overshoots to +18.6 ps after
+36 cycles and settles to 8.45 ps along the filter zero's slow tail: within 5 ps of it after 100
+ref edges (250 ns), within 2 ps after 178 and within 1 ps after 237.
+
+Not built yet
+-------------
+
+- The jitter and ripple_jitter rows. The transfers are in place, but the fit has no noise spectra
+  or supply rejection yet.
+- lock_time. It needs ``rtl/strobe_ctrl.sv``, and the stub only shows that the wrapper builds,
+  evaluates at the right edges and passes the register write through.
+- Fits from the model bench at every corner.

@@ -1,0 +1,331 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "controller.hpp"
+#include "fit.hpp"
+#include "linear.hpp"
+#include "simulator.hpp"
+
+using namespace strobe::model;
+
+namespace {
+
+const char* usage =
+    "usage: strobe_model FIT COMMAND [OPTION VALUE]...\n"
+    "  analysis   bandwidth and peaking of every channel            --icp C0,C1,C2,C3\n"
+    "  step       phase error at each ref edge after a phase step    --channel C --error-ps E --cycles K --icp C\n"
+    "  check      event-driven step against the linear loop           --channel C --step-ps S --cycles K --icp C --trace CSV\n"
+    "  settle     settling from VMID with preset codes                --channel C|all --icp C --tolerance-ps T\n"
+    "  lock       power-good to lock flag with the Verilated logic    --channel C|all --limit-us U\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(int count, char** words, int first) {
+        for (int index = first; index < count; index += 2) {
+            const std::string key = words[index];
+            if (key.rfind("--", 0) != 0 || index + 1 >= count) throw UsageError("options come as --name value");
+            values_[key.substr(2)] = words[index + 1];
+        }
+    }
+
+    std::string text(const std::string& key, const std::string& fallback) {
+        used_.push_back(key);
+        const auto found = values_.find(key);
+        return found == values_.end() ? fallback : found->second;
+    }
+
+    double number(const std::string& key, double fallback) {
+        const std::string value = text(key, "");
+        if (value.empty()) return fallback;
+        char* end = nullptr;
+        const double parsed = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(parsed)) throw UsageError("--" + key + " needs a number");
+        return parsed;
+    }
+
+    int integer(const std::string& key, int fallback, int low, int high) {
+        const double value = number(key, fallback);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError("--" + key + " must be a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+        return static_cast<int>(value);
+    }
+
+    void check_all_used() const {
+        for (const auto& entry : values_)
+            if (std::find(used_.begin(), used_.end(), entry.first) == used_.end())
+                throw UsageError("unknown option --" + entry.first);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+    std::vector<std::string> used_;
+};
+
+void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+std::vector<int> channels_of(Options& options) {
+    const std::string choice = options.text("channel", "all");
+    if (choice == "all") return {0, 1, 2, 3};
+    if (choice.size() == 1 && choice[0] >= '0' && choice[0] <= '3') return {choice[0] - '0'};
+    throw UsageError("--channel is 0 to 3 or all");
+}
+
+std::vector<int> icp_codes(Options& options) {
+    const std::string list = options.text("icp", "");
+    std::vector<int> codes(channel_count, icp_reset_code);
+    if (list.empty()) return codes;
+    std::size_t start = 0;
+    for (int index = 0; index < channel_count; ++index) {
+        const auto comma = list.find(',', start);
+        const std::string word = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        char* end = nullptr;
+        const long code = std::strtol(word.c_str(), &end, 10);
+        if (word.empty() || *end != '\0' || code < 0 || code >= pump_code_count) throw UsageError("--icp takes pump codes 0 to 15");
+        codes[index] = static_cast<int>(code);
+        if (comma == std::string::npos) {
+            if (index == 0) std::fill(codes.begin(), codes.end(), codes[0]);
+            else if (index != channel_count - 1) throw UsageError("--icp takes one code or four");
+            return codes;
+        }
+        start = comma + 1;
+    }
+    throw UsageError("--icp takes one code or four");
+}
+
+// For each ref edge, the nearest div edge less the ref edge; NaN where none lies within half a period
+std::vector<double> phase_errors(const RunRecord& record) {
+    std::vector<double> errors;
+    for (double edge : record.ref_edges) {
+        const auto next = std::lower_bound(record.div_edges.begin(), record.div_edges.end(), edge);
+        double best = std::numeric_limits<double>::infinity();
+        if (next != record.div_edges.end()) best = *next - edge;
+        if (next != record.div_edges.begin() && std::abs(*(next - 1) - edge) < std::abs(best)) best = *(next - 1) - edge;
+        errors.push_back(std::abs(best) < reference_period / 2 ? best : std::nan(""));
+    }
+    return errors;
+}
+
+// PRESET RUNS
+
+// Codes and VCTRL preset at the lock point, VREG settled, and the first div edge placed so that
+// the detector reads the given error (div less ref) at the first ref edge.
+struct PresetRun {
+    OperatingPoint point;
+    PresetController controller;
+    LoopSimulator simulator;
+    RunOptions options;
+
+    PresetRun(const LoopFit& fit, int channel_index, int icp, double vctrl, double error)
+        : point(lock_point(fit, channel_index)), controller(point.band, point.code, channel(channel_index).mod, icp, 0),
+          simulator(fit, controller) {
+        AnalogState start;
+        start.v1 = start.v2 = vctrl;
+        start.vreg = vreg_target(fit, vctrl, segment_count);
+        simulator.preset(start);
+        const double ring = fit.ring_frequency(point.band, start.vreg);
+        options.ref_start = channel(channel_index).ratio / ring - error;
+    }
+};
+
+void analysis(const LoopFit& fit, Options& options) {
+    const auto codes = icp_codes(options);
+    options.check_all_used();
+    double low = std::numeric_limits<double>::infinity(), high = 0, peaking = 0;
+    for (int index = 0; index < channel_count; ++index) {
+        const OperatingPoint point = lock_point(fit, index);
+        const LinearLoop loop = linear_loop(fit, point, codes[index]);
+        const Response response = closed_loop_response(loop);
+        const std::string prefix = "ch" + std::to_string(index) + "_";
+        figure(prefix + "band", point.band);
+        figure(prefix + "code", point.code);
+        figure(prefix + "vctrl_v", point.vctrl);
+        figure(prefix + "kvco_ghz_per_v", point.kvco / 1e9);
+        figure(prefix + "icp_ua", loop.icp * 1e6);
+        figure(prefix + "bw_mhz", response.bandwidth / 1e6);
+        figure(prefix + "peaking_db", response.peaking_db);
+        low = std::min(low, response.bandwidth);
+        high = std::max(high, response.bandwidth);
+        peaking = std::max(peaking, response.peaking_db);
+    }
+    figure("bw_min_mhz", low / 1e6);
+    figure("bw_max_mhz", high / 1e6);
+    figure("peaking_db", peaking);
+}
+
+void step(const LoopFit& fit, Options& options) {
+    const int index = options.integer("channel", 3, 0, 3);
+    const double error = options.number("error-ps", -100) * 1e-12;
+    const int cycles = options.integer("cycles", 400, 1, 1000000);
+    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    options.check_all_used();
+
+    PresetRun run(fit, index, icp, lock_point(fit, index).vctrl, error);
+    run.options.stop = run.options.ref_start + (cycles - 0.5) * reference_period;
+    const RunRecord record = run.simulator.run(run.options);
+    const auto errors = phase_errors(record);
+    std::printf("time_s,phase_error_ps\n");
+    for (std::size_t edge = 0; edge < errors.size(); ++edge) {
+        if (std::isnan(errors[edge])) throw std::runtime_error("no div edge within half a period of ref edge " + std::to_string(edge));
+        std::printf("%.12g,%.4f\n", record.ref_edges[edge], errors[edge] * 1e12);
+    }
+}
+
+void check(const LoopFit& fit, Options& options) {
+    const int index = options.integer("channel", 3, 0, 3);
+    const double size = options.number("step-ps", 10) * 1e-12;
+    const int cycles = options.integer("cycles", 400, 16, 1000000);
+    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    const std::string trace = options.text("trace", "");
+    options.check_all_used();
+    if (size == 0) throw UsageError("--step-ps must not be zero");
+
+    // settle in lock first, then move every ref edge from edge `first` on
+    const int first = 200;
+    PresetRun run(fit, index, icp, lock_point(fit, index).vctrl, fit.pump_offset);
+    run.options.step_time = run.options.ref_start + (first - 0.25) * reference_period;
+    run.options.step = size;
+    run.options.stop = run.options.ref_start + (first + cycles - 0.5) * reference_period;
+    const RunRecord record = run.simulator.run(run.options);
+    const auto errors = phase_errors(record);
+    if (static_cast<int>(errors.size()) < first + cycles) throw std::runtime_error("the check run ended early");
+
+    double before = 0;
+    for (int edge = first - 16; edge < first; ++edge) before += errors[edge] / 16;
+    std::vector<double> times;
+    for (int k = 0; k < cycles; ++k) times.push_back(record.ref_edges[first + k] - record.ref_edges[first]);
+    const LinearLoop loop = linear_loop(fit, run.point, icp);
+    const auto linear = step_error(loop, size, times);
+
+    std::FILE* table = nullptr;
+    if (!trace.empty()) {
+        table = std::fopen(trace.c_str(), "w");
+        if (!table) throw std::runtime_error("cannot write " + trace);
+        std::fprintf(table, "time_s,event_ps,linear_ps\n");
+        for (int k = 0; k < cycles; ++k)
+            std::fprintf(table, "%.12g,%.4f,%.4f\n", times[k], (errors[first + k] - before) * 1e12, linear[k] * 1e12);
+        if (std::fclose(table) != 0) throw std::runtime_error("cannot write " + trace);
+    }
+
+    double worst = 0;
+    int worst_cycle = 0;
+    for (int k = 0; k < cycles; ++k) {
+        if (std::isnan(errors[first + k])) throw std::runtime_error("a cycle slipped after the step");
+        const double difference = std::abs(errors[first + k] - before - linear[k]);
+        if (difference > worst) {
+            worst = difference;
+            worst_cycle = k;
+        }
+    }
+    const Response response = closed_loop_response(loop);
+    figure("check_channel", index);
+    figure("check_step_ps", size * 1e12);
+    figure("check_bw_mhz", response.bandwidth / 1e6);
+    figure("check_first_event_ps", (errors[first] - before) * 1e12);
+    figure("check_first_linear_ps", linear[0] * 1e12);
+    figure("check_worst_cycle", worst_cycle);
+    figure("check_worst_diff_pct", 100 * worst / std::abs(size));
+}
+
+void settle(const LoopFit& fit, Options& options) {
+    const auto channels = channels_of(options);
+    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    const double tolerance = options.number("tolerance-ps", 5) * 1e-12;
+    options.check_all_used();
+    const int cycles = 4000;
+    double worst = 0;
+    for (int index : channels) {
+        PresetRun run(fit, index, icp, fit.vmid, 0);
+        run.options.stop = run.options.ref_start + (cycles - 0.5) * reference_period;
+        const RunRecord record = run.simulator.run(run.options);
+        const auto errors = phase_errors(record);
+        double final = 0;
+        for (int edge = cycles - 16; edge < cycles; ++edge) final += errors[edge] / 16;
+        if (std::isnan(final)) throw std::runtime_error("channel " + std::to_string(index) + " has not settled after the run");
+        int last_out = -1;
+        for (int edge = 0; edge < cycles; ++edge)
+            if (std::isnan(errors[edge]) || std::abs(errors[edge] - final) > tolerance) last_out = edge;
+        if (last_out > cycles - 64) throw std::runtime_error("channel " + std::to_string(index) + " has not settled after the run");
+        const double time = (record.ref_edges[last_out + 1] - record.ref_edges[0]);
+        const std::string prefix = "settle_ch" + std::to_string(index) + "_";
+        figure(prefix + "us", time * 1e6);
+        figure(prefix + "error_ps", final * 1e12);
+        worst = std::max(worst, time);
+    }
+    figure("settle_us", worst * 1e6);
+}
+
+// Power-good at 10 ns into a cold loop, with the channel written at the first ref edge after it
+int lock(const LoopFit& fit, Options& options) {
+    const auto channels = channels_of(options);
+    const double limit = options.number("limit-us", 40) * 1e-6;
+    options.check_all_used();
+    const double pg_time = 10e-9;
+    double worst = 0;
+    bool all_locked = true;
+    for (int index : channels) {
+        auto controller = make_rtl_controller();
+        LoopSimulator simulator(fit, *controller);
+        RunOptions run;
+        run.ref_start = reference_period;
+        run.pg_time = pg_time;
+        run.stop = pg_time + limit;
+        run.stop_at_lock = true;
+        if (index != 3) run.writes.push_back(RegisterWrite{pg_time, 0, index | 1 << 2 | 1 << 4});
+        const RunRecord record = simulator.run(run);
+        const std::string prefix = "ch" + std::to_string(index) + "_";
+        figure(prefix + "locked", record.lock_time >= 0 ? 1 : 0);
+        figure(prefix + "cal_fail", record.cal_fail_time >= 0 ? 1 : 0);
+        figure(prefix + "band", record.last.band);
+        figure(prefix + "code", record.last.code);
+        if (!record.cycles.empty()) figure(prefix + "ring_ghz", record.cycles.back().ring_frequency / 1e9);
+        if (record.lock_time < 0) {
+            all_locked = false;
+            continue;
+        }
+        figure(prefix + "lock_us", (record.lock_time - pg_time) * 1e6);
+        worst = std::max(worst, record.lock_time - pg_time);
+    }
+    if (!all_locked) {
+        std::fprintf(stderr, "strobe_model: a channel did not lock within %.3g us of power-good\n", limit * 1e6);
+        return 1;
+    }
+    figure("lock_us", worst * 1e6);
+    return 0;
+}
+
+} // namespace
+
+int main(int count, char** words) {
+    try {
+        if (count < 3) throw UsageError("a fit file and a command are needed");
+        const LoopFit fit = read_fit(words[1]);
+        const std::string command = words[2];
+        Options options(count, words, 3);
+        if (command == "analysis") analysis(fit, options);
+        else if (command == "step") step(fit, options);
+        else if (command == "check") check(fit, options);
+        else if (command == "settle") settle(fit, options);
+        else if (command == "lock") return lock(fit, options);
+        else throw UsageError("unknown command " + command);
+        return 0;
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "strobe_model: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "strobe_model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,295 @@
+#include "simulator.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace strobe::model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+AnalogState combine(const AnalogState& x, const AnalogState& rate, double h) {
+    return AnalogState{x.v1 + h * rate.v1, x.v2 + h * rate.v2, x.vreg + h * rate.vreg, x.ring_phase + h * rate.ring_phase,
+                       x.ilfd_phase + h * rate.ilfd_phase};
+}
+
+bool own_phase(IlfdState state) { return state == IlfdState::below || state == IlfdState::free; }
+
+int bits(int value, int mask) { return value & mask; }
+
+} // namespace
+
+LoopSimulator::LoopSimulator(const LoopFit& fit, Controller& controller) : fit_(fit), controller_(controller) {}
+
+void LoopSimulator::preset(const AnalogState& state, int tspc_count) {
+    state_ = state;
+    tspc_count_ = tspc_count;
+    ilfd_count_ = 0;
+}
+
+// ANALOG STATE
+
+double LoopSimulator::pump_current() const {
+    if (!outputs_.pump_en) return 0;
+    const int code = bits(outputs_.icp, 0xf);
+    return (up_ ? fit_.pump_up[code] : 0.0) - (down_ ? fit_.pump_down[code] : 0.0);
+}
+
+double LoopSimulator::ilfd_own_frequency(const AnalogState& x) const {
+    const int band = bits(outputs_.band, 7), code = bits(outputs_.code, 7);
+    const double free = fit_.ilfd_frequency(band, code, x.vreg);
+    if (ilfd_ == IlfdState::free) return free;
+    const double half = 0.5 * fit_.ring_frequency(band, x.vreg);
+    return half + fit_.ilfd_below_pull * (free - half);
+}
+
+AnalogState LoopSimulator::rates(const AnalogState& x) const {
+    AnalogState rate;
+    const double current = pump_current() - fit_.filter_leak;
+    if (outputs_.hold) {
+        // R is shorted, so C1 and C2 move together towards the follower's VMID
+        rate.v2 = (fit_.vmid - x.v2) / fit_.precharge_tau + current / (fit_.c1() + fit_.c2());
+        rate.v1 = rate.v2;
+    } else {
+        const double through = (x.v2 - x.v1) / fit_.r();
+        rate.v1 = through / fit_.c1();
+        rate.v2 = (current - through) / fit_.c2();
+    }
+    rate.vreg = 2 * pi * fit_.reg_bandwidth * (vreg_target(fit_, x.v2, segments_) - x.vreg);
+    rate.ring_phase = fit_.ring_frequency(bits(outputs_.band, 7), x.vreg);
+    rate.ilfd_phase = own_phase(ilfd_) ? ilfd_own_frequency(x) : 0.0;
+    return rate;
+}
+
+AnalogState LoopSimulator::integrate(const AnalogState& x, double h) const {
+    const AnalogState k1 = rates(x);
+    const AnalogState k2 = rates(combine(x, k1, h / 2));
+    const AnalogState k3 = rates(combine(x, k2, h / 2));
+    const AnalogState k4 = rates(combine(x, k3, h));
+    AnalogState sum;
+    sum.v1 = k1.v1 + 2 * k2.v1 + 2 * k3.v1 + k4.v1;
+    sum.v2 = k1.v2 + 2 * k2.v2 + 2 * k3.v2 + k4.v2;
+    sum.vreg = k1.vreg + 2 * k2.vreg + 2 * k3.vreg + k4.vreg;
+    sum.ring_phase = k1.ring_phase + 2 * k2.ring_phase + 2 * k3.ring_phase + k4.ring_phase;
+    sum.ilfd_phase = k1.ilfd_phase + 2 * k2.ilfd_phase + 2 * k3.ilfd_phase + k4.ilfd_phase;
+    return combine(x, sum, h / 6);
+}
+
+// Time within a sub-step at which the phase reaches one cycle: Newton's method on the phase,
+// started from a straight line between the sub-step's ends.
+double LoopSimulator::crossing(const AnalogState& from, double h, double AnalogState::*phase) const {
+    const double start = from.*phase, end = integrate(from, h).*phase;
+    double guess = h * (1 - start) / (end - start);
+    for (int iteration = 0; iteration < 8; ++iteration) {
+        const AnalogState at = integrate(from, guess);
+        const double miss = at.*phase - 1;
+        if (std::abs(miss) < 1e-12) break;
+        const double rate = rates(at).*phase;
+        if (rate <= 0) break;
+        guess = std::clamp(guess - miss / rate, 0.0, h);
+    }
+    return guess;
+}
+
+// Advances the analog state to target, or to the first ring or ILFD edge before it, which is
+// then handled. Returns true when it stopped at an edge.
+bool LoopSimulator::advance(double target) {
+    while (now_ < target) {
+        update_ilfd();
+        const double h = std::min(options_.max_step, target - now_);
+        const AnalogState next = integrate(state_, h);
+        const bool ring = next.ring_phase >= 1;
+        const bool ilfd = own_phase(ilfd_) && next.ilfd_phase >= 1;
+        if (!ring && !ilfd) {
+            state_ = next;
+            now_ = (h == target - now_) ? target : now_ + h;
+            continue;
+        }
+        const double at_ring = ring ? crossing(state_, h, &AnalogState::ring_phase) : h;
+        const double at_ilfd = ilfd ? crossing(state_, h, &AnalogState::ilfd_phase) : h;
+        const bool ring_first = ring && (!ilfd || at_ring <= at_ilfd);
+        const double step = ring_first ? at_ring : at_ilfd;
+        state_ = integrate(state_, step);
+        now_ = std::min(target, now_ + step);
+        if (ring_first) {
+            state_.ring_phase = std::max(0.0, state_.ring_phase - 1);
+            ring_edge();
+        } else {
+            state_.ilfd_phase = std::max(0.0, state_.ilfd_phase - 1);
+            ilfd_edge();
+        }
+        return true;
+    }
+    return false;
+}
+
+// RING, ILFD AND TSPC
+
+// The ILFD's state follows the ring frequency at the present VREG. Its output phase carries
+// over when it moves between following the ring's edges and running on its own.
+void LoopSimulator::update_ilfd() {
+    const int band = bits(outputs_.band, 7), code = bits(outputs_.code, 7);
+    const double input = fit_.ring_frequency(band, state_.vreg);
+    const IlfdState next = ilfd_response(fit_, band, code, outputs_.inj_en, state_.vreg, input).state;
+    if (next == ilfd_) return;
+    if (own_phase(next) && !own_phase(ilfd_))
+        state_.ilfd_phase = ilfd_ == IlfdState::divide ? 0.5 * (ilfd_count_ + state_.ring_phase) : state_.ring_phase;
+    if (next == IlfdState::divide) ilfd_count_ = (own_phase(ilfd_) && state_.ilfd_phase >= 0.5) ? 1 : 0;
+    ilfd_ = next;
+}
+
+void LoopSimulator::ring_edge() {
+    ++record_.ring_edges;
+    update_ilfd();
+    if (ilfd_ == IlfdState::pass) {
+        ilfd_edge();
+    } else if (ilfd_ == IlfdState::divide && ++ilfd_count_ >= 2) {
+        ilfd_count_ = 0;
+        ilfd_edge();
+    }
+}
+
+void LoopSimulator::ilfd_edge() {
+    const int modulus = 5 + bits(outputs_.mod, 3);
+    ++tspc_count_;
+    if (tspc_count_ >= modulus) {
+        tspc_count_ = 0;
+        div_edge(true);
+    } else if (tspc_count_ == modulus / 2) {
+        div_edge(false);
+    }
+}
+
+// DETECTOR
+
+void LoopSimulator::div_edge(bool rising) {
+    if (rising) {
+        record_.div_edges.push_back(now_);
+        if (!resetting_) down_ = true;
+        detector_check();
+    }
+    inputs_.div_clk = rising;
+    evaluate();
+}
+
+// Both flip-flops set: the reset lands after the pulse width, and both currents flow until then.
+void LoopSimulator::detector_check() {
+    if (up_ && down_ && !resetting_) {
+        resetting_ = true;
+        queue_.push(now_ + fit_.pfd_reset, Kind::pfd_reset);
+    }
+}
+
+// CONTROLLER
+
+void LoopSimulator::evaluate() {
+    const ControlOutputs before = outputs_;
+    outputs_ = controller_.evaluate(inputs_, now_);
+    ++record_.events;
+    if (outputs_.hold && !before.hold) {
+        const double total = fit_.c1() + fit_.c2();
+        state_.v1 = state_.v2 = (fit_.c1() * state_.v1 + fit_.c2() * state_.v2) / total;
+    }
+    segments_ = 0;
+    for (int segment = 0; segment < segment_count; ++segment) segments_ += (outputs_.seg >> segment) & 1;
+    update_ilfd();
+    if (outputs_.lock && record_.lock_time < 0) {
+        record_.lock_time = now_;
+        if (options_.stop_at_lock) done_ = true;
+    }
+    if (outputs_.cal_fail && record_.cal_fail_time < 0) record_.cal_fail_time = now_;
+}
+
+// EVENTS
+
+double LoopSimulator::ref_time(long index) const {
+    const double nominal = options_.ref_start + static_cast<double>(index) * reference_period;
+    return nominal >= options_.step_time ? nominal + options_.step : nominal;
+}
+
+bool LoopSimulator::ref_missing(long index) const {
+    const double time = ref_time(index);
+    for (const auto& gap : options_.ref_gaps)
+        if (time >= gap.from && time < gap.until) return true;
+    return false;
+}
+
+// The detector's ref input lags the pin by the fitted offset, so the loop settles with div
+// that much after ref, as the transistors do.
+void LoopSimulator::schedule_ref() {
+    while (ref_missing(ref_index_)) ++ref_index_;
+    queue_.push(ref_time(ref_index_), Kind::ref_rise);
+    queue_.push(ref_time(ref_index_) + fit_.pump_offset, Kind::ref_detector);
+}
+
+void LoopSimulator::handle(Kind kind) {
+    switch (kind) {
+    case Kind::ref_rise:
+        inputs_.ref_clk = true;
+        record_.ref_edges.push_back(now_);
+        record_.cycles.push_back(CycleRecord{now_, state_.v2, state_.vreg, fit_.ring_frequency(bits(outputs_.band, 7), state_.vreg),
+                                             bits(outputs_.band, 7), bits(outputs_.code, 7), ilfd_});
+        evaluate();
+        ++ref_index_;
+        queue_.push(now_ + reference_period / 2, Kind::ref_fall);
+        schedule_ref();
+        break;
+    case Kind::ref_fall:
+        if (inputs_.reg_wr) {
+            inputs_.reg_wr = false;
+        } else if (next_write_ < options_.writes.size() && options_.writes[next_write_].time <= now_) {
+            inputs_.reg_wr = true;
+            inputs_.reg_addr = options_.writes[next_write_].address;
+            inputs_.reg_wdata = options_.writes[next_write_].data;
+            ++next_write_;
+        }
+        inputs_.ref_clk = false;
+        evaluate();
+        break;
+    case Kind::ref_detector:
+        if (!resetting_) up_ = true;
+        detector_check();
+        break;
+    case Kind::pfd_reset:
+        up_ = down_ = resetting_ = false;
+        break;
+    case Kind::power_good:
+        inputs_.pg = true;
+        evaluate();
+        break;
+    }
+}
+
+RunRecord LoopSimulator::run(const RunOptions& options) {
+    if (std::abs(fit_.pump_offset) >= reference_period / 2) throw std::invalid_argument("the pump offset exceeds half a period");
+    if (options.ref_start + fit_.pump_offset < now_) throw std::invalid_argument("ref starts before the run");
+    for (const auto& gap : options.ref_gaps)
+        if (!(gap.until > gap.from)) throw std::invalid_argument("a ref gap must end after it starts");
+    options_ = options;
+    record_ = RunRecord{};
+    queue_ = EventQueue<Kind>{};
+    up_ = down_ = resetting_ = done_ = false;
+    ref_index_ = 0;
+    next_write_ = 0;
+    inputs_ = ControlInputs{};
+
+    inputs_.pg = options.pg_time <= now_;
+    if (!inputs_.pg) queue_.push(options.pg_time, Kind::power_good);
+    evaluate();
+    schedule_ref();
+
+    while (!done_) {
+        const double target = queue_.empty() ? options.stop : std::min(options.stop, queue_.top().time);
+        if (advance(target)) continue;
+        if (queue_.empty() || queue_.top().time > options.stop) break;
+        const auto event = queue_.pop();
+        now_ = event.time;
+        handle(event.payload);
+    }
+    record_.last = outputs_;
+    return record_;
+}
+
+} // namespace strobe::model

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+set -euo pipefail
+model=$1
+cases=$2
+fit=$cases/model_fit_tt.txt
+failures=0
+
+expect() {
+    local name=$1 low=$2 high=$3 output=$4 value
+    value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' <<<"$output")
+    if [ -z "$value" ] || ! awk -v v="$value" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
+        echo "FAIL $name = '${value}' outside [$low, $high]"
+        failures=$((failures + 1))
+    fi
+}
+
+# expect_failure STATUS TEXT COMMAND...: the command must exit with STATUS and say TEXT on stderr
+expect_failure() {
+    local status=$1 text=$2 got=0 message
+    shift 2
+    message=$("$@" 2>&1 >/dev/null) || got=$?
+    if [ "$got" -ne "$status" ] || ! grep -q -- "$text" <<<"$message"; then
+        echo "FAIL '$*' gave status $got and '$message'"
+        failures=$((failures + 1))
+    fi
+}
+
+# FIGURES OF THE HAND-MADE FIT
+out=$("$model" "$fit" analysis)
+expect ch3_band 5 5 "$out"
+expect ch3_kvco_ghz_per_v 27.3 27.5 "$out"
+expect ch0_kvco_ghz_per_v 18.6 18.8 "$out"
+expect bw_min_mhz 9.7 9.9 "$out"
+expect bw_max_mhz 10.7 10.9 "$out"
+expect peaking_db 0.7 0.9 "$out"
+expect bw_min_mhz 14 16 "$("$model" "$fit" analysis --icp 12)"
+
+steps=$("$model" "$fit" step --cycles 50)
+[ "$(head -n 1 <<<"$steps")" = "time_s,phase_error_ps" ] || { echo "FAIL step header"; failures=$((failures + 1)); }
+expect rows 50 50 "rows = $(tail -n +2 <<<"$steps" | wc -l)"
+expect first_error -100.01 -99.99 "first_error = $(sed -n 2p <<<"$steps" | cut -d, -f2)"
+expect last_error -20 20 "last_error = $(tail -n 1 <<<"$steps" | cut -d, -f2)"
+
+out=$("$model" "$fit" check)
+expect check_first_event_ps -10.01 -9.99 "$out"
+expect check_worst_diff_pct 0 20 "$out"
+
+# BAD COMMAND LINES AND INPUTS
+expect_failure 2 "unknown command" "$model" "$fit" bandwidth
+expect_failure 2 "fit file and a command" "$model" "$fit"
+expect_failure 2 "unknown option" "$model" "$fit" analysis --icq 8
+expect_failure 2 "channel" "$model" "$fit" step --channel 4
+expect_failure 2 "icp" "$model" "$fit" analysis --icp 1,2
+expect_failure 1 "cannot open" "$model" "$cases/no_such_fit.txt" analysis
+if [ -z "${MODEL_WITH_RTL:-}" ]; then
+    expect_failure 1 "make model-rtl" "$model" "$fit" lock
+fi
+
+if [ "$failures" -ne 0 ]; then
+    echo "run_cli_tests: $failures failed"
+    exit 1
+fi
+echo "run_cli_tests: model command passed"

@@ -1,0 +1,121 @@
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "blocks.hpp"
+#include "check.hpp"
+#include "fit.hpp"
+
+using namespace strobe::model;
+using checks::check;
+using checks::near;
+using checks::throws;
+
+namespace {
+
+std::string good_text;
+std::string scratch;
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Writes text to the scratch folder and reads it as a fit file
+LoopFit from_text(const std::string& name, const std::string& text) {
+    const std::string path = scratch + "/" + name;
+    std::ofstream(path, std::ios::binary) << text;
+    return read_fit(path);
+}
+
+std::string replaced(const std::string& from, const std::string& to) {
+    const auto at = good_text.find(from);
+    if (at == std::string::npos) throw std::logic_error("the good fit has no " + from);
+    std::string text = good_text;
+    text.replace(at, from.size(), to);
+    return text;
+}
+
+std::string without_line(const std::string& key) {
+    const auto at = good_text.find("\n" + key + " =");
+    if (at == std::string::npos) throw std::logic_error("the good fit has no " + key);
+    const auto end = good_text.find('\n', at + 1);
+    return good_text.substr(0, at) + good_text.substr(end);
+}
+
+void good_file(const std::string& path) {
+    const LoopFit fit = read_fit(path);
+    check(fit.corner == "tt", "corner name");
+    near(fit.ring_frequency(0, 0.35) / 1e9, 2.369, 2e-4, "band 0 at the window bottom (GHz)");
+    near(fit.ring_frequency(7, 0.55) / 1e9, 10.915, 2e-4, "band 7 at the window top (GHz)");
+    near(fit.c1() * 1e12, 160, 1e-9, "C1 (pF)");
+    near(fit.r(), 1500, 1e-9, "R (ohm)");
+    near(fit.pump_up[8] * 1e6, 15.9086, 1e-6, "up current at code 8 (uA)");
+    near(fit.pfd_reset * 1e12, 24.5, 1e-9, "reset pulse (ps)");
+    near(fit.reg_bandwidth / 1e6, 594, 1e-9, "regulator pole (MHz)");
+    near(fit.reg_dropout * 1e3, 39, 1e-9, "dropout (mV)");
+
+    const OperatingPoint point = lock_point(fit, 3);
+    check(point.band == 5 && point.code == 3, "channel 3 keeps band 5, code 3");
+    near(point.vreg, 0.451, 1e-3, "channel 3 lock VREG (V)");
+    near(point.kvco / 1e9, 27.4, 0.05, "channel 3 Kvco (GHz/V)");
+    near(lock_point(fit, 0).kvco / 1e9, 18.7, 0.05, "channel 0 Kvco (GHz/V)");
+}
+
+// f = 2 + 3 (v - 0.4) + 5 (v - 0.4)^2 GHz
+void ring_curve() {
+    auto exact = [](double v) { return 1e9 * (2 + 3 * (v - 0.4) + 5 * (v - 0.4) * (v - 0.4)); };
+    const RingCurve curve({0.3, 0.35, 0.4, 0.45, 0.5}, {exact(0.3), exact(0.35), exact(0.4), exact(0.45), exact(0.5)});
+    near(curve.frequency(0.42) / 1e9, 2.062, 1e-9, "quadratic inside the points (GHz)");
+    near(curve.slope(0.45) / 1e9, 3.5, 1e-9, "slope at 0.45 V (GHz/V)");
+    near(curve.frequency(0.2) / 1e9, exact(0.3) / 1e9 - 2.0 * 0.1, 1e-9, "end tangent below the points (GHz)");
+    near(curve.frequency(0.6) / 1e9, exact(0.5) / 1e9 + 4.0 * 0.1, 1e-9, "end tangent above the points (GHz)");
+    near(curve.frequency(-1), 0, 0, "no negative frequency");
+    near(curve.vreg_for(exact(0.47)), 0.47, 1e-9, "inverse (V)");
+    throws<FitError>([] { RingCurve({0.3, 0.4, 0.5}, {2e9, 3e9, 2.5e9}); }, "falls", "a curve that falls is refused");
+}
+
+void broken_files() {
+    throws<FitError>([] { from_text("missing.txt", without_line("filter_c2_pf")); }, "filter_c2_pf", "missing key");
+    throws<FitError>([] { from_text("garbled.txt", replaced("reg_bandwidth_mhz = 594", "reg_bandwidth_mhz = 59x4")); },
+                     "reg_bandwidth_mhz", "garbled number");
+    throws<FitError>([] { from_text("garbled_list.txt", replaced("15.9086", "15.9O86")); }, "pump_up_ua", "garbled number in a list");
+    throws<FitError>([] { from_text("truncated_line.txt", good_text.substr(0, good_text.size() / 2)); }, "truncated",
+                     "file cut in the middle of a line");
+    const auto boundary = good_text.rfind('\n', good_text.size() / 2) + 1;
+    throws<FitError>([&] { from_text("truncated.txt", good_text.substr(0, boundary)); }, "missing key", "file cut at a line end");
+    throws<FitError>([] { from_text("empty.txt", ""); }, "empty", "empty file");
+    throws<FitError>([] { from_text("short.txt", replaced("0.4491 0.4499 0.4503", "0.4491 0.4499")); }, "reg_ceiling_v",
+                     "too few values");
+    throws<FitError>([] { from_text("order.txt", replaced("3.0298 4.1563", "4.1563 3.0298")); }, "ring_band3_ghz", "non-monotonic ring");
+    throws<FitError>([] { from_text("negative.txt", replaced("1.9829", "-1.9829")); }, "pump_down_ua", "negative current");
+    throws<FitError>([] { from_text("leak.txt", replaced("filter_leak_na = 0.12", "filter_leak_na = -0.12")); }, "filter_leak_na",
+                     "negative leakage");
+    throws<FitError>([] { from_text("unknown.txt", good_text + "filter_r3_ohm = 100\n"); }, "filter_r3_ohm", "unknown key");
+    throws<FitError>([] { from_text("twice.txt", good_text + "pfd_reset_ps = 25\n"); }, "pfd_reset_ps", "key given twice");
+    throws<FitError>([] { from_text("edges.txt", replaced("ilfd_band2_lock_high_frac = 1.2455", "ilfd_band2_lock_high_frac = 0.4")); },
+                     "ilfd_band2_lock_high_frac", "upper lock edge under the lower");
+    throws<FitError>([] { read_fit(scratch + "/no_such_fit.txt"); }, "cannot open", "missing file");
+}
+
+} // namespace
+
+int main(int count, char** words) {
+    if (count != 3) {
+        std::fprintf(stderr, "usage: test_fit CASES SCRATCH\n");
+        return 2;
+    }
+    const std::string path = std::string(words[1]) + "/model_fit_tt.txt";
+    scratch = words[2];
+    good_text = slurp(path);
+    if (good_text.empty()) {
+        std::fprintf(stderr, "test_fit: cannot read %s\n", path.c_str());
+        return 1;
+    }
+    good_file(path);
+    ring_curve();
+    broken_files();
+    return checks::summary("test_fit");
+}
