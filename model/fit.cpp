@@ -193,11 +193,10 @@ double RingCurve::vreg_for(double target) const {
 
 double LoopFit::ring_frequency(int band, double vreg) const { return ring.at(band).frequency(vreg); }
 
-// The ILFD sits on the same rail as the ring, so its free-running frequency is scaled by the
-// ring's own VREG dependence in the same band.
+// Every code of a band is taken to move with VREG as its code 4 does.
 double LoopFit::ilfd_frequency(int band, int code, double vreg) const {
-    const double at_table = ring.at(band).frequency(ilfd_vreg);
-    return ilfd_free.at(band).at(code) * ring.at(band).frequency(vreg) / at_table;
+    const double at_table = ilfd_track.at(band).frequency(ilfd_vreg);
+    return ilfd_free.at(band).at(code) * ilfd_track.at(band).frequency(vreg) / at_table;
 }
 
 LoopFit fit_from(const FitFile& file) {
@@ -241,6 +240,22 @@ LoopFit fit_from(const FitFile& file) {
         }
     }
 
+    // ILFD AGAINST VREG
+    for (int band = 0; band < band_count; ++band) {
+        const std::string key = band_key("ilfd_band", band, "_track_ghz");
+        auto frequency = file.numbers(key, grid.size());
+        for (double& value : frequency) {
+            if (value <= 0) fail(key, "a frequency must be positive");
+            value *= 1e9;
+        }
+        increasing(key, frequency);
+        try {
+            fit.ilfd_track[band] = RingCurve(grid, frequency);
+        } catch (const FitError& error) {
+            fail(key, error.what());
+        }
+    }
+
     // REGULATOR
     fit.reg_gain = positive("reg_gain_v_per_v");
     fit.reg_offset = file.number("reg_offset_mv") * 1e-3;
@@ -273,6 +288,8 @@ LoopFit fit_from(const FitFile& file) {
             fit.ilfd_lock_high[band][code] = high[code];
         }
     }
+    for (int band = 0; band < band_count; ++band)
+        if (fit.ilfd_track[band].frequency(fit.ilfd_vreg) <= 0) fail("ilfd_vreg_v", "lies where the ILFD does not run");
     fit.ilfd_below_pull = file.number("ilfd_below_pull_frac");
     if (fit.ilfd_below_pull < 0 || fit.ilfd_below_pull > 1) fail("ilfd_below_pull_frac", "must lie from 0 to 1");
 

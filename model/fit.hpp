@@ -75,6 +75,7 @@ struct LoopFit {
 
     double ilfd_vreg = 0;
     std::array<std::array<double, code_count>, band_count> ilfd_free{}, ilfd_lock_low{}, ilfd_lock_high{};
+    std::array<RingCurve, band_count> ilfd_track; // free-running code 4 against VREG, on the ring's points
     double ilfd_below_pull = 0;
 
     double pfd_reset = 0;

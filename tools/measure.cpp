@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "raw_file.hpp"
+#include "tone.hpp"
 #include "waveform.hpp"
 
 using namespace strobe;
@@ -18,6 +19,7 @@ const char* usage =
     "       measure freq RAW SIGNAL LEVEL FROM TO\n"
     "       measure duty RAW SIGNAL LEVEL FROM TO\n"
     "       measure average RAW SIGNAL FROM TO\n"
+    "       measure transfer RAW IN OUT FREQ FROM TO\n"
     "       measure edges RAW SIGNAL LEVEL rising|falling\n"
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
     "       measure sample RAW SIGNAL STEP\n"
@@ -95,6 +97,13 @@ int run(int count, char** words) {
     }
     if (command == "average" && count == 6) {
         print("average", average(time, plot[words[3]], number(words[4]), number(words[5])));
+        return 0;
+    }
+    if (command == "transfer" && count == 8) {
+        const Transfer found = transfer(time, plot[words[3]], plot[words[4]], number(words[5]), number(words[6]), number(words[7]));
+        print("gain", found.gain);
+        print("phase_deg", found.phase * 180 / 3.14159265358979323846);
+        print("pole_hz", found.pole);
         return 0;
     }
     if (command == "edges" && count == 6) {

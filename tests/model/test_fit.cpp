@@ -57,6 +57,9 @@ void good_file(const std::string& path) {
     near(fit.reg_bandwidth / 1e6, 594, 1e-9, "regulator pole (MHz)");
     near(fit.reg_dropout * 1e3, 39, 1e-9, "dropout (mV)");
 
+    near(fit.ilfd_frequency(5, 3, 0.5) / fit.ilfd_frequency(5, 3, 0.45), fit.ring_frequency(5, 0.5) / fit.ring_frequency(5, 0.45), 1e-9,
+         "an ILFD written to follow the ring moves with it");
+
     const OperatingPoint point = lock_point(fit, 3);
     check(point.band == 5 && point.code == 3, "channel 3 keeps band 5, code 3");
     near(point.vreg, 0.451, 1e-3, "channel 3 lock VREG (V)");
@@ -75,6 +78,17 @@ void ring_curve() {
     near(curve.frequency(-1), 0, 0, "no negative frequency");
     near(curve.vreg_for(exact(0.47)), 0.47, 1e-9, "inverse (V)");
     throws<FitError>([] { RingCurve({0.3, 0.4, 0.5}, {2e9, 3e9, 2.5e9}); }, "falls", "a curve that falls is refused");
+}
+
+// Band 5's code 4 written as 3.1863 (1 + 2.5 x + 4 x^2) GHz with x = VREG - 0.45 V, much flatter than the ring
+void ilfd_tracking() {
+    const std::string flatter = "ilfd_band5_track_ghz = 2.51718 2.81988 3.1863 3.61645 4.11033";
+    const LoopFit fit = from_text("flatter.txt", replaced("ilfd_band5_track_ghz = 1.8477 2.5093 3.1863 3.8787 4.5865", flatter));
+    near(fit.ilfd_frequency(5, 3, 0.45) / 1e9, 3.1120, 1e-6, "table value at the table's VREG (GHz)");
+    near(fit.ilfd_frequency(5, 3, 0.55) / fit.ilfd_frequency(5, 3, 0.45), 1.29, 1e-5, "code 3 moves as code 4 at 0.55 V");
+    near(fit.ilfd_frequency(5, 3, 0.35) / fit.ilfd_frequency(5, 3, 0.45), 0.79, 1e-5, "code 3 moves as code 4 at 0.35 V");
+    near(fit.ilfd_frequency(4, 3, 0.55) / fit.ilfd_frequency(4, 3, 0.45), fit.ring_frequency(4, 0.55) / fit.ring_frequency(4, 0.45), 1e-4,
+         "another band keeps its own curve");
 }
 
 void broken_files() {
@@ -97,6 +111,10 @@ void broken_files() {
     throws<FitError>([] { from_text("twice.txt", good_text + "pfd_reset_ps = 25\n"); }, "pfd_reset_ps", "key given twice");
     throws<FitError>([] { from_text("edges.txt", replaced("ilfd_band2_lock_high_frac = 1.2455", "ilfd_band2_lock_high_frac = 0.4")); },
                      "ilfd_band2_lock_high_frac", "upper lock edge under the lower");
+    throws<FitError>([] { from_text("no_track.txt", without_line("ilfd_band6_track_ghz")); }, "ilfd_band6_track_ghz",
+                     "missing ILFD curve");
+    throws<FitError>([] { from_text("track_order.txt", replaced("ilfd_band2_track_ghz = 1.3856 1.9083", "ilfd_band2_track_ghz = 1.9083 1.3856")); },
+                     "ilfd_band2_track_ghz", "ILFD curve that does not rise");
     throws<FitError>([] { read_fit(scratch + "/no_such_fit.txt"); }, "cannot open", "missing file");
 }
 
@@ -116,6 +134,7 @@ int main(int count, char** words) {
     }
     good_file(path);
     ring_curve();
+    ilfd_tracking();
     broken_files();
     return checks::summary("test_fit");
 }
