@@ -267,7 +267,7 @@ void settle(const LoopFit& fit, Options& options) {
     figure("settle_us", worst * 1e6);
 }
 
-// Power-good at 10 ns into a cold loop, with the channel written once the register block is out of reset
+// Power-good at 10 ns into a cold loop, with the channel written at the first ref edge after it
 int lock(const LoopFit& fit, Options& options) {
     const auto channels = channels_of(options);
     const double limit = options.number("limit-us", 40) * 1e-6;
@@ -283,8 +283,7 @@ int lock(const LoopFit& fit, Options& options) {
         run.pg_time = pg_time;
         run.stop = pg_time + limit;
         run.stop_at_lock = true;
-        // The register block leaves reset two ref edges after pg, so a write presented any sooner is lost.
-        if (index != 3) run.writes.push_back(RegisterWrite{pg_time + 3 * reference_period, 0, index | 1 << 2 | 1 << 4});
+        if (index != 3) run.writes.push_back(RegisterWrite{pg_time, 0, index | 1 << 2 | 1 << 4});
         const RunRecord record = simulator.run(run);
         const std::string prefix = "ch" + std::to_string(index) + "_";
         figure(prefix + "locked", record.lock_time >= 0 ? 1 : 0);
