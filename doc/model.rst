@@ -29,8 +29,8 @@ All quantities are in SI units inside the model. The fit file's keys are listed 
        one, two or three segments at the soft-start bench's VREG for that count, with all four at
        the supply less the dropout, and at zero with none.
    * - ILFD
-     - The free-running frequency of every band and code is measured at one VREG and scaled by the
-       ring's own VREG dependence in the same band. With r the input frequency over twice the
+     - The free-running frequency of every band and code is measured on one rail, and every code of
+       a band moves with VREG as the band's code 4 was measured to move. With r the input frequency over twice the
        free-running one, the ILFD divides by two for r between the code's lock edges, passes the
        ring clock through above the upper edge, and below the lower edge runs at half the input
        plus a fitted share of the way to its free-running frequency. With inj_en low it runs free.
@@ -171,13 +171,13 @@ Every error names the key (and the line, where there is one).
      - VREG per VCTRL
    * - ``reg_offset_mv``
      - 1
-     - VREG less VCTRL
+     - VREG at zero VCTRL on the fitted line
    * - ``reg_bandwidth_mhz``
      - 1
-     - closed-loop bandwidth of VREG from VCTRL
+     - single pole of VREG from VCTRL
    * - ``reg_ceiling_v``
      - 3
-     - VREG with one, two and three segments on, VCTRL at VMID, against the ring's load
+     - VREG with one, two and three segments on, VCTRL held, against the ring's load
    * - ``reg_dropout_mv``
      - 1
      - dropout with all four segments at full ring current
@@ -187,6 +187,9 @@ Every error names the key (and the line, where there is one).
    * - ``ilfd_bandB_free_ghz``
      - 8
      - free-running output of codes 0 to 7 in band B, rising
+   * - ``ilfd_bandB_track_ghz``
+     - as many as ``ring_vreg_v``
+     - free-running output of code 4 in band B at the ring's VREG values, rising
    * - ``ilfd_bandB_lock_low_frac``, ``ilfd_bandB_lock_high_frac``
      - 8 each
      - lock edges of codes 0 to 7, as input frequency over twice the free-running output
@@ -211,10 +214,10 @@ Every error names the key (and the line, where there is one).
      - leakage drawn from VCTRL, not negative
    * - ``filter_vmid_v``
      - 1
-     - VMID
+     - VCTRL held by the VMID follower
    * - ``filter_precharge_tau_ns``
      - 1
-     - time constant of VCTRL towards VMID in hold
+     - time constant of VCTRL towards its held level in hold
 
 ``tests/cases/model_fit_tt.txt`` is a hand-made tt fit, typed in from the block figures of the
 datasheet and one soft-start run of the regulator bench. It is not the model bench's output. Where

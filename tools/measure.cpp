@@ -2,10 +2,13 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "loop_fit.hpp"
 #include "raw_file.hpp"
 #include "tone.hpp"
 #include "waveform.hpp"
@@ -20,6 +23,7 @@ const char* usage =
     "       measure duty RAW SIGNAL LEVEL FROM TO\n"
     "       measure average RAW SIGNAL FROM TO\n"
     "       measure transfer RAW IN OUT FREQ FROM TO\n"
+    "       measure loop-fit TABLE FIT [provisional]\n"
     "       measure edges RAW SIGNAL LEVEL rising|falling\n"
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
     "       measure sample RAW SIGNAL STEP\n"
@@ -67,6 +71,21 @@ int run(int count, char** words) {
             }
         }
         if (found == 0) throw MeasureError("no node under the given prefixes");
+        return 0;
+    }
+
+    // The model's fit from the model bench's table of block figures
+    if (command == "loop-fit" && (count == 4 || (count == 5 && std::string(words[4]) == "provisional"))) {
+        std::ifstream in(words[2], std::ios::binary);
+        if (!in) throw MeasureError(std::string(words[2]) + ": cannot open the table");
+        std::ostringstream text;
+        const LoopFitFigures found = write_loop_fit(read_loop_records(in, words[2]), text, count == 5);
+        std::ofstream out(words[3], std::ios::binary);
+        if (!(out << text.str()) || !out.flush()) throw MeasureError(std::string(words[3]) + ": cannot write the fit");
+        print("static_error_ps", found.static_error * 1e12);
+        print("reg_pole_mhz", found.pole / 1e6);
+        print("reg_gain_v_per_v", found.gain);
+        print("reg_offset_mv", found.offset * 1e3);
         return 0;
     }
 

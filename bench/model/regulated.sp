@@ -7,19 +7,19 @@ regulator, ring and ILFD from VCTRL, as the loop holds them
 .include @KIT@
 
 .param b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 injection=0
-.param v1={vmid_nom} v2={vmid_nom} v3={vmid_nom} v4={vmid_nom} v5={vmid_nom} v6={vmid_nom} dwell=3n
+.param v1={vmid_nom} v2={vmid_nom} v3={vmid_nom} v4={vmid_nom} v5={vmid_nom} v6={vmid_nom} first=4.5n dwell=3n
 .param tone=0 ftone=200meg
 .param sweep=0 lead=1n seg=2n
-.param soft=0 on0=0.5n on1=6.5n on2=12.5n on3=18.5n
+.param soft=0 on0=0.5n on1=5n on2=9.5n on3=14n
 .param edge=20p
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * CONTROL VOLTAGE
-* Steps of one dwell each, plus an optional tone, through the source impedance of a logic output
-Vsteps steps 0 pwl(0 {v1} {dwell} {v1} {dwell+edge} {v2} {2*dwell} {v2} {2*dwell+edge} {v3} {3*dwell} {v3}
-+ {3*dwell+edge} {v4} {4*dwell} {v4} {4*dwell+edge} {v5} {5*dwell} {v5} {5*dwell+edge} {v6})
+* The first level holds for the start-up, each later one for a dwell, and a tone can ride on them.
+Vsteps steps 0 pwl(0 {v1} {first} {v1} {first+edge} {v2} {first+dwell} {v2} {first+dwell+edge} {v3} {first+2*dwell} {v3}
++ {first+2*dwell+edge} {v4} {first+3*dwell} {v4} {first+3*dwell+edge} {v5} {first+4*dwell} {v5} {first+4*dwell+edge} {v6})
 Vtone vctrl_source steps sin(0 {tone} {ftone})
 Rvctrl vctrl_source vctrl 1k
 

@@ -11,7 +11,7 @@ model_rtl=$root/build/model/rtl/strobe_model_rtl
 for program in "$tools/measure" "$model" "$model_rtl"; do
     [ -x "$program" ] || die "missing $program; run make tools model model-rtl first"
 done
-kit_cells INVx2_ASAP7_75t_R
+kit_cells INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 table=$run_dir/measured.txt
 fit=$run_dir/fit.txt
 : >"$table"
@@ -27,6 +27,7 @@ cscale=$(header_param cscale)
 [ -n "$vlo" ] && [ -n "$vhi" ] || die "no control window in ip/strobe_window.inc"
 [ -n "$vdd" ] && [ -n "$rscale" ] && [ -n "$cscale" ] || die "the corner header sets no vdd, rscale or cscale"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+echo "corner $corner $rscale $cscale $vdd" >>"$table"
 period=2.5e-9
 pump_code=8 # ICP reset value, the code every channel runs unless a register is written
 calc() { awk "BEGIN { print $* }"; }
@@ -41,7 +42,6 @@ mean() {
     "$tools/measure" average "$1" "$2" "$3" "$4" | figure_of average || die "no average of $2 in $1 from $3 to $4"
 }
 record() { echo "$*" >>"$table"; }
-recorded() { awk -v kind="$1" '$1 == kind { $1 = ""; print substr($0, 2) }' "$table"; }
 
 bits() {
     local prefix=$1 value=$2 count=${3:-3} bit
@@ -68,15 +68,19 @@ runs_file=$run_dir/filter.runs
 fill_deck "$here/filter.sp" "$run_dir/filter.sp"
 run_deck filter
 held=$(mean "$run_dir/precharge.raw" vctrl 380e-9 400e-9)
-# The precharge is taken as exponential with the time to come within 5 mV of the held level.
+# The model takes the precharge as exponential, with the time to come within 5 mV of the level.
 within=$("$tools/measure" edges "$run_dir/precharge.raw" vctrl "$(calc "$held - 0.005")" rising | head -n 1)
 [ -n "$within" ] || die "VCTRL never came within 5 mV of its held level"
-record filter "$(mean "$run_dir/leakage.raw" "i(vforce)" 1e-9 2e-9)" "$held" "$(calc "($within - 1e-9) / log($held / 0.005)")"
+record held "$held"
+record precharge 1e-9 "$within"
+record leakage "$(mean "$run_dir/leakage.raw" "i(vforce)" 1e-9 2e-9)"
 
 # RING AND REGULATOR
 # Five VCTRL steps across the window in every band, the ILFD at code 4 with injection off beside
 # it. Band 7 takes a sixth step with VCTRL at the supply, where VREG is the supply less the
-# dropout at the ring's heaviest load.
+# dropout at the ring's heaviest load. The first step is the longest, because at ss the ILFD runs
+# near 0.9 GHz at the window's foot.
+first=4.5e-9
 dwell=3e-9
 settle=1.2e-9
 read -r -a vctrl_points <<<"$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')"
@@ -86,41 +90,44 @@ for band in 0 1 2 3 4 5 6 7; do
     steps=5
     top=${vctrl_points[4]}
     [ "$band" = 7 ] && { steps=6; top=$vdd; }
-    transient "sweep_b$band" "$(calc "$steps * $dwell")" 2p "$regulated_vectors" "$(bits b "$band")" "$(bits c 4)" \
+    transient "sweep_b$band" "$(calc "$first + ($steps - 1) * $dwell")" 2p "$regulated_vectors" "$(bits b "$band")" "$(bits c 4)" \
         "alterparam v1=${vctrl_points[0]}" "alterparam v2=${vctrl_points[1]}" "alterparam v3=${vctrl_points[2]}" \
-        "alterparam v4=${vctrl_points[3]}" "alterparam v5=${vctrl_points[4]}" "alterparam v6=$top" "alterparam dwell=$dwell" >>"$runs_file"
+        "alterparam v4=${vctrl_points[3]}" "alterparam v5=${vctrl_points[4]}" "alterparam v6=$top" \
+        "alterparam first=$first" "alterparam dwell=$dwell" >>"$runs_file"
 done
 fill_deck "$here/regulated.sp" "$run_dir/sweep.sp"
 run_deck sweep
 for band in 0 1 2 3 4 5 6 7; do
     raw=$run_dir/sweep_b$band.raw
     for point in 1 2 3 4 5; do
-        from=$(calc "($point - 1) * $dwell + $settle")
-        to=$(calc "$point * $dwell")
+        to=$(calc "$first + ($point - 1) * $dwell")
+        from=$(calc "$to - $dwell + $settle")
+        [ "$point" = 1 ] && from=$(calc "$first - 3e-9")
         record sweep "$band" "$(mean "$raw" vctrl "$from" "$to")" "$(mean "$raw" vreg "$from" "$to")" \
             "$(frequency "$raw" ring_out "$from" "$to")" "$(frequency "$raw" ilfd_out "$from" "$to")"
     done
 done
-record dropout "$(calc "$vdd - $(mean "$run_dir/sweep_b7.raw" vreg "$(calc "5 * $dwell + $settle")" "$(calc "6 * $dwell")")")"
+record dropout "$(mean "$run_dir/sweep_b7.raw" vreg "$(calc "$first + 4 * $dwell + $settle")" "$(calc "$first + 5 * $dwell")")"
 
 # ILFD FREE-RUNNING
-# Every code in turn with VCTRL held and injection off. Each code holds 0.4 ns of settling and
-# four periods of code 0, which runs near 0.8 times code 4.
+# Every code in turn with injection off, on a rail at the held VCTRL level. Each code holds
+# 0.3 ns of settling and three periods of code 0, which runs near 0.85 times code 4. A free
+# period is measured, not a phase, so 4 ps steps serve.
 lead=1e-9
-code_settle=0.4e-9
+code_settle=0.3e-9
 runs_file=$run_dir/codes.runs
 : >"$runs_file"
 : >"$run_dir/codes.seg"
 for band in 0 1 2 3 4 5 6 7; do
     middle=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $6 }' "$table")
-    seg=$(calc "$code_settle + 5 / $middle")
+    seg=$(calc "$code_settle + 3.5 / $middle")
     echo "$band $seg" >>"$run_dir/codes.seg"
-    transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 2p "$regulated_vectors" "$(bits b "$band")" "alterparam sweep=1" \
-        "alterparam v1=$held" "alterparam v2=$held" "alterparam v3=$held" "alterparam v4=$held" "alterparam v5=$held" \
-        "alterparam v6=$held" "alterparam lead=$lead" "alterparam seg=$seg" >>"$runs_file"
+    transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "v(ilfd_out)" "$(bits b "$band")" "alterparam sweep=1" \
+        "alterparam drive=0" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" "alterparam seg=$seg" >>"$runs_file"
 done
-fill_deck "$here/regulated.sp" "$run_dir/codes.sp"
+fill_deck "$here/ilfd.sp" "$run_dir/codes.sp"
 run_deck codes
+record rail "$held"
 while read -r band seg; do
     raw=$run_dir/codes_b$band.raw
     for code in 0 1 2 3 4 5 6 7; do
@@ -132,13 +139,14 @@ done <"$run_dir/codes.seg"
 # The segments come on one at a time in band 0 and code 0 with VCTRL held, as after reset. Each
 # ceiling is VREG over the last 2 ns before the next segment.
 runs_file=$run_dir/softstart.runs
-transient softstart 24.5n 2p "$regulated_vectors" "$(bits b 0)" "$(bits c 0)" "alterparam soft=1" \
+transient softstart 18.5n 2p "$regulated_vectors" "$(bits b 0)" "$(bits c 0)" "alterparam soft=1" \
+    "alterparam on0=0.5n" "alterparam on1=5n" "alterparam on2=9.5n" "alterparam on3=14n" \
     "alterparam v1=$held" "alterparam v2=$held" "alterparam v3=$held" "alterparam v4=$held" "alterparam v5=$held" \
     "alterparam v6=$held" >"$runs_file"
 fill_deck "$here/regulated.sp" "$run_dir/softstart.sp"
 run_deck softstart
-record ceiling "$(mean "$run_dir/softstart.raw" vreg 4.5e-9 6.5e-9)" "$(mean "$run_dir/softstart.raw" vreg 10.5e-9 12.5e-9)" \
-    "$(mean "$run_dir/softstart.raw" vreg 16.5e-9 18.5e-9)"
+record ceiling "$(mean "$run_dir/softstart.raw" vreg 3e-9 5e-9)" "$(mean "$run_dir/softstart.raw" vreg 7.5e-9 9.5e-9)" \
+    "$(mean "$run_dir/softstart.raw" vreg 12e-9 14e-9)"
 
 # PUMP CURRENTS
 # Code 0 turns every unit off, so its current is zero by construction and is not run.
@@ -149,11 +157,10 @@ for code in $(seq 1 15); do
 done
 fill_deck "$here/pump.sp" "$run_dir/pump.sp"
 run_deck pump
-record pump 0 0 0
 for code in $(seq 1 15); do
     raw=$run_dir/pump_c$code.raw
-    idle=$(mean "$raw" "i(vsense)" 20e-12 90e-12)
-    record pump "$code" "$(calc "$(mean "$raw" "i(vsense)" 250e-12 450e-12) - $idle")" "$(calc "$idle - $(mean "$raw" "i(vsense)" 850e-12 1050e-12)")"
+    record pump "$code" "$(mean "$raw" "i(vsense)" 20e-12 90e-12)" "$(mean "$raw" "i(vsense)" 250e-12 450e-12)" \
+        "$(mean "$raw" "i(vsense)" 850e-12 1050e-12)"
 done
 
 # DETECTOR RESET
@@ -164,7 +171,7 @@ fill_deck "$here/detector.sp" "$run_dir/reset.sp"
 run_deck reset
 up_duty=$("$tools/measure" duty "$run_dir/reset.raw" up "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no up pulses in the reset run"
 down_duty=$("$tools/measure" duty "$run_dir/reset.raw" dn "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no down pulses in the reset run"
-record reset "$(calc "($up_duty + $down_duty) / 2 * $period")"
+record reset "$up_duty" "$down_duty"
 
 # FILTER VALUES
 # R, C1 and C2 as drawn, before the corner's scale
@@ -190,70 +197,12 @@ filter_value() {
 }
 record values "$(filter_value Rzero)" "$(filter_value C1)" "$(filter_value C2)"
 
-# FIT FILE
-# The ring points are placed at the VREG that the fitted regulator gives for the window's VCTRL
-# points, so a ring's own pull on the regulator stays in its curve and f(VCTRL) is exact there.
-write_fit() {
-    local out=$1 pole=$2 offset=$3 note=$4
-    awk -v corner="$corner" -v rscale="$rscale" -v cscale="$cscale" -v vdd="$vdd" -v pole="$pole" -v offset="$offset" \
-        -v note="$note" '
-    $1 == "sweep" { n[$2]++; vctrl[$2, n[$2]] = $3; vreg[$2, n[$2]] = $4; ring[$2, n[$2]] = $5; track[$2, n[$2]] = $6
-                    sx += $3; sy += $4; sxx += $3 * $3; sxy += $3 * $4; count++ }
-    $1 == "dropout" { dropout = $2 }
-    $1 == "free" { free[$2, $3] = $4 }
-    $1 == "ceiling" { ceiling = sprintf("%.4f %.4f %.4f", $2, $3, $4) }
-    $1 == "pump" { up[$2] = $3; down[$2] = $4 }
-    $1 == "reset" { reset = $2 }
-    $1 == "filter" { leak = -$2; held = $3; tau = $4 }
-    $1 == "values" { r = $2; c1 = $3; c2 = $4 }
-    $1 == "lock" { low[$2] = $3; high[$2] = $4 }
-    $1 == "below" { pull = $2 }
-    function row(key, values) { printf "%s = %s\n", key, values }
-    END {
-        gain = (count * sxy - sx * sy) / (count * sxx - sx * sx)
-        intercept = (sy - gain * sx) / count
-        print "# Loop model fit at " corner ", from the block runs of bench/model/run.sh."
-        if (note != "") print "# " note
-        print "\n# CORNER"
-        row("corner", corner); row("rscale", rscale); row("cscale", cscale); row("vdd_v", vdd)
-
-        print "\n# RING"
-        line = ""; for (i = 1; i <= 5; i++) line = line sprintf(" %.5f", gain * vctrl[0, i] + intercept); row("ring_vreg_v", substr(line, 2))
-        for (b = 0; b < 8; b++) { line = ""; for (i = 1; i <= 5; i++) line = line sprintf(" %.5f", ring[b, i] / 1e9); row("ring_band" b "_ghz", substr(line, 2)) }
-
-        print "\n# REGULATOR"
-        row("reg_gain_v_per_v", sprintf("%.5f", gain)); row("reg_offset_mv", sprintf("%.3f", 1e3 * intercept))
-        row("reg_bandwidth_mhz", sprintf("%.1f", pole / 1e6)); row("reg_ceiling_v", ceiling); row("reg_dropout_mv", sprintf("%.2f", 1e3 * dropout))
-
-        print "\n# ILFD"
-        row("ilfd_vreg_v", sprintf("%.5f", gain * held + intercept))
-        for (b = 0; b < 8; b++) {
-            line = ""; for (c = 0; c < 8; c++) line = line sprintf(" %.5f", free[b, c] / 1e9); row("ilfd_band" b "_free_ghz", substr(line, 2))
-            line = ""; for (i = 1; i <= 5; i++) line = line sprintf(" %.5f", track[b, i] / 1e9); row("ilfd_band" b "_track_ghz", substr(line, 2))
-            line = ""; for (c = 0; c < 8; c++) line = line sprintf(" %.4f", low[b]); row("ilfd_band" b "_lock_low_frac", substr(line, 2))
-            line = ""; for (c = 0; c < 8; c++) line = line sprintf(" %.4f", high[b]); row("ilfd_band" b "_lock_high_frac", substr(line, 2))
-        }
-        row("ilfd_below_pull_frac", sprintf("%.4f", pull))
-
-        print "\n# DETECTOR AND PUMP"
-        row("pfd_reset_ps", sprintf("%.3f", 1e12 * reset))
-        line = ""; for (c = 0; c < 16; c++) line = line sprintf(" %.4f", 1e6 * up[c]); row("pump_up_ua", substr(line, 2))
-        line = ""; for (c = 0; c < 16; c++) line = line sprintf(" %.4f", 1e6 * down[c]); row("pump_down_ua", substr(line, 2))
-        row("pump_offset_ps", sprintf("%.3f", 1e12 * offset))
-
-        print "\n# FILTER"
-        row("filter_r_ohm", sprintf("%.6g", r)); row("filter_c1_pf", sprintf("%.6g", 1e12 * c1)); row("filter_c2_pf", sprintf("%.6g", 1e12 * c2))
-        row("filter_leak_na", sprintf("%.4f", 1e9 * leak)); row("filter_vmid_v", sprintf("%.5f", held))
-        row("filter_precharge_tau_ns", sprintf("%.3f", 1e9 * tau))
-    }' "$table" >"$out"
-}
-
-model_figure() { awk -v key="$1" '$1 == key { print $3; found = 1 } END { exit !found }' "$2" || die "the model printed no $1 in $2"; }
+model_figure() { figure_of "$1" <"$2" || die "the model printed no $1 in $2"; }
 
 # LOCK POINT OF THE 6.4 GHZ CHANNEL
 # The regulator's pole and the detector's offset are measured where the model puts this channel's
 # lock, so the fit is first written without them.
-write_fit "$run_dir/provisional.txt" 1e9 0 "Provisional: the regulator pole and the detector offset are not measured yet."
+"$tools/measure" loop-fit "$table" "$run_dir/provisional.txt" provisional >/dev/null || die "no provisional fit from $table"
 "$model" "$run_dir/provisional.txt" analysis >"$run_dir/provisional.out" || die "the model cannot place the lock points, see $run_dir/provisional.out"
 lock_band=$(model_figure ch3_band "$run_dir/provisional.out")
 lock_code=$(model_figure ch3_code "$run_dir/provisional.out")
@@ -269,8 +218,9 @@ transient tone 22n 2p "$regulated_vectors" "$(bits b "$lock_band")" "$(bits c "$
     "alterparam v5=$lock_vctrl" "alterparam v6=$lock_vctrl" "alterparam tone=5m" "alterparam ftone=$tone_frequency" >"$runs_file"
 fill_deck "$here/regulated.sp" "$run_dir/tone.sp"
 run_deck tone
-pole=$("$tools/measure" transfer "$run_dir/tone.raw" vctrl vreg "$tone_frequency" 2e-9 22e-9 | figure_of pole_hz) \
+"$tools/measure" transfer "$run_dir/tone.raw" vctrl vreg "$tone_frequency" 2e-9 22e-9 >"$run_dir/tone.out" \
     || die "no single pole from the tone run"
+record pole "$(figure_of pole_hz <"$run_dir/tone.out")"
 
 # DETECTOR OFFSET
 # Net charge of one cycle at 20 ps either side of zero, at the lock point with the channel's pump
@@ -282,22 +232,12 @@ runs_file=$run_dir/offset.runs
 } >"$runs_file"
 fill_deck "$here/detector.sp" "$run_dir/offset.sp"
 run_deck offset
-charge() {
-    local raw=$run_dir/$1.raw idle
-    idle=$(mean "$raw" "i(vsense)" 60e-12 160e-12)
-    calc "$(mean "$raw" "i(vsense)" 160e-12 450e-12) * 290e-12 + $idle * ($period - 290e-12)"
-}
-lag_charge=$(charge lag)
-lead_charge=$(charge lead)
-spe=$(calc "-20e-12 - $lag_charge * 40e-12 / ($lead_charge - $lag_charge)")
-
-# The model settles at offset - t_reset (Iup - Idn) / Idn + T I_leak / Idn, which must equal it.
-offset=$(awk -v spe="$spe" -v code="$pump_code" -v period="$period" '
-    $1 == "pump" && $2 == code { up = $3; down = $4 }
-    $1 == "reset" { reset = $2 }
-    $1 == "filter" { leak = -$2 }
-    END { print spe + reset * (up - down) / down - period * leak / down }' "$table")
-write_fit "$fit" "$pole" "$offset" ""
+for side in lag lead; do
+    raw=$run_dir/$side.raw
+    record charge "$pump_code" "$([ "$side" = lag ] && echo -20e-12 || echo 20e-12)" "$(mean "$raw" "i(vsense)" 60e-12 160e-12)" \
+        "$(mean "$raw" "i(vsense)" 160e-12 450e-12)" 290e-12
+done
+"$tools/measure" loop-fit "$table" "$fit" >"$run_dir/fit.out" || die "no fit from $table"
 
 # MODEL
 "$model" "$fit" analysis >"$run_dir/analysis.out" || die "the model's analysis failed, see $run_dir/analysis.out"
@@ -316,6 +256,6 @@ echo "bw_max_mhz = $(model_figure bw_max_mhz "$run_dir/analysis.out")"
 echo "peaking_db = $(model_figure peaking_db "$run_dir/analysis.out")"
 echo "lock_us = $(model_figure lock_us "$run_dir/lock.out")"
 echo "check_diff_pct = $(model_figure check_worst_diff_pct "$run_dir/check.out")"
-echo "static_error_ps = $(calc "$spe * 1e12")"
-echo "reg_pole_mhz = $(calc "$pole / 1e6")"
+echo "static_error_ps = $(figure_of static_error_ps <"$run_dir/fit.out")"
+echo "reg_pole_mhz = $(figure_of reg_pole_mhz <"$run_dir/fit.out")"
 bench_totals
