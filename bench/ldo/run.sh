@@ -3,30 +3,130 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 # bench_setup's kit-cell scan returns nonzero for cells that use no kit cell, so errexit is
 # held off for that call only; its own checks still exit through die.
-bench_setup ldo strobe_ldo strobe_bias || die "set-up failed"
+bench_setup ldo strobe_ldo strobe_bias INVx2_ASAP7_75t_R || die "set-up failed"
 here=$root/bench/ldo
-# the kit inverter that drives the digital pins, unless the cells already carry it
-if grep -q '^\.subckt INVx2_ASAP7_75t_R ' "$cells"; then
-    echo "* INVx2_ASAP7_75t_R is in the cell netlist" >"$run_dir/kit.sp"
-else
-    bash "$root/bench/lib/kitcells.sh" INVx2_ASAP7_75t_R >"$run_dir/kit.sp"
-fi
+kit_cells INVx2_ASAP7_75t_R
 
-# One deck: fill in the corner's files, run, and fail on any error or failed measure.
-simulate() {
-    local name=$1
-    sed -e "s|@HEADER@|$header|" -e "s|@CELLS@|$cells|" -e "s|@KIT@|$run_dir/kit.sp|" -e "s|@ROOT@|$root|" \
-        "$here/$name.sp" >"$run_dir/$name.sp"
-    (cd "$run_dir" && /usr/bin/time -f %U -o "$name.cpu" ngspice -b "$name.sp" >"$name.log" 2>&1) \
-        || die "ngspice failed on $name, see $run_dir/$name.log"
-    if grep -Eiq '^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector' "$run_dir/$name.log"; then
-        die "$name did not run cleanly, see $run_dir/$name.log"
-    fi
-    grep -E '^[a-z_0-9]+ = ' "$run_dir/$name.log"
-    echo "${name}_cpu_s = $(cat "$run_dir/$name.cpu")"
+# CONTROL WINDOW
+window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
+vlo=$(window vctrl_lo)
+vmid=$(window vmid_nom)
+vhi=$(window vctrl_hi)
+[ -n "$vlo" ] && [ -n "$vmid" ] && [ -n "$vhi" ] || die "no control window in ip/strobe_window.inc"
+
+# RING LOAD
+# The ring's current from VREG at the window ends and at VMID (make bench-ring). It moves by under
+# 3% over the eight bands, so each point is loaded 10% below and above it.
+case $corner in
+    tt) ring_ma=(1.48 3.37 5.88) ;;
+    ss) ring_ma=(1.33 2.67 4.42) ;;
+    ff) ring_ma=(1.80 4.57 8.18) ;;
+    *) die "no ring current for corner $corner" ;;
+esac
+points=()
+index=0
+for vctrl in "$vlo" "$vmid" "$vhi"; do
+    for share in 0.9 1.1; do
+        points+=("$vctrl $(awk -v i="${ring_ma[$index]}" -v k="$share" 'BEGIN { printf "%.4gm", i * k }')")
+    done
+    index=$((index + 1))
+done
+loop_point="$vmid ${ring_ma[1]}m"
+full_load=$(awk -v i="${ring_ma[2]}" 'BEGIN { printf "%.4gm", 1.1 * i }')
+
+# RUNS
+# One block of control lines a point, from a template in which VC and LOAD stand for the point.
+write_runs() {
+    local template=$1 point
+    shift
+    : >"$run_dir/runs.txt"
+    for point in "$@"; do
+        set -- $point
+        sed -e "s|VC|$1|g" -e "s|LOAD|$2|g" "$here/$template" >>"$run_dir/runs.txt"
+    done
+    runs_file=$run_dir/runs.txt
 }
 
-for deck in ${LDO_DECKS:-static loop closed step softstart}; do
-    simulate "$deck"
+simulate() {
+    local name=$1 template=$2
+    shift 2
+    write_runs "$template" "$@"
+    fill_deck "$here/$name.sp" "$run_dir/$name.sp" -e "s|@FULL@|$full_load|g"
+    runs_file=
+    run_deck "$name"
+    grep -q '^point ' "$run_dir/$name.log" || die "$name printed no point, see $run_dir/$name.log"
+    [ "$(grep -c '^point ' "$run_dir/$name.log")" -eq $# ] || die "$name printed too few points, see $run_dir/$name.log"
+}
+
+# The figures a deck echoed; measure results, which ngspice prints with wide spacing, stay out
+figures_of() { grep -E '^[a-z_][a-z_0-9]* = [-+0-9.eE]+$' "$run_dir/$1.log" || true; }
+
+# Worst of one column over the points (min, max or largest magnitude), with its point
+worst() {
+    local name=$1 column=$2 sense=$3 figure=$4
+    awk -v c="$column" -v sense="$sense" -v figure="$figure" '
+        function size(x) { return sense == "abs" ? (x < 0 ? -x : x) : x }
+        $1 == "point" {
+            value = $c + 0
+            if (n++ == 0 || (sense == "min" && value < best) || (sense != "min" && size(value) > size(best))) { best = value; at = $2 " V, " $3 "A" }
+        }
+        END {
+            if (n == 0) exit 1
+            printf "%s = %.4g\n", figure, best
+            printf "# %s at VCTRL %s\n", figure, at
+        }' "$run_dir/$name.log" || die "no points in $name.log"
+}
+
+# OFFSET, DROPOUT, QUIESCENT CURRENT
+simulate static static.runs "${points[@]}"
+worst static 4 abs offset_max_mv
+figures_of static
+awk '$1 == "point" && $2 + 0 == '"$vmid"' { printf "amplifier_ua = %.1f\n", $5; exit }' "$run_dir/static.log"
+
+# LOOP GAIN
+simulate loop loop.runs "${points[@]}"
+worst loop 5 min phase_margin_deg
+worst loop 4 min crossing_min_mhz
+worst loop 4 max crossing_max_mhz
+worst loop 6 min loop_gain_db
+
+# CLOSED LOOP AND SUPPLY REJECTION
+simulate closed closed.runs "${points[@]}"
+worst closed 4 min bandwidth_mhz
+worst closed 4 max bandwidth_max_mhz
+worst closed 5 max peaking_db
+worst closed 6 min supply_rejection_10mhz_db
+
+# NOISE
+# The ASAP7 model cards carry no noise parameters, so BSIM-CMG's defaults set the thermal and
+# flicker noise of every device here.
+simulate noise noise.runs "$loop_point" "${points[@]}"
+awk '$1 == "point" { printf "noise_1mhz_nv = %.3f\nnoise_10mhz_nv = %.3f\nnoise_100mhz_nv = %.3f\nnoise_200mhz_nv = %.3f\n", $4, $5, $6, $7; exit }' \
+    "$run_dir/noise.log"
+worst noise 8 max noise_max_nv
+echo "# noise: estimate from BSIM-CMG default noise parameters (the ASAP7 cards have none), .noise of the closed regulator"
+echo "# noise: the loop's point is VCTRL $vmid V at ${ring_ma[1]} mA; noise_max_nv is the largest from 1 to 200 MHz over all points"
+
+# MISMATCH
+# Sixteen fixed seeds at the loop's point. A seed's offset in the second stage unbalances the
+# first, which then passes some of the bias line's noise, so the noise moves with the seed.
+for seed in $(seq 1 16); do
+    write_runs seeds.runs "$loop_point"
+    fill_deck "$here/seeds.sp" "$run_dir/seed_$seed.sp" -e "s|@SEED@|$seed|"
+    runs_file=
+    run_deck "seed_$seed"
+    grep '^point ' "$run_dir/seed_$seed.log" | sed "s/^point /seed $seed /"
+done >"$run_dir/seeds.txt"
+awk '$1 == "seed" { n++; o = $5 < 0 ? -$5 : $5; if (o > offset) { offset = o; signed = $5 }; if ($6 > noise) noise = $6 }
+     END { if (n != 16) exit 1; printf "seed_offset_max_mv = %.3f\nseed_noise_max_nv = %.3f\n", signed, noise }' "$run_dir/seeds.txt" \
+    || die "a seed run gave no point, see $run_dir/seeds.txt"
+
+# LOAD STEP AND SOFT START
+for deck in step softstart; do
+    fill_deck "$here/$deck.sp" "$run_dir/$deck.sp"
+    run_deck "$deck"
+    figures_of "$deck"
 done
+
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_ldo.sp")"
+bench_totals

@@ -49,7 +49,7 @@ Xstage3 vreg 0 ring3 ring1 ring_stage
 Cload vreg 0 0.2p
 
 .options method=trap
-.tran 1p 180n
+.tran 5p 180n
 .control
 run
 meas tran one avg v(vreg) from=35n to=39n
