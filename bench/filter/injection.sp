@@ -29,7 +29,7 @@ Xfilter vdd 0 vctrl vmid hold ibias strobe_filter
 Cw_vctrl vctrl 0 {cwire_block*cscale}
 
 .options method=trap
-.tran 1p 60n
+.tran 2p 60n
 .control
 run
 meas tran before avg v(vctrl) from=1.5n to=2n

@@ -38,28 +38,28 @@ vforce forced 0 {level}
 
 .control
 * hold low: leakage at the ends and middle of the window, positive into VCTRL
-set worst = 0
-set windows = ( $&window_lo $&window_mid $&window_hi )
-set names = ( lo mid hi )
-set index = 1
-foreach level_now $windows
-  alterparam level = $level_now
-  reset
-  op
-  let leak_na = i(vforce)*1e9
-  echo "leakage_$names[$index]_na = $&leak_na"
-  if $index = 2
-    let lock_ua = i(vfilter)*1e6
-    echo "lock_supply_ua = $&lock_ua"
-  end
-  if abs(leak_na) > abs($worst)
-    set worst = $&leak_na
-  end
-  let next = $index + 1
-  set index = $&next
-  destroy all
-end
-echo "leakage_na = $worst"
+alterparam level = $&window_lo
+reset
+op
+let leak_na = i(vforce)*1e9
+echo "leakage_lo_na = $&leak_na"
+destroy all
+
+alterparam level = $&window_mid
+reset
+op
+let leak_na = i(vforce)*1e9
+echo "leakage_mid_na = $&leak_na"
+let lock_ua = i(vfilter)*1e6
+echo "lock_supply_ua = $&lock_ua"
+destroy all
+
+alterparam level = $&window_hi
+reset
+op
+let leak_na = i(vforce)*1e9
+echo "leakage_hi_na = $&leak_na"
+destroy all
 
 * hold high, VCTRL free: the level that the follower holds
 alterparam forcing = 1e15
@@ -69,7 +69,7 @@ op
 let held_mv = (v(vctrl) - v(vmid))*1000
 let vmid_v = v(vmid)
 let follower_ua = i(vfilter)*1e6
-echo "hold_error_mv = $&held_mv"
+echo "follower_offset_mv = $&held_mv"
 echo "vmid_v = $&vmid_v"
 echo "hold_supply_ua = $&follower_ua"
 .endc

@@ -29,21 +29,24 @@ Cw_vctrl vctrl 0 {cwire_block*cscale}
 .ic v(vctrl)=0 v(xfilter.inner)=0
 
 .options method=trap
-.tran 1p 300n
+.tran 10p 400n
 .control
 run
 let error = v(vctrl) - v(vmid)
 let error_mv = abs(error)*1000
 meas tran last_out when error_mv=5 fall=last
-meas tran final_error avg error from=290n to=300n
+meas tran at_20mv when error_mv=20 fall=last
+meas tran final_error avg error from=390n to=400n
 meas tran half when v(vctrl)=0.225 rise=1
-meas tran peak_supply min i(vsupply) from=1n to=300n
+meas tran peak_supply min i(vsupply) from=1n to=400n
 let settle_ns = last_out*1e9 - 1
 let final_mv = final_error*1000
 let half_ns = half*1e9 - 1
+let tau_ns = (last_out - at_20mv)*1e9/log(4)
 echo "precharge_settle_ns = $&settle_ns"
 echo "precharge_half_ns = $&half_ns"
 echo "precharge_error_mv = $&final_mv"
+echo "precharge_tau_ns = $&tau_ns"
 let peak_ma = -peak_supply*1000
 echo "precharge_peak_supply_ma = $&peak_ma"
 .endc

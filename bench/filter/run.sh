@@ -3,30 +3,21 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 # bench_setup's kit-cell scan returns nonzero for cells that use no kit cell, so errexit is
 # held off for that call only; its own checks still exit through die.
-bench_setup filter strobe_filter || die "set-up failed"
+bench_setup filter strobe_filter INVx2_ASAP7_75t_R || die "set-up failed"
 here=$root/bench/filter
-# the kit inverter that drives the digital pins, unless the cells already carry it
-if grep -q '^\.subckt INVx2_ASAP7_75t_R ' "$cells"; then
-    echo "* INVx2_ASAP7_75t_R is in the cell netlist" >"$run_dir/kit.sp"
-else
-    bash "$root/bench/lib/kitcells.sh" INVx2_ASAP7_75t_R >"$run_dir/kit.sp"
-fi
+kit_cells INVx2_ASAP7_75t_R
 
-# One deck: fill in the corner's files, run, and fail on any error or failed measure.
-simulate() {
-    local name=$1
-    sed -e "s|@HEADER@|$header|" -e "s|@CELLS@|$cells|" -e "s|@KIT@|$run_dir/kit.sp|" -e "s|@ROOT@|$root|" \
-        "$here/$name.sp" >"$run_dir/$name.sp"
-    (cd "$run_dir" && /usr/bin/time -f %U -o "$name.cpu" ngspice -b "$name.sp" >"$name.log" 2>&1) \
-        || die "ngspice failed on $name, see $run_dir/$name.log"
-    if grep -Eiq '^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector' "$run_dir/$name.log"; then
-        die "$name did not run cleanly, see $run_dir/$name.log"
-    fi
-    grep -E '^[a-z_0-9]+ = ' "$run_dir/$name.log"
-    echo "${name}_cpu_s = $(cat "$run_dir/$name.cpu")"
-}
+# The figures a deck echoed; measure results, which ngspice prints with wide spacing, stay out
+figures_of() { grep -E '^[a-z_][a-z_0-9]* = [-+0-9.eE]+$' "$run_dir/$1.log" || true; }
 
+: >"$run_dir/figures.txt"
 for deck in ${FILTER_DECKS:-leakage injection precharge}; do
-    simulate "$deck"
+    fill_deck "$here/$deck.sp" "$run_dir/$deck.sp"
+    run_deck "$deck"
+    figures_of "$deck" | tee -a "$run_dir/figures.txt"
 done
+awk '$1 ~ /^leakage_(lo|mid|hi)_na$/ { v = $3 < 0 ? -$3 : $3; if (v >= worst) { worst = v; value = $3 } ; n++ }
+     END { if (n != 3) exit 1; printf "leakage_na = %s\n", value }' "$run_dir/figures.txt" || die "leakage.log lacks a window point"
+
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_filter.sp")"
+bench_totals
