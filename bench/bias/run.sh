@@ -6,29 +6,23 @@ source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 bench_setup bias strobe_bias || die "set-up failed"
 here=$root/bench/bias
 
-# One deck: fill in the corner's files and the seed, run, and fail on any error or failed measure.
-simulate() {
-    local deck=$1 name=$2 seed=${3:-1}
-    sed -e "s|@HEADER@|$header|" -e "s|@CELLS@|$cells|" -e "s|@ROOT@|$root|" -e "s|@SEED@|$seed|" \
-        "$here/$deck.sp" >"$run_dir/$name.sp"
-    (cd "$run_dir" && /usr/bin/time -f %U -o "$name.cpu" ngspice -b "$name.sp" >"$name.log" 2>&1) \
-        || die "ngspice failed on $name, see $run_dir/$name.log"
-    if grep -Eiq '^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector' "$run_dir/$name.log"; then
-        die "$name did not run cleanly, see $run_dir/$name.log"
-    fi
-    grep -E '^[a-z_0-9]+ = ' "$run_dir/$name.log" || true
-}
+# The figures a deck echoed; measure results, which ngspice prints with wide spacing, stay out
+figures_of() { grep -E '^[a-z_][a-z_0-9]* = [-+0-9.eE]+$' "$run_dir/$1.log" || true; }
 
-simulate static static
-echo "static_cpu_s = $(cat "$run_dir/static.cpu")"
-simulate startup startup
-echo "startup_cpu_s = $(cat "$run_dir/startup.cpu")"
+# OPERATING POINT AND START-UP
+for deck in static startup; do
+    fill_deck "$here/$deck.sp" "$run_dir/$deck.sp"
+    run_deck "$deck"
+    figures_of "$deck"
+done
 
 # MISMATCH SEEDS
 for seed in $(seq 1 16); do
-    simulate seeds "seed_$seed" "$seed" >"$run_dir/seed_$seed.out"
-done
-cat "$run_dir"/seed_*.out | awk '
+    fill_deck "$here/seeds.sp" "$run_dir/seed_$seed.sp" -e "s|@SEED@|$seed|"
+    run_deck "seed_$seed"
+    figures_of "seed_$seed"
+done >"$run_dir/seeds.out"
+awk '
     $1 == "seed_amp_ua" { amp[++na] = $3 }
     $1 == "seed_pump_ua" { pump[++np] = $3 }
     function spread(v, n, label,    i, sum, sq, lo, hi, mean) {
@@ -41,5 +35,7 @@ cat "$run_dir"/seed_*.out | awk '
     END {
         if (na != 16 || np != 16) { print "bias: a seed run gave no figure" > "/dev/stderr"; exit 1 }
         spread(amp, na, "ibias_amp"); spread(pump, np, "ibias_pump")
-    }'
+    }' "$run_dir/seeds.out" || exit 1
+
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_bias.sp")"
+bench_totals
