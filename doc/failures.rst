@@ -36,6 +36,36 @@ Bias, regulator and filter
   of low current density and an rvt pass device fix both.
 - **Hold-switch leakage.** lvt PMOS hold switches leak 0.2 nA per fin at VCTRL = 0.55 V at ss, so
   the hold switch is rvt (0.034 nA per fin).
+- **Regulator noise (DR13).** At 5 uA a side the one-stage amplifier gave 17 nV/sqrt(Hz) at tt and
+  22 at ss. Its diode loads, copies and sinks each added about as much noise as an input device, so
+  thirty times the current in that topology would have cost some 2 mA. A resistor-loaded first
+  stage (560 uA, gain near 4) now sits ahead of the old topology run at 180 uA. At VMID and the
+  ring's current the noise is 2.0 nV/sqrt(Hz) at tt and 2.9 at ss, and 3.5 at most over the window
+  at ss.
+- **Regulator bandwidth at the window top at ss.** With VCTRL at 0.55 V and a 0.665 V supply the
+  first pair keeps only 0.1 V, and its gain falls to about 3. A Miller capacitor sized at mid-window
+  left 92 MHz of closed-loop bandwidth there. At 1.4 pF, sized at the window top, it is 193 MHz.
+- **Segment switch noise.** The 8-fin NMOS switches between the amplifier and the pass segments each
+  put 1.1 nV/sqrt(Hz) on VREG at 200 MHz at light load (ss), because an NMOS passing 0.5 V from a
+  0.665 V gate is nearly off. Each segment now has a 16-fin transmission gate.
+- **Hold-switch leakage with the larger C1.** Doubling the rvt switch at 21 nm would leak about
+  11 nA at VCTRL = 0.55 V at ss. At 42 nm it leaks 14 pA per fin against 34 pA for the same
+  resistance, so the 480-fin switch leaks 7.2 nA, which moves VCTRL on 184 pF half as fast as
+  before.
+- **No operating point for the whole loop at ff, blamed on the filter.** The singular-matrix
+  warnings name the filter's short switches, but the loop's start-point deck still fails at ff with
+  both short switches removed, and the filter, regulator and bias solve with the ring and ILFD
+  there. The deck solves at tt, ss and ff, with no retry option, once the disabled pump's steered
+  nodes (up_out and dn_out, each between two off switches) have a DC path and the TSPC, whose
+  dynamic nodes have none while its clock stands still, is replaced by a resistor on div. At ss
+  the TSPC alone stops it. The fix belongs to the pump and to the loop bench's start point.
+- **Regulator noise with mismatch.** Over 16 fixed seeds at VMID the worst seed gave 4.1 nV/sqrt(Hz)
+  at ss, 6.2 at tt and 12.8 at ff. A seed's offset in the second stage unbalances the first
+  stage's currents, which then passes the bias line's noise through the 56-fold tail mirror. A
+  40 kOhm, 1 pF filter on the tail gates helped at 10 MHz but not at 1 MHz, where its own noise
+  adds. A 20 MOhm, 1 pF filter on all the amplifier's bias gates, bypassed until seg3 rises so
+  that start-up is not slowed, brings the worst seeds to 3.5, 3.1 and 5.0. The worst seed at ff
+  (open) has its bias line 40% low, which leaves the first stage a gain near 2.7.
 
 Detector and pump
 -----------------
