@@ -59,13 +59,22 @@ Bias, regulator and filter
   nodes (up_out and dn_out, each between two off switches) have a DC path and the TSPC, whose
   dynamic nodes have none while its clock stands still, is replaced by a resistor on div. At ss
   the TSPC alone stops it. The fix belongs to the pump and to the loop bench's start point.
-- **Regulator noise with mismatch.** Over 16 fixed seeds at VMID the worst seed gave 4.1 nV/sqrt(Hz)
-  at ss, 6.2 at tt and 12.8 at ff. A seed's offset in the second stage unbalances the first
-  stage's currents, which then passes the bias line's noise through the 56-fold tail mirror. A
-  40 kOhm, 1 pF filter on the tail gates helped at 10 MHz but not at 1 MHz, where its own noise
-  adds. A 20 MOhm, 1 pF filter on all the amplifier's bias gates, bypassed until seg3 rises so
-  that start-up is not slowed, brings the worst seeds to 3.5, 3.1 and 5.0. The worst seed at ff
-  (open) has its bias line 40% low, which leaves the first stage a gain near 2.7.
+- **Regulator noise with mismatch (open).** Over 16 fixed seeds at VMID the worst seed gives
+  4.1 nV/sqrt(Hz) at ss, 6.2 at tt and 12.8 at ff, against 2.9, 2.1 and 1.7 nominal. A seed's
+  offset in the second stage unbalances the first stage's currents, which then pass the bias
+  line's noise through the 56-fold tail mirror, and the worst seeds at ff also run the bias line
+  40% low. Three filters on the amplifier's bias gates were tried. 40 kOhm and 1 pF on the tail
+  gates helped at 10 MHz but not at 1 MHz, where their own noise adds. 20 MOhm and 1 pF on every
+  bias gate, bypassed until seg3 rises, brought the worst seeds to 3.5, 3.1 and 5.0, but with its
+  weakly tied node the loop's start-point deck at tt needed a gmin step. 1 MOhm and 4 pF did as
+  well on noise and kept that start point, but the bias line, which charges the capacitor while
+  the bypass is closed, then took 78 ns instead of 12 to start at ss. None is kept.
+- **VCTRL kick at the loop's uic start (open).** In a uic run the internal drain and source nodes
+  of the regulator's 640-fin input pair start at 0 V, and their jump to the terminals puts 3.1 mV
+  on VCTRL at t = 0 (the old 10-fin pair gave 0.05 mV). After the loop bench's 6 ns warm-up
+  VCTRL is still 2 mV high, so at tt the ten transistor cycles see the error grow from -110 to
+  -150 ps before it turns, and end at -120 ps, which fails that check. With a 30 ns warm-up the
+  charge has spread into C1, and the same cycles go from -105 to -100 ps.
 
 Detector and pump
 -----------------

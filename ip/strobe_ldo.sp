@@ -1,24 +1,12 @@
 .subckt strobe_ldo vdd vss vctrl vreg ibias seg0 seg1 seg2 seg3
-Xamp vdd vss vctrl vreg gate quiet strobe_ldo_amp
+Xamp vdd vss vctrl vreg gate ibias strobe_ldo_amp
 Xpass vdd vss gate vreg seg0 seg1 seg2 seg3 strobe_ldo_pass
-
-* BIAS FILTER
-* The amplifier's bias gates sit behind a low-pass, because a seed's offset unbalances the first
-* stage, which then passes the bias line's noise through the 56-fold tail mirror. The bypass
-* stays closed until the last segment is enabled, so the filter never slows start-up.
-Rquiet ibias quiet {20meg*rscale} $ with Cquiet a corner near 8 kHz; its own noise on the bias gates is 4.6 nV/sqrt(Hz) at 1 MHz, a quarter of the line's at ff
-Cquiet quiet vss {1p*cscale} $ small, since the bias line charges it during start-up
-Nbypassn bypass seg3 vss vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ seg3 inverted, a minimum inverter
-Nbypassp bypass seg3 vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Nbypassn
-Nbypass ibias bypass quiet vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ holds quiet on the line until seg3 rises
 
 * WIRES
 Cw_gate gate vss {cwire_local*cscale}
-Cw_quiet quiet vss {cwire_local*cscale}
-Cw_bypass bypass vss {cwire_local*cscale}
 .ends
 
-.subckt strobe_ldo_amp vdd vss inp inn out bias
+.subckt strobe_ldo_amp vdd vss inp inn out ibias
 .param dvt_first_p={agauss(0,sigma_vt,1)} dvt_first_n={agauss(0,sigma_vt,1)}
 .param dvt_in_p={agauss(0,sigma_vt,1)} dvt_in_n={agauss(0,sigma_vt,1)}
 .param dvt_load_p={agauss(0,sigma_vt,1)} dvt_load_n={agauss(0,sigma_vt,1)}
@@ -28,7 +16,7 @@ Cw_bypass bypass vss {cwire_local*cscale}
 * FIRST STAGE
 * Resistor loads, because a device load at this headroom adds about as much noise as the input
 * device it serves. The stage gain of about 4 divides the second stage's noise.
-Ntail1 tail1 bias vss vss nmos_lvt l=42n nfin=112 asej={ajn(112)} adej={ajn(112)} psej={pjn(112)} pdej={pjn(112)} $ 56 copies of the bias reference device, 560 uA
+Ntail1 tail1 ibias vss vss nmos_lvt l=42n nfin=112 asej={ajn(112)} adej={ajn(112)} psej={pjn(112)} pdej={pjn(112)} $ 56 copies of the bias reference device, 560 uA
 Nfirstp fp inp tail1 vss nmos_slvt l=42n nfin=640 asej={ajn(640)} adej={ajn(640)} psej={pjn(640)} pdej={pjn(640)} delvtrand={mismatch*dvt_first_p} $ 0.43 uA/fin, gm/ID 30 at tt and 22 at ss; this pair sets most of the noise (gmid tables)
 Nfirstn fn inn tail1 vss nmos_slvt l=42n nfin=640 asej={ajn(640)} adej={ajn(640)} psej={pjn(640)} pdej={pjn(640)} delvtrand={mismatch*dvt_first_n} $ as Nfirstp
 Rfirstp vdd fp {560*rscale} $ 0.16 V at tt and 0.19 V at ss, which leaves the pair 0.1 V at VCTRL 0.55 V (ss)
@@ -36,7 +24,7 @@ Rfirstn vdd fn {560*rscale} $ as Rfirstp
 
 * SECOND STAGE
 * Driven from the first stage's drains, so its inputs sit near vdd less 0.17 V at every VCTRL.
-Ntail tail bias vss vss nmos_lvt l=42n nfin=36 asej={ajn(36)} adej={ajn(36)} psej={pjn(36)} pdej={pjn(36)} $ 180 uA
+Ntail tail ibias vss vss nmos_lvt l=42n nfin=36 asej={ajn(36)} adej={ajn(36)} psej={pjn(36)} pdej={pjn(36)} $ 180 uA
 Ninp dp fn tail vss nmos_slvt l=42n nfin=288 asej={ajn(288)} adej={ajn(288)} psej={pjn(288)} pdej={pjn(288)} delvtrand={mismatch*dvt_in_p} $ 0.31 uA/fin keeps gm/ID near 30 (gmid_tt)
 Ninn dn fp tail vss nmos_slvt l=42n nfin=288 asej={ajn(288)} adej={ajn(288)} psej={pjn(288)} pdej={pjn(288)} delvtrand={mismatch*dvt_in_n} $ as Ninp
 
@@ -49,9 +37,9 @@ Ncopyn out dn vdd vdd pmos_slvt l=42n nfin=72 asej={ajn(72)} adej={ajn(72)} psej
 * OUTPUT SINK
 * Cascodes with their gates on the bias line raise the gain, and the sinks leave the output free
 * to about 0.3 V, which the pass gate needs at full ring current at ss.
-Ncascd dsink bias sinkd vss nmos_slvt l=42n nfin=144 asej={ajn(144)} adej={ajn(144)} psej={pjn(144)} pdej={pjn(144)} $ 0.63 uA/fin, VGS near 0.2 V leaves the sinks 0.14 V or more
+Ncascd dsink ibias sinkd vss nmos_slvt l=42n nfin=144 asej={ajn(144)} adej={ajn(144)} psej={pjn(144)} pdej={pjn(144)} $ 0.63 uA/fin, VGS near 0.2 V leaves the sinks 0.14 V or more
 Nsinkd sinkd dsink vss vss nmos_rvt l=42n nfin=36 asej={ajn(36)} adej={ajn(36)} psej={pjn(36)} pdej={pjn(36)} delvtrand={mismatch*dvt_sink_d} $ 2.5 uA/fin; rvt puts the balanced output near 0.4 V, inside the pass gate range
-Ncasco out bias sinko vss nmos_slvt l=42n nfin=144 asej={ajn(144)} adej={ajn(144)} psej={pjn(144)} pdej={pjn(144)} $ as Ncascd
+Ncasco out ibias sinko vss nmos_slvt l=42n nfin=144 asej={ajn(144)} adej={ajn(144)} psej={pjn(144)} pdej={pjn(144)} $ as Ncascd
 Nsinko sinko dsink vss vss nmos_rvt l=42n nfin=36 asej={ajn(36)} adej={ajn(36)} psej={pjn(36)} pdej={pjn(36)} delvtrand={mismatch*dvt_sink_o} $ as Nsinkd
 
 * WIRES

@@ -17,9 +17,8 @@ Npump ibias_pump ibias_pump 0 0 nmos_lvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)
 Cw_ibias ibias 0 {cwire_block*cscale}
 
 * BLOCK, OPENED
-* The two halves of strobe_ldo with its own gate wire, the bias filter left out since it sets only
-* noise. The inductor closes the loop at DC and opens it at AC, where the capacitor drives the
-* feedback input from the test source.
+* The two halves of strobe_ldo with its own gate wire. The inductor closes the loop at DC
+* and opens it at AC, where the capacitor drives the feedback input from the test source.
 Xamp vdd 0 vctrl feedback gate ibias strobe_ldo_amp
 Xpass vdd 0 gate vreg vdd vdd vdd vdd strobe_ldo_pass
 Cw_gate gate 0 {cwire_local*cscale}
