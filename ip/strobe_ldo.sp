@@ -23,7 +23,7 @@ Rfirstp vdd fp {560*rscale} $ 0.16 V at tt and 0.19 V at ss, which leaves the pa
 Rfirstn vdd fn {560*rscale} $ as Rfirstp
 
 * SECOND STAGE
-* Driven from the first stage's drains, so its inputs sit near vdd less 0.17 V at every VCTRL.
+* Driven from the first stage's drains, so its inputs sit 0.12 to 0.19 V below vdd at every VCTRL.
 Ntail tail ibias vss vss nmos_lvt l=42n nfin=36 asej={ajn(36)} adej={ajn(36)} psej={pjn(36)} pdej={pjn(36)} $ 180 uA
 Ninp dp fn tail vss nmos_slvt l=42n nfin=288 asej={ajn(288)} adej={ajn(288)} psej={pjn(288)} pdej={pjn(288)} delvtrand={mismatch*dvt_in_p} $ 0.31 uA/fin keeps gm/ID near 30 (gmid_tt)
 Ninn dn fp tail vss nmos_slvt l=42n nfin=288 asej={ajn(288)} adej={ajn(288)} psej={pjn(288)} pdej={pjn(288)} delvtrand={mismatch*dvt_in_n} $ as Ninp
