@@ -36,6 +36,45 @@ Bias, regulator and filter
   of low current density and an rvt pass device fix both.
 - **Hold-switch leakage.** lvt PMOS hold switches leak 0.2 nA per fin at VCTRL = 0.55 V at ss, so
   the hold switch is rvt (0.034 nA per fin).
+- **Regulator noise (DR13).** At 5 uA a side the one-stage amplifier gave 17 nV/sqrt(Hz) at tt and
+  22 at ss. Its diode loads, copies and sinks each added about as much noise as an input device, so
+  thirty times the current in that topology would have cost some 2 mA. A resistor-loaded first
+  stage (560 uA, gain near 4) now sits ahead of the old topology run at 180 uA. At VMID and the
+  ring's current the noise is 2.0 nV/sqrt(Hz) at tt and 2.9 at ss, and 3.5 at most over the window
+  at ss.
+- **Regulator bandwidth at the window top at ss.** With VCTRL at 0.55 V and a 0.665 V supply the
+  first pair keeps only 0.1 V, and its gain falls to about 3. A Miller capacitor sized at mid-window
+  left 92 MHz of closed-loop bandwidth there. At 1.4 pF, sized at the window top, it is 193 MHz.
+- **Segment switch noise.** The 8-fin NMOS switches between the amplifier and the pass segments each
+  put 1.1 nV/sqrt(Hz) on VREG at 200 MHz at light load (ss), because an NMOS passing 0.5 V from a
+  0.665 V gate is nearly off. Each segment now has a 16-fin transmission gate.
+- **Hold-switch leakage with the larger C1.** Doubling the rvt switch at 21 nm would leak about
+  11 nA at VCTRL = 0.55 V at ss. At 42 nm it leaks 14 pA per fin against 34 pA for the same
+  resistance, so the 480-fin switch leaks 7.2 nA, which moves VCTRL on 184 pF half as fast as
+  before.
+- **No operating point for the whole loop at ff, blamed on the filter.** The singular-matrix
+  warnings name the filter's short switches, but the loop's start-point deck still fails at ff with
+  both short switches removed, and the filter, regulator and bias solve with the ring and ILFD
+  there. The deck solves at tt, ss and ff, with no retry option, once the disabled pump's steered
+  nodes (up_out and dn_out, each between two off switches) have a DC path and the TSPC, whose
+  dynamic nodes have none while its clock stands still, is replaced by a resistor on div. At ss
+  the TSPC alone stops it. The fix belongs to the pump and to the loop bench's start point.
+- **Regulator noise with mismatch (open).** Over 16 fixed seeds at VMID the worst seed gives
+  4.1 nV/sqrt(Hz) at ss, 6.2 at tt and 12.8 at ff, against 2.9, 2.1 and 1.7 nominal. A seed's
+  offset in the second stage unbalances the first stage's currents, which then pass the bias
+  line's noise through the 56-fold tail mirror, and the worst seeds at ff also run the bias line
+  40% low. Three filters on the amplifier's bias gates were tried. 40 kOhm and 1 pF on the tail
+  gates helped at 10 MHz but not at 1 MHz, where their own noise adds. 20 MOhm and 1 pF on every
+  bias gate, bypassed until seg3 rises, brought the worst seeds to 3.5, 3.1 and 5.0, but with its
+  weakly tied node the loop's start-point deck at tt needed a gmin step. 1 MOhm and 4 pF did as
+  well on noise and kept that start point, but the bias line, which charges the capacitor while
+  the bypass is closed, then took 78 ns instead of 12 to start at ss. None is kept.
+- **VCTRL kick at the loop's uic start (open).** In a uic run the internal drain and source nodes
+  of the regulator's 640-fin input pair start at 0 V, and their jump to the terminals puts 3.1 mV
+  on VCTRL at t = 0 (the old 10-fin pair gave 0.05 mV). After the loop bench's 6 ns warm-up
+  VCTRL is still 2 mV high, so at tt the ten transistor cycles see the error grow from -110 to
+  -150 ps before it turns, and end at -120 ps, which fails that check. With a 30 ns warm-up the
+  charge has spread into C1, and the same cycles go from -105 to -100 ps.
 
 Detector and pump
 -----------------
