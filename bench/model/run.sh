@@ -43,6 +43,12 @@ mean() {
 }
 record() { echo "$*" >>"$table"; }
 
+# Free-running output of the ILFD over one window, which fails on a stopped core or a pass-through
+free_running() {
+    "$tools/measure" ilfd-free "$1" ilfd_out "$core_p" "$core_n" "$half" "$2" "$3" | figure_of free_hz_0 \
+        || die "no free-running ILFD in $1 from $2 to $3"
+}
+
 bits() {
     local prefix=$1 value=$2 count=${3:-3} bit
     for ((bit = 0; bit < count; bit++)); do echo "alterparam $prefix$bit=$(((value >> bit) & 1))"; done
@@ -54,7 +60,10 @@ transient() {
     shift 4
     printf '%s\n' "$@" reset "save $vectors" "tran $step $stop 0 $step" "write $run_dir/$name.raw $vectors" "destroy all"
 }
-regulated_vectors="v(ring_out) v(ilfd_out) v(vreg) v(vctrl)"
+core_p=xilfd.out2p
+core_n=xilfd.out2n
+regulated_vectors="v(ring_out) v(ilfd_out) v(vreg) v(vctrl) v($core_p) v($core_n)"
+ilfd_vectors="v(inj) v(ilfd_out) v($core_p) v($core_n)"
 
 # FILTER
 # Leakage with VCTRL forced at VMID and hold low, then the precharge from empty capacitors. The
@@ -104,7 +113,7 @@ for band in 0 1 2 3 4 5 6 7; do
         from=$(calc "$to - $dwell + $settle")
         [ "$point" = 1 ] && from=$(calc "$first - 3e-9")
         record sweep "$band" "$(mean "$raw" vctrl "$from" "$to")" "$(mean "$raw" vreg "$from" "$to")" \
-            "$(frequency "$raw" ring_out "$from" "$to")" "$(frequency "$raw" ilfd_out "$from" "$to")"
+            "$(frequency "$raw" ring_out "$from" "$to")" "$(free_running "$raw" "$from" "$to")"
     done
 done
 record dropout "$(mean "$run_dir/sweep_b7.raw" vreg "$(calc "$first + 4 * $dwell + $settle")" "$(calc "$first + 5 * $dwell")")"
@@ -122,7 +131,7 @@ for band in 0 1 2 3 4 5 6 7; do
     middle=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $6 }' "$table")
     seg=$(calc "$code_settle + 3.5 / $middle")
     echo "$band $seg" >>"$run_dir/codes.seg"
-    transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "v(ilfd_out)" "$(bits b "$band")" "alterparam sweep=1" \
+    transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "$ilfd_vectors" "$(bits b "$band")" "alterparam sweep=1" \
         "alterparam drive=0" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" "alterparam seg=$seg" >>"$runs_file"
 done
 fill_deck "$here/ilfd.sp" "$run_dir/codes.sp"
@@ -131,7 +140,7 @@ record rail "$held"
 while read -r band seg; do
     raw=$run_dir/codes_b$band.raw
     for code in 0 1 2 3 4 5 6 7; do
-        record free "$band" "$code" "$(frequency "$raw" ilfd_out "$(calc "$lead + $code * $seg + $code_settle")" "$(calc "$lead + ($code + 1) * $seg")")"
+        record free "$band" "$code" "$(free_running "$raw" "$(calc "$lead + $code * $seg + $code_settle")" "$(calc "$lead + ($code + 1) * $seg")")"
     done
 done <"$run_dir/codes.seg"
 
@@ -172,6 +181,64 @@ run_deck reset
 up_duty=$("$tools/measure" duty "$run_dir/reset.raw" up "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no up pulses in the reset run"
 down_duty=$("$tools/measure" duty "$run_dir/reset.raw" dn "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no down pulses in the reset run"
 record reset "$up_duty" "$down_duty"
+
+# LOCK EDGES
+# Code 4 of four bands, injected through a kit driver on the held rail. Each run settles for 2 ns
+# and is judged over its last 32 input cycles, at 4 ps steps, which give the 2 ps verdicts. The
+# search is measure lock-edge, which brackets the edge, then halves the bracket or places runs
+# about the locking-range paper's two-run estimate until locked and unlocked runs lie within 1%.
+# The first band is bracketed 4% either side of 0.85 and 1.15 times twice its free frequency,
+# and each later band 2% either side of the last band's edges.
+edge_bands="0 3 5 7"
+edge_code=4
+edge_runs=12
+low_share=0.85
+high_share=1.15
+probe() {
+    local name=$1 band=$2 input=$3 stop
+    stop=$(calc "2e-9 + 48 / $input")
+    runs_file=$run_dir/$name.runs
+    transient "$name" "$stop" 4p "$ilfd_vectors" "$(bits b "$band")" "$(bits c "$edge_code")" "alterparam sweep=0" \
+        "alterparam drive=1" "alterparam injection=1" "alterparam vr=$held" "alterparam fin=$input" >"$runs_file"
+    fill_deck "$here/ilfd.sp" "$run_dir/$name.sp"
+    run_deck "$name"
+    "$tools/measure" ilfd-lock "$run_dir/$name.raw" inj ilfd_out "$core_p" "$core_n" "$half" "$(calc "$stop - 32 / $input")" "$stop" \
+        >"$run_dir/$name.lock" || die "no lock verdict for $name"
+}
+edge_search() {
+    local band=$1 side=$2 share=$3 width=$4 free expected record=$run_dir/edge_b$1_$2.txt step run=0 method input=
+    free=$(awk -v b="$band" -v c="$edge_code" '$1 == "free" && $2 == b && $3 == c { print $4 }' "$table")
+    expected=$(calc "2 * $share * $free")
+    : >"$record"
+    while :; do
+        read -r step input method _ < <("$tools/measure" lock-edge "$record" "$side" "$expected" "$width" 0.01) \
+            || die "no step from the edge search in $record"
+        [ "$step" = edge ] && break
+        [ "$step" = probe ] || die "the edge search gave '$step' for $record"
+        run=$((run + 1))
+        [ "$run" -le "$edge_runs" ] || die "the $side edge of band $band took over $edge_runs runs, see $record"
+        probe "edge_b${band}_${side}$run" "$band" "$input"
+        echo "$input $(figure_of output_hz <"$run_dir/edge_b${band}_${side}$run.lock") $(figure_of locked <"$run_dir/edge_b${band}_${side}$run.lock") $method" >>"$record"
+    done
+    edge_found=$input
+}
+width=0.04
+for band in $edge_bands; do
+    edge_search "$band" lower "$low_share" "$width"
+    low=$edge_found
+    edge_search "$band" upper "$high_share" "$width"
+    high=$edge_found
+    width=0.02
+    record edges "$band" "$edge_code" "$low" "$high"
+    free=$(awk -v b="$band" -v c="$edge_code" '$1 == "free" && $2 == b && $3 == c { print $4 }' "$table")
+    low_share=$(calc "$low / (2 * $free)")
+    high_share=$(calc "$high / (2 * $free)")
+done
+
+# The unlocked run nearest the lower edge of band 5 gives the pull below the range.
+read -r input output _ < <(awk '$3 == 0 { if (!n || $1 > best) { best = $1; line = $0 }; n++ } END { print line }' "$run_dir/edge_b5_lower.txt")
+[ -n "$output" ] || die "no unlocked run below band 5"
+record below 5 "$edge_code" "$input" "$output"
 
 # FILTER VALUES
 # R, C1 and C2 as drawn, before the corner's scale
