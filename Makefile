@@ -23,7 +23,7 @@ $(BUILD)/tools/measure: tools/measure.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ tools/measure.cpp $(TOOL_SOURCES)
 
-$(BUILD)/tests/test_%: tests/tools/test_%.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
+$(BUILD)/tests/test_%: tests/tools/test_%.cpp $(TOOL_SOURCES) $(TOOL_HEADERS) $(wildcard tests/tools/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(TOOL_SOURCES)
 

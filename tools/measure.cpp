@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "commands.hpp"
 #include "raw_file.hpp"
 #include "waveform.hpp"
 
@@ -22,20 +23,17 @@ const char* usage =
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
     "       measure sample RAW SIGNAL STEP\n"
     "       measure lock RAW REF DIV OUT LEVEL CYCLES COUNT WINDOW_PS DRIFT_PS\n"
-    "       measure ic RAW PREFIX...\n";
-
-double number(const char* text) {
-    char* end = nullptr;
-    const double value = std::strtod(text, &end);
-    if (end == text || *end != '\0' || !std::isfinite(value)) throw MeasureError(std::string("not a number: ") + text);
-    return value;
-}
-
-int whole(const char* text) {
-    const double value = number(text);
-    if (value != std::floor(value) || value < 1) throw MeasureError(std::string("not a positive count: ") + text);
-    return static_cast<int>(value);
-}
+    "       measure ic RAW PREFIX...\n"
+    "       measure gate-stimulus PERIOD STIM EVENTS\n"
+    "       measure gate RAW EVENTS PERIOD\n"
+    "       measure sweep-stimulus STIM START_GHZ END_GHZ RATIO START_CYCLES END_CYCLES\n"
+    "       measure tspc LIST\n"
+    "       measure ring-grid LIST\n"
+    "       measure ring-bands GRID VLO VHI\n"
+    "       measure ring-channels GRID VMID CHANNEL_GHZ...\n"
+    "       measure ring-lock LIST\n"
+    "       measure restorer LIST\n"
+    "       measure transistors NETLIST CELL\n";
 
 // Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
 std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
@@ -47,6 +45,17 @@ void print(const char* name, double value) { std::printf("%s = %.9g\n", name, va
 int run(int count, char** words) {
     if (count < 3) throw MeasureError(usage);
     const std::string command = words[1];
+
+    if (command == "gate-stimulus") return gate_stimulus_command(count, words);
+    if (command == "gate") return gate_command(count, words);
+    if (command == "sweep-stimulus") return sweep_stimulus_command(count, words);
+    if (command == "tspc") return tspc_command(count, words);
+    if (command == "ring-grid") return ring_grid_command(count, words);
+    if (command == "ring-bands") return ring_bands_command(count, words);
+    if (command == "ring-channels") return ring_channels_command(count, words);
+    if (command == "ring-lock") return ring_lock_command(count, words);
+    if (command == "restorer") return restorer_command(count, words);
+    if (command == "transistors") return transistors_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes

@@ -1,11 +1,11 @@
-Output gate from power-up through enable and reset at 16 phases
+Output gate from power-up through enable, reset and channel change at 16 phases
 .include @HEADER@
 .include @ROOT@/ip/strobe_wires.inc
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 .include @KIT@
-.include @STIM@
+.include @RUN@/stim.sp
 
 * SUPPLIES
 * The kit flip-flops have no DC solution at some corners, so every run starts from vdd = 0.
@@ -37,8 +37,7 @@ Cw_ck_out ck_out 0 {cwire_block*cscale}
 
 .options method=trap
 .control
-set wr_singlescale
 tran 1p @STOP@
-wrdata @DATA@ v(vdd) v(ck) v(ck_out)
+write @RUN@/gating.raw v(vdd) v(ck) v(ck_out)
 .endc
 .end

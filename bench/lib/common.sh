@@ -144,8 +144,11 @@ analysis_pattern='^[[:space:]]*\.?(tran|ac|dc|op|noise)([[:space:]]|$)'
 failure_pattern='^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector'
 
 run_deck() {
-    local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp seconds
+    local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp seconds analyses
     [ -f "$deck" ] || die "no deck $deck"
+    # grep -c exits 1 on a count of 0, which would end the bench here without a word
+    analyses=$(grep -Eic "$analysis_pattern" "$deck" || true)
+    [ "$analyses" -gt 0 ] || die "$deck holds no analysis"
     for options in "" "${retry_options[@]}"; do
         if [ -n "$options" ]; then
             sed "1a .options $options" "$deck" >"$attempt"
@@ -157,7 +160,7 @@ run_deck() {
         seconds=$(awk 'END { print $1 + $2 }' "$run_dir/$name.cpu" 2>/dev/null || echo 0)
         cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
         if [ $status -eq 0 ] && ! grep -Eiq "$failure_pattern" "$log"; then
-            runs_total=$((runs_total + $(grep -Eic "$analysis_pattern" "$deck")))
+            runs_total=$((runs_total + analyses))
             last_cpu=$seconds
             [ -n "$options" ] && echo "$name: ran with .options $options" >>"$run_dir/retries.log"
             return 0

@@ -5,7 +5,9 @@ TSPC divider on a swept input clock
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 .include @KIT@
-.include @STIM@
+.include @RUN@/@NAME@.stim
+
+.param m0=@M0@ m1=@M1@
 
 * SUPPLIES AND MODULUS
 * ngspice finds no DC solution at some corners, so every run starts from vdd = 0. The clock driver
@@ -32,8 +34,7 @@ Cw_div div 0 {cwire_block*cscale}
 
 .options method=trap
 .control
-set wr_singlescale
 tran 1p @STOP@
-wrdata @DATA@ v(vdd) v(ck) v(div) i(Vdd)
+write @RUN@/@NAME@.raw v(vdd) v(ck) v(div) i(Vdd)
 .endc
 .end

@@ -58,5 +58,80 @@ if "$measure" freq "$work/known.raw" nosuch 0.35 0 1e-9 >/dev/null 2>&1; then ec
 if "$measure" ic "$work/known.raw" nosuch >/dev/null 2>&1; then echo "FAIL initial conditions for no node"; failures=$((failures + 1)); fi
 if "$measure" lock "$work/known.raw" ref div out 0.35 40 16 20 2 >/dev/null 2>&1; then echo "FAIL a lock window longer than the run"; failures=$((failures + 1)); fi
 
+fails() {
+    local what=$1
+    shift
+    if "$measure" "$@" >/dev/null 2>&1; then echo "FAIL $what passed"; failures=$((failures + 1)); fi
+}
+
+# BENCH MEASUREMENTS ON KNOWN WAVEFORMS
+for case in ring divider gate; do
+    (cd "$work" && ngspice -b "$root/tests/cases/known_$case.sp" >"known_$case.log" 2>&1)
+    [ -s "$work/known_$case.raw" ] || { echo "FAIL ngspice made no known_$case.raw, see $work/known_$case.log"; exit 1; }
+done
+
+echo "0 0.45 $work/known_ring.raw" >"$work/grid.list"
+"$measure" ring-grid "$work/grid.list" >"$work/grid.csv"
+row=$(tail -n 1 "$work/grid.csv")
+for pair in freq:3:5.0 ivreg:4:2.0 ivdd:5:30 duty:6:40; do
+    IFS=: read -r name column value <<<"$pair"
+    expect "ring_$name" "$(awk -v v="$value" 'BEGIN { print v * 0.999 }')" "$(awk -v v="$value" 'BEGIN { print v * 1.001 }')" \
+        "ring_$name = $(cut -d, -f"$column" <<<"$row")"
+done
+echo "1e9 $work/known_ring.raw" >"$work/restorer.list"
+out=$("$measure" restorer "$work/restorer.list")
+expect restorer_duty_1g0_pct 39.9 40.1 "$out"
+expect restorer_swing_1g0_pct 99.9 100.1 "$out"
+expect restorer_ivdd_1g0_ua 9.99 10.01 "$out"
+
+printf '5 up 3.2 12e-9 %s\n5 down 3.2 12e-9 %s\n' "$work/known_divider.raw" "$work/known_divider.raw" >"$work/sweeps.list"
+out=$("$measure" tspc "$work/sweeps.list")
+expect count_errors_5 0 0 "$out"
+expect fmax_5_ghz 3.2 3.2 "$out"
+expect fmax_5_is_sweep_end 1 1 "$out"
+expect duty_5_pct 39.9 40.1 "$out"
+expect power_5_uw 699 701 "$out"
+expect rise_5_ps 7.9 8.1 "$out"
+
+printf '1e-9 idle\n2e-9 on\n8e-9 off\n12e-9 end\n' >"$work/events.txt"
+out=$("$measure" gate "$work/known_gate.raw" "$work/events.txt" 156.25e-12 2>/dev/null)
+expect min_pulse_pct 29.95 30.05 "$out"
+expect delay_ps 19.9 20.1 "$out"
+expect ck_duty_pct 49.9 50.1 "$out"
+expect gate_errors 1 1 "$out"
+
+expect transistors 11 11 "$("$measure" transistors "$root/tests/cases/known_cells.sp" top)"
+out=$("$measure" gate-stimulus 156e-12 "$work/stim.sp" "$work/gate_events.txt")
+expect channel_changes 16 16 "channel_changes = $(grep -c ' change$' "$work/gate_events.txt")"
+expect sources 3 3 "sources = $(grep -c '^V' "$work/stim.sp")"
+expect settle_s 14.874e-9 14.876e-9 "$("$measure" sweep-stimulus "$work/sweep.stim" 3.2 16 1.012 46 10)"
+
+# BENCH INPUTS THAT MUST FAIL
+fails "a missing run list" ring-grid "$work/absent.list"
+echo "0 0.45" >"$work/short.list"
+fails "a run list line without its raw file" ring-grid "$work/short.list"
+echo "0 0.45 $work/absent.raw" >"$work/short.list"
+fails "a run list naming a missing raw file" ring-grid "$work/short.list"
+head -c 4000 "$work/known_ring.raw" >"$work/cut_ring.raw"
+echo "0 0.45 $work/cut_ring.raw" >"$work/short.list"
+fails "a cut ring raw file" ring-grid "$work/short.list"
+head -n 1 "$work/grid.csv" >"$work/empty.csv"
+fails "a grid without points" ring-bands "$work/empty.csv" 0.35 0.55
+fails "a grid with one band" ring-bands "$work/grid.csv" 0.45 0.45
+printf '5 sideways 3.2 12e-9 %s\n' "$work/known_divider.raw" >"$work/bad.list"
+fails "a sweep that is neither up nor down" tspc "$work/bad.list"
+printf '5 up 3.2 12e-9 %s\n' "$work/known_divider.raw" >"$work/bad.list"
+fails "a modulus without its down sweep" tspc "$work/bad.list"
+printf '5 up 3.2 30e-9 %s\n5 down 3.2 30e-9 %s\n' "$work/known_divider.raw" "$work/known_divider.raw" >"$work/bad.list"
+fails "a divider run that stops inside its steady stretch" tspc "$work/bad.list"
+printf '1e-9 idle\n2e-9 on\n8e-9 off\n20e-9 end\n' >"$work/late_events.txt"
+fails "a gate run that stops before its last event" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+printf '1e-9 idle\n2e-9 on\n' >"$work/late_events.txt"
+fails "a gate event list without its end" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+fails "a gate run without its period" gate "$work/known_gate.raw" "$work/events.txt"
+fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
+fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
+fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
+
 echo "command tests: $failures failed"
 [ "$failures" -eq 0 ]

@@ -2,40 +2,17 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <functional>
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "raw_file.hpp"
 #include "waveform.hpp"
 
 using namespace strobe;
+using namespace checks;
 
 namespace {
-
-int failures = 0, checks = 0;
-
-void check(bool condition, const std::string& what) {
-    ++checks;
-    if (!condition) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what) {
-    check(std::abs(value - expected) <= tolerance, what + ": got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-template <typename Error>
-void throws(const std::function<void()>& action, const std::string& what) {
-    try {
-        action();
-        check(false, what + ": no error raised");
-    } catch (const Error&) {
-        check(true, what);
-    }
-}
 
 // A square wave of the given period and duty, with linear edges of 10 ps, sampled every 1 ps
 struct Wave {
@@ -185,6 +162,5 @@ int main(int count, char** words) {
     throws<RawError>([&] { read_transient(folder + "/noheader.raw"); }, "text that is no raw file");
     throws<RawError>([&] { read_transient(folder + "/absent.raw"); }, "missing file");
 
-    std::printf("%d checks, %d failed\n", checks, failures);
-    return failures == 0 ? 0 : 1;
+    return summary();
 }

@@ -1,0 +1,214 @@
+#include "commands.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "divider.hpp"
+#include "gate.hpp"
+#include "netlist.hpp"
+#include "raw_file.hpp"
+#include "ring.hpp"
+#include "stimulus.hpp"
+#include "table.hpp"
+#include "waveform.hpp"
+
+namespace strobe {
+
+namespace {
+
+void expect(int count, int wanted, const char* usage) {
+    if (count != wanted) throw MeasureError(std::string("usage: measure ") + usage);
+}
+
+void figure(const std::string& name, double value, int decimals) { std::printf("%s = %.*f\n", name.c_str(), decimals, value); }
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out) throw MeasureError(path + ": can't write");
+    out << text;
+    if (!out) throw MeasureError(path + ": write failed");
+}
+
+} // namespace
+
+double number(const char* text) {
+    char* end = nullptr;
+    const double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value)) throw MeasureError(std::string("not a number: ") + text);
+    return value;
+}
+
+int whole(const char* text) {
+    const double value = number(text);
+    if (value != std::floor(value) || value < 1) throw MeasureError(std::string("not a positive count: ") + text);
+    return static_cast<int>(value);
+}
+
+// GATE
+int gate_stimulus_command(int count, char** words) {
+    expect(count, 5, "gate-stimulus PERIOD STIM EVENTS");
+    const auto stimulus = gate_stimulus(number(words[2]));
+    write_text(words[3], stimulus.clock.source("Vsrc", "src", "0") + stimulus.enable.source("Ven", "en_src", "0") +
+                             stimulus.reset_n.source("Vrst", "rst_src", "0"));
+    write_events(words[4], stimulus.events);
+    std::printf("stop_s = %.12g\n", stimulus.stop);
+    return 0;
+}
+
+int gate_command(int count, char** words) {
+    expect(count, 5, "gate RAW EVENTS PERIOD");
+    const auto figures = gate_figures(read_transient(words[2]), read_events(words[3]), number(words[4]));
+    for (const auto& error : figures.errors) std::fprintf(stderr, "gate: %s\n", error.c_str());
+    figure("min_pulse_pct", figures.min_pulse_pct, 2);
+    figure("pulses", figures.pulses, 0);
+    figure("duty_pct", figures.duty_pct, 2);
+    figure("ck_duty_pct", figures.ck_duty_pct, 2);
+    figure("delay_ps", figures.delay_ps, 2);
+    figure("reset_level_pct", figures.reset_level_pct, 2);
+    figure("ripple_pct", figures.ripple_pct, 2);
+    figure("channel_changes", figures.changes, 0);
+    figure("gate_errors", static_cast<double>(figures.errors.size()), 0);
+    return 0;
+}
+
+// TSPC DIVIDER
+int sweep_stimulus_command(int count, char** words) {
+    expect(count, 8, "sweep-stimulus STIM START_GHZ END_GHZ RATIO START_CYCLES END_CYCLES");
+    const auto sweep = clock_sweep(number(words[3]), number(words[4]), number(words[5]), whole(words[6]), whole(words[7]));
+    write_text(words[2], sweep.clock.source("Vsrc", "src", "0"));
+    std::printf("stop_s = %.12g\nsettle_s = %.12g\n", sweep.stop, sweep.settle);
+    return 0;
+}
+
+int tspc_command(int count, char** words) {
+    expect(count, 3, "tspc LIST (lines: MODULUS up|down START_GHZ SETTLE_S RAW)");
+    std::map<int, DividerFigures::Modulus> runs;
+    std::map<int, int> seen;
+    int line = 0;
+    for (const auto& row : read_rows(words[2], 5)) {
+        const std::string where = std::string(words[2]) + ", run " + std::to_string(++line);
+        DividerSweep sweep;
+        sweep.modulus = integer_field(row[0], where);
+        if (row[1] != "up" && row[1] != "down") throw MeasureError(where + ": direction '" + row[1] + "' is neither up nor down");
+        sweep.up = row[1] == "up";
+        sweep.start_ghz = number_field(row[2], where);
+        sweep.settle = number_field(row[3], where);
+        const int direction = sweep.up ? 1 : 2;
+        if (seen[sweep.modulus] & direction) throw MeasureError(where + ": a second " + row[1] + " sweep of this modulus");
+        seen[sweep.modulus] |= direction;
+        auto& entry = runs[sweep.modulus];
+        entry.modulus = sweep.modulus;
+        (sweep.up ? entry.up : entry.down) = divider_run(read_transient(row[4]), sweep);
+    }
+    std::vector<DividerFigures::Modulus> moduli;
+    for (const auto& [modulus, entry] : runs) {
+        if (seen[modulus] != 3) throw MeasureError("modulus " + std::to_string(modulus) + " lacks its up or down sweep");
+        moduli.push_back(entry);
+    }
+    const auto figures = divider_figures(moduli);
+
+    for (const auto& entry : figures.moduli) {
+        const std::string n = std::to_string(entry.modulus);
+        figure("count_errors_" + n, entry.up.count_errors + entry.down.count_errors, 0);
+        figure("fmax_" + n + "_ghz", entry.up.limit_ghz, 2);
+        figure("fmin_" + n + "_ghz", entry.down.limit_ghz, 2);
+        if (!entry.up.failed) figure("fmax_" + n + "_is_sweep_end", 1, 0);
+        if (!entry.down.failed) figure("fmin_" + n + "_is_sweep_end", 1, 0);
+        figure("duty_" + n + "_pct", entry.up.duty_pct, 1);
+        figure("ripple_" + n + "_pct", entry.up.ripple_pct, 2);
+        figure("rise_" + n + "_ps", entry.up.rise_ps, 1);
+        figure("power_" + n + "_uw", entry.up.power_uw, 2);
+    }
+    figure("count_errors", figures.count_errors, 0);
+    figure("fmax_ghz", figures.fmax_ghz, 2);
+    figure("fmin_ghz", figures.fmin_ghz, 2);
+    figure("ripple_pct", figures.ripple_pct, 2);
+    figure("rise_ps", figures.rise_ps, 1);
+    return 0;
+}
+
+// RING AND RESTORER
+int ring_grid_command(int count, char** words) {
+    expect(count, 3, "ring-grid LIST (lines: BAND VREG RAW)");
+    std::vector<RingPoint> points;
+    for (const auto& row : read_rows(words[2], 3)) {
+        const std::string where = std::string(words[2]) + ", point " + std::to_string(points.size() + 1);
+        points.push_back(ring_point(read_transient(row[2]), integer_field(row[0], where), number_field(row[1], where)));
+    }
+    write_ring_points("-", points);
+    return 0;
+}
+
+int ring_bands_command(int count, char** words) {
+    expect(count, 5, "ring-bands GRID VLO VHI");
+    const auto figures = band_figures(read_ring_points(words[2]), number(words[3]), number(words[4]));
+    figure("fmin_ghz", figures.fmin_ghz, 4);
+    figure("fmax_ghz", figures.fmax_ghz, 4);
+    figure("overlap_pct", figures.overlap_pct, 2);
+    return 0;
+}
+
+int ring_channels_command(int count, char** words) {
+    if (count < 5) throw MeasureError("usage: measure ring-channels GRID VMID CHANNEL_GHZ...");
+    const auto grid = read_ring_points(words[2]);
+    const double vmid = number(words[3]);
+    std::printf("channel_ghz,band,vreg_v\n");
+    for (int word = 4; word < count; ++word) {
+        const auto pick = channel_band(grid, number(words[word]), vmid);
+        std::printf("%.1f,%d,%.4f\n", pick.channel_ghz, pick.band, pick.vreg);
+    }
+    return 0;
+}
+
+int ring_lock_command(int count, char** words) {
+    expect(count, 3, "ring-lock LIST (lines: CHANNEL_GHZ BAND VREG RAW, three a channel)");
+    std::vector<double> channels;
+    std::map<double, std::vector<RingPoint>> points;
+    int line = 0;
+    for (const auto& row : read_rows(words[2], 4)) {
+        const std::string where = std::string(words[2]) + ", point " + std::to_string(++line);
+        const double channel = number_field(row[0], where);
+        if (!points.count(channel)) channels.push_back(channel);
+        points[channel].push_back(ring_point(read_transient(row[3]), integer_field(row[1], where), number_field(row[2], where)));
+    }
+    for (double channel : channels) {
+        const auto figures = channel_figures(channel, points[channel]);
+        const std::string tag = frequency_tag(channel);
+        figure("band_" + tag, figures.band, 0);
+        figure("vreg_" + tag + "_v", figures.vreg, 4);
+        figure("kvco_" + tag + "_ghz_per_v", figures.kvco_ghz_per_v, 2);
+        figure("ivreg_" + tag + "_ma", figures.ivreg_ma, 3);
+        figure("ivdd_" + tag + "_ua", figures.ivdd_ua, 2);
+        figure("duty_" + tag + "_pct", figures.duty_pct, 2);
+    }
+    return 0;
+}
+
+int restorer_command(int count, char** words) {
+    expect(count, 3, "restorer LIST (lines: FREQ_HZ RAW)");
+    int line = 0;
+    for (const auto& row : read_rows(words[2], 2)) {
+        const std::string where = std::string(words[2]) + ", point " + std::to_string(++line);
+        const double frequency = number_field(row[0], where);
+        const auto figures = restorer_point(read_transient(row[1]));
+        const std::string tag = frequency_tag(frequency / 1e9);
+        figure("restorer_duty_" + tag + "_pct", figures.duty_pct, 2);
+        figure("restorer_swing_" + tag + "_pct", figures.swing_pct, 1);
+        figure("restorer_ivdd_" + tag + "_ua", figures.ivdd_ua, 2);
+    }
+    return 0;
+}
+
+// NETLISTS
+int transistors_command(int count, char** words) {
+    expect(count, 4, "transistors NETLIST CELL");
+    figure("transistors", transistor_count(words[2], words[3]), 0);
+    return 0;
+}
+
+} // namespace strobe

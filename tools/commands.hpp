@@ -1,0 +1,22 @@
+#pragma once
+
+namespace strobe {
+
+// Strict argument conversions for the command line
+double number(const char* text);
+int whole(const char* text);
+
+// BENCH COMMANDS
+// Each takes the whole command line, words[1] being its own name, and returns the exit status.
+int gate_stimulus_command(int count, char** words);
+int gate_command(int count, char** words);
+int sweep_stimulus_command(int count, char** words);
+int tspc_command(int count, char** words);
+int ring_grid_command(int count, char** words);
+int ring_bands_command(int count, char** words);
+int ring_channels_command(int count, char** words);
+int ring_lock_command(int count, char** words);
+int restorer_command(int count, char** words);
+int transistors_command(int count, char** words);
+
+} // namespace strobe

@@ -1,0 +1,26 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "raw_file.hpp"
+#include "stimulus.hpp"
+
+namespace strobe {
+
+struct GateFigures {
+    double min_pulse_pct = 0; // shortest high or low time of ck_out, as a share of the period
+    int pulses = 0;
+    double duty_pct = 0;      // mean over steady output cycles
+    double ck_duty_pct = 0;   // of the clock into the gate, after reset is released
+    double delay_ps = 0;      // from the last ck rise to the ck_out rise, mean over steady cycles
+    double reset_level_pct = 0;
+    double ripple_pct = 0;
+    int changes = 0;          // channel changes checked
+    std::vector<std::string> errors;
+};
+
+// Reads v(vdd), v(ck) and v(ck_out). The first 0.5 ns, where vdd ramps, is left out.
+GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events, double period);
+
+} // namespace strobe

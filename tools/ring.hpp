@@ -1,0 +1,78 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "raw_file.hpp"
+
+namespace strobe {
+
+// RING POINTS
+// One transient of the ring at a band and VREG. The frequency is taken over 3 periods from the
+// second rising edge after settle, and the currents are averaged over the same periods.
+struct RingPoint {
+    int band = 0;
+    double vreg = 0;
+    double freq_ghz = 0;
+    double ivreg_ma = 0; // from VREG
+    double ivdd_ua = 0;  // from vdd through the restorer
+    double duty_pct = 0;
+};
+
+constexpr double ring_settle = 0.3e-9;
+
+// Reads v(ring_out), v(vdd), i(vreg) and the restorer's device currents i(ipull) and i(idrive).
+RingPoint ring_point(const Plot& plot, int band, double vreg);
+
+std::vector<RingPoint> read_ring_points(const std::string& path);
+void write_ring_points(const std::string& path, const std::vector<RingPoint>& points);
+
+// BANDS AT THE WINDOW ENDS
+struct BandFigures {
+    double fmin_ghz = 0;    // slowest band at the low end
+    double fmax_ghz = 0;    // fastest band at the high end
+    double overlap_pct = 0; // smallest overlap of adjacent bands, as a share of the narrower band
+};
+
+BandFigures band_figures(const std::vector<RingPoint>& grid, double low, double high);
+
+// CHANNELS
+// The band whose crossing of the channel frequency lies nearest VMID, and that crossing, by
+// linear interpolation between grid points.
+struct ChannelBand {
+    double channel_ghz = 0;
+    int band = 0;
+    double vreg = 0;
+};
+
+ChannelBand channel_band(const std::vector<RingPoint>& grid, double channel_ghz, double vmid);
+
+// Three points about the crossing give Kvco and the lock point, where the currents are
+// interpolated. The duty is the middle point's.
+struct ChannelFigures {
+    double channel_ghz = 0;
+    int band = 0;
+    double vreg = 0;
+    double kvco_ghz_per_v = 0;
+    double ivreg_ma = 0;
+    double ivdd_ua = 0;
+    double duty_pct = 0;
+};
+
+ChannelFigures channel_figures(double channel_ghz, std::vector<RingPoint> points);
+
+// RESTORER ON A SINE
+// From the first rising edge after 1 ns to the end of the run.
+struct RestorerPoint {
+    double duty_pct = 0;
+    double swing_pct = 0; // peak to peak, as a share of vdd
+    double ivdd_ua = 0;
+};
+
+// Reads v(out), v(vdd) and i(vdd).
+RestorerPoint restorer_point(const Plot& plot);
+
+// "4.0" for 4 GHz goes in figure names as 4g0
+std::string frequency_tag(double ghz);
+
+} // namespace strobe
