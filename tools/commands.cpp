@@ -72,6 +72,8 @@ int gate_command(int count, char** words) {
     figure("reset_level_pct", figures.reset_level_pct, 2);
     figure("ripple_pct", figures.ripple_pct, 2);
     figure("channel_changes", figures.changes, 0);
+    figure("change_level_pct", figures.change_level_pct, 2);
+    figure("stop_periods", figures.stop_periods, 2);
     figure("gate_errors", static_cast<double>(figures.errors.size()), 0);
     return 0;
 }

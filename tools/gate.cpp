@@ -85,18 +85,25 @@ GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events,
     for (std::size_t event = 0; event + 1 < events.size(); ++event) {
         const double start = events[event].time, end = events[event + 1].time;
         const std::string& kind = events[event].kind;
-        double first = -1, last = -1;
+        double first = -1, last = -1, last_fall = -1;
         for (const auto& edge : edges) {
-            if (!edge.rising || edge.time <= start || edge.time >= end) continue;
+            if (edge.time <= start || edge.time >= end) continue;
+            if (!edge.rising) {
+                last_fall = edge.time;
+                continue;
+            }
             if (first < 0) first = edge.time;
             last = edge.time;
         }
+        if (kind == "off" && last_fall >= 0) figures.stop_periods = std::max(figures.stop_periods, (last_fall - start) / period);
         if (kind == "on" && (first < 0 || first - start > 5 * period)) figures.errors.push_back(at_time("no start after on", start));
         if (kind == "off" && last >= 0 && last - start > 4 * period) figures.errors.push_back(at_time("late stop after off", start));
         if ((kind == "idle" || kind == "change") && first >= 0) figures.errors.push_back(at_time("pulse while idle", first));
         if (kind == "change") {
             ++figures.changes;
-            if (level_at(time, output, start) > 0.1) figures.errors.push_back(at_time("ck_out high at the channel change reset", start));
+            const double level = level_at(time, output, start);
+            figures.change_level_pct = std::max(figures.change_level_pct, 100 * level);
+            if (level > 0.1) figures.errors.push_back(at_time("ck_out high at the channel change reset", start));
         }
     }
 

@@ -17,6 +17,8 @@ struct GateFigures {
     double reset_level_pct = 0;
     double ripple_pct = 0;
     int changes = 0;          // channel changes checked
+    double change_level_pct = 0; // highest ck_out at the reset of a channel change
+    double stop_periods = 0;     // longest time from en falling to the last ck_out fall
     std::vector<std::string> errors;
 };
 

@@ -54,6 +54,8 @@ int main() {
     near(figures.ck_duty_pct, 30, 0.05, "clock duty of a 30% clock");
     near(figures.delay_ps, 20, 0.05, "ck_out 20 ps behind ck");
     check(figures.changes == 1, "one channel change checked");
+    near(figures.change_level_pct, 0, 1e-9, "ck_out at ground when the channel change resets the gate");
+    near(figures.stop_periods, 1.55, 1e-3, "the last output falls 1.55 periods after en falls");
     check(figures.errors.empty(), "a clean run has no gate errors");
     check(figures.pulses == 2 * (20 + 18) - 1, "every crossing of ck_out counts, got " + std::to_string(figures.pulses));
     near(figures.reset_level_pct, 0, 1e-9, "ck_out at ground in reset");
@@ -91,6 +93,7 @@ int main() {
         late_stop = late_stop || error.find("late stop") != std::string::npos;
     }
     check(high_at_change, "ck_out high at a channel change reset is an error");
+    near(figures.change_level_pct, 100, 1e-6, "ck_out at the top of a pulse at the channel change");
     check(late_stop, "ck_out running 10 periods after off is an error");
 
     run = Run();
