@@ -89,7 +89,8 @@ GateStimulus gate_stimulus(double period) {
     // CHANNEL CHANGE AT EVERY PHASE
     // The sequencer gates ck_out through the synchroniser, waits one reference cycle for it to
     // stop, resets the gate for the search and releases it, and enables the output a reference
-    // cycle later. Every step falls on a reference edge.
+    // cycle later. Every step falls on a reference edge, and each block moves the reference a
+    // sixteenth of a period against ck.
     for (int phase = 0; phase < gate_phases; ++phase) {
         const double on = base + phase * period / gate_phases, off = on + 5 * period;
         const double change = off + reference, release = change + reference;
@@ -103,10 +104,11 @@ GateStimulus gate_stimulus(double period) {
         events.push_back({release, "idle"});
         base = release + reference - phase * period / gate_phases;
     }
-    stimulus.enable.rise(base);
-    events.push_back({base, "on"});
+    const double last_on = base + period;
+    stimulus.enable.rise(last_on);
+    events.push_back({last_on, "on"});
 
-    stimulus.stop = base + 8 * period;
+    stimulus.stop = last_on + 8 * period;
     while (time < stimulus.stop) {
         stimulus.clock.cycle(time, period);
         time += period;

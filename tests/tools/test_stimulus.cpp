@@ -53,6 +53,10 @@ int main(int count, char** words) {
         phases.insert(std::lround(phase / (period / 16)) % 16);
     }
     check(one_cycle, "reset a reference cycle after the gate closes, and release a cycle after that");
+    bool enabled_again = true;
+    for (std::size_t index = 0; index < change.size(); ++index)
+        enabled_again = enabled_again && std::abs(on[33 + index] - idle[1 + index] - reference - period / 16) < 1e-15;
+    check(enabled_again, "en rises a reference cycle and a sixteenth of a period after every release");
     check(phases.size() == 16, "16 distinct phases of the channel change, got " + std::to_string(phases.size()));
     check(gate.enable.high() && gate.reset_n.high(), "the run ends enabled and out of reset");
     throws<MeasureError>([] { gate_stimulus(5e-12); }, "a period too short for 10 ps edges");
