@@ -78,6 +78,10 @@ TSPC divider and gate
   running pulses, and recharged too slowly. A NOR with fast release and a PMOS recharge fix it.
 - **Weak buffer at ss.** The first buffer gave 57 ps edges and 2 to 94% swing into 50 fF. A
   fan-out-4 chain gives 28 ps edges and full swing.
+- **Channel change off the ring's phase grid.** The first channel-change sequence of the gate bench
+  spaced its steps by 2.5 ns while the bench's ring period is rounded to 156 ps, so its 16 blocks
+  sat at uneven phases of ck. A reference cycle in the bench is now a whole number of ring periods
+  (16 at 6.4 GHz), as it is in lock.
 
 ILFD
 ----

@@ -6,14 +6,23 @@ measure=$root/build/tools/measure
 work=$root/build/tests/cli
 mkdir -p "$work"
 failures=0
+checks=0
 
 expect() {
     local name=$1 low=$2 high=$3 output=$4 value
+    checks=$((checks + 1))
     value=$(awk -v name="$name" '$1 == name { print $3 }' <<<"$output")
     if [ -z "$value" ] || ! awk -v v="$value" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
         echo "FAIL $name = '${value}' outside [$low, $high]"
         failures=$((failures + 1))
     fi
+}
+
+fails() {
+    local what=$1
+    shift
+    checks=$((checks + 1))
+    if "$measure" "$@" >/dev/null 2>&1; then echo "FAIL $what passed"; failures=$((failures + 1)); fi
 }
 
 ngspice -b "$root/tests/cases/known_clocks.sp" -r "$work/known.raw" >"$work/known.log" 2>&1
@@ -38,6 +47,7 @@ expect phase_rows 14 14 "phase_rows = $("$measure" phases "$work/known.raw" ref 
 expect phase_value 24.9 25.1 "phase_value = $("$measure" phases "$work/known.raw" ref div 0.35 10e-9 | tail -n 1 | cut -d, -f2)"
 
 ic=$("$measure" ic "$work/known.raw" sup)
+checks=$((checks + 1))
 [ "$ic" = ".ic v(supply)=0.7" ] || { echo "FAIL initial condition line '$ic'"; failures=$((failures + 1)); }
 
 # LOCK VERDICT ON BOTH SIDES OF THE WINDOW
@@ -50,19 +60,14 @@ expect locked 0 0 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 15 30
 expect phase_error_min_ps -25.1 -24.9 "$("$measure" lock "$work/known.raw" div ref out 0.35 16 16 30 2)"
 
 # RUNS THAT MUST FAIL
+checks=$((checks + 1))
 "$measure" ends "$work/known.raw" 46e-9 >/dev/null || { echo "FAIL a whole run read as cut short"; failures=$((failures + 1)); }
-if "$measure" ends "$work/known.raw" 50e-9 >/dev/null; then echo "FAIL a run short of its stop time passed"; failures=$((failures + 1)); fi
+fails "a run short of its stop time" ends "$work/known.raw" 50e-9
 head -c 3000 "$work/known.raw" >"$work/cut.raw"
-if "$measure" freq "$work/cut.raw" out 0.35 0 1e-9 >/dev/null 2>&1; then echo "FAIL a cut raw file was read"; failures=$((failures + 1)); fi
-if "$measure" freq "$work/known.raw" nosuch 0.35 0 1e-9 >/dev/null 2>&1; then echo "FAIL an unknown signal was measured"; failures=$((failures + 1)); fi
-if "$measure" ic "$work/known.raw" nosuch >/dev/null 2>&1; then echo "FAIL initial conditions for no node"; failures=$((failures + 1)); fi
-if "$measure" lock "$work/known.raw" ref div out 0.35 40 16 20 2 >/dev/null 2>&1; then echo "FAIL a lock window longer than the run"; failures=$((failures + 1)); fi
-
-fails() {
-    local what=$1
-    shift
-    if "$measure" "$@" >/dev/null 2>&1; then echo "FAIL $what passed"; failures=$((failures + 1)); fi
-}
+fails "a cut raw file" freq "$work/cut.raw" out 0.35 0 1e-9
+fails "an unknown signal" freq "$work/known.raw" nosuch 0.35 0 1e-9
+fails "initial conditions for no node" ic "$work/known.raw" nosuch
+fails "a lock window longer than the run" lock "$work/known.raw" ref div out 0.35 40 16 20 2
 
 # BENCH MEASUREMENTS ON KNOWN WAVEFORMS
 for case in ring divider gate; do
@@ -133,5 +138,5 @@ fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
 fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
 fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
 
-echo "command tests: $failures failed"
+echo "command tests: $checks checks, $failures failed"
 [ "$failures" -eq 0 ]
