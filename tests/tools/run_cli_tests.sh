@@ -6,14 +6,23 @@ measure=$root/build/tools/measure
 work=$root/build/tests/cli
 mkdir -p "$work"
 failures=0
+checks=0
 
 expect() {
     local name=$1 low=$2 high=$3 output=$4 value
+    checks=$((checks + 1))
     value=$(awk -v name="$name" '$1 == name { print $3 }' <<<"$output")
     if [ -z "$value" ] || ! awk -v v="$value" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
         echo "FAIL $name = '${value}' outside [$low, $high]"
         failures=$((failures + 1))
     fi
+}
+
+fails() {
+    local what=$1
+    shift
+    checks=$((checks + 1))
+    if "$measure" "$@" >/dev/null 2>&1; then echo "FAIL $what passed"; failures=$((failures + 1)); fi
 }
 
 ngspice -b "$root/tests/cases/known_clocks.sp" -r "$work/known.raw" >"$work/known.log" 2>&1
@@ -38,6 +47,7 @@ expect phase_rows 14 14 "phase_rows = $("$measure" phases "$work/known.raw" ref 
 expect phase_value 24.9 25.1 "phase_value = $("$measure" phases "$work/known.raw" ref div 0.35 10e-9 | tail -n 1 | cut -d, -f2)"
 
 ic=$("$measure" ic "$work/known.raw" sup)
+checks=$((checks + 1))
 [ "$ic" = ".ic v(supply)=0.7" ] || { echo "FAIL initial condition line '$ic'"; failures=$((failures + 1)); }
 
 # LOCK VERDICT ON BOTH SIDES OF THE WINDOW
@@ -50,13 +60,83 @@ expect locked 0 0 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 15 30
 expect phase_error_min_ps -25.1 -24.9 "$("$measure" lock "$work/known.raw" div ref out 0.35 16 16 30 2)"
 
 # RUNS THAT MUST FAIL
+checks=$((checks + 1))
 "$measure" ends "$work/known.raw" 46e-9 >/dev/null || { echo "FAIL a whole run read as cut short"; failures=$((failures + 1)); }
-if "$measure" ends "$work/known.raw" 50e-9 >/dev/null; then echo "FAIL a run short of its stop time passed"; failures=$((failures + 1)); fi
+fails "a run short of its stop time" ends "$work/known.raw" 50e-9
 head -c 3000 "$work/known.raw" >"$work/cut.raw"
-if "$measure" freq "$work/cut.raw" out 0.35 0 1e-9 >/dev/null 2>&1; then echo "FAIL a cut raw file was read"; failures=$((failures + 1)); fi
-if "$measure" freq "$work/known.raw" nosuch 0.35 0 1e-9 >/dev/null 2>&1; then echo "FAIL an unknown signal was measured"; failures=$((failures + 1)); fi
-if "$measure" ic "$work/known.raw" nosuch >/dev/null 2>&1; then echo "FAIL initial conditions for no node"; failures=$((failures + 1)); fi
-if "$measure" lock "$work/known.raw" ref div out 0.35 40 16 20 2 >/dev/null 2>&1; then echo "FAIL a lock window longer than the run"; failures=$((failures + 1)); fi
+fails "a cut raw file" freq "$work/cut.raw" out 0.35 0 1e-9
+fails "an unknown signal" freq "$work/known.raw" nosuch 0.35 0 1e-9
+fails "initial conditions for no node" ic "$work/known.raw" nosuch
+fails "a lock window longer than the run" lock "$work/known.raw" ref div out 0.35 40 16 20 2
 
-echo "command tests: $failures failed"
+# BENCH MEASUREMENTS ON KNOWN WAVEFORMS
+for case in ring divider gate; do
+    (cd "$work" && ngspice -b "$root/tests/cases/known_$case.sp" >"known_$case.log" 2>&1)
+    [ -s "$work/known_$case.raw" ] || { echo "FAIL ngspice made no known_$case.raw, see $work/known_$case.log"; exit 1; }
+done
+
+echo "0 0.45 $work/known_ring.raw" >"$work/grid.list"
+"$measure" ring-grid "$work/grid.list" >"$work/grid.csv"
+row=$(tail -n 1 "$work/grid.csv")
+for pair in freq:3:5.0 ivreg:4:2.0 ivdd:5:30 duty:6:40; do
+    IFS=: read -r name column value <<<"$pair"
+    expect "ring_$name" "$(awk -v v="$value" 'BEGIN { print v * 0.999 }')" "$(awk -v v="$value" 'BEGIN { print v * 1.001 }')" \
+        "ring_$name = $(cut -d, -f"$column" <<<"$row")"
+done
+echo "1e9 $work/known_ring.raw" >"$work/restorer.list"
+out=$("$measure" restorer "$work/restorer.list")
+expect restorer_duty_1g0_pct 39.9 40.1 "$out"
+expect restorer_swing_1g0_pct 99.9 100.1 "$out"
+expect restorer_ivdd_1g0_ua 9.99 10.01 "$out"
+
+printf '5 up 3.2 12e-9 %s\n5 down 3.2 12e-9 %s\n' "$work/known_divider.raw" "$work/known_divider.raw" >"$work/sweeps.list"
+out=$("$measure" tspc "$work/sweeps.list")
+expect count_errors_5 0 0 "$out"
+expect fmax_5_ghz 3.2 3.2 "$out"
+expect fmax_5_is_sweep_end 1 1 "$out"
+expect duty_5_pct 39.9 40.1 "$out"
+expect power_5_uw 699 701 "$out"
+expect rise_5_ps 7.9 8.1 "$out"
+
+printf '1e-9 idle\n2e-9 on\n8e-9 off\n12e-9 end\n' >"$work/events.txt"
+out=$("$measure" gate "$work/known_gate.raw" "$work/events.txt" 156.25e-12 2>/dev/null)
+expect min_pulse_pct 29.95 30.05 "$out"
+expect delay_ps 19.9 20.1 "$out"
+expect ck_duty_pct 49.9 50.1 "$out"
+expect gate_errors 1 1 "$out"
+
+expect transistors 11 11 "$("$measure" transistors "$root/tests/cases/known_cells.sp" top)"
+out=$("$measure" gate-stimulus 156e-12 "$work/stim.sp" "$work/gate_events.txt")
+expect channel_changes 16 16 "channel_changes = $(grep -c ' change$' "$work/gate_events.txt")"
+expect sources 3 3 "sources = $(grep -c '^V' "$work/stim.sp")"
+expect settle_s 14.874e-9 14.876e-9 "$("$measure" sweep-stimulus "$work/sweep.stim" 3.2 16 1.012 46 10)"
+
+# BENCH INPUTS THAT MUST FAIL
+fails "a missing run list" ring-grid "$work/absent.list"
+echo "0 0.45" >"$work/short.list"
+fails "a run list line without its raw file" ring-grid "$work/short.list"
+echo "0 0.45 $work/absent.raw" >"$work/short.list"
+fails "a run list naming a missing raw file" ring-grid "$work/short.list"
+head -c 4000 "$work/known_ring.raw" >"$work/cut_ring.raw"
+echo "0 0.45 $work/cut_ring.raw" >"$work/short.list"
+fails "a cut ring raw file" ring-grid "$work/short.list"
+head -n 1 "$work/grid.csv" >"$work/empty.csv"
+fails "a grid without points" ring-bands "$work/empty.csv" 0.35 0.55
+fails "a grid with one band" ring-bands "$work/grid.csv" 0.45 0.45
+printf '5 sideways 3.2 12e-9 %s\n' "$work/known_divider.raw" >"$work/bad.list"
+fails "a sweep that is neither up nor down" tspc "$work/bad.list"
+printf '5 up 3.2 12e-9 %s\n' "$work/known_divider.raw" >"$work/bad.list"
+fails "a modulus without its down sweep" tspc "$work/bad.list"
+printf '5 up 3.2 30e-9 %s\n5 down 3.2 30e-9 %s\n' "$work/known_divider.raw" "$work/known_divider.raw" >"$work/bad.list"
+fails "a divider run that stops inside its steady stretch" tspc "$work/bad.list"
+printf '1e-9 idle\n2e-9 on\n8e-9 off\n20e-9 end\n' >"$work/late_events.txt"
+fails "a gate run that stops before its last event" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+printf '1e-9 idle\n2e-9 on\n' >"$work/late_events.txt"
+fails "a gate event list without its end" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+fails "a gate run without its period" gate "$work/known_gate.raw" "$work/events.txt"
+fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
+fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
+fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
+
+echo "command tests: $checks checks, $failures failed"
 [ "$failures" -eq 0 ]
