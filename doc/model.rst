@@ -162,37 +162,43 @@ Every error names the key (and the line, where there is one).
      - supply
    * - ``ring_vreg_v``
      - 3 or more
-     - VREG of the ring points, rising
+     - VREG of the ring points, rising. The model bench places the five VCTRL points of the
+       window at the VREG that its fitted regulator gives for them, so a band's own pull on the
+       regulator stays in its curve.
    * - ``ring_band0_ghz`` to ``ring_band7_ghz``
      - as many as ``ring_vreg_v``
-     - ring frequency at those VREG values
+     - ring frequency at those VREG values, the regulator driving the ring from VCTRL
    * - ``reg_gain_v_per_v``
      - 1
-     - VREG per VCTRL
+     - VREG per VCTRL, a least-squares line over every band and point
    * - ``reg_offset_mv``
      - 1
-     - VREG at zero VCTRL on the fitted line
+     - VREG at zero VCTRL on that line
    * - ``reg_bandwidth_mhz``
      - 1
-     - single pole of VREG from VCTRL
+     - single pole of VREG from VCTRL, from the phase of VREG under a 5 mV, 200 MHz tone on
+       VCTRL at the 6.4 GHz lock point, the ILFD injected
    * - ``reg_ceiling_v``
      - 3
-     - VREG with one, two and three segments on, VCTRL held, against the ring's load
+     - VREG with one, two and three segments on, VCTRL held, the ring in band 0
    * - ``reg_dropout_mv``
      - 1
-     - dropout with all four segments at full ring current
+     - dropout with all four segments on, VCTRL at the supply and the ring in band 7
    * - ``ilfd_vreg_v``
      - 1
-     - VREG of the free-running table
+     - VREG of the free-running table, the level at which the follower holds VCTRL
    * - ``ilfd_bandB_free_ghz``
      - 8
      - free-running output of codes 0 to 7 in band B, rising
    * - ``ilfd_bandB_track_ghz``
      - as many as ``ring_vreg_v``
-     - free-running output of code 4 in band B at the ring's VREG values, rising
+     - free-running output of code 4 in band B at the ring's VREG values, rising, measured
+       beside the ring with injection off
    * - ``ilfd_bandB_lock_low_frac``, ``ilfd_bandB_lock_high_frac``
      - 8 each
-     - lock edges of codes 0 to 7, as input frequency over twice the free-running output
+     - lock edges of codes 0 to 7, as input frequency over twice the free-running output. The
+       bench finds them for code 4 in bands 0, 3, 5 and 7 to within 1%, gives every code of a
+       band its code 4 values, and puts the other bands on the straight line between.
    * - ``ilfd_below_pull_frac``
      - 1
      - below the lower edge, the output's share of the way from half the input to its
@@ -205,25 +211,28 @@ Every error names the key (and the line, where there is one).
      - currents of codes 0 to 15
    * - ``pump_offset_ps``
      - 1
-     - lag of the detector's ref input
+     - lag of the detector's ref input, chosen so that the model settles at the transistors'
+       static phase error at the 6.4 GHz lock point, for the pump code 8
    * - ``filter_r_ohm``, ``filter_c1_pf``, ``filter_c2_pf``
      - 1 each
      - nominal values, before rscale and cscale
    * - ``filter_leak_na``
      - 1
-     - leakage drawn from VCTRL, not negative
+     - leakage drawn from VCTRL at VMID with hold low, not negative
    * - ``filter_vmid_v``
      - 1
      - VCTRL held by the VMID follower
    * - ``filter_precharge_tau_ns``
      - 1
-     - time constant of VCTRL towards its held level in hold
+     - time constant of VCTRL towards its held level in hold: the time from empty capacitors to
+       within 5 mV of the level, over ln(level / 5 mV)
 
 ``tests/cases/model_fit_tt.txt`` is a hand-made tt fit, typed in from the block figures of the
 datasheet and one soft-start run of the regulator bench. It is not the model bench's output. Where
 a figure was measured at one point only (the ILFD's lock range at band 5 code 3, for one), it
-stands for every band and code, and the file says so beside each group. The model bench will write
-a file of the same form at every corner.
+stands for every band and code, and the file says so beside each group. Its ILFD follows the ring
+with VREG. The model bench (``bench/model/run.sh``) writes a file of the same form at every corner,
+and ``make fits`` copies the tt, ss and ff fits to ``tests/cases/fit_CORNER.txt``.
 
 Commands
 --------
