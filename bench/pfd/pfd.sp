@@ -21,10 +21,10 @@ xdiv_driver vss vdd div_source div INVx2_ASAP7_75t_R
 * DETECTOR AND PUMP
 xdetector vdd vss ref div up upb dn dnb strobe_pfd
 xpump vdd vss up upb dn dnb code0 code1 code2 code3 vdd ibias vctrl strobe_pump
-vcode0 code0 0 {vdd}
-vcode1 code1 0 {vdd}
-vcode2 code2 0 {vdd}
-vcode3 code3 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 {vdd}
 iref vdd ibias {10u/rscale}
 vcontrol vctrl 0 {vmid_nom}
 
