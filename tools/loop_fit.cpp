@@ -22,8 +22,8 @@ constexpr double settle_band = 5e-3;  // precharge is timed to within this of th
 
 const std::map<std::string, std::size_t> record_sizes = {
     {"corner", 4}, {"sweep", 5}, {"dropout", 1}, {"ceiling", 3}, {"held", 1}, {"precharge", 2}, {"leakage", 1},
-    {"values", 3}, {"rail", 1}, {"free", 3},  {"edges", 4},   {"below", 4},   {"pump", 4},  {"reset", 2},     {"pole", 1},
-    {"charge", 5}};
+    {"values", 3}, {"rail", 1}, {"free", 3},  {"edges", 4},   {"below", 4},   {"pump", 3},  {"reset", 2},     {"pole", 1},
+    {"charge", 3}};
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
@@ -206,8 +206,8 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
         const int code = index_of(entry[0], pump_codes, table, "pump code");
         if (code == 0 || seen[code]) table.fail("pump code " + std::to_string(code) + " given twice or for code 0");
         seen[code] = true;
-        up[code] = entry[2] - entry[1];
-        down[code] = entry[1] - entry[3];
+        up[code] = entry[1];
+        down[code] = -entry[2];
         if (!(up[code] > 0 && down[code] > 0)) table.fail("pump code " + std::to_string(code) + " does not pump both ways");
     }
     if (std::find(seen.begin(), seen.end(), false) != seen.end()) table.fail("the pump needs codes 1 to 15");
@@ -230,15 +230,24 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     if (!provisional) {
         figures.pole = table.one("pole")[0];
         if (!(figures.pole > 0)) table.fail("the regulator pole must be positive");
-        const auto charges = table.all("charge");
-        if (charges.size() != 2) table.fail("the offset needs two charge records");
+        // The charge is linear in the offset on each side of zero, with its own slope on each, so
+        // the zero is placed between the two runs that straddle it.
+        auto charges = table.all("charge");
+        if (charges.size() < 2) table.fail("the offset needs two or more charge records");
         const int code = index_of(charges[0][0], pump_codes, table, "charge code");
-        if (charges[1][0] != charges[0][0] || charges[1][1] == charges[0][1] || code == 0)
-            table.fail("the charge records need one pump code and two offsets");
-        double charge[2];
-        for (int k = 0; k < 2; ++k) charge[k] = charges[k][3] * charges[k][4] + charges[k][2] * (period - charges[k][4]);
-        if (charge[1] == charge[0]) table.fail("the charge does not move with the offset");
-        figures.static_error = charges[0][1] - charge[0] * (charges[1][1] - charges[0][1]) / (charge[1] - charge[0]);
+        std::sort(charges.begin(), charges.end(), [](const auto& a, const auto& b) { return a[1] < b[1]; });
+        bool placed = false;
+        for (std::size_t index = 0; index < charges.size(); ++index) {
+            if (charges[index][0] != charges[0][0] || code == 0) table.fail("the charge records need one pump code, not 0");
+            if (index > 0 && charges[index][1] == charges[index - 1][1]) table.fail("two charge records at one offset");
+            if (index == 0 || placed) continue;
+            const auto &before = charges[index - 1], &after = charges[index];
+            if (before[2] <= 0 && after[2] >= 0 && after[2] > before[2]) {
+                figures.static_error = before[1] + (after[1] - before[1]) * -before[2] / (after[2] - before[2]);
+                placed = true;
+            }
+        }
+        if (!placed) table.fail("the charge does not rise through zero between two offsets");
         offset = figures.static_error + reset * (up[code] - down[code]) / down[code] - period * leak / down[code];
     }
 

@@ -21,10 +21,10 @@ namespace strobe {
 //   free BAND CODE HZ                           free-running ILFD on that rail
 //   edges BAND CODE LOW_HZ HIGH_HZ              lock range of one code, input frequency
 //   below BAND CODE IN_HZ OUT_HZ                one run under the lower edge
-//   pump CODE IDLE_A UP_A DOWN_A                averages before, in the up and in the down pulse
+//   pump CODE UP_A DOWN_A                       current into VCTRL steered up, and steered down
 //   reset UP_DUTY DOWN_DUTY                     detector pulses with ref and div together
 //   pole HZ                                     regulator pole from the tone run
-//   charge CODE OFFSET_S IDLE_A ACTIVE_A SPAN_S one cycle at a fixed div-less-ref offset
+//   charge CODE OFFSET_S MEAN_A                 mean current of a settled cycle, div less ref fixed
 // '#' starts a comment. A record of an unknown kind, a short or long one, or a field that is not
 // a number in full is an error that names the line.
 struct LoopRecords {

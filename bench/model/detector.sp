@@ -58,10 +58,23 @@ Cw_vmid vmid 0 {cwire_block*cscale}
 Cw_ibias_amp ibias_amp 0 {cwire_block*cscale}
 Cw_ibias_pump ibias_pump 0 {cwire_block*cscale}
 
-* The detector has no defined state while ref or div is high, so both start low.
+* START
+* The detector has no defined state while ref or div is high, so both start low, and its idle
+* nodes get their state as a guess. The bias has a second, dead state, so its operating point is
+* started from the live one.
 .ic v(vctrl)={control} v(xfilter.inner)={control}
 .nodeset v(ref)=0 v(div)=0 v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
-.options method=trap
+.nodeset v(xpfd.up_first)={vdd} v(xpfd.dn_first)={vdd} v(xpfd.up_second)={vdd} v(xpfd.dn_second)={vdd}
+.nodeset v(xpfd.reset)=0 v(xpfd.up_early)=0 v(xpfd.dn_early)=0
+.nodeset v(xbias.core)=0.3 v(xbias.pgate)=0.33 v(xbias.rgate)=0.32 v(xbias.sense)={vdd*5/7} v(ibias_amp)=0.36
+.nodeset v(ibias_pump)=0.41 v(xbias.kick)=0.03 v(xbias.rdiode)={vdd/2} v(xbias.rtail)=0.18 v(xbias.vref)={vdd*5/7}
+.nodeset v(vmid)={vdd*9/14} v(xbias.rdeg)=0.15
+.nodeset v(xpump.dump)={control} v(xpump.buffer_out)={vdd-0.25} v(xpump.buffer_mirror)={vdd-0.25}
+.nodeset v(xpump.vbp)={vdd-0.45} v(xpump.vbn)=0.5
+
+* A cycle's edges carry a few hundred aC, which the default charge tolerance lets the step
+* control pass over, so the tolerance is tightened.
+.options method=trap trtol=1 chgtol=1e-16
 .control
 @RUNS@
 .endc

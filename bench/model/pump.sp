@@ -1,44 +1,41 @@
-charge pump on the loop filter, one long up pulse then one long down pulse
+charge pump held in one steering state, its current into a fixed VCTRL
 .include @HEADER@
 .include @ROOT@/ip/strobe_wires.inc
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
-.include @KIT@
 
-.param control={vmid_nom} i0=0 i1=0 i2=0 i3=1 width=400p edge=15p
+.param control={vmid_nom} i0=0 i1=0 i2=0 i3=1 upward=1
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ibias_amp ibias_pump vmid strobe_bias
 
-* CODE AND ENABLE
+* STEERING, CODE AND ENABLE
+* With upward=1 the up side steers into VCTRL and the down side into dump, and the other way round
+* with upward=0. Every pin is driven through 1 kOhm, as from a logic output.
+Vup up_source 0 {upward*vdd}
+Vupb upb_source 0 {(1-upward)*vdd}
+Vdn dn_source 0 {(1-upward)*vdd}
+Vdnb dnb_source 0 {upward*vdd}
 Vicp0 icp0_source 0 {i0*vdd}
 Vicp1 icp1_source 0 {i1*vdd}
 Vicp2 icp2_source 0 {i2*vdd}
 Vicp3 icp3_source 0 {i3*vdd}
 Ven en_source 0 {vdd}
-Vhold hold_source 0 0
+Rup up_source up 1k
+Rupb upb_source upb 1k
+Rdn dn_source dn 1k
+Rdnb dnb_source dnb 1k
 Ricp0 icp0_source icp0 1k
 Ricp1 icp1_source icp1 1k
 Ricp2 icp2_source icp2 1k
 Ricp3 icp3_source icp3 1k
 Ren en_source en 1k
-Rhold hold_source hold 1k
 
-* STEERING
-* Kit inverters stand in for the detector's outputs, so each pair has real edges.
-Vup_source up_source 0 pulse(0 {vdd} 100p {edge} {edge} {width} 2500p)
-Vdn_source dn_source 0 pulse(0 {vdd} {300p+width} {edge} {edge} {width} 2500p)
-Xupb_driver 0 vdd up_source upb INVx2_ASAP7_75t_R
-Xup_driver 0 vdd upb up INVx2_ASAP7_75t_R
-Xdnb_driver 0 vdd dn_source dnb INVx2_ASAP7_75t_R
-Xdn_driver 0 vdd dnb dn INVx2_ASAP7_75t_R
-
-* PUMP AND FILTER
-Xpump vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 en ibias_pump pump_out strobe_pump
-Vsense pump_out vctrl 0
-Xfilter vdd 0 vctrl vmid hold ibias_amp strobe_filter
+* PUMP
+Xpump vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 en ibias_pump vctrl strobe_pump
+Vcontrol vctrl 0 {control}
 
 * WIRES
 Cw_up up 0 {cwire_block*cscale}
@@ -50,15 +47,19 @@ Cw_icp1 icp1 0 {cwire_block*cscale}
 Cw_icp2 icp2 0 {cwire_block*cscale}
 Cw_icp3 icp3 0 {cwire_block*cscale}
 Cw_en en 0 {cwire_block*cscale}
-Cw_hold hold 0 {cwire_block*cscale}
-Cw_pump_out pump_out 0 {cwire_block*cscale}
 Cw_vctrl vctrl 0 {cwire_block*cscale}
 Cw_vmid vmid 0 {cwire_block*cscale}
 Cw_ibias_amp ibias_amp 0 {cwire_block*cscale}
 Cw_ibias_pump ibias_pump 0 {cwire_block*cscale}
 
-.ic v(vctrl)={control} v(xfilter.inner)={control}
-.nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+* START
+* The bias has a second, dead state, so its operating point is started from the live one.
+.nodeset v(xbias.core)=0.3 v(xbias.pgate)=0.33 v(xbias.rgate)=0.32 v(xbias.sense)={vdd*5/7} v(ibias_amp)=0.36
+.nodeset v(ibias_pump)=0.41 v(xbias.kick)=0.03 v(xbias.rdiode)={vdd/2} v(xbias.rtail)=0.18 v(xbias.vref)={vdd*5/7}
+.nodeset v(vmid)={vdd*9/14} v(xbias.rdeg)=0.15
+.nodeset v(xpump.dump)={control} v(xpump.buffer_out)={vdd-0.25} v(xpump.buffer_mirror)={vdd-0.25}
+.nodeset v(xpump.vbp)={vdd-0.45} v(xpump.vbn)=0.5
+
 .options method=trap
 .control
 @RUNS@

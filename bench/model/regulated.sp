@@ -96,6 +96,11 @@ Cw_inj_en inj_en 0 {cwire_block*cscale}
 .ic v(xilfd.out1p)={v1} v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3
 .ic v(xilfd.xrestore.x)={vdd/2} v(xilfd.xrestore.y)={vdd/2}
 
+* The bias has a second, dead state, so its operating point is started from the live one.
+.nodeset v(xbias.core)=0.3 v(xbias.pgate)=0.33 v(xbias.rgate)=0.32 v(xbias.sense)={vdd*5/7} v(ibias_amp)=0.36
+.nodeset v(ibias_pump)=0.41 v(xbias.kick)=0.03 v(xbias.rdiode)={vdd/2} v(xbias.rtail)=0.18 v(xbias.vref)={vdd*5/7}
+.nodeset v(vmid)={vdd*9/14} v(xbias.rdeg)=0.15
+
 .options method=trap
 .control
 @RUNS@

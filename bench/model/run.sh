@@ -12,6 +12,8 @@ for program in "$tools/measure" "$model" "$model_rtl"; do
     [ -x "$program" ] || die "missing $program; run make tools model model-rtl first"
 done
 kit_cells INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
+# An operating point that fails is tried again with KLU, which moves no figure here.
+retry_options=("klu")
 table=$run_dir/measured.txt
 fit=$run_dir/fit.txt
 : >"$table"
@@ -54,11 +56,13 @@ bits() {
     for ((bit = 0; bit < count; bit++)); do echo "alterparam $prefix$bit=$(((value >> bit) & 1))"; done
 }
 
-# One transient of a deck, whose vectors go to NAME.raw
+# One transient of a deck, whose vectors go to NAME.raw. STEP is the step, or the step and the
+# largest step.
 transient() {
-    local name=$1 stop=$2 step=$3 vectors=$4
+    local name=$1 stop=$2 step largest vectors=$4
+    read -r step largest <<<"$3"
     shift 4
-    printf '%s\n' "$@" reset "save $vectors" "tran $step $stop 0 $step" "write $run_dir/$name.raw $vectors" "destroy all"
+    printf '%s\n' "$@" reset "save $vectors" "tran $step $stop 0 ${largest:-$step}" "write $run_dir/$name.raw $vectors" "destroy all"
 }
 core_p=xilfd.out2p
 core_n=xilfd.out2n
@@ -158,18 +162,21 @@ record ceiling "$(mean "$run_dir/softstart.raw" vreg 3e-9 5e-9)" "$(mean "$run_d
     "$(mean "$run_dir/softstart.raw" vreg 12e-9 14e-9)"
 
 # PUMP CURRENTS
+# Each side steered alone into VCTRL held at VMID, the other into dump, as the pump bench does.
 # Code 0 turns every unit off, so its current is zero by construction and is not run.
 runs_file=$run_dir/pump.runs
 : >"$runs_file"
 for code in $(seq 1 15); do
-    transient "pump_c$code" 1.2n 2p "i(vsense)" "$(bits i "$code" 4)" "alterparam control=$vmid" >>"$runs_file"
+    for side in up down; do
+        transient "pump_${side}_c$code" 100p 10p "i(vcontrol)" "$(bits i "$code" 4)" "alterparam control=$vmid" \
+            "alterparam upward=$([ "$side" = up ] && echo 1 || echo 0)" >>"$runs_file"
+    done
 done
 fill_deck "$here/pump.sp" "$run_dir/pump.sp"
 run_deck pump
 for code in $(seq 1 15); do
-    raw=$run_dir/pump_c$code.raw
-    record pump "$code" "$(mean "$raw" "i(vsense)" 20e-12 90e-12)" "$(mean "$raw" "i(vsense)" 250e-12 450e-12)" \
-        "$(mean "$raw" "i(vsense)" 850e-12 1050e-12)"
+    record pump "$code" "$(mean "$run_dir/pump_up_c$code.raw" "i(vcontrol)" 50e-12 100e-12)" \
+        "$(mean "$run_dir/pump_down_c$code.raw" "i(vcontrol)" 50e-12 100e-12)"
 done
 
 # DETECTOR RESET
@@ -290,19 +297,21 @@ run_deck tone
 record pole "$(figure_of pole_hz <"$run_dir/tone.out")"
 
 # DETECTOR OFFSET
-# Net charge of one cycle at 20 ps either side of zero, at the lock point with the channel's pump
-# code; the charge is linear between them, so its zero is the transistors' settled error.
+# Net charge of the third cycle, which the second matches, at div-less-ref offsets of -20, 0 and
+# 20 ps, at the lock point with the channel's pump code. The charge is linear on each side of
+# zero with its own slope, so the zero is placed between the two runs that straddle it, and it
+# is the transistors' settled error.
 runs_file=$run_dir/offset.runs
-{
-    transient lag 0.45n 1p "i(vsense)" "$(bits i "$pump_code" 4)" "alterparam offset=-20p" "alterparam control=$lock_vctrl"
-    transient lead 0.45n 1p "i(vsense)" "$(bits i "$pump_code" 4)" "alterparam offset=20p" "alterparam control=$lock_vctrl"
-} >"$runs_file"
+: >"$runs_file"
+for offset in -20 0 20; do
+    transient "offset$offset" "$(calc "200e-12 + 3 * $period - 20e-12")" "1p 20p" "i(vsense)" "$(bits i "$pump_code" 4)" \
+        "alterparam offset=${offset}p" "alterparam control=$lock_vctrl" >>"$runs_file"
+done
 fill_deck "$here/detector.sp" "$run_dir/offset.sp"
 run_deck offset
-for side in lag lead; do
-    raw=$run_dir/$side.raw
-    record charge "$pump_code" "$([ "$side" = lag ] && echo -20e-12 || echo 20e-12)" "$(mean "$raw" "i(vsense)" 60e-12 160e-12)" \
-        "$(mean "$raw" "i(vsense)" 160e-12 450e-12)" 290e-12
+for offset in -20 0 20; do
+    record charge "$pump_code" "${offset}e-12" "$(mean "$run_dir/offset$offset.raw" "i(vsense)" \
+        "$(calc "200e-12 - 40e-12 + 2 * $period")" "$(calc "200e-12 - 40e-12 + 3 * $period")")"
 done
 "$tools/measure" loop-fit "$table" "$fit" >"$run_dir/fit.out" || die "no fit from $table"
 

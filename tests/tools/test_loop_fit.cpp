@@ -38,7 +38,7 @@ void throws(const std::function<void()>& action, const std::string& text, const 
 
 double free_hz(int band, int code) { return (2e9 + 0.1e9 * band) * std::pow(1.04, code); }
 
-// VREG = 0.99 VCTRL + 5 mV, a static error of 3 ps at code 8, the lock range of code 4 from 0.9 to
+// VREG = 0.99 VCTRL + 5 mV, a static error of 3 ps at code 8 between runs at 0 and 20 ps, the lock range of code 4 from 0.9 to
 // 1.2 of twice its free frequency in band 2 and from 0.8 to 1.3 in band 5, and the below run
 // 40% of the way from half the input to the free frequency.
 std::string good_table(const std::string& edges_order = "25") {
@@ -63,10 +63,12 @@ std::string good_table(const std::string& edges_order = "25") {
     }
     const double input = 0.5 * 2 * free_hz(5, 3), half = input / 2;
     text << "below 5 3 " << input << " " << half + 0.4 * (free_hz(5, 3) - half) << "\n";
-    for (int code = 1; code < 16; ++code) text << "pump " << code << " -1e-11 " << -1e-11 + 2e-6 * code << " " << -1e-11 - 1.99e-6 * code << "\n";
+    for (int code = 1; code < 16; ++code) text << "pump " << code << " " << 2e-6 * code << " " << -1.99e-6 * code << "\n";
     text << "reset 0.0098 0.0098\npole 5.5e8\n";
-    text << "charge 8 -20e-12 0 " << 16e-6 * -23e-12 / 290e-12 << " 290e-12\n";
-    text << "charge 8 20e-12 0 " << 16e-6 * 17e-12 / 290e-12 << " 290e-12\n";
+    // 6400 A/s of offset above zero and 9000 A/s below it, so a line through the outer runs misses
+    text << "charge 8 20e-12 " << 6400 * 17e-12 << "\n";
+    text << "charge 8 -20e-12 " << -6400 * 3e-12 - 9000 * 20e-12 << "\n";
+    text << "charge 8 0 " << -6400 * 3e-12 << "\n";
     return text.str();
 }
 
@@ -153,7 +155,9 @@ void bad_tables() {
     throws([&] { fit_of(without(good, "sweep 6 0.5"), false); }, "five sweep points", "a missing sweep point");
     throws([&] { fit_of(without(good, "pump 9"), false); }, "codes 1 to 15", "a missing pump code");
     throws([&] { fit_of(good + "edges 2 4 3e9 4e9\n", false); }, "twice", "edges of one band twice");
-    throws([&] { fit_of(without(good, "charge 8 20e-12"), false); }, "two charge", "one charge record");
+    throws([&] { fit_of(without(without(good, "charge 8 20e-12"), "charge 8 -20e-12"), false); }, "two or more charge", "one charge record");
+    throws([&] { fit_of(without(good, "charge 8 20e-12"), false); }, "rise through zero", "charges all on one side of zero");
+    throws([&] { fit_of(good + "charge 8 0 1e-9\n", false); }, "one offset", "two charges at one offset");
     std::string garbled = good;
     garbled.replace(garbled.find("dropout 0.62"), 12, "dropout 0.6x");
     throws([&] { fit_of(garbled, false); }, "not a number", "a garbled number");
