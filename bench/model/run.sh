@@ -43,7 +43,12 @@ frequency() {
 mean() {
     "$tools/measure" average "$1" "$2" "$3" "$4" | figure_of average || die "no average of $2 in $1 from $3 to $4"
 }
-record() { echo "$*" >>"$table"; }
+# A figure that failed to come leaves an empty field, which stops the bench here.
+record() {
+    local field
+    for field in "$@"; do [ -n "$field" ] || die "an empty field in the $1 record"; done
+    echo "$*" >>"$table"
+}
 
 # Free-running output of the ILFD over one window, which fails on a stopped core or a pass-through
 free_running() {
@@ -91,11 +96,12 @@ record leakage "$(mean "$run_dir/leakage.raw" "i(vforce)" 1e-9 2e-9)"
 # RING AND REGULATOR
 # Five VCTRL steps across the window in every band, the ILFD at code 4 with injection off beside
 # it. Band 7 takes a sixth step with VCTRL at the supply, where VREG is the supply less the
-# dropout at the ring's heaviest load. The first step is the longest, because at ss the ILFD runs
-# near 0.9 GHz at the window's foot.
-first=4.5e-9
-dwell=3e-9
-settle=1.2e-9
+# dropout at the ring's heaviest load. Each step leaves the regulator three time constants at ss
+# to settle. With injection off the ILFD cannot pass the ring through, so its plain frequency
+# serves, and the first step is the longest because the ILFD runs near 0.9 GHz there at ss.
+first=5e-9
+dwell=3.5e-9
+settle=1.5e-9
 read -r -a vctrl_points <<<"$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')"
 runs_file=$run_dir/sweep.runs
 : >"$runs_file"
@@ -115,17 +121,18 @@ for band in 0 1 2 3 4 5 6 7; do
     for point in 1 2 3 4 5; do
         to=$(calc "$first + ($point - 1) * $dwell")
         from=$(calc "$to - $dwell + $settle")
-        [ "$point" = 1 ] && from=$(calc "$first - 3e-9")
+        [ "$point" = 1 ] && from=2e-9
         record sweep "$band" "$(mean "$raw" vctrl "$from" "$to")" "$(mean "$raw" vreg "$from" "$to")" \
-            "$(frequency "$raw" ring_out "$from" "$to")" "$(free_running "$raw" "$from" "$to")"
+            "$(frequency "$raw" ring_out "$from" "$to")" "$(frequency "$raw" ilfd_out "$from" "$to")"
     done
 done
 record dropout "$(mean "$run_dir/sweep_b7.raw" vreg "$(calc "$first + 4 * $dwell + $settle")" "$(calc "$first + 5 * $dwell")")"
 
 # ILFD FREE-RUNNING
 # Every code in turn with injection off, on a rail at the held VCTRL level. Each code holds
-# 0.3 ns of settling and three periods of code 0, which runs near 0.85 times code 4. A free
-# period is measured, not a phase, so 4 ps steps serve.
+# 0.3 ns of settling and three and a half periods of code 0, which runs near 0.85 times code 4,
+# so that its window has three core edges. A free period is measured, not a phase, so 4 ps steps
+# serve.
 lead=1e-9
 code_settle=0.3e-9
 runs_file=$run_dir/codes.runs
@@ -133,7 +140,7 @@ runs_file=$run_dir/codes.runs
 : >"$run_dir/codes.seg"
 for band in 0 1 2 3 4 5 6 7; do
     middle=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $6 }' "$table")
-    seg=$(calc "$code_settle + 3.5 / $middle")
+    seg=$(calc "$code_settle + 4.2 / $middle")
     echo "$band $seg" >>"$run_dir/codes.seg"
     transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "$ilfd_vectors" "$(bits b "$band")" "alterparam sweep=1" \
         "alterparam drive=0" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" "alterparam seg=$seg" >>"$runs_file"
