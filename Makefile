@@ -122,6 +122,31 @@ test-model-rtl:
 	$(MAKE) model-rtl MODEL_RTL=tests/model/strobe_ctrl_stub.sv MODEL_RTL_DIR=$(BUILD)/model/stub
 	tests/model/run_stub_test.sh $(BUILD)/model/stub/strobe_model_rtl tests/cases
 
+# LOGIC BENCH
+# The cases of bench/logic/cases.cpp close the loop around the model and the Verilated logic.
+# LOGIC_RTL swaps the logic, as the bench's own test does with the stand-in.
+LOGIC_RTL ?= $(RTL_SOURCES)
+LOGIC_DIR ?= $(BUILD)/logic
+LOGIC_SOURCES := bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_SOURCES)
+
+.PHONY: logic logic-bench test-logic
+
+logic-bench: $(LOGIC_DIR)/strobe_logic_bench
+
+$(LOGIC_DIR)/strobe_logic_bench: $(LOGIC_RTL) $(LOGIC_SOURCES) $(MODEL_HEADERS)
+	@command -v $(VERILATOR) >/dev/null || { echo "logic-bench: $(VERILATOR) is not installed" >&2; exit 1; }
+	@mkdir -p $(LOGIC_DIR)
+	$(VERILATOR) --cc --exe --build -j 1 --no-timing -Wno-fatal -Irtl --top-module strobe_ctrl \
+	    -Mdir $(LOGIC_DIR) -o strobe_logic_bench -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
+	    $(LOGIC_RTL) $(addprefix $(CURDIR)/,$(LOGIC_SOURCES))
+
+logic:
+	bash bench/logic/run.sh
+
+test-logic:
+	$(MAKE) logic-bench LOGIC_RTL=tests/model/strobe_ctrl_stub.sv LOGIC_DIR=$(BUILD)/logic/stub
+	tests/logic/run_bench_test.sh $(BUILD)/logic/stub/strobe_logic_bench tests/cases
+
 # SIZING TABLES (committed; rerun after a model change)
 tables:
 	bash sizing/make_tables.sh

@@ -79,10 +79,25 @@ every change of it is an event.
   the transistors are part of the fitted offset.
 - The controller is evaluated at both edges of ref and of div, and on a change of pg. The new
   inputs are applied first, then the outputs are read, and a change of an output acts at once.
-- A register write is presented at a falling edge of ref, taken by the next rising edge and removed
-  at the falling edge after it.
+- By default the logic sees ref and div at the instant of the edge. A run can delay ref at the
+  logic by a fixed time (``ref_delay``) and each div edge by a uniform draw from zero to
+  ``div_spread``, taken from a fixed seed. Edges closer than the spread then reach the logic in
+  either order, which stands for the first synchroniser stage resolving either way. Div edges
+  never overtake each other.
+- A register write is presented at the first falling edge of ref at or after its time, taken by
+  the next rising edge and removed at the falling edge after it. A write can also wait for a count
+  of rising ref edges at the logic since pg rose (``after_pg_edges``), so that it lands after the
+  reset synchroniser has released the registers. Between writes reg_addr rests on STATUS.
+- A register read sets reg_addr at its time, keeps reg_rdata and puts the address back at the
+  same instant. reg_rdata is combinational, so a read needs no clock and works with ref stopped.
 - Ref can be stopped for given intervals (``RunOptions::ref_gaps``) for the loss-of-reference cases.
-- Nothing is random, so two runs with the same inputs give the same edges.
+- Every change of the controller's outputs is kept with its time and the address on reg_addr, so
+  the state in STATUS can be followed without reaching into the logic.
+- With the same inputs and seed, two runs give the same edges.
+
+A run can also go in steps. ``start`` sets it up, and ``run_until`` advances to a time or until a
+condition on the outputs holds. Between steps, writes, reads and ref gaps can be added as long as
+they lie ahead. A gap must start after the ref edge that is already queued.
 
 Two controllers share the ports of ``strobe_ctrl``:
 
@@ -252,9 +267,12 @@ Figures are printed as ``name = value``.
      - ``settle_chC_us``, the last time the error is more than ``--tolerance-ps`` (default 5) from
        its final value, and ``settle_us``, the worst
    * - ``lock``
-     - cold start, power-good at 10 ns, the channel written to CTRL at the first falling ref edge
-       after it (channel 3 is the reset value), until the lock flag or ``--limit-us`` (default 40)
-     - ``chC_lock_us`` and ``lock_us``. A channel that does not lock makes the command fail.
+     - cold start with power-good at 10 ns, until the lock flag or ``--limit-us`` (default 40).
+       The channel is written to CTRL at the first falling ref edge after the register reset is
+       released, two rising ref edges after pg. Channel 3 is the reset value and needs no write.
+     - ``chC_lock_us`` from power-good, which takes in the write and the restart that the logic
+       makes for it, and ``lock_us``. A channel that does not lock, or locks with another modulus,
+       makes the command fail.
 
 The unit tests run with ``make test-model``, which is part of ``make test``. ``make model-rtl``
 Verilates ``rtl/strobe_ctrl.sv`` (with ``-Irtl`` for the files it includes) together with the model

@@ -23,6 +23,28 @@ struct ControlOutputs {
     bool lock = false, lor = false, cal_fail = false;
 };
 
+bool operator==(const ControlOutputs& a, const ControlOutputs& b);
+inline bool operator!=(const ControlOutputs& a, const ControlOutputs& b) { return !(a == b); }
+
+// REGISTERS
+enum Register { reg_ctrl = 0, reg_status = 1, reg_result = 2, reg_icp0 = 3, reg_override = 7 };
+
+constexpr int reset_channel = 3;
+constexpr int reset_sync_edges = 2; // rising ref edges from pg to the release of the register reset
+
+int ctrl_value(int channel, bool run = true, bool hold_request = false, bool output_enable = true);
+
+// STATUS: [0] lock, [1] lor, [2] cal_fail, [3] held, [7:4] state
+enum class State { start, free, trial, neighbour, final, released, locked, drain, hold, park, lost, fail };
+
+struct Status {
+    bool lock, lor, cal_fail, held;
+    State state;
+};
+
+Status status_of(int data);
+const char* state_name(State state);
+
 // Evaluated at every ref and div edge and on every pg change: the new inputs are applied,
 // then the outputs are read.
 class Controller {

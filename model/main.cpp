@@ -267,23 +267,20 @@ void settle(const LoopFit& fit, Options& options) {
     figure("settle_us", worst * 1e6);
 }
 
-// Power-good at 10 ns into a cold loop, with the channel written at the first ref edge after it
+// Power-good at 10 ns into a cold loop. The lock time runs from power-good, so it takes in the
+// channel's write once the register reset is released and the restart that the logic makes for it.
 int lock(const LoopFit& fit, Options& options) {
     const auto channels = channels_of(options);
     const double limit = options.number("limit-us", 40) * 1e-6;
     options.check_all_used();
-    const double pg_time = 10e-9;
     double worst = 0;
     bool all_locked = true;
     for (int index : channels) {
         auto controller = make_rtl_controller();
         LoopSimulator simulator(fit, *controller);
-        RunOptions run;
-        run.ref_start = reference_period;
-        run.pg_time = pg_time;
-        run.stop = pg_time + limit;
+        RunOptions run = cold_start(index);
+        run.stop = run.pg_time + limit;
         run.stop_at_lock = true;
-        if (index != 3) run.writes.push_back(RegisterWrite{pg_time, 0, index | 1 << 2 | 1 << 4});
         const RunRecord record = simulator.run(run);
         const std::string prefix = "ch" + std::to_string(index) + "_";
         figure(prefix + "locked", record.lock_time >= 0 ? 1 : 0);
@@ -295,11 +292,16 @@ int lock(const LoopFit& fit, Options& options) {
             all_locked = false;
             continue;
         }
-        figure(prefix + "lock_us", (record.lock_time - pg_time) * 1e6);
-        worst = std::max(worst, record.lock_time - pg_time);
+        if (record.last.mod != channel(index).mod) {
+            std::fprintf(stderr, "strobe_model: channel %d locked with the TSPC at modulus %d\n", index, 5 + record.last.mod);
+            all_locked = false;
+            continue;
+        }
+        figure(prefix + "lock_us", (record.lock_time - run.pg_time) * 1e6);
+        worst = std::max(worst, record.lock_time - run.pg_time);
     }
     if (!all_locked) {
-        std::fprintf(stderr, "strobe_model: a channel did not lock within %.3g us of power-good\n", limit * 1e6);
+        std::fprintf(stderr, "strobe_model: a channel did not lock on its own channel within %.3g us of power-good\n", limit * 1e6);
         return 1;
     }
     figure("lock_us", worst * 1e6);

@@ -170,8 +170,15 @@ void LoopSimulator::div_edge(bool rising) {
         if (!resetting_) down_ = true;
         detector_check();
     }
-    inputs_.div_clk = rising;
-    evaluate();
+    if (options_.div_spread <= 0) {
+        logic_div(rising);
+        return;
+    }
+    // Equal times leave the queue in the order they were pushed, so the logic never sees two div
+    // edges swapped.
+    const double draw = static_cast<double>(random_() >> 11) * 0x1.0p-53;
+    last_div_seen_ = std::max(last_div_seen_, now_ + draw * options_.div_spread);
+    queue_.push(last_div_seen_, rising ? Kind::logic_div_rise : Kind::logic_div_fall);
 }
 
 // Both flip-flops set: the reset lands after the pulse width, and both currents flow until then.
@@ -195,11 +202,47 @@ void LoopSimulator::evaluate() {
     segments_ = 0;
     for (int segment = 0; segment < segment_count; ++segment) segments_ += (outputs_.seg >> segment) & 1;
     update_ilfd();
-    if (outputs_.lock && record_.lock_time < 0) {
-        record_.lock_time = now_;
-        if (options_.stop_at_lock) done_ = true;
-    }
+    const OutputChange change{now_, inputs_.reg_addr, outputs_};
+    if (record_.changes.empty() || outputs_ != before) record_.changes.push_back(change);
+    if (outputs_.lock && record_.lock_time < 0) record_.lock_time = now_;
     if (outputs_.cal_fail && record_.cal_fail_time < 0) record_.cal_fail_time = now_;
+    if (condition_ && condition_(change)) done_ = true;
+}
+
+void LoopSimulator::logic_ref(bool rising) {
+    if (rising) {
+        if (inputs_.pg) ++pg_edges_;
+    } else if (inputs_.reg_wr) {
+        inputs_.reg_wr = false;
+        inputs_.reg_addr = options_.idle_address;
+    } else if (next_write_ < options_.writes.size()) {
+        const RegisterWrite& write = options_.writes[next_write_];
+        if (write.time <= now_ && (write.after_pg_edges == 0 || (inputs_.pg && pg_edges_ >= write.after_pg_edges))) {
+            inputs_.reg_wr = true;
+            inputs_.reg_addr = write.address;
+            inputs_.reg_wdata = write.data;
+            ++next_write_;
+        }
+    }
+    inputs_.ref_clk = rising;
+    evaluate();
+}
+
+void LoopSimulator::logic_div(bool rising) {
+    inputs_.div_clk = rising;
+    evaluate();
+}
+
+// reg_rdata is combinational, so a read needs no clock: the address is shown to the logic and
+// taken back at the same instant.
+void LoopSimulator::read() {
+    const RegisterRead& request = options_.reads.at(next_read_++);
+    const int address = inputs_.reg_addr;
+    inputs_.reg_addr = request.address;
+    const ControlOutputs seen = controller_.evaluate(inputs_, now_);
+    record_.reads.push_back(ReadResult{now_, request.address, seen.reg_rdata, seen});
+    inputs_.reg_addr = address;
+    outputs_ = controller_.evaluate(inputs_, now_);
 }
 
 // EVENTS
@@ -220,33 +263,26 @@ bool LoopSimulator::ref_missing(long index) const {
 // that much after ref, as the transistors do.
 void LoopSimulator::schedule_ref() {
     while (ref_missing(ref_index_)) ++ref_index_;
-    queue_.push(ref_time(ref_index_), Kind::ref_rise);
-    queue_.push(ref_time(ref_index_) + fit_.pump_offset, Kind::ref_detector);
+    next_ref_ = ref_time(ref_index_);
+    queue_.push(next_ref_, Kind::ref_rise);
+    queue_.push(next_ref_ + fit_.pump_offset, Kind::ref_detector);
 }
 
 void LoopSimulator::handle(Kind kind) {
     switch (kind) {
     case Kind::ref_rise:
-        inputs_.ref_clk = true;
         record_.ref_edges.push_back(now_);
         record_.cycles.push_back(CycleRecord{now_, state_.v2, state_.vreg, fit_.ring_frequency(bits(outputs_.band, 7), state_.vreg),
                                              bits(outputs_.band, 7), bits(outputs_.code, 7), ilfd_});
-        evaluate();
+        if (options_.ref_delay > 0) queue_.push(now_ + options_.ref_delay, Kind::logic_ref_rise);
+        else logic_ref(true);
         ++ref_index_;
         queue_.push(now_ + reference_period / 2, Kind::ref_fall);
         schedule_ref();
         break;
     case Kind::ref_fall:
-        if (inputs_.reg_wr) {
-            inputs_.reg_wr = false;
-        } else if (next_write_ < options_.writes.size() && options_.writes[next_write_].time <= now_) {
-            inputs_.reg_wr = true;
-            inputs_.reg_addr = options_.writes[next_write_].address;
-            inputs_.reg_wdata = options_.writes[next_write_].data;
-            ++next_write_;
-        }
-        inputs_.ref_clk = false;
-        evaluate();
+        if (options_.ref_delay > 0) queue_.push(now_ + options_.ref_delay, Kind::logic_ref_fall);
+        else logic_ref(false);
         break;
     case Kind::ref_detector:
         if (!resetting_) up_ = true;
@@ -257,38 +293,100 @@ void LoopSimulator::handle(Kind kind) {
         break;
     case Kind::power_good:
         inputs_.pg = true;
+        pg_edges_ = 0;
         evaluate();
         break;
+    case Kind::logic_ref_rise: logic_ref(true); break;
+    case Kind::logic_ref_fall: logic_ref(false); break;
+    case Kind::logic_div_rise: logic_div(true); break;
+    case Kind::logic_div_fall: logic_div(false); break;
+    case Kind::read: read(); break;
     }
 }
 
-RunRecord LoopSimulator::run(const RunOptions& options) {
+// RUNS
+
+RunOptions cold_start(int channel_index, double pg_time) {
+    RunOptions options;
+    options.ref_start = reference_period;
+    options.pg_time = pg_time;
+    if (channel_index != reset_channel)
+        options.writes.push_back(RegisterWrite{pg_time, reg_ctrl, ctrl_value(channel_index), reset_sync_edges});
+    return options;
+}
+
+void LoopSimulator::start(const RunOptions& options) {
     if (std::abs(fit_.pump_offset) >= reference_period / 2) throw std::invalid_argument("the pump offset exceeds half a period");
     if (options.ref_start + fit_.pump_offset < now_) throw std::invalid_argument("ref starts before the run");
     for (const auto& gap : options.ref_gaps)
         if (!(gap.until > gap.from)) throw std::invalid_argument("a ref gap must end after it starts");
+    for (std::size_t index = 1; index < options.writes.size(); ++index)
+        if (options.writes[index].time < options.writes[index - 1].time) throw std::invalid_argument("register writes must come in time order");
+    for (std::size_t index = 1; index < options.reads.size(); ++index)
+        if (options.reads[index].time < options.reads[index - 1].time) throw std::invalid_argument("register reads must come in time order");
+    if (options.ref_delay < 0 || options.div_spread < 0) throw std::invalid_argument("the logic's clock delays cannot be negative");
     options_ = options;
     record_ = RunRecord{};
     queue_ = EventQueue<Kind>{};
+    random_.seed(options.seed);
     up_ = down_ = resetting_ = done_ = false;
     ref_index_ = 0;
-    next_write_ = 0;
+    last_div_seen_ = now_;
+    pg_edges_ = 0;
+    next_write_ = next_read_ = 0;
     inputs_ = ControlInputs{};
+    inputs_.reg_addr = options.idle_address;
 
     inputs_.pg = options.pg_time <= now_;
     if (!inputs_.pg) queue_.push(options.pg_time, Kind::power_good);
+    for (const auto& request : options.reads) {
+        if (request.time < now_) throw std::invalid_argument("a register read lies before the run");
+        queue_.push(request.time, Kind::read);
+    }
     evaluate();
     schedule_ref();
+}
 
+bool LoopSimulator::run_until(double time, const OutputCondition& condition) {
+    if (time < now_) throw std::invalid_argument("a run cannot go back in time");
+    condition_ = condition;
+    done_ = false;
     while (!done_) {
-        const double target = queue_.empty() ? options.stop : std::min(options.stop, queue_.top().time);
+        const double target = queue_.empty() ? time : std::min(time, queue_.top().time);
         if (advance(target)) continue;
-        if (queue_.empty() || queue_.top().time > options.stop) break;
+        if (queue_.empty() || queue_.top().time > time) break;
         const auto event = queue_.pop();
         now_ = event.time;
         handle(event.payload);
     }
+    condition_ = nullptr;
     record_.last = outputs_;
+    return done_;
+}
+
+void LoopSimulator::add_write(const RegisterWrite& write) {
+    if (write.time < now_ || (!options_.writes.empty() && write.time < options_.writes.back().time))
+        throw std::invalid_argument("a register write must lie ahead of the run and of every earlier write");
+    options_.writes.push_back(write);
+}
+
+void LoopSimulator::add_read(const RegisterRead& request) {
+    if (request.time < now_ || (!options_.reads.empty() && request.time < options_.reads.back().time))
+        throw std::invalid_argument("a register read must lie ahead of the run and of every earlier read");
+    options_.reads.push_back(request);
+    queue_.push(request.time, Kind::read);
+}
+
+// The next rising edge is queued already, so a new gap must start after it.
+void LoopSimulator::add_gap(const RefGap& gap) {
+    if (!(gap.until > gap.from)) throw std::invalid_argument("a ref gap must end after it starts");
+    if (gap.from <= next_ref_) throw std::invalid_argument("a ref gap must start after the next queued ref edge");
+    options_.ref_gaps.push_back(gap);
+}
+
+RunRecord LoopSimulator::run(const RunOptions& options) {
+    start(options);
+    run_until(options.stop, options.stop_at_lock ? OutputCondition([](const OutputChange& change) { return change.outputs.lock; }) : nullptr);
     return record_;
 }
 

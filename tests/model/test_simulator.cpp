@@ -185,6 +185,189 @@ void precharge() {
     near(simulator.state().vreg, fit.reg_ceiling[0], 1e-4, "one segment holds VREG at its ceiling (V)");
 }
 
+// Logs what the logic would see: clock edges, and register writes taken once the register reset,
+// like strobe_ctrl's, is released on the second rising ref edge after pg.
+class Probe : public Controller {
+public:
+    std::vector<double> ref_rises, div_rises;
+    std::vector<double> write_times;
+    std::vector<int> write_data;
+    int value = 0;
+
+    ControlOutputs evaluate(const ControlInputs& inputs, double time) override {
+        if (inputs.ref_clk && !last_.ref_clk) {
+            ref_rises.push_back(time);
+            if (inputs.pg && ++edges_ > reset_sync_edges && inputs.reg_wr && inputs.reg_addr == reg_ctrl) {
+                write_times.push_back(time);
+                write_data.push_back(inputs.reg_wdata);
+                value = inputs.reg_wdata;
+            }
+        }
+        if (inputs.div_clk && !last_.div_clk) div_rises.push_back(time);
+        last_ = inputs;
+        ControlOutputs outputs;
+        outputs.band = 5;
+        outputs.code = 3;
+        outputs.mod = 3;
+        outputs.inj_en = true;
+        outputs.seg = 0xf;
+        outputs.reg_rdata = inputs.reg_addr == reg_ctrl ? value : 0x5a;
+        return outputs;
+    }
+
+private:
+    ControlInputs last_;
+    int edges_ = 0;
+};
+
+AnalogState at_vmid() {
+    AnalogState start;
+    start.v1 = start.v2 = fit.vmid;
+    start.vreg = vreg_target(fit, fit.vmid, segment_count);
+    return start;
+}
+
+// pg at 10 ns meets the ref edge at 10 ns, so the reset is released at 12.5 ns and the write,
+// presented at the falling edge of 13.75 ns, is taken at 15 ns.
+void write_after_reset() {
+    Probe probe;
+    LoopSimulator simulator(fit, probe);
+    RunOptions options = cold_start(0);
+    options.stop = 40e-9;
+    simulator.run(options);
+    check(probe.write_times.size() == 1, "one CTRL write taken after the reset: got " + std::to_string(probe.write_times.size()));
+    if (!probe.write_times.empty()) near(probe.write_times[0] * 1e9, 15.0, 1e-6, "write taken at (ns)");
+    check(probe.value == ctrl_value(0), "CTRL holds channel 0, run and output enable");
+    check(cold_start(3).writes.empty(), "channel 3 is the reset value and needs no write");
+
+    Probe late;
+    LoopSimulator again(fit, late);
+    options.pg_time = 11e-9;
+    options.writes[0].time = 11e-9;
+    again.run(options);
+    check(late.write_times.size() == 1 && std::abs(late.write_times[0] - 17.5e-9) < 1e-15, "pg between edges: write taken at 17.5 ns");
+
+    // without the edge count the write lands while the reset holds, and is lost
+    Probe early;
+    LoopSimulator lost(fit, early);
+    RunOptions plain = cold_start(0);
+    plain.stop = 40e-9;
+    plain.writes[0].after_pg_edges = 0;
+    lost.run(plain);
+    check(early.write_times.empty(), "a write at power-good is lost in the reset");
+}
+
+// A read shows reg_rdata of its address at its time, and leaves the trace alone.
+void register_read() {
+    Probe probe;
+    LoopSimulator simulator(fit, probe);
+    simulator.preset(at_vmid());
+    RunOptions options = cold_start(0);
+    options.stop = 30e-9;
+    options.reads.push_back(RegisterRead{12e-9, reg_ctrl});
+    options.reads.push_back(RegisterRead{20e-9, reg_ctrl});
+    options.reads.push_back(RegisterRead{20e-9, reg_status});
+    const RunRecord record = simulator.run(options);
+    check(record.reads.size() == 3, "three reads");
+    if (record.reads.size() != 3) return;
+    check(record.reads[0].data == 0 && record.reads[1].data == ctrl_value(0), "CTRL before and after the write");
+    check(record.reads[2].data == 0x5a && record.reads[2].address == reg_status, "STATUS read at the same time");
+    near(record.reads[1].time * 1e9, 20.0, 1e-9, "read time (ns)");
+    bool shown = false;
+    for (const auto& change : record.changes) shown = shown || (change.address == reg_ctrl && change.time > 16e-9);
+    check(!shown, "no read in the trace after the write");
+    check(simulator.outputs().reg_rdata == 0x5a, "reg_rdata shows STATUS between reads");
+}
+
+// Ref reaches the logic exactly ref_delay late, and each div edge between 0 and div_spread late, in
+// order, the same for the same seed.
+struct SeenEdges {
+    RunRecord record;
+    std::vector<double> ref, div;
+};
+
+SeenEdges seen(double ref_delay, double spread, unsigned seed) {
+    Probe probe;
+    LoopSimulator simulator(fit, probe);
+    simulator.preset(at_vmid());
+    RunOptions options;
+    options.pg_time = 1e-9;
+    options.ref_start = 2e-9;
+    options.stop = 60e-9;
+    options.ref_delay = ref_delay;
+    options.div_spread = spread;
+    options.seed = seed;
+    SeenEdges result;
+    result.record = simulator.run(options);
+    result.ref = probe.ref_rises;
+    result.div = probe.div_rises;
+    return result;
+}
+
+void logic_delays() {
+    const SeenEdges first = seen(30e-12, 40e-12, 7);
+    check(first.ref.size() == first.record.ref_edges.size(), "every ref edge reaches the logic");
+    double worst_ref = 0;
+    for (std::size_t k = 0; k < std::min(first.ref.size(), first.record.ref_edges.size()); ++k)
+        worst_ref = std::max(worst_ref, std::abs(first.ref[k] - first.record.ref_edges[k] - 30e-12));
+    check(worst_ref < 1e-15, "ref reaches the logic 30 ps late");
+
+    check(first.div.size() == first.record.div_edges.size() && first.div.size() > 10, "every div edge reaches the logic");
+    double low = 1, high = -1;
+    bool ordered = true;
+    for (std::size_t k = 0; k < std::min(first.div.size(), first.record.div_edges.size()); ++k) {
+        const double late = first.div[k] - first.record.div_edges[k];
+        low = std::min(low, late);
+        high = std::max(high, late);
+        if (k > 0 && first.div[k] < first.div[k - 1]) ordered = false;
+    }
+    check(low >= 0 && high <= 40e-12, "div reaches the logic 0 to 40 ps late");
+    check(high - low > 10e-12, "the div delays are drawn, not fixed");
+    check(ordered, "div edges reach the logic in order");
+
+    check(seen(30e-12, 40e-12, 7).div == first.div, "the same seed gives the same edges");
+    check(seen(30e-12, 40e-12, 8).div != first.div, "another seed gives other edges");
+    const SeenEdges plain = seen(0, 0, 7);
+    check(plain.div == plain.record.div_edges, "without delays the logic sees div at the edge");
+}
+
+// A run in steps stops where its condition holds, and takes writes and gaps that lie ahead.
+void run_in_steps() {
+    Probe probe;
+    LoopSimulator simulator(fit, probe);
+    simulator.preset(at_vmid());
+    RunOptions options;
+    options.ref_start = 2.5e-9;
+    simulator.start(options);
+    const bool stopped = simulator.run_until(100e-9, [](const OutputChange&) { return false; });
+    check(!stopped && std::abs(simulator.now() - 100e-9) < 1e-18, "runs to the given time");
+
+    simulator.add_write(RegisterWrite{simulator.now(), reg_ctrl, 0x13});
+    const bool written = simulator.run_until(200e-9, [](const OutputChange& change) { return change.outputs.reg_rdata == 0x13; });
+    check(written, "the condition stops the run");
+    check(probe.write_times.size() == 1 && simulator.now() < 105e-9, "stopped at the write's edge");
+
+    bool refused = false;
+    try {
+        simulator.add_gap(RefGap{simulator.now(), simulator.now() + 10e-9});
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "a gap over the queued ref edge is refused");
+    refused = false;
+    try {
+        simulator.add_write(RegisterWrite{50e-9, reg_ctrl, 1});
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "a write in the past is refused");
+
+    const std::size_t before = simulator.record().ref_edges.size();
+    simulator.add_gap(RefGap{150e-9, 170e-9});
+    simulator.run_until(200e-9);
+    check(simulator.record().ref_edges.size() - before == 38 - 8, "the gap leaves out eight ref edges");
+}
+
 } // namespace
 
 int main(int count, char** words) {
@@ -200,5 +383,9 @@ int main(int count, char** words) {
     pass_through();
     ref_gap();
     precharge();
+    write_after_reset();
+    register_read();
+    logic_delays();
+    run_in_steps();
     return checks::summary("test_simulator");
 }
