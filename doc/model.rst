@@ -63,7 +63,8 @@ Simulator
 
 The simulator keeps a queue of edge events, earliest first, with events at the same time taken in
 the order they were pushed. The queued events are the rising and falling edges of ref at the pin,
-ref at the detector, the end of the detector's reset pulse and power-good. The analog state (C1,
+ref at the detector, the end of the detector's reset pulse, power-good, register reads, and the
+edges of ref and div at the logic where a run delays them. The analog state (C1,
 VCTRL, VREG, the ring phase and the ILFD's own phase) is advanced between events by fourth-order
 Runge-Kutta sub-steps of at most 10 ps. The pump current is constant within a sub-step, because
 every change of it is an event.
@@ -111,8 +112,9 @@ Two controllers share the ports of ``strobe_ctrl``:
      - Fixed band, code, mod and pump code, injection on, every segment on, hold low, pump enabled
        from a given time. Used for the phase step, the settling runs and the unit tests.
    * - ``make_rtl_controller()``
-     - The Verilated ``rtl/strobe_ctrl.sv``, in the binary that ``make model-rtl`` builds. The
-       plain build carries a stand-in that fails with a message naming that target.
+     - The Verilated ``rtl/strobe_ctrl.sv``, in the binaries that ``make model-rtl`` and ``make
+       logic-bench`` build. The plain build carries a stand-in that fails with a message naming
+       the first target.
 
 Linear analysis
 ---------------
@@ -280,6 +282,98 @@ into ``build/model/rtl/strobe_model_rtl``, and fails with a message when the fil
 ``make test-model-rtl`` builds the same wrapper around ``tests/model/strobe_ctrl_stub.sv``, a
 stand-in with the same ports that presets each channel's codes and raises lock 1000 ref cycles
 after power-good, and checks the lock time (2.4975 us) and the ring frequency of every channel.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench closes the loop around the Verilated ``strobe_ctrl`` and the model, and checks
+every case itself. ``bash bench/logic/run.sh [FIT...]`` builds ``build/logic/strobe_logic_bench``
+(``make logic-bench``), runs the Icarus reset test (``make rtl-reset``) as one case, and then runs
+every case on the fits it is given. Each case prints its name, PASS or FAIL with the reasons, and
+what it saw. The script ends with ``failures``, ``cases``, ``runs`` and ``cpu_s``, and each
+channel's lock time is printed as ``lock_CORNER_chC_us``. The cold start is the one of the ``lock``
+command, so the two give the same lock times. Under sign-off it is the ``logic`` bench, with no
+corners, for the rows logic_failures and logic_cases.
+
+A case that needs a divider unlike the fitted one edits the ILFD's lock edges in a copy of the fit
+and leaves every other key as fitted. The ratio of a code is its input over twice its free-running
+output. It does not move with VREG, so each edit is placed between the fit's own ratios in every
+band. Cases run on the tt fit unless they name a corner.
+
+A case that must lock is judged 2 us after the flag. Lock must still be set, the output must run on
+the written channel with the ILFD dividing, the ring must lie within 0.1% of the channel over the
+last 200 cycles, and VCTRL must lie inside the control window of ``ip/strobe_window.inc``. In every
+run the pump is never enabled with hold closed, the gate is never enabled in reset, and lock is
+never set with hold closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Case
+     - Run
+     - Must
+   * - ``rtl_reset_icarus``
+     - ``make rtl-reset``
+     - print its pass line
+   * - ``lock_CORNER_chC``
+     - cold start of every channel on every fit
+     - lock, with no lor on the way
+   * - ``half_count_accepted``
+     - VMID moved by a few mV so that the kept band of channel 3 is scanned at 6.35 GHz, a count of
+       63.5 that reads 63 and 64 (DR1)
+     - lock in the band and code of the clean run
+   * - ``free_running_refused``
+     - lock edges above every input and no pull below them, so that every code runs at its own
+       frequency (DR1)
+     - cal_fail, and never pump, gate or lock
+   * - ``passing_run_codes_0_5``
+     - lower edge of codes 6 and 7 between the ratios of codes 5 and 6 (DR2)
+     - lock with code 2
+   * - ``pass_through_codes_0_4``
+     - upper edge of codes 0 to 4 between the ratios of codes 4 and 5 (DR12)
+     - lock with code 6
+   * - ``pass_through_all_codes_chC``
+     - upper edge of every code below the lowest ratio, channels 3 and 0 (DR12)
+     - cal_fail, and never pump, gate, lock or lor
+   * - ``no_code_passes_chC``
+     - every code divides over two thirds of a code step about the ratio of code 3, so that no
+       code has dividing neighbours, every channel
+     - cal_fail, and never pump, gate or lock
+   * - ``divider_never_locks_chC``
+     - lock edges above every input, with the fitted pull below them, every channel
+     - cal_fail, and never pump, gate or lock
+   * - ``aligned_edges_10000_cycles``
+     - after lock, 10,000 cycles with ref delayed at the logic by the fitted offset plus 20 ps and
+       div by a draw from 0 to 40 ps (seed 1), so that each pair of edges reaches it in either
+       order (DR5)
+     - lock never falls, no lor, no LOST
+   * - ``loss_in_first_trial``
+     - ref stopped for 100 ns inside a count window of the first trial (DR6)
+     - one LOST, a new search, lock in the band of the clean run, lor set
+   * - ``loss_in_channel_change_ss``
+     - ss fit, channel 0 locked, channel 3 written, ref stopped for 100 ns in band 4's trial with
+       VCTRL at VMID (DR15)
+     - a new search, lock on channel 3 in the band of the clean run
+   * - ``hold_request_2ms_leakage``, ``ref_stopped_2ms_leakage``
+     - filter leakage raised to 16 nA (case R1 of the design review), lock, then 2 ms of hold by
+       request or with ref stopped (R1)
+     - parked with VCTRL within 5 mV of VMID and div running at the end, lock again within 10 us
+       with no search, lor set after the stopped ref
+   * - ``channel_change_3_to_1``
+     - channel 1 written while locked on channel 3 (R3)
+     - gate reset and hold 8 cycles after gate_en falls, a full search, lock on channel 1
+   * - ``run_cleared``
+     - run cleared for 2000 cycles while locked, then set again (R3)
+     - PARK with the loop parked, then a full search and lock
+   * - ``flags_while_ref_stopped``
+     - STATUS read 500 ns into a 1 us stop of ref after lock (R4)
+     - lock 0, lor 1 and held 1 in STATUS and on the pins, lock again, lor cleared by writing 1
+
+``make test-logic`` builds the bench around the stand-in of ``tests/model``, which never raises
+cal_fail. It checks that the cases which need calibration to fail report FAIL, that a case without
+its fit fails, and that a truncated or garbled fit, a missing window and an unknown option stop the
+bench.
 
 Results at tt
 -------------

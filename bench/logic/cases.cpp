@@ -254,14 +254,26 @@ void run_case(const std::string& name, const std::function<void()>& body) {
 std::string us(double seconds) { return format("%.3f us", seconds / microsecond); }
 
 // FITS WITH A DIVIDER THAT DOES NOT BEHAVE LIKE THE FITTED ONE
-// Only the ILFD's lock edges change. The ratio of a code is its input over twice its free-running
-// output, which lies between about 0.8 and 1.2 for every fitted code at its own band's VMID.
+// Only the ILFD's lock edges change, and each edit is placed between the fit's own ratios. The
+// ratio of a code is its input over twice its free-running output, and it does not move with VREG.
 
-LoopFit with_edges(const LoopFit& fit, const std::function<void(int code, double& low, double& high)>& edit) {
+double ratio(const LoopFit& fit, int band, int code) {
+    return fit.ring_frequency(band, fit.ilfd_vreg) / (2 * fit.ilfd_free[band][code]);
+}
+
+using EdgeEdit = std::function<void(const LoopFit& fit, int band, int code, double& low, double& high)>;
+
+LoopFit with_edges(const LoopFit& fit, const EdgeEdit& edit) {
     LoopFit changed = fit;
     for (int band = 0; band < band_count; ++band)
-        for (int code = 0; code < code_count; ++code) edit(code, changed.ilfd_lock_low[band][code], changed.ilfd_lock_high[band][code]);
+        for (int code = 0; code < code_count; ++code) edit(fit, band, code, changed.ilfd_lock_low[band][code], changed.ilfd_lock_high[band][code]);
     return changed;
+}
+
+// Lock edges above the highest ratio of the band, so that no code divides
+void out_of_reach(const LoopFit& fit, int band, int, double& low, double& high) {
+    low = 1.5 * ratio(fit, band, 0);
+    high = 1.1 * low;
 }
 
 // COLD START AND LOCK ON EVERY CHANNEL
@@ -366,23 +378,23 @@ void half_count(const LoopFit& tt) {
 // Codes 6 and 7 below their lower edge, so that codes 0 to 5 divide (DR2). The middle of the
 // accepted codes 1 to 4 is code 2.
 void passing_run(const LoopFit& tt) {
-    const LoopFit fit = with_edges(tt, [](int code, double& low, double&) {
-        if (code >= 6) low = 0.95;
+    const LoopFit fit = with_edges(tt, [](const LoopFit& fitted, int band, int code, double& low, double&) {
+        if (code >= 6) low = 0.5 * (ratio(fitted, band, 5) + ratio(fitted, band, 6));
     });
     expect_lock("passing_run_codes_0_5", fit, 3, reference(tt.corner, 3).band, 2, "codes 6 and 7 below their range; ");
 }
 
 // Codes 0 to 4 pass the ring through (DR12). Only code 6 has dividing neighbours.
 void pass_through_low_codes(const LoopFit& tt) {
-    const LoopFit fit = with_edges(tt, [](int code, double&, double& high) {
-        if (code <= 4) high = 0.7;
+    const LoopFit fit = with_edges(tt, [](const LoopFit& fitted, int band, int code, double&, double& high) {
+        if (code <= 4) high = 0.5 * (ratio(fitted, band, 4) + ratio(fitted, band, 5));
     });
     expect_lock("pass_through_codes_0_4", fit, 3, reference(tt.corner, 3).band, 6, "codes 0 to 4 pass the ring through; ");
 }
 
 // CALIBRATION THAT MUST FAIL
 
-void expect_cal_fail(const std::string& name, const LoopFit& fit, int index, const std::string& note) {
+void expect_cal_fail(const std::string& name, const LoopFit& fit, int index) {
     Loop loop(fit, cold_start(index));
     loop.wait(search_limit);
     const Tally all = tally(loop.record());
@@ -397,46 +409,47 @@ void expect_cal_fail(const std::string& name, const LoopFit& fit, int index, con
     if (all.lor) problems += ", lor set";
     problems += all.faults();
     const double fail_time = loop.record().cal_fail_time;
-    report(name, problems, note + (fail_time < 0 ? "no cal_fail" : "cal_fail " + us(fail_time - cold_start(index).pg_time) + " after pg") +
-                               format(", %d trial and %d final band entries", all.entered(State::trial), all.entered(State::final)));
+    std::string detail = (fail_time < 0 ? std::string("no cal_fail") : "cal_fail " + us(fail_time - cold_start(index).pg_time) + " after pg") +
+                         format(", %d trial and %d final band entries", all.entered(State::trial), all.entered(State::final));
+    if (all.lock)
+        detail += format(", locked at %s, ILFD %s", describe(loop).c_str(), state_name(loop.record().cycles.back().ilfd));
+    report(name, problems, detail);
 }
 
-// Every code runs at its own frequency with injection on (DR1): lock edges above every input and
-// no pull below the range.
+// With its lock edges above every input and no pull below them, every code runs at its own
+// frequency with injection on (DR1).
 void free_running(const LoopFit& tt) {
-    LoopFit fit = with_edges(tt, [](int, double& low, double& high) {
-        low = 1.5;
-        high = 1.6;
-    });
+    LoopFit fit = with_edges(tt, out_of_reach);
     fit.ilfd_below_pull = 1;
-    expect_cal_fail("free_running_refused", fit, 3, "");
+    expect_cal_fail("free_running_refused", fit, 3);
 }
 
-// No code ever locks, and out of range each runs below it with the fitted pull, whose count moves
-// by under one count a code step near 64.
-void never_locks(const LoopFit& tt) {
-    const LoopFit fit = with_edges(tt, [](int, double& low, double& high) {
-        low = 1.5;
-        high = 1.6;
-    });
-    expect_cal_fail("divider_never_locks", fit, 3, "");
+// No code ever locks, and each runs below its range with the fitted pull. Near 64 its count then
+// moves by under one count a code step, as a locked divider's does not at all.
+void never_locks(const LoopFit& tt, int index) {
+    const LoopFit fit = with_edges(tt, out_of_reach);
+    expect_cal_fail("divider_never_locks_ch" + std::to_string(index), fit, index);
 }
 
 // At channel 0 the passed ring clock gives the fastest div clock, which the loss detector must not
 // read as a loss of ref.
 void pass_through_all(const LoopFit& tt, int index) {
-    const LoopFit fit = with_edges(tt, [](int, double&, double& high) { high = 0.7; });
-    expect_cal_fail(index == 3 ? "pass_through_all_codes" : "pass_through_all_codes_ch" + std::to_string(index), fit, index, "");
+    const LoopFit fit = with_edges(tt, [](const LoopFit& fitted, int band, int, double& low, double& high) {
+        high = 0.9 * ratio(fitted, band, 7);
+        low = std::min(low, 0.5 * high);
+    });
+    expect_cal_fail("pass_through_all_codes_ch" + std::to_string(index), fit, index);
 }
 
-// Each code divides over 2% only, less than one code step, so no code has dividing neighbours and
-// the others pass the ring through or run below their range.
-void no_code_passes(const LoopFit& tt) {
-    const LoopFit fit = with_edges(tt, [](int, double& low, double& high) {
-        low = 0.99;
-        high = 1.01;
+// Every code divides over two thirds of a code step about the ratio of code 3, so at most one code
+// divides at any input and none has dividing neighbours.
+void no_code_passes(const LoopFit& tt, int index) {
+    const LoopFit fit = with_edges(tt, [](const LoopFit& fitted, int band, int, double& low, double& high) {
+        const double centre = ratio(fitted, band, 3), step = centre / ratio(fitted, band, 4) - 1;
+        low = centre * (1 - step / 3);
+        high = centre * (1 + step / 3);
     });
-    expect_cal_fail("no_code_passes", fit, 3, "");
+    expect_cal_fail("no_code_passes_ch" + std::to_string(index), fit, index);
 }
 
 // LOSS OF REFERENCE
@@ -692,11 +705,16 @@ int main(int count, char** words) {
         run_case("half_count_accepted", [&] { half_count(corner("tt")); });
         run_case("free_running_refused", [&] { free_running(corner("tt")); });
         run_case("passing_run_codes_0_5", [&] { passing_run(corner("tt")); });
-        run_case("divider_never_locks", [&] { never_locks(corner("tt")); });
-        run_case("pass_through_all_codes", [&] { pass_through_all(corner("tt"), 3); });
-        run_case("pass_through_all_codes_ch0", [&] { pass_through_all(corner("tt"), 0); });
         run_case("pass_through_codes_0_4", [&] { pass_through_low_codes(corner("tt")); });
-        run_case("no_code_passes", [&] { no_code_passes(corner("tt")); });
+        for (const int index : {3, 0}) {
+            const std::string suffix = "_ch" + std::to_string(index);
+            run_case("pass_through_all_codes" + suffix, [&] { pass_through_all(corner("tt"), index); });
+        }
+        for (int index = 0; index < channel_count; ++index) {
+            const std::string suffix = "_ch" + std::to_string(index);
+            run_case("no_code_passes" + suffix, [&] { no_code_passes(corner("tt"), index); });
+            run_case("divider_never_locks" + suffix, [&] { never_locks(corner("tt"), index); });
+        }
         run_case("aligned_edges_10000_cycles", [&] { aligned_edges(corner("tt")); });
         run_case("loss_in_first_trial", [&] { loss_in_first_trial(corner("tt")); });
         run_case("loss_in_channel_change_ss", [&] { loss_in_channel_change(corner("ss")); });

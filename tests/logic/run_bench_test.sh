@@ -28,10 +28,10 @@ verdict() {
 
 # The stand-in locks every channel 1000 cycles after pg and never raises cal_fail, so the cases
 # that need calibration to fail must fail, and so must a case left without its ss fit.
-run_bench 1 --window "$window" --only free_running_refused,pass_through_all_codes,no_code_passes,loss_in_channel_change_ss "$fit"
+run_bench 1 --window "$window" --only free_running_refused,pass_through_all_codes_ch3,no_code_passes_ch0,loss_in_channel_change_ss "$fit"
 verdict free_running_refused FAIL
-verdict pass_through_all_codes FAIL
-verdict no_code_passes FAIL
+verdict pass_through_all_codes_ch3 FAIL
+verdict no_code_passes_ch0 FAIL
 verdict loss_in_channel_change_ss FAIL
 grep -q 'no fit of corner ss' "$scratch/out.txt" || fail "the missing ss fit is not named"
 grep -q '^bench cases: 4, failed: 4$' "$scratch/out.txt" || fail "summary: $(grep '^bench cases' "$scratch/out.txt")"
