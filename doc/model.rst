@@ -297,8 +297,8 @@ corners, for the rows logic_failures and logic_cases.
 
 A case that needs a divider unlike the fitted one edits the ILFD's lock edges in a copy of the fit
 and leaves every other key as fitted. The ratio of a code is its input over twice its free-running
-output. It does not move with VREG, so each edit is placed between the fit's own ratios in every
-band. Cases run on the tt fit unless they name a corner.
+output. Each edit is placed between the fit's own ratios in every band, with VCTRL at VMID as the
+search holds it. Cases run on the tt fit unless they name a corner.
 
 A case that must lock is judged 2 us after the flag. Lock must still be set, the output must run on
 the written channel with the ILFD dividing, the ring must lie within 0.1% of the channel over the

@@ -254,11 +254,13 @@ void run_case(const std::string& name, const std::function<void()>& body) {
 std::string us(double seconds) { return format("%.3f us", seconds / microsecond); }
 
 // FITS WITH A DIVIDER THAT DOES NOT BEHAVE LIKE THE FITTED ONE
-// Only the ILFD's lock edges change, and each edit is placed between the fit's own ratios. The
-// ratio of a code is its input over twice its free-running output, and it does not move with VREG.
+// Only the ILFD's lock edges change, and each edit is placed between the fit's own ratios with
+// VCTRL at VMID, as the search holds it. The ratio of a code is its input over twice its
+// free-running output.
 
 double ratio(const LoopFit& fit, int band, int code) {
-    return fit.ring_frequency(band, fit.ilfd_vreg) / (2 * fit.ilfd_free[band][code]);
+    const double vreg = vreg_target(fit, fit.vmid, segment_count);
+    return fit.ring_frequency(band, vreg) / (2 * fit.ilfd_frequency(band, code, vreg));
 }
 
 using EdgeEdit = std::function<void(const LoopFit& fit, int band, int code, double& low, double& high)>;
