@@ -286,14 +286,16 @@ after power-good, and checks the lock time (2.4975 us) and the ring frequency of
 Logic bench
 ~~~~~~~~~~~
 
-The logic bench closes the loop around the Verilated ``strobe_ctrl`` and the model, and checks
-every case itself. ``bash bench/logic/run.sh [FIT...]`` builds ``build/logic/strobe_logic_bench``
-(``make logic-bench``), runs the Icarus reset test (``make rtl-reset``) as one case, and then runs
-every case on the fits it is given. Each case prints its name, PASS or FAIL with the reasons, and
-what it saw. The script ends with ``failures``, ``cases``, ``runs`` and ``cpu_s``, and each
-channel's lock time is printed as ``lock_CORNER_chC_us``. The cold start is the one of the ``lock``
-command, so the two give the same lock times. Under sign-off it is the ``logic`` bench, with no
-corners, for the rows logic_failures and logic_cases.
+The logic bench closes the loop around the Verilated ``strobe_ctrl`` and the model, and checks every
+case itself. ``bash bench/logic/run.sh [FIT...]`` builds ``build/logic/strobe_logic_bench`` (``make
+logic-bench``), runs the Icarus reset test (``make rtl-reset``) as one case, and then runs every
+case on the fits it is given. Without arguments it takes ``tests/cases/fit_tt.txt``, ``fit_ss.txt``
+and ``fit_ff.txt`` once ``make fits`` has committed them, and the hand-made tt fit before that, and
+it prints the list it took. Each case prints its name, PASS or FAIL with the reasons, and what it
+saw. The script ends with ``failures``, ``cases``, ``runs`` and ``cpu_s``, and each channel's lock
+time is printed as ``lock_CORNER_chC_us``. The cold start is the one of the ``lock`` command, so the
+two give the same lock times. Under sign-off it is the ``logic`` bench, with no corners, for the
+rows logic_failures and logic_cases.
 
 A case that needs a divider unlike the fitted one edits the ILFD's lock edges in a copy of the fit
 and leaves every other key as fitted. The ratio of a code is its input over twice its free-running
@@ -369,6 +371,23 @@ never set with hold closed.
    * - ``flags_while_ref_stopped``
      - STATUS read 500 ns into a 1 us stop of ref after lock (R4)
      - lock 0, lor 1 and held 1 in STATUS and on the pins, lock again, lor cleared by writing 1
+
+On the hand-made tt fit alone (``bash bench/logic/run.sh``) 24 of the 27 cases pass, in 69 CPU
+seconds for the cases and the reset test, and the three misses stay listed:
+
+- ``divider_never_locks_ch1`` and ``divider_never_locks_ch2`` are a fault of the logic. With no
+  code locking and the fitted pull of 0.361, the count of channel 1 in band 2 moves by about 0.85
+  a code step (62.6, 63.4, 64.2, 65.1 and so on). Three neighbouring codes then read a span of one
+  count often enough to be accepted, so the loop is released with the ILFD below its range and lock
+  is declared with the ring at 4.970 GHz (band 2, code 1). Channel 2 locks at 5.563 GHz in the same
+  way. The test of code-1, code and code+1 cannot tell such a pulled divider from a locked one,
+  whose reads differ by quantisation alone.
+- ``loss_in_channel_change_ss`` cannot run without an ss fit, and so fails until ``make fits`` has
+  committed one.
+
+The lock times agree with the ``lock`` command: 5.968, 5.888, 5.888 and 5.223 us for channels 0 to
+3. Channel 2 is kept in band 3 where the analysis takes band 4, because at VMID the two counts lie
+2.9 and 2.8 counts from 64, and their reads can tie, which keeps the trial band.
 
 ``make test-logic`` builds the bench around the stand-in of ``tests/model``, which never raises
 cal_fail. It checks that the cases which need calibration to fail report FAIL, that a case without

@@ -1,13 +1,20 @@
 #!/usr/bin/env bash
-# usage: bench/logic/run.sh [FIT...]
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 bench_name=logic
 cd "$root"
 
+# The fits that make fits commits, once there is one, and the hand-made tt fit before that
 fits=("$@")
-[ ${#fits[@]} -gt 0 ] || fits=(tests/cases/model_fit_tt.txt)
+if [ ${#fits[@]} -eq 0 ]; then
+    if [ -f tests/cases/fit_tt.txt ]; then
+        fits=(tests/cases/fit_tt.txt tests/cases/fit_ss.txt tests/cases/fit_ff.txt)
+    else
+        fits=(tests/cases/model_fit_tt.txt)
+    fi
+fi
 for fit in "${fits[@]}"; do [ -f "$fit" ] || die "no fit $fit"; done
+echo "fits: ${fits[*]}"
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     run_dir=$SIGNOFF_DIR
