@@ -13,11 +13,11 @@ ILFD on its rail, injected from a clock through kit inverters or running free
 Vdd vdd 0 {vdd}
 Vreg vreg 0 {vr}
 
-* INJECTION
-* A kit driver of the restorer's strength; drive=0 holds inj low.
-Vclock clock 0 pulse(0 {drive*vdd} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-Xbuffer 0 vdd clock clock_n INVx2_ASAP7_75t_R
-Xdriver 0 vdd clock_n inj INVx4_ASAP7_75t_R
+* RING CLOCK
+* A kit inverter stands for the ring's restorer, with 20 ps edges at its input, as in the ILFD
+* bench. drive=0 holds inj low.
+Vclock clock 0 pulse({vdd} {(1-drive)*vdd} 0 20p 20p {0.5/fin-20p} {1/fin})
+Xdriver 0 vdd clock inj INVx2_ASAP7_75t_R
 
 * BAND, CODE AND ENABLE
 * With sweep=1 the code counts up from 0 to 7, one step every seg after lead.
@@ -41,7 +41,6 @@ Xilfd vdd vreg 0 inj inj_en band0 band1 band2 code0 code1 code2 ilfd_out strobe_
 Ctspc ilfd_out 0 {2f*cscale} $ clock input of the TSPC
 
 * WIRES
-Cw_clock_n clock_n 0 {cwire_local*cscale}
 Cw_inj inj 0 {cwire_block*cscale}
 Cw_vreg vreg 0 {cwire_block*cscale}
 Cw_ilfd_out ilfd_out 0 {cwire_block*cscale}

@@ -11,7 +11,7 @@ model_rtl=$root/build/model/rtl/strobe_model_rtl
 for program in "$tools/measure" "$model" "$model_rtl"; do
     [ -x "$program" ] || die "missing $program; run make tools model model-rtl first"
 done
-kit_cells INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
+kit_cells INVx2_ASAP7_75t_R
 # An operating point that fails is tried again with KLU, which moves no figure here.
 retry_options=("klu")
 table=$run_dir/measured.txt
@@ -129,7 +129,8 @@ done
 record dropout "$(mean "$run_dir/sweep_b7.raw" vreg "$(calc "$first + 4 * $dwell + $settle")" "$(calc "$first + 5 * $dwell")")"
 
 # ILFD FREE-RUNNING
-# Every code in turn with injection off, on a rail at the held VCTRL level. Each code holds
+# Every code in turn with injection off and the ring clock still on inj, as in the free count, on a
+# rail at the held VCTRL level. Each code holds
 # 0.3 ns of settling and three and a half periods of code 0, which runs near 0.85 times code 4,
 # so that its window has three core edges. A free period is measured, not a phase, so 4 ps steps
 # serve.
@@ -139,11 +140,13 @@ runs_file=$run_dir/codes.runs
 : >"$runs_file"
 : >"$run_dir/codes.seg"
 for band in 0 1 2 3 4 5 6 7; do
+    ring=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $5 }' "$table")
     middle=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $6 }' "$table")
     seg=$(calc "$code_settle + 4.2 / $middle")
     echo "$band $seg" >>"$run_dir/codes.seg"
     transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "$ilfd_vectors" "$(bits b "$band")" "alterparam sweep=1" \
-        "alterparam drive=0" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" "alterparam seg=$seg" >>"$runs_file"
+        "alterparam drive=1" "alterparam fin=$ring" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" \
+        "alterparam seg=$seg" >>"$runs_file"
 done
 fill_deck "$here/ilfd.sp" "$run_dir/codes.sp"
 run_deck codes
@@ -197,12 +200,12 @@ down_duty=$("$tools/measure" duty "$run_dir/reset.raw" dn "$half" 0.1e-9 5.3e-9 
 record reset "$up_duty" "$down_duty"
 
 # LOCK EDGES
-# Code 4 of four bands, injected through a kit driver on the held rail. Each run settles for 2 ns
-# and is judged over its last 32 input cycles, at 4 ps steps, which give the 2 ps verdicts. The
-# search is measure lock-edge, which brackets the edge, then halves the bracket or places runs
-# about the locking-range paper's two-run estimate until locked and unlocked runs lie within 1%.
-# The first band is bracketed 4% either side of 0.85 and 1.15 times twice its free frequency,
-# and each later band 2% either side of the last band's edges.
+# Code 4 of four bands, injected through the kit driver on the held rail. Each run lasts 1 ns and
+# 40 input cycles, at 64 steps an input cycle, and is judged over its last 24 cycles, as in the
+# ILFD bench. The search is measure lock-edge, which brackets the edge, then halves the bracket
+# or places runs about the locking-range paper's two-run estimate until locked and unlocked runs
+# lie within 1%. The first band is bracketed 4% either side of 0.85 and 1.15 times twice its free
+# frequency, and each later band 2% either side of the last band's edges.
 edge_bands="0 3 5 7"
 edge_code=4
 edge_runs=12
@@ -210,13 +213,14 @@ low_share=0.85
 high_share=1.15
 probe() {
     local name=$1 band=$2 input=$3 stop
-    stop=$(calc "2e-9 + 48 / $input")
+    stop=$(calc "1e-9 + 40 / $input")
     runs_file=$run_dir/$name.runs
-    transient "$name" "$stop" 4p "$ilfd_vectors" "$(bits b "$band")" "$(bits c "$edge_code")" "alterparam sweep=0" \
-        "alterparam drive=1" "alterparam injection=1" "alterparam vr=$held" "alterparam fin=$input" >"$runs_file"
+    transient "$name" "$stop" "$(calc "1 / (64 * $input)")" "$ilfd_vectors" "$(bits b "$band")" "$(bits c "$edge_code")" \
+        "alterparam sweep=0" "alterparam drive=1" "alterparam injection=1" "alterparam vr=$held" "alterparam fin=$input" >"$runs_file"
     fill_deck "$here/ilfd.sp" "$run_dir/$name.sp"
     run_deck "$name"
-    "$tools/measure" ilfd-lock "$run_dir/$name.raw" inj ilfd_out "$core_p" "$core_n" "$half" "$(calc "$stop - 32 / $input")" "$stop" \
+    "$tools/measure" ends "$run_dir/$name.raw" "$stop" >/dev/null || die "$name stopped before $stop s"
+    "$tools/measure" ilfd-lock "$run_dir/$name.raw" inj ilfd_out "$core_p" "$core_n" "$half" "$(calc "$stop - 24 / $input")" "$stop" \
         >"$run_dir/$name.lock" || die "no lock verdict for $name"
 }
 edge_search() {
