@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "lock_range.hpp"
 #include "raw_file.hpp"
 #include "waveform.hpp"
 
@@ -47,6 +48,11 @@ void print(const char* name, double value) { std::printf("%s = %.9g\n", name, va
 int run(int count, char** words) {
     if (count < 3) throw MeasureError(usage);
     const std::string command = words[1];
+    if (command == "ilfd-lock") return ilfd_lock_command(count, words);
+    if (command == "ilfd-free") return ilfd_free_command(count, words);
+    if (command == "ilfd-rate") return ilfd_rate_command(count, words);
+    if (command == "code-keep") return code_keep_command(count, words);
+    if (command == "lock-edge") return lock_edge_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes
