@@ -1,4 +1,4 @@
-.subckt strobe_ilfd vdd vreg vss inj band0 band1 band2 code0 code1 code2 ilfd_out
+.subckt strobe_ilfd vdd vreg vss inj inj_en band0 band1 band2 code0 code1 code2 ilfd_out
 * MISMATCH
 .param dvt_nmain_out1p_dn={agauss(0,sigma_vt,1)}
 .param dvt_nmain_out1p_up={agauss(0,sigma_vt,1)}
@@ -24,33 +24,44 @@ Nmain_out1p_dn out1p out2p tail1 vss nmos_slvt l=42n nfin=4 asej={ajn(4)} adej={
 Nmain_out1p_up out1p out2p vreg vreg pmos_slvt l=42n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)} delvtrand={mismatch*dvt_nmain_out1p_up} $ 1.5x the pull-down, from 10.4 against 16.2 uA a fin at |VGS| 0.45 (gmid_tt)
 Nmain_out1n_dn out1n out2n tail1 vss nmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nmain_out1n_dn} $ as Nmain_out1p_dn
 Nmain_out1n_up out1n out2n vreg vreg pmos_slvt l=42n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)} delvtrand={mismatch*dvt_nmain_out1n_up} $ as Nmain_out1p_up
-Nlatch_out1p_dn out1p out1n tail1 vss nmos_slvt l=42n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} delvtrand={mismatch*dvt_nlatch_out1p_dn} $ half the main pull-down, so the main stage can still flip the pair
-Nlatch_out1p_up out1p out1n vreg vreg pmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nlatch_out1p_up} $ two thirds of the main pull-up; at a third the core stopped
-Nlatch_out1n_dn out1n out1p tail1 vss nmos_slvt l=42n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} delvtrand={mismatch*dvt_nlatch_out1n_dn} $ as Nlatch_out1p_dn
-Nlatch_out1n_up out1n out1p vreg vreg pmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nlatch_out1n_up} $ as Nlatch_out1p_up
+Nlatch_out1p_dn out1p out1n tail1 vss nmos_slvt l=42n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} delvtrand={mismatch*dvt_nlatch_out1p_dn} $ three quarters of the main pull-down; at half, with 4 fins up, one seed of 16 stopped the core under injection at the 4.0 GHz lock point and another held only 4% above it
+Nlatch_out1p_up out1p out1n vreg vreg pmos_slvt l=42n nfin=5 asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)} delvtrand={mismatch*dvt_nlatch_out1p_up} $ five sixths of the main pull-up; in common mode the latch is a diode load, which keeps the core out of its stopped state; at a third the core stopped
+Nlatch_out1n_dn out1n out1p tail1 vss nmos_slvt l=42n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} delvtrand={mismatch*dvt_nlatch_out1n_dn} $ as Nlatch_out1p_dn
+Nlatch_out1n_up out1n out1p vreg vreg pmos_slvt l=42n nfin=5 asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)} delvtrand={mismatch*dvt_nlatch_out1n_up} $ as Nlatch_out1p_up
 Ntail1 tail1 vreg vss vss nmos_lvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} delvtrand={mismatch*dvt_ntail1} $ gate on VREG; at 4 fins the stage was starved and the core stopped under injection
 
 Nmain_out2p_dn out2p out1n tail2 vss nmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nmain_out2p_dn} $ as Nmain_out1p_dn
 Nmain_out2p_up out2p out1n vreg vreg pmos_slvt l=42n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)} delvtrand={mismatch*dvt_nmain_out2p_up} $ as Nmain_out1p_up
 Nmain_out2n_dn out2n out1p tail2 vss nmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nmain_out2n_dn} $ as Nmain_out1p_dn
 Nmain_out2n_up out2n out1p vreg vreg pmos_slvt l=42n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)} delvtrand={mismatch*dvt_nmain_out2n_up} $ as Nmain_out1p_up
-Nlatch_out2p_dn out2p out2n tail2 vss nmos_slvt l=42n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} delvtrand={mismatch*dvt_nlatch_out2p_dn} $ as Nlatch_out1p_dn
-Nlatch_out2p_up out2p out2n vreg vreg pmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nlatch_out2p_up} $ as Nlatch_out1p_up
-Nlatch_out2n_dn out2n out2p tail2 vss nmos_slvt l=42n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} delvtrand={mismatch*dvt_nlatch_out2n_dn} $ as Nlatch_out1p_dn
-Nlatch_out2n_up out2n out2p vreg vreg pmos_slvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} delvtrand={mismatch*dvt_nlatch_out2n_up} $ as Nlatch_out1p_up
+Nlatch_out2p_dn out2p out2n tail2 vss nmos_slvt l=42n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} delvtrand={mismatch*dvt_nlatch_out2p_dn} $ as Nlatch_out1p_dn
+Nlatch_out2p_up out2p out2n vreg vreg pmos_slvt l=42n nfin=5 asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)} delvtrand={mismatch*dvt_nlatch_out2p_up} $ as Nlatch_out1p_up
+Nlatch_out2n_dn out2n out2p tail2 vss nmos_slvt l=42n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} delvtrand={mismatch*dvt_nlatch_out2n_dn} $ as Nlatch_out1p_dn
+Nlatch_out2n_up out2n out2p vreg vreg pmos_slvt l=42n nfin=5 asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)} delvtrand={mismatch*dvt_nlatch_out2n_up} $ as Nlatch_out1p_up
 Ntail2 tail2 vreg vss vss nmos_lvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} delvtrand={mismatch*dvt_ntail2} $ as Ntail1, so both stages see the same source drop
 
+* INJECTION ENABLE
+* With inj_en low, inj_gate rests at vss, so neither the switch nor the tail capacitor injects and
+* the core runs free. Calibration counts that free frequency to tell a pass-through from division.
+Nenable_nand_dn nand_stack inj_en vss vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ static input at the foot of the stack
+Ninj_nand_dn inj_nand inj nand_stack vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ clock input next to the output
+Ninj_nand_up inj_nand inj vdd vdd pmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Ninj_nand_dn
+Nenable_nand_up inj_nand inj_en vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ static, only holds inj_nand high while disabled
+Ninj_drive_dn inj_gate inj_nand vss vss nmos_lvt l=21n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)} $ 6 fins; at 4 (5 up) the core locked one to one up to 3.17 GHz in (band 5, code 3, VMID, tt), 2% above the lower lock edge here, and the lower edge at ff rose 10%
+Ninj_drive_up inj_gate inj_nand vdd vdd pmos_lvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ 4:3 from 37 against 30 uA a fin at 0.7 V (gmid_tt), equal edges
+
 * INJECTION
-* Above the upper lock edge the core stops in a common-mode state, and the restorer then
-* passes inj through at the ring frequency instead of half of it.
-Ninject out1p inj out1n vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins; with 3 the upper lock edge at ff fell from 23% to 13% above twice the free-running frequency, with 6 the core stopped below it
-Cinject inj tail1 {3f*cscale} $ the tail kick speeds the injected stage after each switch pulse; at 1.5 fF the upper lock edge at ff came down from 22% to 15% above twice the free-running frequency
+* Above the upper lock edge the core beats or divides by another ratio. It can still stop in a
+* common-mode state (stage 1 high, stage 2 low), and the restorer then passes the ring clock
+* through at the ring frequency instead of half of it.
+Ninject out1p inj_gate out1n vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins; with 3 the upper lock edge at ff fell from 23% to 13% above twice the free-running frequency, with 6 the core stopped below it
+Cinject inj_gate tail1 {3f*cscale} $ the tail kick speeds the injected stage after each switch pulse; at 1.5 fF the upper lock edge at ff came down from 22% to 15% above twice the free-running frequency
 
 * FIXED LOAD
-Cfix_out1p out1p vss {2.12f*cscale} $ puts band 7 at half the ring band 7 frequency at VMID with the code at mid-scale (tt)
-Cfix_out1n out1n vss {2.12f*cscale} $ as Cfix_out1p
-Cfix_out2p out2p vss {2.12f*cscale} $ as Cfix_out1p
-Cfix_out2n out2n vss {2.82f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
+Cfix_out1p out1p vss {1.84f*cscale} $ puts band 7 at half the ring band 7 frequency at VMID with the code at mid-scale (tt)
+Cfix_out1n out1n vss {1.84f*cscale} $ as Cfix_out1p
+Cfix_out2p out2p vss {1.84f*cscale} $ as Cfix_out1p
+Cfix_out2n out2n vss {2.54f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
 
 * BAND BANK
 * Each pair 1 plate has its own switch to vdd, because the segment shares take their DC
@@ -170,6 +181,9 @@ Cw_out2p out2p vss {cwire_local*cscale}
 Cw_out2n out2n vss {cwire_local*cscale}
 Cw_tail1 tail1 vss {cwire_local*cscale}
 Cw_tail2 tail2 vss {cwire_local*cscale}
+Cw_nand_stack nand_stack vss {cwire_local*cscale}
+Cw_inj_nand inj_nand vss {cwire_local*cscale}
+Cw_inj_gate inj_gate vss {cwire_local*cscale}
 Cw_plate1_0p plate1_0p vss {cwire_local*cscale}
 Cw_plate1_0n plate1_0n vss {cwire_local*cscale}
 Cw_plate2_0p plate2_0p vss {cwire_local*cscale}

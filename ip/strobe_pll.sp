@@ -1,4 +1,4 @@
-.subckt strobe_pll vdd vss ref ck_out band0 band1 band2 code0 code1 code2 mod0 mod1 icp0 icp1 icp2 icp3
+.subckt strobe_pll vdd vss ref ck_out band0 band1 band2 code0 code1 code2 inj_en mod0 mod1 icp0 icp1 icp2 icp3
 + pump_en hold seg0 seg1 seg2 seg3 gate_en gate_rst_n
 
 * REFERENCE BUFFER
@@ -13,7 +13,7 @@ Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en ibias_pump vctrl strobe_
 Xfilter vdd vss vctrl vmid hold ibias_amp strobe_filter
 Xldo vdd vss vctrl vreg ibias_amp seg0 seg1 seg2 seg3 strobe_ldo
 Xring vdd vreg vss band0 band1 band2 ring_out strobe_ring
-Xilfd vdd vreg vss ring_out band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd
+Xilfd vdd vreg vss ring_out inj_en band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd
 Xtspc vdd vss ilfd_out mod0 mod1 div strobe_tspc
 Xgate vdd vss ring_out gate_en gate_rst_n ck_out strobe_gate
 
@@ -42,6 +42,7 @@ Cw_band2 band2 vss {cwire_block*cscale}
 Cw_code0 code0 vss {cwire_block*cscale}
 Cw_code1 code1 vss {cwire_block*cscale}
 Cw_code2 code2 vss {cwire_block*cscale}
+Cw_inj_en inj_en vss {cwire_block*cscale}
 Cw_mod0 mod0 vss {cwire_block*cscale}
 Cw_mod1 mod1 vss {cwire_block*cscale}
 Cw_icp0 icp0 vss {cwire_block*cscale}

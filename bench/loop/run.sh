@@ -201,7 +201,7 @@ pick_code() {
             echo "vinj inj 0 0"
             bits band "$band" 3
             bits code "$candidate" 3
-            echo "xilfd vdd vreg 0 inj band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd"
+            echo "xilfd vdd vreg 0 inj vdd band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd"
             echo "cload ilfd_out 0 {4f*cscale}"
             echo ".ic v(xilfd.out1p)=$vreg_lock v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3"
             echo ".options method=trap"
@@ -238,7 +238,7 @@ loop_body() {
     echo "vsupply vdd 0 {vdd}"
     reference "$ref_start"
     controls "$pump_on"
-    echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 mod0 mod1 icp0 icp1 icp2 icp3"
+    echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 vdd mod0 mod1 icp0 icp1 icp2 icp3"
     echo "+ pump_en hold seg0 seg1 seg2 seg3 gate_en gate_rst_n strobe_pll"
     echo "cload ck_out 0 50f"
     echo ".ic v(xpll.vctrl)=$vreg_lock"
