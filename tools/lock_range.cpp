@@ -180,7 +180,9 @@ CodeChoice choose_code(const std::vector<double>& output_hz, double free_hz, int
             start = -1;
         }
     }
-    if (best_length > 0) choice.kept = best_start + (best_length - 1) / 2;
+    // An even run keeps the upper of its two middle codes, because the upper lock edge lies far
+    // nearer the input than the lower one
+    if (best_length > 0) choice.kept = best_start + best_length / 2;
     return choice;
 }
 

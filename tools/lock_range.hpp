@@ -60,7 +60,7 @@ struct CodeCount {
 
 struct CodeChoice {
     std::vector<CodeCount> codes;
-    int kept = -1;          // middle of the longest passing run (lower middle), -1 when none passes
+    int kept = -1;          // middle of the longest passing run (upper middle), -1 when none passes
 };
 
 // A code passes when the counts at code-1, code and code+1 span at most one count and its own count

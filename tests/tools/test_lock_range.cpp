@@ -219,8 +219,8 @@ int main(int count, char** words) {
     auto choice = choose_code(locked_codes, 3.1e9, 8, 400e6, 64, 1.75);
     near(choice.codes[3].count, 64, 1e-9, "a dividing code counts 64");
     near(choice.codes[3].free_share, 3.2 / 3.1, 1e-9, "count over the free count");
-    check(choice.kept == 3 && !choice.codes[0].passes && !choice.codes[7].passes && choice.codes[1].passes,
-          "every code divides: codes 1 to 6 pass and 3 is kept");
+    check(choice.kept == 4 && !choice.codes[0].passes && !choice.codes[7].passes && choice.codes[1].passes,
+          "every code divides: codes 1 to 6 pass and 4, the upper middle, is kept");
     choice = choose_code(free_codes, 3.1e9, 8, 400e6, 64, 1.75);
     check(choice.kept == -1, "a free-running divider with 4% steps passes no code");
     choice = choose_code(std::vector<double>(8, 6.4e9), 3.1e9, 8, 400e6, 64, 1.75);
@@ -236,7 +236,7 @@ int main(int count, char** words) {
     std::reverse(two_runs.begin(), two_runs.end());
     choice = choose_code(two_runs, 3.1e9, 8, 400e6, 64, 1.75);
     check(choice.kept == 2, "the longer passing run below is kept, got " + std::to_string(choice.kept));
-    check(choose_code(locked_codes, 3.2e9 / 1.74, 8, 400e6, 64, 1.75).kept == 3, "1.74 times the free count passes");
+    check(choose_code(locked_codes, 3.2e9 / 1.74, 8, 400e6, 64, 1.75).kept == 4, "1.74 times the free count passes");
     check(choose_code(locked_codes, 3.2e9 / 1.76, 8, 400e6, 64, 1.75).kept == -1, "1.76 times the free count is refused");
     throws<MeasureError>([&] { choose_code({3.2e9, 3.2e9}, 3.1e9, 8, 400e6, 64, 1.75); }, "two codes are too few");
     throws<MeasureError>([&] { choose_code(locked_codes, 0, 8, 400e6, 64, 1.75); }, "no free count");
