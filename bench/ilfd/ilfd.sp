@@ -6,7 +6,7 @@ ILFD testbench: restored ring clock into strobe_ilfd, restored output into the T
 .include @CELLS@
 .include @KIT@
 
-.param fin=6.4g drive=1 vr=0.45 b0=0 b1=0 b2=0 c0=0 c1=0 c2=0
+.param fin=6.4g drive=1 enable=1 vr=0.45 b0=0 b1=0 b2=0 c0=0 c1=0 c2=0
 .param sweep=0 lead=1n seg=2n edge=10p
 
 * SUPPLIES
@@ -15,14 +15,15 @@ Vdrive vdrive 0 {vdd}
 Vdd vdd 0 {vdd}
 Vreg vreg 0 {vr}
 
-* INJECTION DRIVER
-* drive=0 holds inj low for the free-running runs.
-Vsrc src 0 pulse(0 {drive*vdd} 0 12p 12p {0.5/fin-12p} {1/fin})
-Xbuffer 0 vdrive src src_n INVx2_ASAP7_75t_R
-Xdriver 0 vdrive src_n inj INVx4_ASAP7_75t_R
+* RING CLOCK
+* A kit inverter stands for the ring's restorer, with 20 ps edges at its input. drive=0 holds
+* inj low.
+Vsource source 0 pulse({vdd} {(1-drive)*vdd} 0 20p 20p {0.5/fin-20p} {1/fin})
+Xdriver 0 vdrive source inj INVx2_ASAP7_75t_R
 
-* BAND AND CODE
+* ENABLE, BAND AND CODE
 * With sweep=1 the code bits count up from 0 to 7, one step every seg after lead.
+Venable inj_en 0 {enable*vdd}
 Vband0 band0 0 {b0*vdd}
 Vband1 band1 0 {b1*vdd}
 Vband2 band2 0 {b2*vdd}
@@ -31,12 +32,12 @@ Vcode1 code1 0 pulse({(1-sweep)*c1*vdd} {(sweep+(1-sweep)*c1)*vdd} {lead+2*seg} 
 Vcode2 code2 0 pulse({(1-sweep)*c2*vdd} {(sweep+(1-sweep)*c2)*vdd} {lead+4*seg} {edge} {edge} {4*seg-edge} {8*seg})
 
 * DEVICE UNDER TEST
-Xilfd vdd vreg 0 inj band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd
+Xilfd vdd vreg 0 inj inj_en band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd
 Cclock ilfd_out 0 {2f*cscale}
 
 * WIRES
-Cw_src_n src_n 0 {cwire_local*cscale}
 Cw_inj inj 0 {cwire_block*cscale}
+Cw_inj_en inj_en 0 {cwire_block*cscale}
 Cw_vreg vreg 0 {cwire_block*cscale}
 Cw_ilfd_out ilfd_out 0 {cwire_block*cscale}
 Cw_band0 band0 0 {cwire_block*cscale}

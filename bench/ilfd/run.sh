@@ -6,9 +6,9 @@ set +o pipefail
 bench_setup ilfd strobe_ilfd strobe_restorer
 set -o pipefail
 here=$root/bench/ilfd
-bash "$root/bench/lib/kitcells.sh" INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R >"$run_dir/kit.sp"
-cpu_total=0
-runs_total=0
+kit_cells INVx2_ASAP7_75t_R
+measure=$tools/measure
+[ -x "$measure" ] || die "missing $measure; run make tools first"
 : >"$run_dir/probes.txt"
 
 # SETTINGS
@@ -21,120 +21,155 @@ fchannel=$(awk -v c="$channel" 'BEGIN { split("4.0 4.8 5.6 6.4", f, " "); print 
 [ -n "$fchannel" ] || die "no channel $channel"
 vmid=$(awk '$1 == ".param" { split($2, kv, "="); if (kv[1] == "vmid_nom") print kv[2] }' "$root/ip/strobe_window.inc")
 vdd=$(awk '$2 ~ /^vdd=/ { sub(/vdd=/, "", $2); print $2 }' "$header")
+middle_code=4
 calc() { awk "BEGIN { print $* }"; }
+level=$(calc "$vdd / 2")
 bits() { echo "alterparam ${1}0=$(($2 % 2))"; echo "alterparam ${1}1=$(($2 / 2 % 2))"; echo "alterparam ${1}2=$(($2 / 4))"; }
 
-# DECK AND RUN
-simulate() {
-    local name=$1 seconds
-    sed -e "s|@HEADER@|$header|" -e "s|@CELLS@|$cells|" -e "s|@ROOT@|$root|" -e "s|@KIT@|$run_dir/kit.sp|" \
-        -e "/@RUNS@/{r $run_dir/$name.runs" -e "d}" "$here/ilfd.sp" >"$run_dir/$name.sp"
-    seconds=$( { TIMEFORMAT=%U; time ngspice -b "$run_dir/$name.sp" >"$run_dir/$name.log" 2>&1; } 2>&1 ) \
-        || die "ngspice failed on $name.sp, see $run_dir/$name.log"
-    if grep -Eq 'Error|ERROR|Fatal|aborted|Timestep too small|failed' "$run_dir/$name.log"; then
-        die "ngspice reported an error or a missed measure in $name.sp, see $run_dir/$name.log"
-    fi
-    cpu_total=$(calc "$cpu_total + $seconds")
-    runs_total=$((runs_total + $(grep -c '^tran ' "$run_dir/$name.runs")))
-    last_cpu=$seconds
+# Lock edges as shares of twice the free-running frequency, band 5, code 4, VMID, tt (this
+# bench). They only place the first bracket, which the edge search moves out when it misses.
+upper_share=1.33
+lower_share=0.52
+
+# RUNS
+run() {
+    runs_file=$run_dir/$1.runs
+    fill_deck "$here/ilfd.sp" "$run_dir/$1.sp"
+    run_deck "$1"
 }
 
-# One transient, written to TAG.txt, with the mean supply currents from t_from on echoed as
-# "current TAG IVREG_UA IVDD_UA".
+# One transient into TAG.raw
 transient() {
-    local tag=$1 stop=$2 from=$3
+    local tag=$1 stop=$2 step=$3
     cat <<EOF
 reset
 save v(ilfd_out) v(inj) v(xilfd.out2p) v(xilfd.out2n) i(Vreg) i(Vdd)
-tran 1p $stop
-wrdata $run_dir/$tag.txt v(ilfd_out) v(inj) v(xilfd.out2p) v(xilfd.out2n)
-meas tran ivreg avg i(Vreg) from=$from to=$stop
-meas tran ivdd avg i(Vdd) from=$from to=$stop
-let ivreg_ua = -ivreg * 1e6
-let ivdd_ua = -ivdd * 1e6
-echo current $tag \$&ivreg_ua \$&ivdd_ua
+tran $step $stop
+write $run_dir/$tag.raw v(ilfd_out) v(inj) v(xilfd.out2p) v(xilfd.out2n) i(Vreg) i(Vdd)
 destroy all
 EOF
 }
 
-# checks that a data file reached its stop time
-reached() {
-    awk -v stop="$2" 'END { if ($1 < 0.999 * stop) exit 1 }' "$run_dir/$1.txt" \
-        || die "$1 stopped before $2 s"
+ends() { "$measure" ends "$run_dir/$1.raw" "$2" >/dev/null || die "$1 stopped before $2 s"; }
+
+# read_value FILE KEY: one "key = value" line that a tool printed, which must be there
+read_value() {
+    local found
+    found=$(awk -v key="$2" '$1 == key && $2 == "=" { print $3; exit }' "$1")
+    [ -n "$found" ] || die "no $2 in $1"
+    echo "$found"
 }
 
+# A time step of 1/64 of the input period
+step_for() { awk -v f="$1" 'BEGIN { printf "%.3g\n", 1 / (64 * f) }'; }
+
 # LOCK PROBE
-# Injects fin into the given band and code at vr for 2 ns plus 48 input cycles, and judges the
-# last 32 input cycles. Sets locked, fout (GHz), ratio (fin/fout) and drift (input periods).
+# Injects fin at the given band, code and VREG for 1 ns plus 40 input cycles and judges the last
+# 24. The core locks within a few cycles, and just above the upper edge it takes some 20 cycles
+# to stop, which the first 16 cycles leave out. Sets locked, fin_hz and fout_hz.
 probe() {
-    local tag=$1 fin=$2 band=$3 code=$4 vr=$5 stop t0
-    stop=$(calc "2e-9 + 48 / $fin")
-    t0=$(calc "$stop - 32 / $fin")
+    local tag=$1 fin=$2 band=$3 code=$4 vr=$5 stop from
+    stop=$(calc "1e-9 + 40 / $fin")
+    from=$(calc "$stop - 24 / $fin")
     {
         echo "alterparam fin=$fin"
         echo "alterparam drive=1"
+        echo "alterparam enable=1"
         echo "alterparam sweep=0"
         echo "alterparam vr=$vr"
         bits b "$band"
         bits c "$code"
-        transient "$tag" "$stop" "$t0"
+        transient "$tag" "$stop" "$(step_for "$fin")"
     } >"$run_dir/$tag.runs"
-    simulate "$tag"
-    reached "$tag" "$stop"
-    awk -v mode=lock -v level="$(calc "$vdd / 2")" -v t0="$t0" -v tol=0.03 -f "$here/edges.awk" "$run_dir/$tag.txt" \
-        >"$run_dir/$tag.lock" || die "no edges to judge in $tag"
-    read -r _ locked fout ratio drift _ <"$run_dir/$tag.lock"
-    echo "$tag $fin $locked $fout $ratio $drift" >>"$run_dir/probes.txt"
+    run "$tag"
+    ends "$tag" "$stop"
+    "$measure" ilfd-lock "$run_dir/$tag.raw" inj ilfd_out xilfd.out2p xilfd.out2n "$level" "$from" "$stop" \
+        >"$run_dir/$tag.lock" || die "no lock verdict for $tag"
+    locked=$(read_value "$run_dir/$tag.lock" locked)
+    fin_hz=$(read_value "$run_dir/$tag.lock" input_hz)
+    fout_hz=$(read_value "$run_dir/$tag.lock" output_hz)
+    echo "$tag $fin_hz $fout_hz $locked" >>"$run_dir/probes.txt"
 }
 
-# FREE-RUNNING SWEEP
-# Inj is held low. The slowest setting (band 0, code 0) sets the code segment, so that every
-# segment holds 0.4 ns of settling and at least three periods.
+# EDGE SEARCH
+# Runs what the lock-edge tool asks for until it names the edge. Sets edge_hz and edge_method.
+edge_search() {
+    local name=$1 side=$2 expected=$3 band=$4 code=$5 vr=$6 record=$run_dir/$1.record round answer kind frequency method
+    : >"$record"
+    for round in $(seq 1 12); do
+        answer=$("$measure" lock-edge "$record" "$side" "$expected" 0.04 0.01) || die "no answer from the $name edge search"
+        read -r kind frequency method _ <<<"$answer"
+        if [ "$kind" = edge ]; then
+            edge_hz=$frequency
+            edge_method=$method
+            echo "$name: $answer" >>"$run_dir/edges.txt"
+            return 0
+        fi
+        probe "${name}_$round" "$frequency" "$band" "$code" "$vr"
+        echo "$fin_hz $fout_hz $locked $method" >>"$record"
+    done
+    die "the $name edge did not close in 12 runs"
+}
+
+# FREE-RUNNING SWEEP, INJECTION OFF
+# The code counts up from 0 to 7 in each band. The slowest setting (band 0, code 0) sets the
+# segment, so that each holds 0.4 ns of settling and at least three periods.
 {
-    echo "alterparam drive=0"
+    echo "alterparam drive=1"
+    echo "alterparam enable=0"
     echo "alterparam sweep=0"
     echo "alterparam vr=$vmid"
     bits b 0
     bits c 0
-    transient slowest 4e-9 1e-9
+    transient slowest 4e-9 2.5p
 } >"$run_dir/slowest.runs"
-simulate slowest
-reached slowest 4e-9
-fslow=$(awk -v mode=free -v level="$(calc "$vdd / 2")" -v lead=-1e-9 -v seg=5e-9 -v settle=2e-9 -v codes=1 -f "$here/edges.awk" \
-    "$run_dir/slowest.txt" | awk '$2 == 0 { print $3 }')
-seg=$(calc "0.4e-9 + 3.6 / ($fslow * 1e9)")
+run slowest
+ends slowest 4e-9
+fslow=$("$measure" ilfd-free "$run_dir/slowest.raw" ilfd_out xilfd.out2p xilfd.out2n "$level" 1e-9 4e-9 \
+    | awk '$1 == "free_hz_0" { print $3 }')
+[ -n "$fslow" ] || die "no free-running frequency in slowest"
+seg=$(calc "0.4e-9 + 3.6 / $fslow")
 lead=1e-9
 settle=0.4e-9
 stop=$(calc "$lead + 8 * $seg")
+windows() {
+    local from=$1 code
+    for code in 0 1 2 3 4 5 6 7; do printf '%s %s ' "$(calc "$lead + $code * $seg + $from")" "$(calc "$lead + ($code + 1) * $seg")"; done
+}
 : >"$run_dir/free.runs"
 for band in 0 1 2 3 4 5 6 7; do
     {
-        echo "alterparam drive=0"
+        echo "alterparam drive=1"
+        echo "alterparam enable=0"
         echo "alterparam sweep=1"
         echo "alterparam vr=$vmid"
         echo "alterparam lead=$lead"
         echo "alterparam seg=$seg"
         bits b "$band"
-        transient "free_b$band" "$stop" "$lead"
+        transient "free_b$band" "$stop" 2.5p
     } >>"$run_dir/free.runs"
 done
-simulate free
+run free
 cpu_free_band=$(calc "$last_cpu / 8")
 : >"$run_dir/free.txt"
 for band in 0 1 2 3 4 5 6 7; do
-    reached "free_b$band" "$stop"
-    awk -v mode=free -v level="$(calc "$vdd / 2")" -v lead="$lead" -v seg="$seg" -v settle="$settle" \
-        -f "$here/edges.awk" "$run_dir/free_b$band.txt" | awk -v b=$band '{ print b, $2, $3 }' >>"$run_dir/free.txt"
+    ends "free_b$band" "$stop"
+    # shellcheck disable=SC2046
+    "$measure" ilfd-free "$run_dir/free_b$band.raw" ilfd_out xilfd.out2p xilfd.out2n "$level" $(windows "$settle") \
+        >"$run_dir/free_b$band.free" || die "band $band does not run free with injection off"
+    for code in 0 1 2 3 4 5 6 7; do
+        echo "$band $code $(read_value "$run_dir/free_b$band.free" "free_hz_$code")" >>"$run_dir/free.txt"
+    done
 done
 
 # STEP FIGURES
 # The step is the move of one code as a share of the lower frequency of the two.
 {
     echo "band,code,freq_ghz"
-    awk '{ printf "%d,%d,%.4f\n", $1, $2, $3 }' "$run_dir/free.txt"
+    awk '{ printf "%d,%d,%.4f\n", $1, $2, $3 / 1e9 }' "$run_dir/free.txt"
 } >"$run_dir/free.csv"
-awk '
-    { f[$1, $2] = $3 }
+awk -v middle="$middle_code" '
+    { f[$1, $2] = $3 / 1e9 }
     END {
         lo = 1e9; hi = -1e9
         for (b = 0; b < 8; b++) {
@@ -143,23 +178,83 @@ awk '
                 if (step < lo) lo = step
                 if (step > hi) hi = step
             }
-            printf "free_b%d_code0_ghz = %.4f\nfree_b%d_code7_ghz = %.4f\n", b, f[b, 0], b, f[b, 7]
+            printf "free_b%d_code0_ghz = %.4f\nfree_b%d_code%d_ghz = %.4f\nfree_b%d_code7_ghz = %.4f\n", b, f[b, 0], b, middle, f[b, middle], b, f[b, 7]
         }
         printf "step_pct_min = %.2f\nstep_pct_max = %.2f\n", lo, hi
     }' "$run_dir/free.txt"
 
+# INJECTION ON AT EVERY CODE
+# In each band the code counts up with the ring clock at three multiples of the middle code's
+# free-running frequency: 2 (every code divides), 2.6 (above most codes' upper edges) and 3.2
+# (near division by four). Each output is given as a share of that free-running frequency,
+# which calibration counts with injection off and against which it refuses a count at 1.75 times
+# or more. Each segment settles for 1 ns after its step.
+seg_on=$(calc "$seg + 0.6e-9")
+stop_on=$(calc "$lead + 8 * $seg_on")
+points="centre:2 above:2.6 far:3.2"
+: >"$run_dir/on.runs"
+for band in 0 1 2 3 4 5 6 7; do
+    free_middle=$(awk -v b="$band" -v c="$middle_code" '$1 == b && $2 == c { print $3 }' "$run_dir/free.txt")
+    for point in $points; do
+        fin=$(calc "${point#*:} * $free_middle")
+        {
+            echo "alterparam fin=$fin"
+            echo "alterparam drive=1"
+            echo "alterparam enable=1"
+            echo "alterparam sweep=1"
+            echo "alterparam vr=$vmid"
+            echo "alterparam lead=$lead"
+            echo "alterparam seg=$seg_on"
+            bits b "$band"
+            transient "on_${point%%:*}_b$band" "$stop_on" "$(step_for "$fin")"
+        } >>"$run_dir/on.runs"
+    done
+done
+run on
+: >"$run_dir/on.txt"
+for band in 0 1 2 3 4 5 6 7; do
+    free_middle=$(awk -v b="$band" -v c="$middle_code" '$1 == b && $2 == c { print $3 }' "$run_dir/free.txt")
+    for point in $points; do
+        point=${point%%:*}
+        ends "on_${point}_b$band" "$stop_on"
+        windows=()
+        for code in 0 1 2 3 4 5 6 7; do
+            windows+=("$(calc "$lead + $code * $seg_on + 1e-9")" "$(calc "$lead + ($code + 1) * $seg_on")")
+        done
+        "$measure" ilfd-rate "$run_dir/on_${point}_b$band.raw" ilfd_out "$level" "${windows[@]}" >"$run_dir/on_${point}_b$band.rate" \
+            || die "no output rate in on_${point}_b$band"
+        for code in 0 1 2 3 4 5 6 7; do
+            frequency=$(read_value "$run_dir/on_${point}_b$band.rate" "rate_hz_$code")
+            echo "$point $band $code $frequency $(calc "$frequency / $free_middle")" >>"$run_dir/on.txt"
+        done
+    done
+done
+# A share of 1.75 or more is what calibration refuses. Below that, division by two gives the
+# input over twice the free-running frequency and division by four half that, and a frozen
+# output (a stopped core before the restorer passes the input) reads 0.
+awk '
+    { n[$1]++; if (n[$1] == 1 || $5 < lo[$1]) lo[$1] = $5; if (n[$1] == 1 || $5 > hi[$1]) hi[$1] = $5; if ($5 >= 1.75) refused[$1]++; if ($4 == 0) frozen[$1]++ }
+    END {
+        split("centre above far", order, " ")
+        for (i = 1; i <= 3; i++) {
+            p = order[i]
+            printf "share_%s_min = %.3f\nshare_%s_max = %.3f\n", p, lo[p], p, hi[p]
+            printf "refused_%s_codes = %d\nfrozen_%s_codes = %d\n", p, refused[p], p, frozen[p]
+        }
+    }' "$run_dir/on.txt"
+
 # CHANNEL BAND
 # Without BAND, the channel takes the band whose centre (the mean of codes 3 and 4) lies
 # nearest half the channel frequency.
-band=${BAND:-$(awk -v half="$(calc "$fchannel / 2")" '
+band=${BAND:-$(awk -v half="$(calc "$fchannel * 1e9 / 2")" '
     $2 == 3 || $2 == 4 { centre[$1] += $3 / 2 }
-    END { best = 1e9; for (b = 0; b < 8; b++) { d = (centre[b] - half) ^ 2; if (d < best) { best = d; pick = b } }; print pick }
+    END { best = 1e30; for (b = 0; b < 8; b++) { d = (centre[b] - half) ^ 2; if (d < best) { best = d; pick = b } }; print pick }
 ' "$run_dir/free.txt")}
 vlock=${VREG:-$vmid}
 
 # KEPT CODE
-# As in calibration: every code is tried at VMID with FKEEP injected, and the
-# middle of the longest run of locked codes is kept (the lower middle when the run is even).
+# As in calibration: every code is tried at VMID with FKEEP injected, and the middle of the
+# longest run of locked codes is kept (the upper middle when the run is even).
 if [ -n "${CODE:-}" ]; then
     code=$CODE
 else
@@ -178,80 +273,41 @@ else
                 if (run > best) { best = run; top = c }
             }
             if (!best) exit 1
-            print top - best + 1 + int((best - 1) / 2)
+            print top - best + 1 + int(best / 2)
         }' "$run_dir/codes.txt") || die "no code locks at ${FKEEP:-$fchannel} GHz in band $band"
 fi
 
 # LOCK RANGE
-# Two unlocked runs on each side place the edge where fin/fout, extrapolated on a straight line,
-# reaches 2 (the locking-range paper, section IV, equations 10 and 11). That estimate is run, and
-# the gap between the nearest locked and unlocked runs is then halved until it is under 1%.
-# Above the upper edge the core stops, because the switch holds the injected pair equal and the
-# ring rests in a common-mode state, and far below the lower edge it follows the input one to one.
-# Neither gives a usable fin/fout, so the gap is then halved from the start.
+# Above the upper edge the core stops and the restorer passes the input through, and below the
+# lower edge the core runs irregularly. The search says whether the two-run estimate or halving
+# set each edge.
 {
-    echo "alterparam drive=0"
+    echo "alterparam drive=1"
+    echo "alterparam enable=0"
     echo "alterparam sweep=0"
     echo "alterparam vr=$vlock"
     bits b "$band"
     bits c "$code"
-    transient centre 5e-9 2e-9
+    transient centre 5e-9 2.5p
 } >"$run_dir/centre.runs"
-simulate centre
-reached centre 5e-9
-fcentre=$(awk -v mode=free -v level="$(calc "$vdd / 2")" -v lead=-2e-9 -v seg=7e-9 -v settle=4e-9 -v codes=1 -f "$here/edges.awk" \
-    "$run_dir/centre.txt" | awk '$2 == 0 { print $3 * 1e9 }')
+run centre
+ends centre 5e-9
+fcentre=$("$measure" ilfd-free "$run_dir/centre.raw" ilfd_out xilfd.out2p xilfd.out2n "$level" 2e-9 5e-9 \
+    | awk '$1 == "free_hz_0" { print $3 }')
+[ -n "$fcentre" ] || die "no free-running frequency at the channel's band and code"
 
-# Sets edge_found to the locked frequency of the final pair.
-edge() {
-    local side=$1 sign near far i f1 f2 r1 r2 l1 l2 good bad estimate= try
-    sign=$([ "$side" = low ] && echo -1 || echo 1)
-    good=${fchannel}e9
-    i=0
-    for near in 0.16 0.30 0.45 0.60 0.72; do
-        i=$((i + 1))
-        far=$(calc "$near + 0.08")
-        f1=$(calc "2 * $fcentre * (1 + $sign * $near)")
-        f2=$(calc "2 * $fcentre * (1 + $sign * $far)")
-        probe "${side}_near$i" "$f1" "$band" "$code" "$vlock"
-        l1=$locked r1=$ratio
-        [ "$l1" = 1 ] && { good=$f1; continue; }
-        probe "${side}_far$i" "$f2" "$band" "$code" "$vlock"
-        l2=$locked r2=$ratio
-        [ "$l2" = 0 ] && break
-        good=$f2
-    done
-    [ "$l1" = 0 ] && [ "$l2" = 0 ] || die "the $side edge lies beyond the probed range"
-    bad=$f1
-    if awk -v a="$r1" -v b="$r2" 'BEGIN { exit !(a > 1.2 && b > 1.2 && (a - b) ^ 2 > 1e-6) }'; then
-        estimate=$(calc "$f1 + (2 - $r1) * ($f1 - $f2) / ($r1 - $r2)")
-        echo "estimate $side $estimate from $f1 $r1 $f2 $r2" >>"$run_dir/edges.txt"
-    else
-        echo "no estimate $side from $f1 ($r1) and $f2 ($r2)" >>"$run_dir/edges.txt"
-    fi
-    i=0
-    while awk -v g="$good" -v b="$bad" 'BEGIN { exit !((g > b ? g / b : b / g) > 1.01) }'; do
-        i=$((i + 1))
-        [ "$i" -le 10 ] || die "the $side edge did not close"
-        try=$(awk -v e="${estimate:-0}" -v g="$good" -v b="$bad" 'BEGIN {
-            lo = g < b ? g : b; hi = g < b ? b : g
-            print (e > lo && e < hi) ? e : sqrt(g * b) }')
-        estimate=
-        probe "${side}_edge$i" "$try" "$band" "$code" "$vlock"
-        if [ "$locked" = 1 ]; then good=$try; else bad=$try; fi
-        echo "pair $side $good $bad" >>"$run_dir/edges.txt"
-    done
-    edge_found=$good
-}
 probe channel "${fchannel}e9" "$band" "$code" "$vlock"
 [ "$locked" = 1 ] || die "code $code of band $band does not hold the channel at $vlock V"
-cpu_run=$last_cpu
-read -r ivreg ivdd < <(awk '$1 == "current" && $2 == "channel" { print $3, $4 }' "$run_dir/channel.log")
+cpu_probe=$last_cpu
+channel_stop=$(calc "1e-9 + 40 / ${fchannel}e9")
+channel_from=$(calc "$channel_stop - 24 / ${fchannel}e9")
+ivreg=$("$measure" average "$run_dir/channel.raw" "i(vreg)" "$channel_from" "$channel_stop" | awk '$1 == "average" { print -$3 * 1e6 }')
+ivdd=$("$measure" average "$run_dir/channel.raw" "i(vdd)" "$channel_from" "$channel_stop" | awk '$1 == "average" { print -$3 * 1e6 }')
 : >"$run_dir/edges.txt"
-edge low
-low=$edge_found
-edge high
-high=$edge_found
+edge_search low lower "$(calc "2 * $fcentre * $lower_share")" "$band" "$code" "$vlock"
+low=$edge_hz low_method=$edge_method
+edge_search high upper "$(calc "2 * $fcentre * $upper_share")" "$band" "$code" "$vlock"
+high=$edge_hz high_method=$edge_method
 
 # FIGURES
 # The lock range is given as a share of its centre, the currents and power in lock at the channel.
@@ -265,7 +321,7 @@ awk -v band="$band" -v code="$code" -v vr="$vlock" -v fc="$fchannel" -v free="$f
     printf "ivreg_ua = %.2f\nivdd_ua = %.2f\n", ivreg, ivdd
     printf "power_uw = %.2f\n", ivreg * vr + ivdd * vdd
 }'
-echo "cpu_probe_s = $cpu_run"
+echo "lower edge set by $low_method, upper edge by $high_method"
+echo "cpu_probe_s = $cpu_probe"
 echo "cpu_free_band_s = $cpu_free_band"
-echo "runs = $runs_total"
-echo "cpu_s = $cpu_total"
+bench_totals
