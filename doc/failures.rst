@@ -95,6 +95,51 @@ in ``strobe_ilfd`` record.
 - **Above the upper lock edge** the core stops in a common-mode state and the restorer passes the
   ring's own frequency. The TSPC then counts twice as fast, so the detector should lower VCTRL and
   bring the ring back into the lock range. That reasoning is not yet shown by any loop run.
+- **Pass-through counted as division (DR12).** A divider whose core has stopped holds its count as
+  the code moves, so the code search accepted it. ``inj_en`` now gates the ring clock through a
+  NAND and a local driver that feeds both the switch and the tail capacitor, so with it low the
+  core runs free and calibration can compare the two counts.
+- **Gate driver against the one-to-one zone.** Near its free-running frequency the core can lock one
+  to one. With a 4-fin (5 up) driver that zone reached 3.17 GHz in at band 5, code 3, VMID, tt, 2%
+  above the lower lock edge of the 6-fin (8 up) driver, and the lower edge at ff rose 10%. The
+  driver is 6 fins.
+- **Core stopped by mismatch.** The divider bench's seeds at the 4.0 GHz lock point (band 0, code 3,
+  tt) found one seed of 16 whose core fell into the common-mode state (stage 1 outputs high, stage
+  2 low) under injection at every input from 2.9 to 4.5 GHz, and another that held only 4.4% above
+  the channel. The unmodified netlist fails the same way on that seed. A 1-fin switch saved the
+  second seed but not the first, and a 30 ps injection pulse kept the core swinging but no longer
+  locked it. A latch of 3 fins (5 up) against the 4-fin (6 up) main devices holds all 16 seeds at
+  5% either side of the channel. In common mode the latch is a diode load, which lowers the gain
+  of the stopped state's loop. The core runs 3.5 to 5.4% slower and the smallest code step fell
+  from 3.69 to 3.52% at tt.
+- **No pass-through with the stronger latch.** Above the upper edge the core now beats or divides by
+  another ratio instead of stopping. At 2.6 and 3.2 times the middle code's free-running frequency
+  every code's count lies between 0.81 and 1.42 times the free count at every corner, so the 1.75
+  refusal is not reached there (``make bench-ilfd`` at tt, ss and ff). With the first latch and a
+  4-fin gate driver, at 3.2 times, codes 0 to 3 of bands 4 to 7 locked at a quarter of the input
+  (0.8 times the free count), which the refusal passes.
+- **Centre after the latch change.** The stronger latch left code 3 of band 5 at VMID 6.7% below
+  half the ring frequency at tt. The fixed load came down from 2.12 to 1.84 fF (2.54 fF on out2n),
+  which puts mid-scale within 1.5% of half the ring frequency in bands 0, 5 and 7, with steps of
+  3.62 to 4.66% at tt.
+- **Lower middle of an even passing run.** Every code passes at VMID, so calibration keeps the middle
+  of codes 1 to 6. Before the fixed load came down, the lower middle, code 3, held channel 0 at ff
+  only 2.5% below its upper edge, because that channel locks at VREG = 0.376 V, where the upper side
+  of the range is narrow. With the refit load and the upper middle (code 4) it holds 9.9%. The
+  divider bench keeps the upper middle, and the control logic must do the same.
+- **Hold at ff, channel 0 (open).** At that lock point two of 16 seeds fail (one does not hold the
+  channel, one holds 2.6%), so divider_hold reads 0 at ff. Three changes were tried on it. An
+  injection gate supplied from VREG, so that the injection scales with the core's supply, still
+  lost lock at 4.2 GHz on the nominal part. The refit fixed load and the upper-middle code raised
+  the nominal hold from 2.5% to 9.9% but left the two seeds. The lock point lies 74 mV below VMID
+  because band 0 of the ring runs at 6.25 GHz at VMID at ff.
+- **Runt output edge read as lock.** Near the lower edge a runt edge of the restored output at the
+  end of the window fell outside the count, and the core drifted only 0.024 input periods, so the
+  run was judged locked. The verdict now also needs the restored output within 0.5% of half the
+  input.
+- **Frozen output after the core stops.** The restorer needs about 3 ns after the core stops before
+  it passes the ring clock, and meanwhile its output sits high. The counted rate reads 0 there
+  instead of failing for want of edges.
 
 Loop bring-up
 -------------
