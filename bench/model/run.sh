@@ -204,13 +204,14 @@ record reset "$up_duty" "$down_duty"
 # 40 input cycles, at 64 steps an input cycle, and is judged over its last 24 cycles, as in the
 # ILFD bench. The search is measure lock-edge, which brackets the edge, then halves the bracket
 # or places runs about the locking-range paper's two-run estimate until locked and unlocked runs
-# lie within 1%. The first band is bracketed 4% either side of 0.85 and 1.15 times twice its free
-# frequency, and each later band 2% either side of the last band's edges.
+# lie within 1%. The first band is bracketed 4% either side of 0.5 and 1.3 times twice its free
+# frequency, near where the lower edge meets the one-to-one lock and where the upper edge lies at
+# tt, and each later band 2% either side of the last band's edges.
 edge_bands="0 3 5 7"
 edge_code=4
 edge_runs=12
-low_share=0.85
-high_share=1.15
+low_share=0.5
+high_share=1.3
 probe() {
     local name=$1 band=$2 input=$3 stop
     stop=$(calc "1e-9 + 40 / $input")
