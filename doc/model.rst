@@ -29,11 +29,14 @@ All quantities are in SI units inside the model. The fit file's keys are listed 
        one, two or three segments at the soft-start bench's VREG for that count, with all four at
        the supply less the dropout, and at zero with none.
    * - ILFD
-     - The free-running frequency of every band and code is measured on one rail, and every code of
-       a band moves with VREG as the band's code 4 was measured to move. With r the input frequency over twice the
-       free-running one, the ILFD divides by two for r between the code's lock edges, passes the
-       ring clock through above the upper edge, and below the lower edge runs at half the input
-       plus a fitted share of the way to its free-running frequency. With inj_en low it runs free.
+     - The free-running frequency of every band and code is measured on one rail, and every code
+       of a band moves with VREG as the band's code 4 was measured to move. With r the input
+       frequency over twice the free-running one, the ILFD divides by two for r between the code's
+       lock edges, passes the ring clock through above the upper edge, and below the lower edge
+       runs at half the input plus a fitted share of the way to its free-running frequency. With
+       inj_en low it runs free. The transistor ILFD beats above its upper edge instead of passing
+       the ring through. Calibration refuses such a code either way, by the 1.75 limit or by its
+       moving count, so the model keeps the pass-through, which the logic bench's DR12 cases use.
    * - TSPC
      - Divides the ILFD output by 5 + mod. div is high for the first half of the count (rounded
        down).
@@ -219,7 +222,7 @@ Every error names the key (and the line, where there is one).
    * - ``ilfd_below_pull_frac``
      - 1
      - below the lower edge, the output's share of the way from half the input to its
-       free-running frequency
+       free-running frequency, from one run 7% below the lower edge of code 4 in band 5
    * - ``pfd_reset_ps``
      - 1
      - detector reset pulse

@@ -254,10 +254,16 @@ for band in $edge_bands; do
     high_share=$(calc "$high / (2 * $free)")
 done
 
-# The unlocked run nearest the lower edge of band 5 gives the pull below the range.
-read -r input output _ < <(awk '$3 == 0 { if (!n || $1 > best) { best = $1; line = $0 }; n++ } END { print line }' "$run_dir/edge_b5_lower.txt")
-[ -n "$output" ] || die "no unlocked run below band 5"
-record below 5 "$edge_code" "$input" "$output"
+# PULL BELOW THE RANGE
+# Outside its range the divider beats, and its mean output moves from half the input towards its
+# free-running frequency the further the input lies from the edge: about a seventh of the way 1%
+# below the lower edge and a third of the way 7% below it. The model takes one share, and the
+# bench takes it from one run 7% below the lower edge of band 5, where the first ILFD bench also
+# measured it.
+low=$(awk '$1 == "edges" && $2 == 5 { print $4 }' "$table")
+probe below 5 "$(calc "0.93 * $low")"
+[ "$(figure_of locked <"$run_dir/below.lock")" = 0 ] || die "the divider holds lock 7% below its lower edge, see $run_dir/below.lock"
+record below 5 "$edge_code" "$(figure_of input_hz <"$run_dir/below.lock")" "$(figure_of output_hz <"$run_dir/below.lock")"
 
 # FILTER VALUES
 # R, C1 and C2 as drawn, before the corner's scale
