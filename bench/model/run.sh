@@ -255,11 +255,10 @@ for band in $edge_bands; do
 done
 
 # PULL BELOW THE RANGE
-# Outside its range the divider beats, and its mean output moves from half the input towards its
-# free-running frequency the further the input lies from the edge: about a seventh of the way 1%
-# below the lower edge and a third of the way 7% below it. The model takes one share, and the
-# bench takes it from one run 7% below the lower edge of band 5, where the first ILFD bench also
-# measured it.
+# Outside its range the divider beats, and its mean output moves further from half the input
+# towards its free-running frequency the further the input lies from the edge. The model takes one
+# share, and the bench takes it from one run 7% below the lower edge of band 5, where the first
+# ILFD bench measured it, rather than from the search's runs within 1% of the edge.
 low=$(awk '$1 == "edges" && $2 == 5 { print $4 }' "$table")
 probe below 5 "$(calc "0.93 * $low")"
 [ "$(figure_of locked <"$run_dir/below.lock")" = 0 ] || die "the divider holds lock 7% below its lower edge, see $run_dir/below.lock"
