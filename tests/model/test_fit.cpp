@@ -118,6 +118,23 @@ void broken_files() {
     throws<FitError>([] { read_fit(scratch + "/no_such_fit.txt"); }, "cannot open", "missing file");
 }
 
+// The fits that make fits commits: each names its corner and places every channel's lock point
+void committed_fits(const std::string& cases) {
+    for (const std::string corner : {"tt", "ss", "ff"}) {
+        const std::string path = cases + "/fit_" + corner + ".txt";
+        try {
+            const LoopFit fit = read_fit(path);
+            check(fit.corner == corner, path + " names its corner");
+            for (int index = 0; index < channel_count; ++index) {
+                const OperatingPoint point = lock_point(fit, index);
+                check(point.kvco > 0 && point.vctrl > 0, path + ": a lock point for channel " + std::to_string(index));
+            }
+        } catch (const FitError& error) {
+            check(false, std::string("committed fit: ") + error.what());
+        }
+    }
+}
+
 } // namespace
 
 int main(int count, char** words) {
@@ -136,5 +153,6 @@ int main(int count, char** words) {
     ring_curve();
     ilfd_tracking();
     broken_files();
+    committed_fits(words[1]);
     return checks::summary("test_fit");
 }
