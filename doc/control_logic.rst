@@ -163,7 +163,7 @@ States
      - code search in the neighbour band
    * - 4
      - FINAL
-     - count of all eight codes in the final band
+     - count of all eight codes in the final band, 128 cycles each
    * - 5
      - RELEASED
      - hold open, pump on, lock windows running
@@ -207,9 +207,9 @@ Every cycle count below is in ref cycles unless it is marked as div cycles, and 
    * - release to the first count (START)
      - 128
    * - one count, settings change to the next settings change
-     - 72
+     - 72, and 136 in the final band
    * - counting window
-     - 64, opening 4.5 after the settings change
+     - 64, and 128 in the final band, opening 4.5 after the settings change
    * - window close to the decision
      - 2
    * - lock window
@@ -246,8 +246,9 @@ The band search takes three binary steps with VCTRL held:
   moves to a higher band, and a count of 64 or more to a lower one.
 - Each trial band first takes one count with inj_en low at code 4 (the free count).
 - A code is accepted when the counts at code-1, code and code+1 span at most one count (DR1) and
-  its own count is below 1.75 times the free count (DR12). Codes 0 and 7 have no outer neighbour
-  and are never accepted themselves.
+  its own count is below 1.75 times the free count (DR12). The free count is always taken over 64
+  cycles and is doubled against the final band's counts. Codes 0 and 7 have no outer neighbour and
+  are never accepted themselves.
 - The first trial counts all eight codes. A later trial counts the last accepted code and its two
   neighbours, and stops there if that code is accepted. Otherwise it counts the remaining codes in
   ascending order.
@@ -260,16 +261,16 @@ lies nearer 64 is kept, the trial band on a tie. No neighbour is counted when th
 exactly 64, or when band 7 reads below 64. Band 0 is only ever reached as the neighbour of band 1.
 If no code of the neighbour band is accepted, the trial band is kept.
 
-In the final band all eight codes are counted again with the kept band's free count, and the
-middle of the passing run is kept (DR2). Codes 0 and 7 join a passing run only as the outer
-neighbours of an accepted code 1 or 6, so the middle of the run equals the middle of its accepted
-codes. All eight codes dividing gives accepted codes 1 to 6 and keeps code 3. Codes 0 to 5
-dividing gives accepted codes 1 to 4 and keeps code 2.
+In the final band all eight codes are counted again, over 128 cycles each, with the kept band's
+free count, and the middle of the passing run is kept (DR2). Codes 0 and 7 join a passing run only
+as the outer neighbours of an accepted code 1 or 6, so the middle of the run equals the middle of
+its accepted codes. All eight codes dividing gives accepted codes 1 to 6 and keeps code 3. Codes 0
+to 5 dividing gives accepted codes 1 to 4 and keeps code 2.
 
 In the usual case, where every later trial accepts its starting code, the search takes 29 counts:
 nine in the first trial, four in each later trial and in the neighbour band, and eight in the
 final band. A later trial or the neighbour that scans every code takes nine. Release then comes
-2218 cycles after pg rises in the usual case.
+2730 cycles after pg rises in the usual case.
 
 Release and lock
 ----------------
@@ -279,6 +280,44 @@ lock windows start at the release and run back to back. Lock is declared at the 
 window in a row with a div count of exactly 32. From then on gate_en follows output enable, and the
 gate's reset is released with the first gate_en. After that a window with any other count clears
 lock until four good windows come again, while the gate stays as it was.
+
+Lock time
+---------
+
+In the usual case the time from pg to lock adds up as below, with an allowance for the loop to
+settle after the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - reset synchroniser and START
+     - 130
+   * - first trial, free count and eight codes, 9 x 72
+     - 648
+   * - two later trials, 4 x 72 each
+     - 576
+   * - neighbour band, 4 x 72
+     - 288
+   * - final band, 8 x 136
+     - 1088
+   * - release after pg
+     - 2730
+   * - loop settling, allowance
+     - 800
+   * - lock detection, 4 x 32
+     - 128
+   * - lock after pg
+     - 3658 (9.15 us)
+
+The loop model settles in far less than the allowance. With the logic Verilated into it
+(``build/model/rtl/strobe_model_rtl tests/cases/model_fit_tt.txt lock``, hand-made tt fit, model),
+lock comes 7.168, 7.168, 7.168 and 6.503 us after pg on channels 0 to 3. Channel 3 reads exactly
+64 in its last trial and skips the neighbour band. The longest search, where both later trials and
+the neighbour band refuse their starting code and scan every code, releases at 3810 cycles
+(9.53 us). It stays within the specification's 10 us only because the loop settles quickly, and it
+needs the starting code to be refused in three bands in a row.
 
 Reference polarity
 ------------------
@@ -293,7 +332,32 @@ Calibration failure
 A trial band with no accepted code, or a final band with no passing run, raises cal_fail and
 parks the loop in FAIL. It is never released from there. A new search starts only when the
 channel is written or run is cleared and set again. This covers a divider that passes the ring
-clock through at every code (DR12) and one that never locks.
+clock through at every code (DR12), one that runs free, and one that is pulled below its range at
+every code.
+
+Pulled divider
+--------------
+
+With VCTRL held, a locked ILFD gives the same true count at every code, so its reads over any
+window are the floor or ceiling of one value and span at most one count. An ILFD below its lock
+range is different. Injection pulls it part of the way from its free-running frequency towards
+half the ring, and its count moves by the pull times the free-running step from code to code. The
+loop model's tt fit has a pull of 0.361. With no code locking, channel 1 in band 2 reads about
+0.85 counts more at each code over 64 cycles (62.6, 63.4, 64.2, 65.1). Three neighbouring codes
+then read a span of one often enough to be accepted, and the loop would be released with the
+ILFD below its range, to lock with the ring at 4.970 GHz instead of 4.8 GHz.
+
+The final band decides the release, so we count it over 128 cycles. The same divider then moves by
+about 1.7 counts a code, and three codes whose true counts spread by three or more always read a
+span of at least two. A locked divider still reads one count, or two neighbouring ones near a half
+count, so DR1 is kept. The trials stay at 64 cycles. A pulled divider that a trial accepts only
+steers the band search, and the final band refuses it and raises cal_fail.
+
+We count every code of the final band over 128 cycles rather than confirm the kept code and its two
+neighbours over 128 cycles after a 64-cycle scan. A code just outside a lock edge is pulled close
+to the locked count and can join a 64-cycle run. Confirming only the middle of that run would then
+keep a code one step nearer the edge, as in DR2, or refuse a part that has a good code. The
+confirmation would save only 104 cycles.
 
 Hold, channel change and run
 ----------------------------
@@ -376,6 +440,10 @@ Limits
   and a loss there restarts START and sets lor.
 - A final band that cannot reach the channel (band 7 too slow or band 0 too fast) is released all
   the same and never locks, and cal_fail stays low.
+- A pulled divider is refused at every alignment only when its 128-cycle count moves by at least
+  1.5 counts a code step. Near the target count this needs the pull times the code step to be at
+  least 1.2%. The tt fit gives 1.33% or more (a pull of 0.361 and steps from 3.69%). A weaker pull
+  can still be accepted at some alignments, so the corner fits must show it above this bound.
 
 Verification
 ------------
@@ -396,17 +464,25 @@ channel. The self-checking bench around the loop model is separate.
      - no warning, no waiver
    * - Yosys (read_slang) generic synthesis
      - ``make rtl-synth``
-     - 2839 cells, 280 of them flip-flops, no latch and no combinational loop
+     - 2906 cells, 280 of them flip-flops, no latch and no combinational loop
    * - Icarus reset test, every output and reg_rdata at every address
      - ``make rtl-reset``
      - no unknown value in 20 cycles of reset and 3000 after it
    * - Icarus directed sequences
      - ``make rtl-sequence``
-     - 20 cases pass
+     - 22 cases pass
 
-The directed cases are lock from power-good on every channel, a locked divider at 63.5 counts
-(DR1), a free-running divider with a 3% step (DR1), pass-through at every code and at codes 0 to 4
-(DR12), a passing run of codes 0 to 5 (DR2), 10,000 locked cycles with div edges within 20 ps of
-ref (DR5), ref stopped after lock (R1, R4), ref stopped in the first trial (DR6), ref stopped in a
-trial after a channel change (DR15), a hold request, a channel change (R3), run cleared and set,
-the override, and output enable cleared at lock and while locked.
+The directed cases are:
+
+- lock from power-good on every channel, with the first count at cycle 130, release at 2730 and
+  lock within 3658 on channel 3, and every count on its 72 or 136-cycle grid
+- a locked divider at 63.5 counts, and one at 127.5 counts on the final band (DR1)
+- a free-running divider with a 3% step (DR1)
+- a divider pulled below its range at every code with a pull of 0.361 and a 3.5% step, which the
+  trials accept and the final band refuses
+- pass-through at every code and at codes 0 to 4 (DR12), and a passing run of codes 0 to 5 (DR2)
+- 10,000 locked cycles with div edges within 20 ps of ref (DR5)
+- ref stopped after lock (R1, R4), in the first trial (DR6), and in a trial after a channel change
+  (DR15)
+- a hold request, a channel change (R3), run cleared and set, and the override
+- output enable cleared at lock and while locked

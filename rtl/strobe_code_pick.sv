@@ -5,6 +5,7 @@ module strobe_code_pick
     input  logic [7:0][COUNT_WIDTH-1:0] counts,
     input  logic [7:0]                  known,
     input  logic [COUNT_WIDTH-1:0]      free_count,
+    input  logic                        long_window,  // counts over 128 cycles
     input  logic [2:0]                  last_code,
     input  logic                        full_scan,
     output logic                        next_valid,
@@ -14,12 +15,13 @@ module strobe_code_pick
     output logic [2:0]                  run_middle
 );
 
-  logic [7:0] accepted;
-  logic [2:0] centre;
-  logic [2:0] below;
-  logic [2:0] above;
-  logic [3:0] best_length;
-  logic [2:0] best_start;
+  logic [7:0]  accepted;
+  logic [2:0]  centre;
+  logic [2:0]  below;
+  logic [2:0]  above;
+  logic [3:0]  best_length;
+  logic [2:0]  best_start;
+  logic [13:0] pass_limit;   // quarter counts
 
   function automatic logic close(input logic [COUNT_WIDTH-1:0] a, input logic [COUNT_WIDTH-1:0] b);
     logic [COUNT_WIDTH:0] wide_a;
@@ -30,10 +32,8 @@ module strobe_code_pick
   endfunction
 
   // A pass-through divider holds about twice the free count, so refuse 1.75 times it or more.
-  function automatic logic dividing(input logic [COUNT_WIDTH-1:0] count,
-                                    input logic [COUNT_WIDTH-1:0] free);
-    return {1'b0, count, 2'b00} < 13'(free) * 13'd7;
-  endfunction
+  // The free count is always taken over 64 cycles, so it is doubled against a 128-cycle count.
+  assign pass_limit = (14'(free_count) * 14'd7) << long_window;
 
   // ACCEPTANCE (codes 0 and 7 have no outer neighbour and are never accepted)
   always_comb begin
@@ -41,7 +41,8 @@ module strobe_code_pick
     for (int c = 1; c < 7; c++) begin
       accepted[c] = known[c-1] && known[c] && known[c+1]
                  && close(counts[c-1], counts[c]) && close(counts[c], counts[c+1])
-                 && close(counts[c-1], counts[c+1]) && dividing(counts[c], free_count);
+                 && close(counts[c-1], counts[c+1])
+                 && ({2'b00, counts[c], 2'b00} < pass_limit);
     end
   end
 

@@ -7,7 +7,7 @@ package strobe_pkg;
     ST_FREE      = 4'd1,   // injection-off count at code 4
     ST_TRIAL     = 4'd2,   // code search in a trial band
     ST_NEIGHBOUR = 4'd3,   // code search in the neighbour band
-    ST_FINAL     = 4'd4,   // scan of all codes in the final band
+    ST_FINAL     = 4'd4,   // 128-cycle scan of all codes in the final band
     ST_RELEASED  = 4'd5,   // hold open, pump on, waiting for lock
     ST_LOCKED    = 4'd6,   // lock declared, output may run
     ST_DRAIN     = 4'd7,   // output gated, waiting before gate reset
@@ -23,6 +23,8 @@ package strobe_pkg;
   localparam int MEASURE        = 72;   // one count, settling included
   localparam int SETTLE         = 5;    // timer value that opens the window
   localparam int WINDOW         = 64;
+  localparam int FINAL_MEASURE  = 136;  // one count in the final band
+  localparam int FINAL_WINDOW   = 128;
   localparam int LOCK_WINDOW    = 32;
   localparam int LOCK_WINDOWS   = 4;
   localparam int DRAIN_CYCLES   = 8;    // gate_en low to gate reset

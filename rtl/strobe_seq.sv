@@ -63,6 +63,10 @@ module strobe_seq
   logic [2:0]                  run_middle;
 
   logic                        measuring;
+  logic                        final_band;
+  logic                        window_close;
+  logic                        count_ready;
+  logic                        count_end;
   logic                        search_active;
   logic                        request;
   logic                        same_channel;
@@ -76,6 +80,7 @@ module strobe_seq
       .counts       (counts),
       .known        (known),
       .free_count   (free_count),
+      .long_window  (final_band),
       .last_code    (last_code),
       .full_scan    (full_scan),
       .next_valid   (next_valid),
@@ -112,6 +117,15 @@ module strobe_seq
                       || (state == ST_LOCKED);
   assign same_channel  = channel == active_channel;
   assign request       = !run || !same_channel || hold_request;
+
+  // The final band decides the release, so it counts over 128 cycles. A divider that is pulled
+  // towards lock but not locked then moves by twice as many counts a code step, while a locked
+  // one still reads the floor or ceiling of one count.
+  assign final_band   = state == ST_FINAL;
+  assign window_close = timer == (final_band ? 8'(SETTLE + FINAL_WINDOW) : 8'(SETTLE + WINDOW));
+  assign count_ready  = timer == (final_band ? 8'(SETTLE + FINAL_WINDOW + 1)
+                                             : 8'(SETTLE + WINDOW + 1));
+  assign count_end    = timer == (final_band ? 8'(FINAL_MEASURE - 1) : 8'(MEASURE - 1));
 
   assign pick            = last_accepted ? last_code : run_middle;
   assign picked_count    = counts[pick];
@@ -229,9 +243,9 @@ module strobe_seq
           // COUNTS
           ST_FREE, ST_TRIAL, ST_NEIGHBOUR, ST_FINAL: begin
             if (timer == 8'(SETTLE)) base <= sample;
-            if (timer == 8'(SETTLE + WINDOW)) result <= sample - base;
+            if (window_close) result <= sample - base;
 
-            if (timer == 8'(SETTLE + WINDOW + 1)) begin
+            if (count_ready) begin
               if (state == ST_FREE) begin
                 free_count <= result;
               end else begin
@@ -240,7 +254,7 @@ module strobe_seq
               end
             end
 
-            if (timer == 8'(MEASURE - 1)) begin
+            if (count_end) begin
               if (state == ST_FREE) begin
                 known     <= '0;
                 full_scan <= trial == 2'd0;

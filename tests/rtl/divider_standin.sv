@@ -22,6 +22,7 @@ module divider_standin (
   real    code_step = 0.04;
   real    lock_low = 0.80;     // input over twice the free frequency
   real    lock_high = 1.20;
+  real    below_pull = 1.0;    // share of the free offset from half the ring kept below range
   int     settle_cycles = 320; // release to phase lock
   int     align_spread = 0;    // lock edge scatter about ref, ps
   logic   dead = 1'b0;         // ring stopped
@@ -49,7 +50,7 @@ module divider_standin (
     ratio = ilfd_ratio(band_index, code_value);
     if (!injected)            return free;
     if (ratio > lock_high)    return ring;
-    if (ratio < lock_low)     return free;
+    if (ratio < lock_low)     return ring / 2.0 + below_pull * (free - ring / 2.0);
     return ring / 2.0;
   endfunction
 

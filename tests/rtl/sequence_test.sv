@@ -6,11 +6,13 @@ module sequence_test;
   import strobe_pkg::*;
 
   localparam int  REF_HALF     = 1250;
-  localparam int  LOCK_BUDGET  = 3144;  // cycles, power-good to lock
+  localparam int  LOCK_BUDGET  = 3658;  // cycles, power-good to lock
   localparam int  EXPECT_CODE  = 3;     // all eight codes divide by default
   localparam int  COUNT_CYCLES = 72;    // one count, settling included
+  localparam int  FINAL_CYCLES = 136;   // one count in the final band
   localparam int  GATE_WAIT    = 8;     // gate_en low to gate reset and hold closed
   localparam int  FIRST_COUNT  = 130;   // pg to the first count: synchroniser and precharge
+  localparam int  RELEASE      = 2730;  // pg to release, 21 counts and 8 final band counts
 
   logic       pg;
   logic       ref_clk = 1'b0;
@@ -85,12 +87,18 @@ module sequence_test;
     if ((dut.state == ST_FREE) && (inj_en || (code != 3'd4))) free_faults <= free_faults + 1;
   end
 
-  // Every count takes COUNT_CYCLES, so while counting the band, code and injection settings
-  // change only at multiples of it.
+  // While counting, the band, code and injection settings change only at multiples of the count
+  // that has just ended. Entry to the final band always changes the code, so no run of equal
+  // settings spans counts of both lengths.
+  function automatic int count_cycles(input state_t state);
+    return (state == ST_FINAL) ? FINAL_CYCLES : COUNT_CYCLES;
+  endfunction
+
   always @(posedge ref_clk) begin
     if ({band, code, inj_en} != last_settings) begin
       if (counting(dut.state) && counting(last_state)) begin
-        if ((cycle - last_change) % COUNT_CYCLES != 0) measure_faults <= measure_faults + 1;
+        if ((cycle - last_change) % count_cycles(last_state) != 0)
+          measure_faults <= measure_faults + 1;
         measure_changes <= measure_changes + 1;
       end
       last_change <= cycle;
@@ -133,6 +141,7 @@ module sequence_test;
     standin.code_step     = 0.04;
     standin.lock_low      = 0.80;
     standin.lock_high     = 1.20;
+    standin.below_pull    = 1.0;
     standin.ilfd_skew     = 1.0;
     standin.dead          = 1'b0;
     standin.align_spread  = 0;
@@ -201,6 +210,7 @@ module sequence_test;
   task automatic lock_from_power_good(input int channel);
     int  lock_cycles;
     int  first_count;
+    int  release_cycle;
     logic ok;
     string name;
     standin_defaults();
@@ -208,14 +218,18 @@ module sequence_test;
     if (channel != 3) write_reg(3'd0, ctrl_value(channel, 1'b1, 1'b0));
     wait_state(ST_FREE, 400);
     first_count = cycle;
+    wait_state(ST_RELEASED, 2 * LOCK_BUDGET);
+    release_cycle = cycle;
     wait_lock(4 * LOCK_BUDGET, lock_cycles);
     if (lock_cycles >= 0) lock_cycles = cycle;
     ok = (lock_cycles > 0) && outputs_running(channel) && (band == expected_band(channel))
       && (code == 3'(EXPECT_CODE)) && (measure_faults == 0) && (entries[ST_FAIL] == 0);
-    if (channel == 3) ok = ok && (lock_cycles <= LOCK_BUDGET) && (first_count == FIRST_COUNT);
+    if (channel == 3) ok = ok && (lock_cycles <= LOCK_BUDGET) && (first_count == FIRST_COUNT)
+                        && (release_cycle == RELEASE);
     name = $sformatf("lock_channel_%0d", channel);
-    report(name, ok, $sformatf("lock at cycle %0d, first count at %0d, band %0d code %0d, %0d counts, %0d off the count grid",
-                               lock_cycles, first_count, band, code, measure_changes, measure_faults));
+    report(name, ok, $sformatf("lock at cycle %0d, first count at %0d, release at %0d, band %0d code %0d, %0d counts, %0d off the count grid",
+                               lock_cycles, first_count, release_cycle, band, code, measure_changes,
+                               measure_faults));
   endtask
 
   // DR5: lock held for 10,000 cycles with div edges scattered 20 ps about the ref edge
@@ -276,6 +290,38 @@ module sequence_test;
     wait_lock(4 * LOCK_BUDGET, lock_cycles);
     ok = (lock_cycles > 0) && outputs_running(3) && (band == 3'd4) && (code == 3'(EXPECT_CODE));
     report("locked_at_half_count", ok, $sformatf("band %0d code %0d, lock %0b", band, code, lock));
+  endtask
+
+  // DR1 on the final band, whose 128-cycle count sits at 127.5 and reads 127 and 128
+  task automatic final_half_count();
+    int lock_cycles;
+    logic ok;
+    standin_defaults();
+    standin.ring_ghz[4] = 6.375;
+    power_up();
+    wait_lock(4 * LOCK_BUDGET, lock_cycles);
+    ok = (lock_cycles > 0) && outputs_running(3) && (band == 3'd4) && (code == 3'(EXPECT_CODE));
+    report("final_half_count", ok, $sformatf("band %0d code %0d, lock %0b", band, code, lock));
+  endtask
+
+  // No code locks, and each keeps 0.361 of its free offset from half the ring. With a 3.5% step
+  // the 64-cycle count moves by about 0.8 a code step, and in this run the trials accept a code.
+  // The final band must refuse it, as it reads about 1.6 counts a step.
+  task automatic pulled_divider();
+    logic ok;
+    standin_defaults();
+    standin.lock_low   = 1.5;
+    standin.lock_high  = 1.5;
+    standin.below_pull = 0.361;
+    standin.code_step  = 0.035;
+    power_up();
+    wait_state(ST_FAIL, 2 * LOCK_BUDGET);
+    repeat (4000) @(posedge ref_clk);
+    ok = cal_fail && (dut.state == ST_FAIL) && (pump_seen == 0) && (lock_seen == 0)
+      && (entries[ST_FINAL] == 1);
+    report("pulled_divider_refused", ok,
+           $sformatf("cal_fail %0b, final band entries %0d, pump enabled %0d times", cal_fail,
+                     entries[ST_FINAL], pump_seen));
   endtask
 
   // DR1: a divider that never locks, with a 3% code step, must be refused
@@ -514,7 +560,9 @@ module sequence_test;
     run_cleared();
 
     half_count();
+    final_half_count();
     free_running();
+    pulled_divider();
     cal_fail_case();
     partial_pass_through();
     passing_run_0_5();
