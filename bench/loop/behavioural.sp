@@ -19,7 +19,7 @@ Rout ring_out_driven ring_out 200
 Rload vreg vss {rload}
 .ends
 
-.subckt loop_ilfd_model vdd vreg vss inj band0 band1 band2 code0 code1 code2 ilfd_out rload=3000
+.subckt loop_ilfd_model vdd vreg vss inj inj_en band0 band1 band2 code0 code1 code2 ilfd_out rload=3000
 Ain [inj] [clock] loop_adc
 Atoggle next clock NULL NULL half next loop_toggle
 .model loop_toggle d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
