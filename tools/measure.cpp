@@ -2,13 +2,17 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "commands.hpp"
 #include "lock_range.hpp"
+#include "loop_fit.hpp"
 #include "raw_file.hpp"
+#include "tone.hpp"
 #include "waveform.hpp"
 
 using namespace strobe;
@@ -20,6 +24,8 @@ const char* usage =
     "       measure freq RAW SIGNAL LEVEL FROM TO\n"
     "       measure duty RAW SIGNAL LEVEL FROM TO\n"
     "       measure average RAW SIGNAL FROM TO\n"
+    "       measure transfer RAW IN OUT FREQ FROM TO\n"
+    "       measure loop-fit TABLE FIT [provisional]\n"
     "       measure edges RAW SIGNAL LEVEL rising|falling\n"
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
     "       measure sample RAW SIGNAL STEP\n"
@@ -83,6 +89,21 @@ int run(int count, char** words) {
         return 0;
     }
 
+    // The model's fit from the model bench's table of block figures
+    if (command == "loop-fit" && (count == 4 || (count == 5 && std::string(words[4]) == "provisional"))) {
+        std::ifstream in(words[2], std::ios::binary);
+        if (!in) throw MeasureError(std::string(words[2]) + ": cannot open the table");
+        std::ostringstream text;
+        const LoopFitFigures found = write_loop_fit(read_loop_records(in, words[2]), text, count == 5);
+        std::ofstream out(words[3], std::ios::binary);
+        if (!(out << text.str()) || !out.flush()) throw MeasureError(std::string(words[3]) + ": cannot write the fit");
+        print("static_error_ps", found.static_error * 1e12);
+        print("reg_pole_mhz", found.pole / 1e6);
+        print("reg_gain_v_per_v", found.gain);
+        print("reg_offset_mv", found.offset * 1e3);
+        return 0;
+    }
+
     const Plot plot = read_transient(words[2]);
     const auto& time = plot["time"];
 
@@ -110,6 +131,13 @@ int run(int count, char** words) {
     }
     if (command == "average" && count == 6) {
         print("average", average(time, plot[words[3]], number(words[4]), number(words[5])));
+        return 0;
+    }
+    if (command == "transfer" && count == 8) {
+        const Transfer found = transfer(time, plot[words[3]], plot[words[4]], number(words[5]), number(words[6]), number(words[7]));
+        print("gain", found.gain);
+        print("phase_deg", found.phase * 180 / 3.14159265358979323846);
+        print("pole_hz", found.pole);
         return 0;
     }
     if (command == "edges" && count == 6) {
