@@ -176,7 +176,10 @@ bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh
 
 # SIGN-OFF
-signoff: tools
+# The model and logic benches call the model and the Verilated logic, which are built first.
+BENCH_PROGRAMS := tools model model-rtl logic-bench
+
+signoff: $(BENCH_PROGRAMS)
 	signoff run signoff/nova_strobe.toml
 
 pending:
@@ -187,7 +190,7 @@ plots: tools
 
 # The test command of the README and of CI: the pending list, then signoff whole, whose last
 # line is the verdict
-test: tools test-tools test-model
+test: $(BENCH_PROGRAMS) test-tools test-model test-logic rtl
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	signoff run signoff/nova_strobe.toml
 
