@@ -23,6 +23,7 @@ const char* usage =
     "usage: strobe_model FIT COMMAND [OPTION VALUE]...\n"
     "  analysis   bandwidth and peaking of every channel            --icp C0,C1,C2,C3\n"
     "  step       phase error at each ref edge after a phase step    --channel C --error-ps E --cycles K --icp C\n"
+    "                                                                 --band B --code K --vctrl V\n"
     "  check      event-driven step against the linear loop           --channel C --step-ps S --cycles K --icp C --trace CSV\n"
     "  settle     settling from VMID with preset codes                --channel C|all --icp C --tolerance-ps T\n"
     "  lock       power-good to lock flag with the Verilated logic    --channel C|all --limit-us U\n";
@@ -129,14 +130,16 @@ struct PresetRun {
     RunOptions options;
 
     PresetRun(const LoopFit& fit, int channel_index, int icp, double vctrl, double error)
-        : point(lock_point(fit, channel_index)), controller(point.band, point.code, channel(channel_index).mod, icp, 0),
-          simulator(fit, controller) {
+        : PresetRun(fit, lock_point(fit, channel_index), icp, vctrl, error) {}
+
+    PresetRun(const LoopFit& fit, const OperatingPoint& preset, int icp, double vctrl, double error)
+        : point(preset), controller(point.band, point.code, channel(point.channel).mod, icp, 0), simulator(fit, controller) {
         AnalogState start;
         start.v1 = start.v2 = vctrl;
         start.vreg = vreg_target(fit, vctrl, segment_count);
         simulator.preset(start);
         const double ring = fit.ring_frequency(point.band, start.vreg);
-        options.ref_start = channel(channel_index).ratio / ring - error;
+        options.ref_start = channel(point.channel).ratio / ring - error;
     }
 };
 
@@ -170,9 +173,21 @@ void step(const LoopFit& fit, Options& options) {
     const double error = options.number("error-ps", -100) * 1e-12;
     const int cycles = options.integer("cycles", 400, 1, 1000000);
     const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
-    options.check_all_used();
 
-    PresetRun run(fit, index, icp, lock_point(fit, index).vctrl, error);
+    // A band, code or VCTRL given here replaces the model's own lock point, so that the step
+    // starts where a transistor run started.
+    const int band = options.integer("band", -1, -1, band_count - 1);
+    const int code = options.integer("code", -1, -1, code_count - 1);
+    const double vctrl = options.number("vctrl", -1);
+    options.check_all_used();
+    OperatingPoint point;
+    point.channel = index;
+    if (band < 0 || code < 0 || vctrl < 0) point = lock_point(fit, index);
+    if (band >= 0) point.band = band;
+    if (code >= 0) point.code = code;
+    if (vctrl >= 0) point.vctrl = vctrl;
+
+    PresetRun run(fit, point, icp, point.vctrl, error);
     run.options.stop = run.options.ref_start + (cycles - 0.5) * reference_period;
     const RunRecord record = run.simulator.run(run.options);
     const auto errors = phase_errors(record);

@@ -8,6 +8,7 @@
 
 #include "commands.hpp"
 #include "raw_file.hpp"
+#include "trajectory.hpp"
 #include "waveform.hpp"
 
 using namespace strobe;
@@ -56,6 +57,8 @@ int run(int count, char** words) {
     if (command == "ring-lock") return ring_lock_command(count, words);
     if (command == "restorer") return restorer_command(count, words);
     if (command == "transistors") return transistors_command(count, words);
+    if (command == "trajectory") return trajectory_command(count, words);
+    if (command == "settled") return settled_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes
