@@ -72,6 +72,16 @@ Nn43 mod0_n mod0 vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej=
 Np44 div q2 vdd vdd pmos_lvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ 8 fins: div rises in under 30 ps at ss into 4 fF of detector and wire (own runs)
 Nn44 div q2 vss vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ 4 fins: the detector uses only the rising edge
 
+* LEAKERS
+* An off slvt device pulls each node that floats while ck is low (the outputs, and sample0 when
+* neither of its networks conducts) towards 0, so that the operating point with ck low has a single
+* logic state. Each leaks 80 pA at ff to 10 nA at ss, which moves a node by under 30 mV in 1 ns.
+Nleak_s0 sample0 vss vss vss nmos_slvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: ten times the leakage of the lvt pull-up it opposes
+Nleak_q0 q0 vss vss vss nmos_slvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nleak_s0
+Nleak_q1 q1 vss vss vss nmos_slvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nleak_s0
+Nleak_q2 q2 vss vss vss nmos_slvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nleak_s0
+Nleak_q3 q3 vss vss vss nmos_slvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nleak_s0
+
 * WIRES
 Cw_pull_a pull_a vss {cwire_local*cscale}
 Cw_pull_b pull_b vss {cwire_local*cscale}

@@ -12,205 +12,103 @@ mode=${1:-full}
 step=${2:-0}
 source "$(dirname "$0")/../lib/common.sh"
 bench_setup loop
+source "$root/bench/lib/preset.sh"
+model=$root/build/model/strobe_model
+[ -x "$tools/measure" ] || die "missing $tools/measure; run make tools first"
 
 # SETTINGS
 channel_ghz=6.4
 ratio=16
 modulus_code=3
-pump_code=${PUMP_CODE:-4}
+pump_code=${PUMP_CODE:-8}
 period=2.5e-9
+release=0.5e-9                # gate reset, held low for the operating point
 warmup=6e-9                   # pump held off while the ring starts and the ILFD locks
 settle=${SETTLE_NS:-260}e-9   # after the pump is enabled
 window_cycles=16
 window_ps=20
 drift_ps=2
-initial_lag_ps=100            # ref trails div at the detector when the pump is enabled
+initial_lag_ps=100            # div leads ref at the detector when the pump is enabled
 polarity_ps=60                # div must rise with ref's rising edge at the pin
-half=$(awk -v v="$(grep -o 'vdd=[0-9.]*' "$header" | cut -d= -f2)" 'BEGIN { print v / 2 }')
-vdd_volts=$(awk -v h="$half" 'BEGIN { print 2 * h }')
+supply=$(preset_supply)
+half=$(awk -v v="$supply" 'BEGIN { print v / 2 }')
 
 log() { printf '%s\n' "$*" >>"$run_dir/loop.log"; }
 figure() { printf '%s = %s\n' "$1" "$2"; log "$1 = $2"; }
 calc() { awk "BEGIN { print $* }"; }
-value_of() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
+value_of() {
+    local found
+    found=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$2")
+    [ -n "$found" ] || die "no $1 in $2"
+    echo "$found"
+}
+average_of() { "$tools/measure" average "$run_dir/$1.raw" "$2" "$3" "$4" | awk '$1 == "average" { print $3 }'; }
 
-# Runs one deck and adds its CPU seconds and time steps to the totals
-cpu_total=0
-steps_total=0
+# One deck through run_deck, which counts it; its raw file must reach the stop time
 simulate() {
-    local name=$1 stop=$2 started finished points
-    started=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
-    /usr/bin/time -f '%U %S' -o "$run_dir/$name.time" \
-        bash -c 'source "$0"; bench_name=loop; run_ngspice "$1" "$2" "$3" "$4"' \
-        "$root/bench/lib/common.sh" "$run_dir/$name.sp" "$run_dir/$name.log" "$run_dir/$name.raw" "$stop"
-    points=$("$tools/measure" ends "$run_dir/$name.raw" "$stop" | awk '$1 == "points" { print $3 }')
-    local seconds
-    seconds=$(awk '{ print $1 + $2 }' "$run_dir/$name.time")
-    cpu_total=$(calc "$cpu_total + $seconds")
-    steps_total=$((steps_total + points))
-    log "run $name: $points time steps, $seconds CPU seconds"
-}
-
-# DECK PIECES
-deck_head() {
-    local title=$1
-    cat <<EOF
-$title
-.include $header
-.include $root/ip/strobe_wires.inc
-.include $root/ip/strobe_window.inc
-.include $root/ip/strobe_devices.inc
-.include $cells
-EOF
-}
-
-# Static controls through 1 kOhm, as from a logic output. Driven straight from ideal sources, the
-# tiny gate current of a control pin failed Newton's test at some ref edges and the step collapsed.
-drive() {
-    local node=$1 value=$2
-    echo "v$node ${node}_source 0 $value"
-    echo "r$node ${node}_source $node 1k"
-}
-
-bits() {
-    local prefix=$1 value=$2 width=$3 bit
-    for ((bit = 0; bit < width; bit++)); do
-        drive "$prefix$bit" "{$(((value >> bit) & 1))*vdd}"
-    done
-}
-
-controls() {
-    local pump_on=$1
-    bits band "$band" 3
-    bits code "$code" 3
-    bits mod "$modulus_code" 2
-    bits icp "$pump_code" 4
-    bits seg 15 4
-    drive hold 0
-    drive gate_en "{vdd}"
-    drive gate_rst_n "{vdd}"
-    if [ "$pump_on" = 1 ]; then
-        drive pump_en "pwl(0 0 $warmup 0 $(calc "$warmup + 20e-12") {vdd})"
-    else
-        drive pump_en 0
-    fi
-}
-
-# ref through a source impedance with 20 ps edges, first rising edge at $1
-reference() {
-    echo "vref_source ref_source 0 pulse(0 {vdd} $1 20p 20p $(calc "$period / 2 - 20e-12") $period)"
-    echo "rref_source ref_source ref 100"
+    local name=$1 stop=$2 points
+    run_deck "$name"
+    points=$("$tools/measure" ends "$run_dir/$name.raw" "$stop" | awk '$1 == "points" { print $3 }') \
+        || die "$name stopped before $stop s, see $run_dir/$name.log"
+    log "run $name: $points time steps, $last_cpu CPU seconds"
 }
 
 # PRESET BAND AND LOCK VOLTAGE
-# The ring on an ideal VREG at VMID in every band, then two points about the lock in the band
-# nearest the channel. This is what the band search does with VCTRL held.
-ring_deck() {
-    local name=$1 band_value=$2 vreg=$3
-    {
-        deck_head "ring for the loop preset, band $band_value, vreg $vreg"
-        echo "vsupply vdd 0 {vdd}"
-        echo "vvreg vreg 0 $vreg"
-        bits band "$band_value" 3
-        echo "xring vdd vreg 0 band0 band1 band2 ring_out strobe_ring"
-        echo "cload ring_out 0 {8f*cscale}"
-        echo ".options method=trap"
-        echo ".save v(ring_out) i(vvreg)"
-        echo ".tran 1p 4n 0 1p"
-        echo ".end"
-    } >"$run_dir/$name.sp"
-    simulate "$name" 4e-9
-    "$tools/measure" freq "$run_dir/$name.raw" ring_out "$half" 1.5e-9 4e-9 >"$run_dir/$name.freq"
-    "$tools/measure" average "$run_dir/$name.raw" "i(vvreg)" 1.5e-9 4e-9 >"$run_dir/$name.current"
-    echo "$(value_of freq_hz "$run_dir/$name.freq") $(value_of average "$run_dir/$name.current" | tr -d -)"
-}
-
-# The regulator and ring from VCTRL, as in the loop, so the fit carries the regulator's offset and
-# the effect of its ripple on the ring. Returns frequency and the ring's share of the supply current.
-regulated_ring_deck() {
-    local name=$1 vctrl=$2
-    {
-        deck_head "regulator and ring for the loop preset, band $band, vctrl $vctrl"
-        echo "vsupply vdd 0 {vdd}"
-        echo "vvctrl vctrl 0 $vctrl"
-        bits band "$band" 3
-        bits seg 15 4
-        echo "xbias vdd 0 ibias_amp ibias_pump vmid strobe_bias"
-        echo "rpump_load ibias_pump 0 40k"
-        echo "xldo vdd 0 vctrl vreg ibias_amp seg0 seg1 seg2 seg3 strobe_ldo"
-        echo "xring vdd vreg 0 band0 band1 band2 ring_out strobe_ring"
-        echo "cload ring_out 0 {8f*cscale}"
-        echo ".ic v(xring.ring1)=0 v(xring.ring2)=$vctrl v(xring.ring3)=$(calc "$vctrl / 2")"
-        echo ".options method=trap"
-        echo ".save v(ring_out) v(vreg)"
-        echo ".tran 1p 9n 0 1p"
-        echo ".end"
-    } >"$run_dir/$name.sp"
-    simulate "$name" 9e-9
-    "$tools/measure" freq "$run_dir/$name.raw" ring_out "$half" 3e-9 9e-9 >"$run_dir/$name.freq"
-    "$tools/measure" average "$run_dir/$name.raw" vreg 3e-9 9e-9 >"$run_dir/$name.vreg"
-    echo "$(value_of freq_hz "$run_dir/$name.freq") $(value_of average "$run_dir/$name.vreg")"
-}
-
-pick_band() {
-    local best_error=1e30 candidate frequency error current_a current_b
-    for candidate in 0 1 2 3 4 5 6 7; do
-        read -r frequency _ < <(ring_deck "ring_band$candidate" "$candidate" 0.45)
-        log "band $candidate at VREG 0.45 V: $(calc "$frequency / 1e9") GHz"
-        error=$(calc "($frequency - ${channel_ghz}e9)^2")
-        if awk -v a="$error" -v b="$best_error" 'BEGIN { exit !(a < b) }'; then
-            best_error=$error
-            band=$candidate
-        fi
+# The band search's choice with VCTRL held, then the lock point through the regulator and ring. The
+# behavioural ring takes the line through the two regulated runs nearest the lock, against their
+# own average VREG, so it carries the regulator's offset and the effect of VREG ripple.
+preset() {
+    local tag=${channel_ghz//./p} point name vctrl frequency vreg
+    preset_lock "$channel_ghz"
+    preset_ring_load
+    band=$preset_band_value
+    vctrl_lock=$preset_vctrl
+    ring_line=
+    for point in "$preset_fit_a" "$preset_fit_b"; do
+        read -r vctrl frequency <<<"$point"
+        vreg=
+        for name in a b c; do
+            if awk -v a="$vctrl" 'NR == 1 { exit !($NF == a) }' "$run_dir/preset_${tag}_fit_$name.sp"; then
+                vreg=$(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg")
+            fi
+        done
+        [ -n "$vreg" ] || die "no VREG for the preset run at VCTRL $vctrl"
+        ring_line="$ring_line $vreg $frequency"
     done
-    read -r _ current_a < <(ring_deck ring_load_a "$band" 0.42)
-    read -r _ current_b < <(ring_deck ring_load_b "$band" 0.48)
-    ring_load=$(calc "0.45 / (($current_a + $current_b) / 2)")
-
-    # Secant on VCTRL through the regulator, then a line through the two points nearest the lock
-    local vctrl_a=0.43 vctrl_b=0.47 vctrl_c freq_c vreg_unused
-    read -r freq_a vreg_unused < <(regulated_ring_deck ring_fit_a "$vctrl_a")
-    read -r freq_b vreg_unused < <(regulated_ring_deck ring_fit_b "$vctrl_b")
-    vctrl_c=$(calc "$vctrl_a + (${channel_ghz}e9 - $freq_a) * ($vctrl_b - $vctrl_a) / ($freq_b - $freq_a)")
-    read -r freq_c vreg_unused < <(regulated_ring_deck ring_fit_c "$vctrl_c")
-    if awk -v f="$freq_c" -v target="${channel_ghz}e9" 'BEGIN { exit !(f < target) }'; then
-        kvco=$(calc "($freq_b - $freq_c) / ($vctrl_b - $vctrl_c)")
-    else
-        kvco=$(calc "($freq_c - $freq_a) / ($vctrl_c - $vctrl_a)")
-    fi
-    vreg_lock=$(calc "$vctrl_c + (${channel_ghz}e9 - $freq_c) / $kvco")
-    log "band $band: $freq_a Hz at $vctrl_a V, $freq_c Hz at $vctrl_c V, $freq_b Hz at $vctrl_b V; lock near $vreg_lock V"
-
-    # The behavioural ring takes the local line through the lock, with VREG standing for VCTRL
-    model_vreg_a=$(calc "$vreg_lock - 0.02")
-    model_vreg_b=$(calc "$vreg_lock + 0.02")
-    freq_a_model=$(calc "${channel_ghz}e9 - 0.02 * $kvco")
-    freq_b_model=$(calc "${channel_ghz}e9 + 0.02 * $kvco")
+    read -r ring_vreg_a ring_freq_a ring_vreg_b ring_freq_b <<<"$ring_line"
+    log "band $band: ring $ring_freq_a Hz at VREG $ring_vreg_a V, $ring_freq_b Hz at $ring_vreg_b V; lock at VCTRL $vctrl_lock V"
 }
 
 # PRESET ILFD CODE
 # Free-running ILFD at the lock VREG in the chosen band; the code nearest half the channel is kept.
 pick_code() {
-    local best_error=1e30 candidate frequency error name
+    local best_error=1e30 candidate frequency error name vreg
+    ilfd_vreg=$(calc "$ring_vreg_a + ($ring_vreg_b - $ring_vreg_a) * (${channel_ghz}e9 - $ring_freq_a) / ($ring_freq_b - $ring_freq_a)")
+    vreg=$ilfd_vreg
     for candidate in 0 1 2 3 4 5 6 7; do
         name=ilfd_code$candidate
         {
-            deck_head "free-running ILFD, band $band, code $candidate"
+            preset_head "free-running ILFD, band $band, code $candidate"
             echo "vsupply vdd 0 {vdd}"
-            echo "vvreg vreg 0 $vreg_lock"
+            echo "vvreg vreg 0 $vreg"
             echo "vinj inj 0 0"
-            bits band "$band" 3
-            bits code "$candidate" 3
+            preset_bits band "$band" 3
+            preset_bits code "$candidate" 3
             echo "xilfd vdd vreg 0 inj band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd"
             echo "cload ilfd_out 0 {4f*cscale}"
-            echo ".ic v(xilfd.out1p)=$vreg_lock v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3"
+            echo ".ic v(xilfd.out1p)=$vreg v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3"
             echo ".options method=trap"
-            echo ".save v(ilfd_out)"
-            echo ".tran 1p 6n 0 1p"
+            echo ".control"
+            echo "save v(ilfd_out)"
+            echo "tran 1p 6n 0 1p"
+            echo "write $name.raw v(ilfd_out)"
+            echo ".endc"
             echo ".end"
         } >"$run_dir/$name.sp"
         simulate "$name" 6e-9
-        frequency=$("$tools/measure" freq "$run_dir/$name.raw" ilfd_out "$half" 2e-9 6e-9 | awk '$1 == "freq_hz" { print $3 }')
+        "$tools/measure" freq "$run_dir/$name.raw" ilfd_out "$half" 2e-9 6e-9 >"$run_dir/$name.freq" \
+            || die "no ILFD frequency at code $candidate"
+        frequency=$(value_of freq_hz "$run_dir/$name.freq")
         log "ILFD code $candidate free-running: $(calc "$frequency / 1e9") GHz"
         error=$(calc "($frequency - ${channel_ghz}e9 / 2)^2")
         if awk -v a="$error" -v b="$best_error" 'BEGIN { exit !(a < b) }'; then
@@ -221,96 +119,83 @@ pick_code() {
 }
 
 # LOOP DECK
-# Blocks named in $1 are swapped for their behavioural models in a copy of the loop top.
+# Blocks named in $2 are swapped for their behavioural models in a copy of the loop top.
 loop_top() {
     local top=$1 behavioural=$2 block
     cp "$root/ip/strobe_pll.sp" "$top"
     for block in $behavioural; do
         sed -i -E "s/ strobe_${block}\$/ loop_${block}_model/" "$top"
     done
-    sed -i -E "s/ loop_ring_model\$/ loop_ring_model vreg_a=$model_vreg_a freq_a=$freq_a_model vreg_b=$model_vreg_b freq_b=$freq_b_model rload=$ring_load/" "$top"
+    sed -i -E "s/ loop_ring_model\$/ loop_ring_model vreg_a=$ring_vreg_a freq_a=$ring_freq_a vreg_b=$ring_vreg_b freq_b=$ring_freq_b rload=$preset_ring_ohm/" "$top"
 }
 
-loop_body() {
-    local top=$1 ref_start=$2 pump_on=$3
-    echo ".include $root/bench/loop/behavioural.sp"
-    echo ".include $top"
-    echo "vsupply vdd 0 {vdd}"
-    reference "$ref_start"
-    controls "$pump_on"
-    echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 mod0 mod1 icp0 icp1 icp2 icp3"
-    echo "+ pump_en hold seg0 seg1 seg2 seg3 gate_en gate_rst_n strobe_pll"
-    echo "cload ck_out 0 50f"
-    echo ".ic v(xpll.vctrl)=$vreg_lock"
+# Static controls through 1 kOhm, as from a logic output. The gate's reset is low at the operating
+# point, so the kit flip-flops start from a defined state.
+controls() {
+    local pump_on=$1
+    preset_bits band "$band" 3
+    preset_bits code "$code" 3
+    preset_bits mod "$modulus_code" 2
+    preset_bits icp "$pump_code" 4
+    preset_bits seg 15 4
+    preset_drive hold 0
+    preset_drive gate_en "{vdd}"
+    preset_drive gate_rst_n "pwl(0 0 $release 0 $(calc "$release + 20e-12") {vdd})"
+    if [ "$pump_on" = 1 ]; then
+        preset_drive pump_en "pwl(0 0 $warmup 0 $(calc "$warmup + 20e-12") {vdd})"
+    else
+        preset_drive pump_en 0
+    fi
 }
 
-# The ring and ILFD nodes start apart, so both run at once instead of from their balance points
-ring_start() {
+# ref through a source impedance with 20 ps edges, first rising edge at $1
+reference() {
+    echo "vref_source ref_source 0 pulse(0 {vdd} $1 20p 20p $(calc "$period / 2 - 20e-12") $period)"
+    echo "rref_source ref_source ref 100"
+}
+
+# Nodes held for the operating point and let go at the start. VCTRL and C1 sit at the preset. The
+# ring and ILFD cores are held apart, so both start at once instead of waiting to leave their
+# balance points, and their restored outputs are held low: left alone, each restorer biases its
+# output near vdd/2, where the TSPC and the gate's flip-flops have no steady state.
+start_nodes() {
+    echo ".ic v(xpll.vctrl)=$vctrl_lock v(xpll.xfilter.inner)=$vctrl_lock"
     case " $1 " in
         *" ring "*) ;;
-        *) echo ".ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)=$vreg_lock v(xpll.xring.ring3)=$(calc "$vreg_lock / 2")" ;;
+        *) echo ".ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)=$ring_vreg_a v(xpll.xring.ring3)=$(calc "$ring_vreg_a / 2") v(xpll.ring_out)=0" ;;
     esac
     case " $1 " in
         *" ilfd "*) ;;
-        *) echo ".ic v(xpll.xilfd.out1p)=$vreg_lock v(xpll.xilfd.out1n)=0 v(xpll.xilfd.out2p)=0.1 v(xpll.xilfd.out2n)=0.3" ;;
+        *) echo ".ic v(xpll.xilfd.out1p)=$ring_vreg_a v(xpll.xilfd.out1n)=0 v(xpll.xilfd.out2p)=0.1 v(xpll.xilfd.out2n)=0.3 v(xpll.ilfd_out)=0" ;;
     esac
 }
 
-# Operating point of the analog blocks at the preset VCTRL, taken as the first point of a short
-# transient because .ic holds nodes only there. The kit flip-flops of the gate have
-# no reliable operating point, and a transient started from one they do find needs some 20
-# Newton iterations a step, so the gate is behavioural here and every loop run starts with uic
-# from these voltages, the logic from zero.
-# A third argument lets the caller take a failed start point: it then returns 1.
-start_point() {
-    local name=$1 behavioural=$2 may_fail=${3:-} top=$run_dir/strobe_pll_$1.sp
-    loop_top "$top" "$behavioural gate"
-    {
-        deck_head "operating point for the loop, $name"
-        loop_body "$top" 1e-9 0
-        echo ".ic v(xpll.xfilter.inner)=$vreg_lock"
-        ring_start "$behavioural"
-        echo "*OPTIONS*"
-        echo ".tran 1p 2p"
-        echo ".end"
-    } >"$run_dir/$name.base"
-    # The operating point of the whole loop can hit a singular matrix (the filter's inner node at
-    # ss and ff). As in the pump bench, a failed one is retried with a single gmin step, then with
-    # a 1 TOhm shunt on every node (0.5 pA at 0.5 V, against nA of leakage on VCTRL). Only this
-    # start point takes them; every loop run starts from its voltages with uic and no such option.
-    local options served=
-    for options in "" "noopiter gminsteps=1" "rshunt=1e12" "noopiter gminsteps=1 rshunt=1e12"; do
-        if [ -n "$options" ]; then
-            sed "s|^\*OPTIONS\*\$|.options $options|" "$run_dir/$name.base" >"$run_dir/$name.sp"
-        else
-            sed '/^\*OPTIONS\*$/d' "$run_dir/$name.base" >"$run_dir/$name.sp"
-        fi
-        if ngspice -b "$run_dir/$name.sp" -r "$run_dir/$name.raw" >"$run_dir/$name.log" 2>&1 \
-            && ! grep -Eq '^[[:space:]]*(Error|ERROR|Fatal)|aborted' "$run_dir/$name.log"; then
-            served=1
-            break
-        fi
-    done
-    if [ -z "$served" ]; then
-        [ -n "$may_fail" ] && { log "run $name: no operating point with any option set"; return 1; }
-        die "ngspice failed on $name.sp with every option set, see $run_dir/$name.log"
-    fi
-    log "run $name: operating point with options '${options}'"
-    "$tools/measure" ic "$run_dir/$name.raw" xpll.xbias. xpll.xfilter. xpll.xpump. xpll.xldo. \
-        xpll.ibias_amp xpll.ibias_pump xpll.vmid xpll.vreg >"$run_dir/$name.ic" || die "no operating point in $name.raw"
-}
-
+# Every run starts from its own operating point with the nodes above held, and no uic. At ff the
+# kit flip-flops of the gate find no operating point on their own, even held in reset, so a deck
+# that fails is run again with 10 GOhm on every node. That draws 45 pA from VCTRL, which moves the
+# settled error by 0.01 ps.
+retry_options=("rshunt=1e10")
 loop_deck() {
-    local name=$1 stop=$2 ref_start=$3 pump_on=$4 behavioural=$5 start=$6 top=$run_dir/strobe_pll_$1.sp
+    local name=$1 stop=$2 ref_start=$3 pump_on=$4 behavioural=$5 top=$run_dir/strobe_pll_$1.sp
+    local vectors="v(ref) v(xpll.ref_buf) v(xpll.div) v(ck_out) v(xpll.vctrl) v(xpll.vreg) v(xpll.up) v(xpll.dn) i(vsupply)"
     loop_top "$top" "$behavioural"
     {
-        deck_head "nova-strobe loop, $name"
-        loop_body "$top" "$ref_start" "$pump_on"
-        echo ".include $run_dir/$start.ic"
-        ring_start "$behavioural"
+        preset_head "nova-strobe loop, $name"
+        echo ".include $root/bench/loop/behavioural.sp"
+        echo ".include $top"
+        echo "vsupply vdd 0 {vdd}"
+        reference "$ref_start"
+        controls "$pump_on"
+        echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 mod0 mod1 icp0 icp1 icp2 icp3"
+        echo "+ pump_en hold seg0 seg1 seg2 seg3 gate_en gate_rst_n strobe_pll"
+        echo "cload ck_out 0 50f"
+        start_nodes "$behavioural"
         echo ".options method=trap"
-        echo ".save v(ref) v(xpll.ref_buf) v(xpll.div) v(ck_out) v(xpll.vctrl) v(xpll.vreg) i(vsupply)"
-        echo ".tran 1p $stop 0 1p uic"
+        echo ".control"
+        echo "save $vectors"
+        echo "tran 1p $stop 0 1p"
+        echo "write $name.raw $vectors"
+        echo ".endc"
         echo ".end"
     } >"$run_dir/$name.sp"
     simulate "$name" "$stop"
@@ -325,9 +210,10 @@ aligned_start() {
     edges=$("$tools/measure" edges "$run_dir/$warm.raw" xpll.div "$half" rising)
     first_div=$(head -n 1 <<<"$edges")
     enable_div=$(awk -v after="$warmup" -v period="$period" '$1 > after + 0.3 * period { print; exit }' <<<"$edges")
-    [ -n "$enable_div" ] || die "no divided edge after the warm-up in $warm"
+    [ -n "$first_div" ] && [ -n "$enable_div" ] || die "no divided edge after the warm-up in $warm"
     buffer=$("$tools/measure" lock "$run_dir/$warm.raw" ref xpll.ref_buf xpll.ref_buf "$half" 2 1 1000 1000 \
         | awk '$1 == "phase_error_last_ps" { print $3 * 1e-12 }')
+    [ -n "$buffer" ] || die "no reference buffer delay in $warm"
     awk -v edge="$enable_div" -v first="$first_div" -v lag="${initial_lag_ps}e-12" -v buffer="$buffer" -v period="$period" \
         'BEGIN { start = edge + lag - buffer; while (start - period > first + 0.5 * lag) start -= period; printf "%.0fe-12\n", start * 1e12 }'
 }
@@ -336,89 +222,353 @@ aligned_start() {
 check_lock() {
     local name=$1
     "$tools/measure" lock "$run_dir/$name.raw" xpll.ref_buf xpll.div ck_out "$half" "$window_cycles" "$ratio" \
-        "$window_ps" "$drift_ps" >"$run_dir/$name.lock"
+        "$window_ps" "$drift_ps" >"$run_dir/$name.lock" || die "no lock window in $name"
     "$tools/measure" lock "$run_dir/$name.raw" ref xpll.div ck_out "$half" "$window_cycles" "$ratio" \
-        "$polarity_ps" 1000 >"$run_dir/$name.pin"
+        "$polarity_ps" 1000 >"$run_dir/$name.pin" || die "no pin window in $name"
     sed 's/^/detector: /' "$run_dir/$name.lock" >>"$run_dir/loop.log"
     sed 's/^/pin: /' "$run_dir/$name.pin" >>"$run_dir/loop.log"
 }
 
 window_power() {
-    local name=$1 stop=$2 cycles=${3:-$window_cycles} current
-    current=$("$tools/measure" average "$run_dir/$name.raw" "i(vsupply)" "$(calc "$stop - $cycles * $period")" "$stop" \
-        | awk '$1 == "average" { print -$3 }')
-    calc "$current * $vdd_volts * 1e3"
+    local name=$1 stop=$2 cycles=$3 current
+    current=$(average_of "$name" "i(vsupply)" "$(calc "$stop - $cycles * $period")" "$stop")
+    [ -n "$current" ] || die "no supply current in $name"
+    calc "-$current * $supply * 1e3"
 }
 
+# Phase error at the detector at every ref edge from the pump's enable on
+trajectory() {
+    "$tools/measure" phases "$run_dir/$1.raw" xpll.ref_buf xpll.div "$half" "$warmup" >"$run_dir/$1.phases" \
+        || die "no phase errors in $1"
+}
+
+# Warm-up run to place ref, then the run with the pump enabled at the end of the warm-up
 settled_run() {
-    local name=$1 behavioural=$2 stop start
-    stop=$(calc "$warmup + $settle")
-    start_point "${name}_start" "$behavioural"
-    loop_deck "${name}_warm" "$(calc "$warmup + 2 * $period")" 1e-9 0 "$behavioural" "${name}_start"
+    local name=$1 behavioural=$2 stop=$3 start
+    loop_deck "${name}_warm" "$(calc "$warmup + 2 * $period")" 1e-9 0 "$behavioural"
     start=$(aligned_start "${name}_warm")
     log "run $name: ref starts at $start s, pump enabled at $warmup s, stop at $stop s"
-    loop_deck "$name" "$stop" "$start" 1 "$behavioural" "${name}_start"
-    check_lock "$name"
-    power=$(window_power "$name" "$stop")
+    loop_deck "$name" "$stop" "$start" 1 "$behavioural"
+    trajectory "$name"
+}
+
+# MODEL FIT
+# A fit of this corner for the 6.4 GHz channel. The step runs in the preset band and code, so the
+# ring, ILFD and regulator are measured there alone, and the other bands repeat the preset band's
+# rows. Keys that such a step never reads are measured where a run is cheap and marked otherwise.
+fit_value() {
+    local found
+    found=$(awk -v key="$2" '$1 == key && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { print $3; exit }' "$run_dir/$1.values" 2>/dev/null)
+    [ -n "$found" ] || die "$1 gave no $2, see $run_dir/$1.log"
+    echo "$found"
+}
+values_line() { echo "echo \"$1 = \$&$2\" >> $3"; }
+
+# Every pump code steered up and then down into VCTRL held at the lock, as the pump bench does
+fit_pump_runs() {
+    local values=$run_dir/fit_pump.values value bit
+    echo "echo \"* pump\" > $values"
+    echo "alterparam control=$vctrl_lock"
+    echo "reset"
+    for value in $(seq 0 15); do
+        for bit in 0 1 2 3; do printf 'alter vcode%d dc = %s\n' "$bit" "$(calc "$((((value >> bit) & 1))) * $supply")"; done
+        printf 'alter vup dc = %s\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = %s\nop\n' "$supply" "$supply"
+        echo "let current = 1e6*i(vcontrol)"
+        values_line "up$value" current "$values"
+        [ "$value" = 0 ] && values_line vmid "v(vmid)" "$values"
+        printf 'alter vup dc = 0\nalter vupb dc = %s\nalter vdn dc = %s\nalter vdnb dc = 0\nop\n' "$supply" "$supply"
+        echo "let current = -1e6*i(vcontrol)"
+        values_line "down$value" current "$values"
+    done
+}
+
+# Net charge of the third cycle with div on ref, then 20 ps to the side the charge points to; the
+# static error lies where the line through the two crosses zero, as in the pump bench
+fit_offset_runs() {
+    local values=$run_dir/fit_offset.values first second stop
+    first=$(calc "200e-12 - 40e-12 + 2 * $period")
+    second=$(calc "200e-12 - 40e-12 + 3 * $period")
+    stop=$(calc "200e-12 + 3 * $period - 20e-12")
+    echo "echo \"* offset\" > $values"
+    echo "alterparam control=$vctrl_lock"
+    echo "alterparam offset=0"
+    echo "reset"
+    echo "tran 1p $stop 0 20p"
+    echo "meas tran charge integ i(vsense) from=$first to=$second"
+    echo 'set first = "$&charge"'
+    echo 'if charge > 0'
+    echo '  alterparam offset=-20p'
+    echo '  set side = -20'
+    echo 'else'
+    echo '  alterparam offset=20p'
+    echo '  set side = 20'
+    echo 'end'
+    echo "reset"
+    echo "tran 1p $stop 0 20p"
+    echo "meas tran charge integ i(vsense) from=$first to=$second"
+    echo 'let error = ($side)*($first)/(($first)-charge)'
+    values_line spe_ps error "$values"
+}
+
+# Segments one to three at VMID and all four with VCTRL at the supply into the ring's resistance,
+# then the closed-loop response from VCTRL at the lock
+fit_regulator_runs() {
+    local values=$run_dir/fit_regulator.values count
+    echo "echo \"* regulator\" > $values"
+    echo "alterparam rring=$preset_ring_ohm"
+    for count in 1 2 3; do
+        echo "alterparam control=0.45"
+        echo "alterparam s0=1"
+        echo "alterparam s1=$((count > 1 ? 1 : 0))"
+        echo "alterparam s2=$((count > 2 ? 1 : 0))"
+        echo "alterparam s3=0"
+        echo "reset"
+        echo "op"
+        values_line "ceiling$count" "v(vreg)" "$values"
+    done
+    echo "alterparam s1=1"
+    echo "alterparam s2=1"
+    echo "alterparam s3=1"
+    echo "alterparam control=$supply"
+    echo "reset"
+    echo "op"
+    values_line full "v(vreg)" "$values"
+    echo "alterparam control=$vctrl_lock"
+    echo "reset"
+    echo "ac dec 40 1e6 1e11"
+    echo "let response_db = db(v(vreg))"
+    echo "let corner_db = response_db[0] - 3"
+    echo "meas ac corner when response_db=corner_db fall=1"
+    echo "let corner_mhz = corner/1e6"
+    values_line bandwidth_mhz corner_mhz "$values"
+}
+
+# Leakage from VCTRL held at the lock with hold low, then the precharge from an empty filter
+fit_filter_runs() {
+    local values=$run_dir/fit_filter.values
+    echo "echo \"* filter\" > $values"
+    echo "alterparam control=$vctrl_lock"
+    echo "alterparam forcing=1"
+    echo "alterparam held=0"
+    echo "reset"
+    echo "op"
+    echo "let leak = -1e9*i(vforce)"
+    values_line leak_na leak "$values"
+    echo "alterparam forcing=1e15"
+    echo "alterparam held=1"
+    echo "reset"
+    echo "tran 100p 400n 0 100p"
+    echo "meas tran held avg v(vctrl) from=380n to=400n"
+    echo "let level = held - 5m"
+    echo "meas tran within when v(vctrl)=level rise=1"
+    echo "let tau = 1e9*(within - 1n)/ln(held/5m)"
+    values_line held held "$values"
+    values_line tau_ns tau "$values"
+}
+
+# Detector reset pulse: in lock one of up and dn lasts the reset delay alone, the other that plus
+# the static error, so the shorter mean width over the settling run's last window is taken
+reset_pulse() {
+    local from to up down
+    to=$(calc "$warmup + $settle")
+    from=$(calc "$to - $window_cycles * $period")
+    up=$("$tools/measure" duty "$run_dir/settle.raw" xpll.up "$half" "$from" "$to" | awk '$1 == "duty_mean" { print $3 }')
+    down=$("$tools/measure" duty "$run_dir/settle.raw" xpll.dn "$half" "$from" "$to" | awk '$1 == "duty_mean" { print $3 }')
+    [ -n "$up" ] && [ -n "$down" ] || die "no detector pulses in the settling run"
+    awk -v u="$up" -v d="$down" -v t="$period" 'BEGIN { printf "%.3f\n", 1e12 * t * (u < d ? u : d) }'
+}
+
+# Drawn values of the filter, before the corner's scale
+filter_value() {
+    awk -v name="$1" '
+        tolower($1) == ".subckt" { inside = (tolower($2) == "strobe_filter") }
+        tolower($1) == ".ends" { inside = 0 }
+        inside && $1 == name {
+            value = $4; gsub(/[{}]/, "", value); split(value, part, "*")
+            number = part[1] + 0; unit = tolower(part[1]); sub(/^[-+0-9.e]*/, "", unit)
+            if (unit ~ /^k/) number *= 1e3; else if (unit ~ /^p/) number *= 1e-12; else if (unit ~ /^f/) number *= 1e-15
+            print number; found = 1; exit
+        }
+        END { exit !found }' "$cells" || die "no $1 in strobe_filter"
+}
+
+make_fit() {
+    local out=$1 tag=${channel_ghz//./p} name points="" row grid ring free low high pull up down value
+    [ -x "$model" ] || die "missing $model; run make model first"
+    kit_cells INVx2_ASAP7_75t_R
+
+    runs_file=$run_dir/fit_pump.runs
+    fit_pump_runs >"$runs_file"
+    fill_deck "$root/bench/pump/currents.sp" "$run_dir/fit_pump.sp"
+    run_deck fit_pump
+    runs_file=$run_dir/fit_offset.runs
+    fit_offset_runs >"$runs_file"
+    fill_deck "$root/bench/pump/spe.sp" "$run_dir/fit_offset.sp" -e "s|@SEEDLINE@|* nominal devices|" -e "s|@MISMATCH@|0|" \
+        -e "s|@ENABLE@|{vdd}|" -e "s|@NODESET@|$root/bench/pump/guess.inc|"
+    run_deck fit_offset
+    runs_file=$run_dir/fit_regulator.runs
+    fit_regulator_runs >"$runs_file"
+    fill_deck "$root/bench/loop/fit_regulator.sp" "$run_dir/fit_regulator.sp"
+    run_deck fit_regulator
+    runs_file=$run_dir/fit_filter.runs
+    fit_filter_runs >"$runs_file"
+    fill_deck "$root/bench/loop/fit_filter.sp" "$run_dir/fit_filter.sp"
+    run_deck fit_filter
+    runs_file=
+
+    # Ring and regulator line from the preset's three runs through the regulator, by VREG
+    for name in a b c; do
+        points="$points$(awk 'NR == 1 { print $NF }' "$run_dir/preset_${tag}_fit_$name.sp") $(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg") $(preset_value freq_hz "$run_dir/preset_${tag}_fit_$name.freq")
+"
+    done
+    points=$(sort -g -k2 <<<"${points%$'\n'}")
+    grid=$(awk '{ printf "%s%.5f", NR > 1 ? " " : "", $2 }' <<<"$points")
+    ring=$(awk '{ printf "%s%.5f", NR > 1 ? " " : "", $3 / 1e9 }' <<<"$points")
+    read -r reg_gain reg_offset < <(awk '{ n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 }
+        END { g = (n * sxy - sx * sy) / (n * sxx - sx * sx); printf "%.6f %.4f\n", g, 1e3 * (sy - g * sx) / n }' <<<"$points")
+
+    # ILFD of the preset band at the lock VREG, from the code choice. Its lock range here is the
+    # ILFD bench's at 6.4 GHz (3.11 to 7.75 GHz in at tt), which the step never leaves.
+    free=$(for value in 0 1 2 3 4 5 6 7; do awk -v f="$(value_of freq_hz "$run_dir/ilfd_code$value.freq")" 'BEGIN { printf "%.5f ", f / 1e9 }'; done)
+    free=${free% }
+
+    up=$(for value in $(seq 0 15); do printf '%.4f ' "$(fit_value fit_pump "up$value")"; done)
+    down=$(for value in $(seq 0 15); do printf '%.4f ' "$(fit_value fit_pump "down$value")"; done)
+    up_lock=$(fit_value fit_pump "up$pump_code")
+    down_lock=$(fit_value fit_pump "down$pump_code")
+    spe=$(fit_value fit_offset spe_ps)
+    leak=$(fit_value fit_filter leak_na)
+    if awk -v l="$leak" 'BEGIN { exit !(l < 0) }'; then
+        log "fit: VCTRL is fed $leak nA with hold low, which the model cannot take; the fit draws none"
+        leak=0
+    fi
+    reset_ps=$(reset_pulse)
+    # The model settles at offset - t_reset (Iup - Idn) / Idn + T I_leak / Idn, which is set to the
+    # static error of the pump and detector at the lock
+    offset=$(calc "$spe + $reset_ps * ($up_lock - $down_lock) / $down_lock - 2500 * $leak * 1e-3 / $down_lock")
+    figure fit_static_error_ps "$spe"
+
+    {
+        echo "# Loop model at $corner for the 6.4 GHz channel, from the loop bench's own runs."
+        echo "# Only band $band and code $code are measured; a step with its band and code given reads no other."
+        echo
+        echo "# CORNER"
+        echo "corner = $corner"
+        echo "rscale = $(grep -o 'rscale=[0-9.]*' "$header" | head -n 1 | cut -d= -f2)"
+        echo "cscale = $(grep -o 'cscale=[0-9.]*' "$header" | head -n 1 | cut -d= -f2)"
+        echo "vdd_v = $supply"
+        echo
+        echo "# RING"
+        echo "# Band $band through the regulator at three VCTRL points; the other bands repeat it."
+        echo "ring_vreg_v = $grid"
+        for value in 0 1 2 3 4 5 6 7; do echo "ring_band${value}_ghz = $ring"; done
+        echo
+        echo "# REGULATOR"
+        echo "# Ceilings at VMID and the dropout with VCTRL at the supply, both into the ring's resistance"
+        echo "reg_gain_v_per_v = $reg_gain"
+        echo "reg_offset_mv = $reg_offset"
+        echo "reg_bandwidth_mhz = $(fit_value fit_regulator bandwidth_mhz)"
+        echo "reg_ceiling_v = $(fit_value fit_regulator ceiling1) $(fit_value fit_regulator ceiling2) $(fit_value fit_regulator ceiling3)"
+        echo "reg_dropout_mv = $(calc "1e3 * ($supply - $(fit_value fit_regulator full))")"
+        echo
+        echo "# ILFD"
+        echo "# Band $band free-running at the lock VREG; the other bands repeat it. Lock edges and the pull"
+        echo "# below the range are the ILFD bench's band 5 code 3 figures at tt, never reached in a step."
+        echo "ilfd_vreg_v = $ilfd_vreg"
+        for value in 0 1 2 3 4 5 6 7; do
+            echo "ilfd_band${value}_free_ghz = $free"
+            echo "ilfd_band${value}_lock_low_frac = 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003"
+            echo "ilfd_band${value}_lock_high_frac = 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455"
+        done
+        echo "ilfd_below_pull_frac = 0.361"
+        echo
+        echo "# DETECTOR AND PUMP"
+        echo "# Reset pulse from the settling run, static error $spe ps at the lock"
+        echo "pfd_reset_ps = $reset_ps"
+        echo "pump_up_ua = ${up% }"
+        echo "pump_down_ua = ${down% }"
+        echo "pump_offset_ps = $offset"
+        echo
+        echo "# FILTER"
+        echo "filter_r_ohm = $(filter_value Rzero)"
+        echo "filter_c1_pf = $(calc "$(filter_value C1) * 1e12")"
+        echo "filter_c2_pf = $(calc "$(filter_value C2) * 1e12")"
+        echo "filter_leak_na = $leak"
+        echo "filter_vmid_v = $(fit_value fit_pump vmid)"
+        echo "filter_precharge_tau_ns = $(fit_value fit_filter tau_ns)"
+    } >"$out"
+}
+
+# MODEL
+# The loop model from the same band, code, VCTRL and first error as a transistor run, compared
+# edge by edge with that run's trajectory
+model_fit() {
+    fit=$run_dir/fit.txt
+    make_fit "$fit"
+}
+
+model_step() {
+    local name=$1 cycles first vctrl
+    cycles=$(($(wc -l <"$run_dir/$name.phases") - 1))
+    first=$(awk -F, 'NR == 2 { print $2 }' "$run_dir/$name.phases")
+    vctrl=$(average_of "$name" xpll.vctrl "$(calc "$warmup - 1e-9")" "$warmup")
+    [ -n "$vctrl" ] || die "no VCTRL at the pump's enable in $name"
+    "$model" "$fit" step --channel 3 --band "$band" --code "$code" --vctrl "$vctrl" --error-ps "$first" \
+        --cycles "$cycles" --icp "$pump_code" >"$run_dir/model_$name.phases" || die "the model's step failed for $name"
+    "$tools/measure" trajectory "$run_dir/model_$name.phases" "$run_dir/$name.phases" "$initial_lag_ps" \
+        >"$run_dir/model_$name.diff" || die "no trajectory comparison for $name"
+    sed "s/^/model against $name: /" "$run_dir/model_$name.diff" >>"$run_dir/loop.log"
+    value_of worst_diff_pct "$run_dir/model_$name.diff"
 }
 
 # MAIN
 log "loop bench at $corner, mode $mode $step"
-pick_band
+preset
 pick_code
 figure preset_band "$band"
 figure preset_code "$code"
-figure preset_vctrl_v "$vreg_lock"
-figure kvco_ghz_per_v "$(calc "$kvco / 1e9")"
+figure preset_vctrl_v "$vctrl_lock"
+figure kvco_ghz_per_v "$(calc "$preset_kvco / 1e9")"
 figure pump_code "$pump_code"
 
 case $mode in
     preset)
+        bench_totals
         exit 0
         ;;
     full)
-        settled_run full ""
+        settled_run full "" "$(calc "$warmup + $settle")"
+        check_lock full
         run=full
         locked=$(value_of locked "$run_dir/full.lock")
+        power=$(window_power full "$(calc "$warmup + $settle")" "$window_cycles")
         ;;
     fallback)
         # Settling run: transistor detector, pump, filter, bias and regulator around the
         # behavioural oscillator, dividers and gate, fitted above at this corner
-        settled_run settle "ring ilfd tspc gate"
+        settled_run settle "ring ilfd tspc gate" "$(calc "$warmup + $settle")"
+        check_lock settle
         settle_locked=$(value_of locked "$run_dir/settle.lock")
 
-        # Ten reference cycles on transistors alone, started at the lock voltage with div
-        # leading by the initial error: the count must be 16 in every cycle, VCTRL must fall
-        # and the error must shrink.
-        settle=$(calc "10.4 * $period")
-        stop=$(calc "$warmup + $settle")
-        # At ff no option set gives the whole transistor deck an operating point (a singular
-        # matrix at the filter's short switch). The bias, filter, pump and regulator are the same
-        # blocks in the settling deck, whose start point then serves; the 6 ns warm-up with the
-        # pump off lets the regulator take the transistor ring's load before ref starts.
-        if ! start_point transistor_start "" may_fail; then
-            cp "$run_dir/settle_start.ic" "$run_dir/transistor_start.ic"
-            log "run transistor_start: the settling run's start point serves"
-        fi
-        loop_deck transistor_warm "$(calc "$warmup + 2 * $period")" 1e-9 0 "" transistor_start
-        start=$(aligned_start transistor_warm)
-        log "run transistor: ref starts at $start s, pump enabled at $warmup s, stop at $stop s"
-        loop_deck transistor "$stop" "$start" 1 "" transistor_start
+        # Ten reference cycles on transistors alone from the same start: the count must be 16 in
+        # every cycle, VCTRL must fall and the error must shrink.
+        stop=$(calc "$warmup + 10.4 * $period")
+        settled_run transistor "" "$stop"
         "$tools/measure" lock "$run_dir/transistor.raw" xpll.ref_buf xpll.div ck_out "$half" 10 "$ratio" 1000 1000 \
-            >"$run_dir/transistor.lock"
+            >"$run_dir/transistor.lock" || die "no counts in the transistor run"
         # Its tolerances are opened so that only the counts are judged; its locked line means nothing.
         grep -v '^locked ' "$run_dir/transistor.lock" | sed 's/^/transistor: /' >>"$run_dir/loop.log"
-        "$tools/measure" phases "$run_dir/transistor.raw" xpll.ref_buf xpll.div "$half" "$warmup" >"$run_dir/transistor.phases"
         first_error=$(awk -F, 'NR == 2 { print $2 }' "$run_dir/transistor.phases")
         last_error=$(awk -F, 'END { print $2 }' "$run_dir/transistor.phases")
-        vctrl_start=$("$tools/measure" average "$run_dir/transistor.raw" xpll.vctrl "$(calc "$warmup - 1e-9")" "$warmup" | awk '$1 == "average" { print $3 }')
-        vctrl_end=$("$tools/measure" average "$run_dir/transistor.raw" xpll.vctrl "$(calc "$stop - $period")" "$stop" | awk '$1 == "average" { print $3 }')
-        count_ok=$(awk -v lo="$(value_of count_min "$run_dir/transistor.lock")" -v hi="$(value_of count_max "$run_dir/transistor.lock")" \
-            -v n="$ratio" 'BEGIN { print (lo == n && hi == n) ? 1 : 0 }')
+        vctrl_start=$(average_of transistor xpll.vctrl "$(calc "$warmup - 1e-9")" "$warmup")
+        vctrl_end=$(average_of transistor xpll.vctrl "$(calc "$stop - $period")" "$stop")
+        count_min=$(value_of count_min "$run_dir/transistor.lock")
+        count_max=$(value_of count_max "$run_dir/transistor.lock")
+        count_ok=$(awk -v lo="$count_min" -v hi="$count_max" -v n="$ratio" 'BEGIN { print (lo == n && hi == n) ? 1 : 0 }')
         sign_ok=$(awk -v a="$vctrl_start" -v b="$vctrl_end" -v e0="$first_error" -v e1="$last_error" \
             'BEGIN { print ((e0 < 0 && b < a) || (e0 > 0 && b > a)) && (e1 * e1 < e0 * e0) ? 1 : 0 }')
-        figure transistor_count_min "$(value_of count_min "$run_dir/transistor.lock")"
-        figure transistor_count_max "$(value_of count_max "$run_dir/transistor.lock")"
+        figure transistor_count_min "$count_min"
+        figure transistor_count_max "$count_max"
         figure transistor_error_first_ps "$first_error"
         figure transistor_error_last_ps "$last_error"
         figure transistor_vctrl_step_mv "$(calc "($vctrl_end - $vctrl_start) * 1e3")"
@@ -428,6 +578,14 @@ case $mode in
         locked=0
         [ "$settle_locked" = 1 ] && [ "$count_ok" = 1 ] && [ "$sign_ok" = 1 ] && locked=1
         log "fallback: settling run locked $settle_locked, transistor count $count_ok, correction sign $sign_ok"
+
+        model_fit
+        settle_step=$(model_step settle)
+        transistor_step=$(model_step transistor)
+        figure step_error_settle_pct "$settle_step"
+        figure step_error_transistor_pct "$transistor_step"
+        step_error=$(calc "($settle_step > $transistor_step) ? $settle_step : $transistor_step")
+        step_runs="settle and transistor"
         ;;
     bringup)
         case $step in
@@ -436,20 +594,24 @@ case $mode in
             3) swapped="tspc" ;;
             *) die "bring-up step is 1, 2 or 3" ;;
         esac
-        settled_run "bringup$step" "$swapped"
+        settled_run "bringup$step" "$swapped" "$(calc "$warmup + $settle")"
+        check_lock "bringup$step"
         run=bringup$step
         locked=$(value_of locked "$run_dir/bringup$step.lock")
+        power=$(window_power "bringup$step" "$(calc "$warmup + $settle")" "$window_cycles")
         ;;
     *)
-        die "mode is full, fallback or bringup"
+        die "mode is full, fallback, preset or bringup"
         ;;
 esac
 
 pin_ok=$(awk -v lo="$(value_of phase_error_min_ps "$run_dir/$run.pin")" -v hi="$(value_of phase_error_max_ps "$run_dir/$run.pin")" \
     -v limit="$polarity_ps" 'BEGIN { print (lo >= -limit && hi <= limit) ? 1 : 0 }')
 [ "$pin_ok" = 1 ] || locked=0
+"$tools/measure" settled "$run_dir/$run.phases" "$window_cycles" >"$run_dir/$run.settled" || die "no settled error in $run"
 figure phase_error_max_ps "$(value_of phase_error_max_ps "$run_dir/$run.lock")"
 figure phase_error_min_ps "$(value_of phase_error_min_ps "$run_dir/$run.lock")"
+figure settled_error_ps "$(value_of settled_error_ps "$run_dir/$run.settled")"
 figure drift_ps "$(value_of drift_ps "$run_dir/$run.lock")"
 figure count_min "$(value_of count_min "$run_dir/$run.lock")"
 figure count_max "$(value_of count_max "$run_dir/$run.lock")"
@@ -457,6 +619,9 @@ figure pin_to_div_ps "$(value_of phase_error_last_ps "$run_dir/$run.pin")"
 figure polarity_ok "$pin_ok"
 figure locked "$locked"
 figure power_mw "$power"
-figure cpu_s "$cpu_total"
-figure timesteps "$steps_total"
-echo "run: $run at $corner gives the phase, count and polarity figures; log in $run_dir/loop.log"
+echo "run: $run at $corner gives the phase, count, polarity and lock figures; log in $run_dir/loop.log"
+if [ -n "${step_error:-}" ]; then
+    figure step_error_pct "$step_error"
+    echo "run: step_error_pct is the model's step against the $step_runs runs at $corner"
+fi
+bench_totals

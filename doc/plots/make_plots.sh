@@ -1,13 +1,12 @@
 #!/usr/bin/env bash
 # Draws the committed plots from bench results. First run make bench-ring CORNER=tt, make loop
-# CORNER=tt (the settle run) and make loop MODE=full CORNER=tt SETTLE_NS=460 (the full run).
+# CORNER=tt (the settle and transistor runs) and make loop MODE=full CORNER=tt (the full run).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 measure=$root/build/tools/measure
 out=$root/doc/plots
 work=$root/build/plots
 mkdir -p "$work"
-run=${LOOP_RUN:-full}
 
 # RING TUNING CURVES
 tuning=$root/build/bench/ring/tt/tuning.csv
@@ -27,22 +26,31 @@ plot for [band=0:7] "$tuning" using (\$1 == band ? \$2 : 1/0):3 skip 1 with line
 PLOT
 
 # LOCK TRANSIENT
-# One curve for each loop run named in LOOP_RUNS (make loop CORNER=tt leaves settle, and
-# make loop MODE=full CORNER=tt leaves full).
-runs=${LOOP_RUNS:-settle full}
+# The loop runs at tt named in LOOP_RUNS, from LOOP_DIR, with the model's step beside each run
+# that has one. make loop CORNER=tt leaves settle and transistor, and make loop MODE=full
+# CORNER=tt leaves full.
+loop_dir=${LOOP_DIR:-$root/build/bench/loop/tt}
+runs=${LOOP_RUNS:-settle transistor full}
 vplot= pplot=
 for run in $runs; do
-    raw=$root/build/bench/loop/tt/$run.raw
+    raw=$loop_dir/$run.raw
     [ -s "$raw" ] || { echo "make_plots: no $raw; run make loop CORNER=tt (MODE=full for the full run)" >&2; exit 1; }
     "$measure" sample "$raw" xpll.vctrl 1e-9 >"$work/vctrl_$run.csv"
     "$measure" phases "$raw" xpll.ref_buf xpll.div 0.35 6e-9 >"$work/phase_$run.csv"
     case $run in
-        settle) label="fallback settling run (behavioural oscillator and dividers)" ;;
-        full) label="full run (whole transistor deck)" ;;
+        settle) label="settling run (behavioural oscillator and dividers)" ;;
+        transistor) label="ten cycles on transistors" ;;
+        full) label="whole transistor deck" ;;
         *) label="$run run" ;;
     esac
-    vplot="$vplot${vplot:+, }\"$work/vctrl_$run.csv\" using (\$1 * 1e9):2 skip 1 with lines title \"$label\""
+    vplot="$vplot${vplot:+, }\"$work/vctrl_$run.csv\" using (\$1 * 1e9):(\$2 * 1e3) skip 1 with lines title \"$label\""
     pplot="$pplot${pplot:+, }\"$work/phase_$run.csv\" using (\$1 * 1e9):2 skip 1 with linespoints pointtype 7 pointsize 0.3 title \"$label\""
+    # The model's step starts at its own time, so its first edge is put on the run's first edge.
+    model=$loop_dir/model_$run.phases
+    if [ -s "$model" ]; then
+        shift_s=$(awk -F, 'FNR == 2 { if (NR == FNR) run = $1; else print run - $1 }' "$work/phase_$run.csv" "$model")
+        pplot="$pplot, \"$model\" using ((\$1 + $shift_s) * 1e9):2 skip 1 with lines dashtype 2 title \"model, from the $run run's start\""
+    fi
 done
 gnuplot <<PLOT
 set terminal pngcairo size 760,600 font ",10"
@@ -51,7 +59,7 @@ set datafile separator ","
 set multiplot layout 2,1 title "Loop at 6.4 GHz, tt, schematic: 100 ps step at the pump's enable (6 ns)"
 set grid
 set key right bottom
-set ylabel "VCTRL (V)"
+set ylabel "VCTRL (mV)"
 unset xlabel
 plot $vplot
 set ylabel "phase error at the detector (ps)"

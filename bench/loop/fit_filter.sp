@@ -1,0 +1,37 @@
+strobe_filter and strobe_bias: leakage from VCTRL with hold low, and the precharge to VMID
+.include @HEADER@
+.include @ROOT@/ip/strobe_wires.inc
+.include @ROOT@/ip/strobe_window.inc
+.include @ROOT@/ip/strobe_devices.inc
+.include @CELLS@
+.param control={vmid_nom} forcing=1 held=0 hold_at=1n
+
+* SUPPLY AND HOLD
+vsupply vdd 0 {vdd}
+vhold hold_source 0 pwl(0 0 {hold_at} 0 {hold_at+20p} {held*vdd})
+rhold hold_source hold 1k
+
+* VCTRL
+* With forcing at 1 Ohm VCTRL is held and the source carries the leakage. At 1e15 it is let go,
+* and a transient starts with the filter empty.
+vforce force 0 {control}
+rforce force vctrl {forcing}
+.ic v(vctrl)=0 v(xfilter.inner)=0
+
+* BLOCKS
+xbias vdd 0 ibias_amp ibias_pump vmid strobe_bias
+npump ibias_pump ibias_pump 0 0 nmos_lvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
+xfilter vdd 0 vctrl vmid hold ibias_amp strobe_filter
+.include @ROOT@/bench/pump/guess.inc
+
+* WIRES
+Cw_vctrl vctrl 0 {cwire_block*cscale}
+Cw_hold hold 0 {cwire_block*cscale}
+Cw_vmid vmid 0 {cwire_block*cscale}
+Cw_ibias_amp ibias_amp 0 {cwire_block*cscale}
+Cw_ibias_pump ibias_pump 0 {cwire_block*cscale}
+
+.control
+@RUNS@
+.endc
+.end
