@@ -92,9 +92,10 @@ pick_code() {
             echo "vsupply vdd 0 {vdd}"
             echo "vvreg vreg 0 $vreg"
             echo "vinj inj 0 0"
+            preset_drive inj_en 0
             preset_bits band "$band" 3
             preset_bits code "$candidate" 3
-            echo "xilfd vdd vreg 0 inj band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd"
+            echo "xilfd vdd vreg 0 inj inj_en band0 band1 band2 code0 code1 code2 ilfd_out strobe_ilfd"
             echo "cload ilfd_out 0 {4f*cscale}"
             echo ".ic v(xilfd.out1p)=$vreg v(xilfd.out1n)=0 v(xilfd.out2p)=0.1 v(xilfd.out2n)=0.3"
             echo ".options method=trap"
@@ -139,6 +140,7 @@ controls() {
     preset_bits icp "$pump_code" 4
     preset_bits seg 15 4
     preset_drive hold 0
+    preset_drive inj_en "{vdd}"
     preset_drive gate_en "{vdd}"
     preset_drive gate_rst_n "pwl(0 0 $release 0 $(calc "$release + 20e-12") {vdd})"
     if [ "$pump_on" = 1 ]; then
@@ -186,7 +188,7 @@ loop_deck() {
         echo "vsupply vdd 0 {vdd}"
         reference "$ref_start"
         controls "$pump_on"
-        echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 mod0 mod1 icp0 icp1 icp2 icp3"
+        echo "xpll vdd 0 ref ck_out band0 band1 band2 code0 code1 code2 inj_en mod0 mod1 icp0 icp1 icp2 icp3"
         echo "+ pump_en hold seg0 seg1 seg2 seg3 gate_en gate_rst_n strobe_pll"
         echo "cload ck_out 0 50f"
         start_nodes "$behavioural"
