@@ -24,7 +24,10 @@ rseg3 seg3_source seg3 1k
 xbias vdd 0 ibias_amp ibias_pump vmid strobe_bias
 npump ibias_pump ibias_pump 0 0 nmos_lvt l=42n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
 xldo vdd 0 vctrl vreg ibias_amp seg0 seg1 seg2 seg3 strobe_ldo
-.include @ROOT@/bench/pump/guess.inc
+* The bias has a second, dead state, so it starts from guesses as in the pump bench.
+.nodeset v(xbias.core)=0.3 v(xbias.pgate)=0.33 v(xbias.rgate)=0.32 v(xbias.sense)={vdd*5/7} v(ibias_amp)=0.36
+.nodeset v(ibias_pump)=0.41 v(xbias.kick)=0.03 v(xbias.rdiode)={vdd/2} v(xbias.rtail)=0.18 v(xbias.vref)={vdd*5/7}
+.nodeset v(vmid)={vdd*9/14} v(xbias.rdeg)=0.15
 
 * LOAD
 * The ring as its resistance near the lock, with the ring's own capacitance to vss.

@@ -54,36 +54,55 @@ simulate() {
 }
 
 # PRESET BAND AND LOCK VOLTAGE
-# The band search's choice with VCTRL held, then the lock point through the regulator and ring. The
-# behavioural ring takes the line through the two regulated runs nearest the lock, against their
-# own average VREG, so it carries the regulator's offset and the effect of VREG ripple.
+# The band search's choice with VCTRL held, then the lock point through the regulator and ring.
+# preset_points keeps the three regulated runs as "vctrl vreg frequency", by VREG.
 preset() {
-    local tag=${channel_ghz//./p} point name vctrl frequency vreg
+    local tag=${channel_ghz//./p} name
     preset_lock "$channel_ghz"
     preset_ring_load
     band=$preset_band_value
     vctrl_lock=$preset_vctrl
-    ring_line=
+    preset_points=$(for name in a b c; do
+        echo "$(awk 'NR == 1 { print $NF }' "$run_dir/preset_${tag}_fit_$name.sp") $(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg") $(preset_value freq_hz "$run_dir/preset_${tag}_fit_$name.freq")"
+    done | sort -g -k2)
+    lock_vreg=$(awk -v f="${channel_ghz}e9" 'NR > 1 && !done && $3 >= f { printf "%.6f\n", vreg + ($2 - vreg) * (f - freq) / ($3 - freq); done = 1 }
+        { vreg = $2; freq = $3 }' <<<"$preset_points")
+    [ -n "$lock_vreg" ] || die "the preset runs do not bracket $channel_ghz GHz"
+    behavioural_line
+    log "band $band: lock at VCTRL $vctrl_lock V, VREG $lock_vreg V; behavioural ring $ring_freq_a Hz at VREG $ring_vreg_a V, $ring_freq_b Hz at $ring_vreg_b V"
+}
+
+# The behavioural ring must run at the transistor ring's frequency for the same VCTRL. Its load is
+# a resistor, with which the regulator's offset differs from the running ring's by some 0.3 mV, or
+# 10 MHz, so the line through the preset's two runs nearest the lock is moved by the offset that
+# one operating point of the regulator into those resistors gives.
+behavioural_line() {
+    local values=$run_dir/regulator_load.values vctrl frequency offset line=
+    runs_file=$run_dir/regulator_load.runs
+    {
+        echo "echo \"* regulator into the behavioural loads\" > $values"
+        echo "alterparam control=$vctrl_lock"
+        echo "alterparam rring=$(calc "1 / (1 / $preset_ring_ohm + 1 / 3000)")"
+        echo "reset"
+        echo "op"
+        values_line vreg "v(vreg)" "$values"
+    } >"$runs_file"
+    fill_deck "$root/bench/loop/fit_regulator.sp" "$run_dir/regulator_load.sp"
+    run_deck regulator_load
+    runs_file=
+    offset=$(calc "$(fit_value regulator_load vreg) - $vctrl_lock")
     for point in "$preset_fit_a" "$preset_fit_b"; do
         read -r vctrl frequency <<<"$point"
-        vreg=
-        for name in a b c; do
-            if awk -v a="$vctrl" 'NR == 1 { exit !($NF == a) }' "$run_dir/preset_${tag}_fit_$name.sp"; then
-                vreg=$(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg")
-            fi
-        done
-        [ -n "$vreg" ] || die "no VREG for the preset run at VCTRL $vctrl"
-        ring_line="$ring_line $vreg $frequency"
+        line="$line $(calc "$vctrl + $offset") $frequency"
     done
-    read -r ring_vreg_a ring_freq_a ring_vreg_b ring_freq_b <<<"$ring_line"
-    log "band $band: ring $ring_freq_a Hz at VREG $ring_vreg_a V, $ring_freq_b Hz at $ring_vreg_b V; lock at VCTRL $vctrl_lock V"
+    read -r ring_vreg_a ring_freq_a ring_vreg_b ring_freq_b <<<"$line"
 }
 
 # PRESET ILFD CODE
 # Free-running ILFD at the lock VREG in the chosen band; the code nearest half the channel is kept.
 pick_code() {
     local best_error=1e30 candidate frequency error name vreg
-    ilfd_vreg=$(calc "$ring_vreg_a + ($ring_vreg_b - $ring_vreg_a) * (${channel_ghz}e9 - $ring_freq_a) / ($ring_freq_b - $ring_freq_a)")
+    ilfd_vreg=$lock_vreg
     vreg=$ilfd_vreg
     for candidate in 0 1 2 3 4 5 6 7; do
         name=ilfd_code$candidate
@@ -164,11 +183,11 @@ start_nodes() {
     echo ".ic v(xpll.vctrl)=$vctrl_lock v(xpll.xfilter.inner)=$vctrl_lock"
     case " $1 " in
         *" ring "*) ;;
-        *) echo ".ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)=$ring_vreg_a v(xpll.xring.ring3)=$(calc "$ring_vreg_a / 2") v(xpll.ring_out)=0" ;;
+        *) echo ".ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)=$lock_vreg v(xpll.xring.ring3)=$(calc "$lock_vreg / 2") v(xpll.ring_out)=0" ;;
     esac
     case " $1 " in
         *" ilfd "*) ;;
-        *) echo ".ic v(xpll.xilfd.out1p)=$ring_vreg_a v(xpll.xilfd.out1n)=0 v(xpll.xilfd.out2p)=0.1 v(xpll.xilfd.out2n)=0.3 v(xpll.ilfd_out)=0" ;;
+        *) echo ".ic v(xpll.xilfd.out1p)=$lock_vreg v(xpll.xilfd.out1n)=0 v(xpll.xilfd.out2p)=0.1 v(xpll.xilfd.out2n)=0.3 v(xpll.ilfd_out)=0" ;;
     esac
 }
 
@@ -235,7 +254,7 @@ window_power() {
     local name=$1 stop=$2 cycles=$3 current
     current=$(average_of "$name" "i(vsupply)" "$(calc "$stop - $cycles * $period")" "$stop")
     [ -n "$current" ] || die "no supply current in $name"
-    calc "-$current * $supply * 1e3"
+    calc "-($current) * $supply * 1e3"
 }
 
 # Phase error at the detector at every ref edge from the pump's enable on
@@ -272,12 +291,12 @@ fit_pump_runs() {
     echo "echo \"* pump\" > $values"
     echo "alterparam control=$vctrl_lock"
     echo "reset"
-    for value in $(seq 0 15); do
+    for value in $(seq 1 15); do
         for bit in 0 1 2 3; do printf 'alter vcode%d dc = %s\n' "$bit" "$(calc "$((((value >> bit) & 1))) * $supply")"; done
         printf 'alter vup dc = %s\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = %s\nop\n' "$supply" "$supply"
         echo "let current = 1e6*i(vcontrol)"
         values_line "up$value" current "$values"
-        [ "$value" = 0 ] && values_line vmid "v(vmid)" "$values"
+        [ "$value" = 1 ] && values_line vmid "v(vmid)" "$values"
         printf 'alter vup dc = 0\nalter vupb dc = %s\nalter vdn dc = %s\nalter vdnb dc = 0\nop\n' "$supply" "$supply"
         echo "let current = -1e6*i(vcontrol)"
         values_line "down$value" current "$values"
@@ -395,7 +414,7 @@ filter_value() {
 }
 
 make_fit() {
-    local out=$1 tag=${channel_ghz//./p} name points="" row grid ring free low high pull up down value
+    local out=$1 points grid ring free up down value
     [ -x "$model" ] || die "missing $model; run make model first"
     kit_cells INVx2_ASAP7_75t_R
 
@@ -418,14 +437,10 @@ make_fit() {
     run_deck fit_filter
     runs_file=
 
-    # Ring and regulator line from the preset's three runs through the regulator, by VREG
-    for name in a b c; do
-        points="$points$(awk 'NR == 1 { print $NF }' "$run_dir/preset_${tag}_fit_$name.sp") $(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg") $(preset_value freq_hz "$run_dir/preset_${tag}_fit_$name.freq")
-"
-    done
-    points=$(sort -g -k2 <<<"${points%$'\n'}")
-    grid=$(awk '{ printf "%s%.5f", NR > 1 ? " " : "", $2 }' <<<"$points")
-    ring=$(awk '{ printf "%s%.5f", NR > 1 ? " " : "", $3 / 1e9 }' <<<"$points")
+    # Ring and regulator line from the preset's three runs through the regulator
+    points=$preset_points
+    grid=$(awk '{ printf "%s%.5f", (NR > 1 ? " " : ""), $2 }' <<<"$points")
+    ring=$(awk '{ printf "%s%.5f", (NR > 1 ? " " : ""), $3 / 1e9 }' <<<"$points")
     read -r reg_gain reg_offset < <(awk '{ n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 }
         END { g = (n * sxy - sx * sy) / (n * sxx - sx * sx); printf "%.6f %.4f\n", g, 1e3 * (sy - g * sx) / n }' <<<"$points")
 
@@ -434,8 +449,9 @@ make_fit() {
     free=$(for value in 0 1 2 3 4 5 6 7; do awk -v f="$(value_of freq_hz "$run_dir/ilfd_code$value.freq")" 'BEGIN { printf "%.5f ", f / 1e9 }'; done)
     free=${free% }
 
-    up=$(for value in $(seq 0 15); do printf '%.4f ' "$(fit_value fit_pump "up$value")"; done)
-    down=$(for value in $(seq 0 15); do printf '%.4f ' "$(fit_value fit_pump "down$value")"; done)
+    # Code 0 turns every unit off, so it is not run.
+    up="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "up$value")"; done)"
+    down="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "down$value")"; done)"
     up_lock=$(fit_value fit_pump "up$pump_code")
     down_lock=$(fit_value fit_pump "down$pump_code")
     spe=$(fit_value fit_offset spe_ps)
