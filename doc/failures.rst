@@ -245,9 +245,10 @@ Loop bring-up
   of slips. The bench now starts with div 100 ps ahead and ref's first edge after div's, so the
   detector's first state reads the intended error.
 - **Transient from the gate's operating point.** The kit flip-flops have no reliable operating
-  point, and a run started from the one ngspice found needed about 20 Newton iterations a step. The
-  bench takes the analog blocks' operating point with a behavioural gate, and starts every run with
-  uic from those voltages, the logic from zero.
+  point, and a run started from the one ngspice found with a running clock needed about 20 Newton
+  iterations a step. The gate is now held in reset at the operating point (rst_n rises at 0.5 ns),
+  so its flip-flops start from a defined state, and every loop run starts from its own operating
+  point with no uic.
 - **.ic ignored by .op.** The first start point came from an .op run, where .ic holds nothing, so
   VCTRL floated to 0.12 V. It is now the first point of a 2 ps transient.
 - **Step collapse at ref edges.** Control pins driven straight from ideal sources, and bridge outputs
@@ -258,37 +259,51 @@ Loop bring-up
   the effect of 47 mV of VREG ripple, so the loop had to move VCTRL by 2 mV, a frequency step that
   settles with the filter's slow pole. The preset now comes from the regulator and ring driven from
   VCTRL, with one secant step (0.453 V at tt, where the loop settles).
-- **No operating point for the whole loop at ss and ff.** Under ``signoff run`` the 2 ps run that
-  gives each loop deck its start voltages stopped on a singular matrix at the filter's short
-  switch: at ss for the whole transistor deck, at ff for the settling deck too. The cause is not
-  isolated. The start point is now retried with a single gmin step, then with a 1 TOhm shunt on
-  every node, which served at ss and for ff's settling deck. At ff the whole transistor deck finds
-  none with any option, so its ten cycles start from the settling deck's point (same bias, filter,
-  pump and regulator) after the 6 ns warm-up, and the log says so.
+- **No operating point for the whole loop.** The start-point deck stopped on singular matrices
+  that ngspice blamed on the filter's short switches, and was served only by retry options at ss
+  and not at all at ff. Bisection of the deck (blocks swapped for their behavioural models one at
+  a time) found three causes, none in the filter:
+
+  - Each restorer biases its own output near vdd/2 while its input stands, so the TSPC and the
+    gate saw a clock at mid-rail. The TSPC then has no steady state at tt and ff, alone as in the
+    loop. The loop decks now hold ring_out and ilfd_out low for the operating point, beside the
+    ring and ILFD cores that were held already, and let all go at the start.
+  - With ck low the TSPC's outputs (and sample0 when neither of its networks conducts) float,
+    and the operating point failed at tt and ff. An off 1-fin slvt nmos on each of these five
+    nodes pulls it towards 0 (80 pA at ff, 10 nA at ss). The TSPC bench keeps 0 count errors and
+    its worst-modulus fmax: 12.20 GHz at tt and 8.55 GHz at ss as before, 16.1 GHz (the sweep end)
+    at ff. With leakers on the eval and sample nodes as well (12 devices) tt fell to 11.77 GHz and
+    ss to 8.27 GHz, so only the five are kept.
+  - The gate's kit flip-flops (DFFASRHQNx1) have no operating point at ff in any static state, in
+    reset or not, even alone. A loop deck that fails is run again with 10 GOhm on every node
+    (``rshunt=1e10``), which served every ff deck and no other corner needed. It draws 45 pA from
+    VCTRL, 0.01 ps of static error.
+
+  With these, the whole transistor deck solves at tt and ss with ngspice's own gmin stepping and at
+  ff with the shunt, and the transistor runs no longer borrow the settling deck's point. The pump's
+  disabled outputs, which floated in the first cut, are parked on dump by the pump itself.
+- **VCTRL kick at the start.** Started with uic from a partial start point, the regulator input
+  pair's internal nodes began at 0 V and put 3.1 mV on VCTRL, which the ten transistor cycles at tt
+  read as a growing error (Bias, regulator and filter, VCTRL kick at the loop's uic start). From
+  the operating point there is no kick. In the whole deck VCTRL moves by at most 0.12 mV over the
+  first 0.5 ns and is back within 0.005 mV of the preset well before the pump's enable (tt and
+  ss), so the 6 ns warm-up still serves.
+- **Behavioural ring fast in the settling run.** The behavioural ring first took the line through
+  the preset's runs against their own VREG. Its load is a resistor, into which the regulator's
+  offset is some 0.3 mV higher than into the running ring, so at ff it ran 9 MHz fast, drifted
+  3.5 ps a cycle before the pump's enable, and its first 18 cycles lagged the transistor run's by up
+  to 28 ps of the 100 ps step. The line is now moved by the offset that one operating point of the
+  regulator into the behavioural loads gives, and the same cycles agree within 1.2 ps.
 - **Power average on a rounding error.** In bring-up step 3 the run's last point fell a double's
   rounding short of the stop time, and the averaging window was refused. The measure tool now takes
   window ends within a billionth of the run's span as the run's own ends, with a unit test.
-- **Slow tail after the phase step (open).** With the transistor ring the loop does not settle
-  within 260 ns of the pump's enable. In the whole transistor deck at tt (``bash bench/loop/run.sh
-  full``), the phase error at the detector fell from -110 ps to -36 ps within 40 ns, stayed at
-  -36 ps with VCTRL flat from 47 to 87 ns, then climbed to +15 ps at 247 ns, and drifted 4.2 ps
-  across the last 16 cycles, so that run prints locked = 0. Bring-up runs 2 and 3 show the same
-  shape (drift 3.3 and 4.2 ps). The fallback's settling run, with the behavioural ring, shows the
-  same kind of wander but smaller (from +4 to +11 and back to +8 ps) and locks. A flat VCTRL with a
-  steady -36 ps error means the pump delivered no net charge at that error, so its effective offset
-  moves by some 50 ps over 200 ns. The first suspect is the pump's matching loop, which trims the
-  up bank and crosses near 5 MHz, inside the PLL's bandwidth. The second is ripple on VCTRL coupled
-  back through the regulator from the transistor ring's 47 mV of VREG ripple, which the behavioural
-  ring does not make.
-
-  A rerun of the fallback's settling deck at ss that saves the pump's nodes (the deck that
-  ``signoff run`` wrote, with more nodes saved) points at the first. After 260 ns the detector still
-  reads 53 ps, the matching amplifier's output is still moving (0.475 V at 100 ns, 0.429 V at
-  240 ns), dump sits 12.7 mV above VCTRL, and VCTRL stands 0.47 mV above C1, so the pump pushes
-  about 157 nA into C1: what 8 uA delivers in 49 ps of each 2.5 ns period. That deck has the
-  behavioural ring, so no VREG ripple takes part. The matching loop reads the charge that the PLL
-  diverts from dump while it corrects the phase step as a mismatch, trims the up bank, and then
-  unwinds that trim on its own slow time scale, which the PLL follows with its phase error. The
-  fix is a trim that does not see the PLL's correction, such as a replica branch that is never
-  steered, or a trim loop far below the PLL's zero; it is open. A longer run of the whole deck at
-  tt is in the datasheet's loop table.
+- **Slow tail after the phase step.** With the first pump, whose matching loop trimmed the up bank
+  from the charge on its steered node, the loop did not settle within 260 ns of the pump's enable.
+  In the whole transistor deck at tt the error fell from -110 ps to -36 ps within 40 ns, stood
+  there with VCTRL flat, then climbed to +15 ps and drifted 4.2 ps across the last 16 cycles. At
+  ss the fallback's settling run still read 53 ps after 260 ns while the matching amplifier's
+  output kept moving: the trim took the charge that the PLL diverted from dump during the step for
+  a mismatch and unwound it on its own time scale. The pump now has no trim (Detector and pump,
+  trim read the steered node). With pump code 8 (16 uA) the whole transistor deck (``make loop
+  MODE=full``) locks at tt and ss within 260 ns: the last 16 cycles read 3.3 to 3.9 ps at tt and
+  3.0 to 3.5 ps at ss, with drifts of -0.58 and -0.48 ps and 16 counts in every cycle.

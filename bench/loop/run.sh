@@ -65,9 +65,11 @@ preset() {
     preset_points=$(for name in a b c; do
         echo "$(awk 'NR == 1 { print $NF }' "$run_dir/preset_${tag}_fit_$name.sp") $(preset_value average "$run_dir/preset_${tag}_fit_$name.vreg") $(preset_value freq_hz "$run_dir/preset_${tag}_fit_$name.freq")"
     done | sort -g -k2)
-    lock_vreg=$(awk -v f="${channel_ghz}e9" 'NR > 1 && !done && $3 >= f { printf "%.6f\n", vreg + ($2 - vreg) * (f - freq) / ($3 - freq); done = 1 }
-        { vreg = $2; freq = $3 }' <<<"$preset_points")
-    [ -n "$lock_vreg" ] || die "the preset runs do not bracket $channel_ghz GHz"
+    # VREG at the lock on the line through the two runs nearest it, as preset_lock takes VCTRL
+    lock_vreg=$(awk -v f="${channel_ghz}e9" -v a="${preset_fit_a%% *}" -v b="${preset_fit_b%% *}" '
+        $1 == a { va = $2; fa = $3 } $1 == b { vb = $2; fb = $3 }
+        END { if (fa != fb && va != "" && vb != "") printf "%.6f\n", va + (vb - va) * (f - fa) / (fb - fa) }' <<<"$preset_points")
+    [ -n "$lock_vreg" ] || die "no VREG for the preset runs nearest $channel_ghz GHz"
     behavioural_line
     log "band $band: lock at VCTRL $vctrl_lock V, VREG $lock_vreg V; behavioural ring $ring_freq_a Hz at VREG $ring_vreg_a V, $ring_freq_b Hz at $ring_vreg_b V"
 }

@@ -8,7 +8,12 @@ out=$root/doc/plots
 work=$root/build/plots
 mkdir -p "$work"
 
+# ARGUMENT: ring, loop or both (the default)
+which=${1:-both}
+case $which in ring | loop | both) ;; *) echo "make_plots: draw ring, loop or both" >&2; exit 1 ;; esac
+
 # RING TUNING CURVES
+if [ "$which" != loop ]; then
 tuning=$root/build/bench/ring/tt/tuning.csv
 [ -s "$tuning" ] || { echo "make_plots: no $tuning; run make bench-ring CORNER=tt" >&2; exit 1; }
 gnuplot <<PLOT
@@ -24,11 +29,13 @@ set arrow from 0.35, graph 0 to 0.35, graph 1 nohead dashtype 2
 set arrow from 0.55, graph 0 to 0.55, graph 1 nohead dashtype 2
 plot for [band=0:7] "$tuning" using (\$1 == band ? \$2 : 1/0):3 skip 1 with linespoints title sprintf("band %d", band)
 PLOT
+fi
 
 # LOCK TRANSIENT
 # The loop runs at tt named in LOOP_RUNS, from LOOP_DIR, with the model's step beside each run
 # that has one. make loop CORNER=tt leaves settle and transistor, and make loop MODE=full
 # CORNER=tt leaves full.
+if [ "$which" != ring ]; then
 loop_dir=${LOOP_DIR:-$root/build/bench/loop/tt}
 runs=${LOOP_RUNS:-settle transistor full}
 vplot= pplot=
@@ -68,4 +75,5 @@ set yrange [-130:40]
 plot $pplot
 unset multiplot
 PLOT
+fi
 echo "plots written to $out"
