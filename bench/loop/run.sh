@@ -305,32 +305,24 @@ fit_pump_runs() {
     done
 }
 
-# Net charge of the third cycle with div on ref, then 20 ps to the side the charge points to; the
-# static error lies where the line through the two crosses zero, as in the pump bench
+# Net charge of the third cycle with div on ref, 20 ps either side and 100 ps ahead, at the lock
+# with the loop's pump code. The static error lies where the charge crosses zero, as in the pump
+# bench.
 fit_offset_runs() {
-    local values=$run_dir/fit_offset.values first second stop
+    local values=$run_dir/fit_offset.values first second stop offset
     first=$(calc "200e-12 - 40e-12 + 2 * $period")
     second=$(calc "200e-12 - 40e-12 + 3 * $period")
     stop=$(calc "200e-12 + 3 * $period - 20e-12")
     echo "echo \"* offset\" > $values"
     echo "alterparam control=$vctrl_lock"
-    echo "alterparam offset=0"
-    echo "reset"
-    echo "tran 1p $stop 0 20p"
-    echo "meas tran charge integ i(vsense) from=$first to=$second"
-    echo 'set first = "$&charge"'
-    echo 'if charge > 0'
-    echo '  alterparam offset=-20p'
-    echo '  set side = -20'
-    echo 'else'
-    echo '  alterparam offset=20p'
-    echo '  set side = 20'
-    echo 'end'
-    echo "reset"
-    echo "tran 1p $stop 0 20p"
-    echo "meas tran charge integ i(vsense) from=$first to=$second"
-    echo 'let error = ($side)*($first)/(($first)-charge)'
-    values_line spe_ps error "$values"
+    for offset in 0:0 m20:-20p p20:20p m100:-100p; do
+        echo "alterparam offset=${offset#*:}"
+        echo "reset"
+        echo "tran 1p $stop 0 20p"
+        echo "meas tran charge integ i(vsense) from=$first to=$second"
+        echo "let charge_fc = 1e15*charge"
+        values_line "charge_${offset%%:*}_fc" charge_fc "$values"
+    done
 }
 
 # Segments one to three at VMID and all four with VCTRL at the supply into the ring's resistance,
@@ -451,12 +443,23 @@ make_fit() {
     free=$(for value in 0 1 2 3 4 5 6 7; do awk -v f="$(value_of freq_hz "$run_dir/ilfd_code$value.freq")" 'BEGIN { printf "%.5f ", f / 1e9 }'; done)
     free=${free% }
 
+    # The model's pump is a current gated by the detector's pulses, but a short pulse carries more
+    # charge per ps than the steady current (the steering nodes' charge), by 25% for the down side
+    # at tt and 70% at ss. So the loop's own code takes the charge per ps of the step's errors: the
+    # down side from the 100 ps lead the step starts with, the up side from the 20 ps lag of its
+    # overshoot. The other codes keep their steady currents.
+    read -r charge_zero charge_lag charge_lead charge_step <<<"$(fit_value fit_offset charge_0_fc) $(fit_value fit_offset charge_p20_fc) $(fit_value fit_offset charge_m20_fc) $(fit_value fit_offset charge_m100_fc)"
+    up_lock=$(calc "($charge_lag - $charge_zero) / 20 * 1e3")
+    down_lock=$(calc "($charge_zero - $charge_step) / 100 * 1e3")
+    spe=$(awk -v z="$charge_zero" -v lag="$charge_lag" -v lead="$charge_lead" \
+        'BEGIN { if (z > 0) printf "%.4f\n", -20 * z / (z - lead); else printf "%.4f\n", 20 * z / (z - lag) }')
+    figure fit_up_steady_ua "$(fit_value fit_pump "up$pump_code")"
+    figure fit_down_steady_ua "$(fit_value fit_pump "down$pump_code")"
+    figure fit_up_ua "$up_lock"
+    figure fit_down_ua "$down_lock"
     # Code 0 turns every unit off, so it is not run.
-    up="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "up$value")"; done)"
-    down="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "down$value")"; done)"
-    up_lock=$(fit_value fit_pump "up$pump_code")
-    down_lock=$(fit_value fit_pump "down$pump_code")
-    spe=$(fit_value fit_offset spe_ps)
+    up="0 $(for value in $(seq 1 15); do printf '%.4f ' "$([ "$value" = "$pump_code" ] && echo "$up_lock" || fit_value fit_pump "up$value")"; done)"
+    down="0 $(for value in $(seq 1 15); do printf '%.4f ' "$([ "$value" = "$pump_code" ] && echo "$down_lock" || fit_value fit_pump "down$value")"; done)"
     leak=$(fit_value fit_filter leak_na)
     if awk -v l="$leak" 'BEGIN { exit !(l < 0) }'; then
         log "fit: VCTRL is fed $leak nA with hold low, which the model cannot take; the fit draws none"
@@ -527,12 +530,18 @@ model_fit() {
     make_fit "$fit"
 }
 
+# model_step RUN [CYCLES]: with CYCLES, the model alone runs on to model_RUN_long.phases
 model_step() {
     local name=$1 cycles first vctrl
     cycles=$(($(wc -l <"$run_dir/$name.phases") - 1))
     first=$(awk -F, 'NR == 2 { print $2 }' "$run_dir/$name.phases")
     vctrl=$(average_of "$name" xpll.vctrl "$(calc "$warmup - 1e-9")" "$warmup")
     [ -n "$vctrl" ] || die "no VCTRL at the pump's enable in $name"
+    if [ -n "${2:-}" ]; then
+        "$model" "$fit" step --channel 3 --band "$band" --code "$code" --vctrl "$vctrl" --error-ps "$first" \
+            --cycles "$2" --icp "$pump_code" >"$run_dir/model_${name}_long.phases" || die "the model's long step failed for $name"
+        return 0
+    fi
     "$model" "$fit" step --channel 3 --band "$band" --code "$code" --vctrl "$vctrl" --error-ps "$first" \
         --cycles "$cycles" --icp "$pump_code" >"$run_dir/model_$name.phases" || die "the model's step failed for $name"
     "$tools/measure" trajectory "$run_dir/model_$name.phases" "$run_dir/$name.phases" "$initial_lag_ps" \
@@ -604,6 +613,16 @@ case $mode in
         transistor_step=$(model_step transistor)
         figure step_error_settle_pct "$settle_step"
         figure step_error_transistor_pct "$transistor_step"
+
+        # At the settling run's end the loop still follows the filter zero's slow tail, so the
+        # model shows where that run goes: its error over the same window, and after 2000 edges
+        model_step settle 2000
+        "$tools/measure" settled "$run_dir/model_settle.phases" "$window_cycles" >"$run_dir/model_settle.settled" \
+            || die "no window error in the model's step"
+        "$tools/measure" settled "$run_dir/model_settle_long.phases" "$window_cycles" >"$run_dir/model_settle_long.settled" \
+            || die "no settled error in the model's long step"
+        figure model_window_error_ps "$(value_of settled_error_ps "$run_dir/model_settle.settled")"
+        figure model_settled_error_ps "$(value_of settled_error_ps "$run_dir/model_settle_long.settled")"
         step_error=$(calc "($settle_step > $transistor_step) ? $settle_step : $transistor_step")
         step_runs="settle and transistor"
         ;;
