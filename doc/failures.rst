@@ -250,7 +250,8 @@ Loop bring-up
   so its flip-flops start from a defined state, and every loop run starts from its own operating
   point with no uic.
 - **.ic ignored by .op.** The first start point came from an .op run, where .ic holds nothing, so
-  VCTRL floated to 0.12 V. It is now the first point of a 2 ps transient.
+  VCTRL floated to 0.12 V. The held nodes are now set by .ic in each run's own transient, whose
+  operating point keeps them.
 - **Step collapse at ref edges.** Control pins driven straight from ideal sources, and bridge outputs
   of the behavioural models driving gates, failed Newton's test on their tiny branch currents at some
   ref edges and the step fell to 1e-24 s. Every control pin is now driven through 1 kOhm, and every
@@ -290,10 +291,12 @@ Loop bring-up
   ss), so the 6 ns warm-up still serves.
 - **Behavioural ring fast in the settling run.** The behavioural ring first took the line through
   the preset's runs against their own VREG. Its load is a resistor, into which the regulator's
-  offset is some 0.3 mV higher than into the running ring, so at ff it ran 9 MHz fast, drifted
-  3.5 ps a cycle before the pump's enable, and its first 18 cycles lagged the transistor run's by up
-  to 28 ps of the 100 ps step. The line is now moved by the offset that one operating point of the
-  regulator into the behavioural loads gives, and the same cycles agree within 1.2 ps.
+  offset is some 0.3 mV higher than into the running ring, so at ff it ran 9 MHz fast and drifted
+  3.5 ps a cycle before the pump's enable. Over its first 18 cycles it parted from the model by up
+  to 28 ps of the 100 ps step, while the ten transistor cycles and the model agreed within 1.2 ps.
+  The line is now moved by the offset that one operating point of the regulator into the
+  behavioural loads gives, and the settling run then follows the ten transistor cycles within
+  2.4 ps (ff, ``make loop CORNER=ff SETTLE_NS=45``).
 - **Power average on a rounding error.** In bring-up step 3 the run's last point fell a double's
   rounding short of the stop time, and the averaging window was refused. The measure tool now takes
   window ends within a billionth of the run's span as the run's own ends, with a unit test.
@@ -307,3 +310,22 @@ Loop bring-up
   trim read the steered node). With pump code 8 (16 uA) the whole transistor deck (``make loop
   MODE=full``) locks at tt and ss within 260 ns: the last 16 cycles read 3.3 to 3.9 ps at tt and
   3.0 to 3.5 ps at ss, with drifts of -0.58 and -0.48 ps and 16 counts in every cycle.
+- **Model slower than the transistors after the step.** The model's step, from the same band, code,
+  VCTRL and first error, corrected more slowly than the runs, and with the pump's steady currents
+  in the fit its worst difference was 11.3% of the step at tt and 16.5% at ss (3.1% at ff). A
+  pulse carries more charge per ps than the steady current: per ps of lead at 20 ps the down side
+  gives 18.8 uA at tt and 19.2 uA at ss, against 15.0 and 11.3 uA steady. The fit now takes the
+  loop's own code from the charge per ps at the errors of the step, the down side from the 100 ps
+  lead it starts with and the up side from 20 ps of lag, and the worst difference is 9.1% at tt,
+  9.9% at ss and 2.8% at ff (``signoff sim signoff/nova_strobe.toml loop``, settling run; the ten
+  transistor cycles give 5.1, 4.1 and 1.8%). The rest is a gain that still differs between small
+  and large errors, and the tail's offset below.
+- **Settled error against the pump bench.** The pump bench's nominal static phase error at the
+  6.4 GHz lock point is -0.16 ps at tt, -1.93 ps at ss and 1.37 ps at ff (``make bench-pump``), and
+  the loop bench's own run of the same detector and pump deck at the lock gives -0.22, -1.98 and
+  1.40 ps. 260 ns after the step the loop still reads more over its last 16 cycles: 4.8, 6.7 and
+  5.0 ps in the settling runs, 3.6 and 3.3 ps in the whole deck at tt and ss. This is the filter
+  zero's tail (R C1 is 240 ns), not an offset. The model, whose settled error is the static error,
+  reads 3.3, 5.0 and 6.1 ps over the same window and needs some 600 ns to settle. The runs differ
+  from it there by 1.7 ps at most, so the loop's settled error agrees with the pump bench's within
+  about 2 ps. Running the whole deck on to 600 ns would cost about 50 CPU-minutes more a corner.
