@@ -318,7 +318,8 @@ Loop bring-up
   loop's own code from the charge per ps at the errors of the step, the down side from the 100 ps
   lead it starts with and the up side from 20 ps of lag, and the worst difference is 9.1% at tt,
   9.9% at ss and 2.8% at ff (``signoff sim signoff/nova_strobe.toml loop``, settling run; the ten
-  transistor cycles give 5.1, 4.1 and 1.8%). The rest is a gain that still differs between small
+  transistor cycles give 5.1, 4.1 and 1.8%, and the same fits started where the whole deck started
+  at tt and ss give 6.6 and 6.1% against it). The rest is a gain that still differs between small
   and large errors, and the tail's offset below.
 - **Settled error against the pump bench.** The pump bench's nominal static phase error at the
   6.4 GHz lock point is -0.16 ps at tt, -1.93 ps at ss and 1.37 ps at ff (``make bench-pump``), and
