@@ -218,17 +218,34 @@ in ``strobe_ilfd`` record.
   half the ring frequency at tt. The fixed load came down from 2.12 to 1.84 fF (2.54 fF on out2n),
   which puts mid-scale within 1.5% of half the ring frequency in bands 0, 5 and 7, with steps of
   3.62 to 4.66% at tt.
-- **Lower middle of an even passing run.** Every code passes at VMID, so calibration keeps the middle
-  of codes 1 to 6. Before the fixed load came down, the lower middle, code 3, held channel 0 at ff
-  only 2.5% below its upper edge, because that channel locks at VREG = 0.376 V, where the upper side
-  of the range is narrow. With the refit load and the upper middle (code 4) it holds 9.9%. The
-  divider bench keeps the upper middle, and the control logic must do the same.
-- **Hold at ff, channel 0 (open).** At that lock point two of 16 seeds fail (one does not hold the
-  channel, one holds 2.6%), so divider_hold reads 0 at ff. Three changes were tried on it. An
-  injection gate supplied from VREG, so that the injection scales with the core's supply, still
-  lost lock at 4.2 GHz on the nominal part. The refit fixed load and the upper-middle code raised
-  the nominal hold from 2.5% to 9.9% but left the two seeds. The lock point lies 74 mV below VMID
-  because band 0 of the ring runs at 6.25 GHz at VMID at ff.
+- **Hold at ff, channel 0: a switch that grew stronger as VREG fell.** At ff band 0 of the ring
+  runs at 6.25 GHz at VMID, so channel 0 locks at VREG = 0.376 V, 74 mV below VMID. With the
+  NMOS injection switch driven to vdd, the kept code held that channel only 2.5% (lower middle) to
+  9.9% (upper middle) on the nominal part, and two of the 16 seeds failed (one did not hold the
+  channel, one held 2.6%), so divider_hold read 0 at ff. Two attempts did not reach the cause: an
+  injection gate supplied from VREG still lost lock at 4.2 GHz on the nominal part, and a refit
+  fixed load with the upper-middle code left the two seeds. The cause, from the ILFD bench's
+  tracking runs (ring and ILFD on one VREG from 0.35 to 0.55 V, injection off, then the upper edge
+  at each point): the core tracks the ring (ring over twice the free-running frequency 0.95 to
+  0.98 at ff), but the switch's overdrive was fixed by vdd while the core's own drive falls with
+  VREG, so the injection quenched the core and the upper edge fell from 27% above twice the
+  free-running frequency at VMID to 8% at 0.376 V. The switch is now a 5-fin slvt PMOS whose gate
+  falls to vss, so its overdrive is VREG, as for the core's pull-ups: the upper edge stays 20 to
+  28% above twice the free-running frequency from 0.35 to 0.55 V at ff, and the ring-referred
+  hold at the tracking points is 23 to 33% at ff, 30 to 35% at tt and 38 to 40% at ss
+  (``make bench-ilfd``). Since the range reaches about half the free-running frequency below and
+  only 20 to 30% above, the centre was moved down: code 3 runs 3% (band 0) to 5% (band 7) above
+  half the ring frequency at VMID (tt). The divider bench (``signoff sim signoff/nova_strobe.toml
+  divider``) now gives divider_hold 24.86% at tt, 26.77% at ss and 10.98% at ff over 16 seeds.
+- **Lower middle of an even passing run.** The divider bench keeps the lower middle of an even
+  passing run, as the control logic does (floor of the mean of the first and last passing codes);
+  ``MIDDLE=upper`` runs the other rule for a comparison. The upper middle was not rerun after the
+  switch change.
+- **Upper side confirmed by a run.** Near the upper edge a seed could drop out at one input and lock
+  again just above it, which the edge search alone steps over. Each hold now also takes one run
+  5% above the channel, as the lower side takes one 5% below.
+- **Collapsed time steps above the upper edge.** Where the core quenches, a run now and then stopped
+  on a collapsed step; the ILFD and divider benches run such a deck again with ``chgtol=1e-16``.
 - **Runt output edge read as lock.** Near the lower edge a runt edge of the restored output at the
   end of the window fell outside the count, and the core drifted only 0.024 input periods, so the
   run was judged locked. The verdict now also needs the restored output within 0.5% of half the

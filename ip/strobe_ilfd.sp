@@ -41,8 +41,9 @@ Nlatch_out2n_up out2n out2p vreg vreg pmos_slvt l=42n nfin=5 asej={ajn(5)} adej=
 Ntail2 tail2 vreg vss vss nmos_lvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} delvtrand={mismatch*dvt_ntail2} $ as Ntail1, so both stages see the same source drop
 
 * INJECTION ENABLE
-* With inj_en low, inj_gate rests at vss, so neither the switch nor the tail capacitor injects and
-* the core runs free. Calibration counts that free frequency to tell a pass-through from division.
+* With inj_en low, inj_nand rests at vdd and inj_gate at vss, so neither the switch nor the tail
+* capacitor injects and the core runs free. Calibration counts that free frequency to tell a
+* pass-through from division.
 Nenable_nand_dn nand_stack inj_en vss vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ static input at the foot of the stack
 Ninj_nand_dn inj_nand inj nand_stack vss nmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ clock input next to the output
 Ninj_nand_up inj_nand inj vdd vdd pmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Ninj_nand_dn
@@ -54,83 +55,90 @@ Ninj_drive_up inj_gate inj_nand vdd vdd pmos_lvt l=21n nfin=8 asej={ajn(8)} adej
 * Above the upper lock edge the core beats or divides by another ratio. It can still stop in a
 * common-mode state (stage 1 high, stage 2 low), and the restorer then passes the ring clock
 * through at the ring frequency instead of half of it.
-Ninject out1p inj_gate out1n vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins; with 3 the upper lock edge at ff fell from 23% to 13% above twice the free-running frequency, with 6 the core stopped below it
+* The switch is a PMOS whose gate falls to vss, so its overdrive is the core's high level, VREG,
+* as for the core's own pull-ups. An NMOS switch driven to vdd had a fixed overdrive and grew
+* stronger against the core as VREG fell, until it quenched the core. At ff its upper lock edge
+* fell from 27% above twice the free-running frequency at VMID to 8% at VREG 0.376 V.
+Ninject out1p inj_nand out1n vreg pmos_slvt l=21n nfin=5 asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)} $ slvt as the core's pull-ups; 5 fins hold the upper edge 20 to 28% above twice the free-running frequency from VREG 0.35 to 0.55 V at ff, and 4 or 6 fins move it by under 3%
 Cinject inj_gate tail1 {3f*cscale} $ the tail kick speeds the injected stage after each switch pulse; at 1.5 fF the upper lock edge at ff came down from 22% to 15% above twice the free-running frequency
 
 * FIXED LOAD
-Cfix_out1p out1p vss {1.84f*cscale} $ puts band 7 at half the ring band 7 frequency at VMID with the code at mid-scale (tt)
-Cfix_out1n out1n vss {1.84f*cscale} $ as Cfix_out1p
-Cfix_out2p out2p vss {1.84f*cscale} $ as Cfix_out1p
-Cfix_out2n out2n vss {2.54f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
+* The lock range reaches about half the free-running frequency below and only 20 to 30% above it,
+* so the channel is placed low in the range. Code 3, which calibration keeps when every code
+* passes, runs 3% (band 0) to 5% (band 7) above half the ring frequency at VMID (tt).
+Cfix_out1p out1p vss {1.3f*cscale} $ every other bank capacitor is 0.95 times its mid-scale fit, and this load makes up the rest of the shift
+Cfix_out1n out1n vss {1.3f*cscale} $ as Cfix_out1p
+Cfix_out2p out2p vss {1.3f*cscale} $ as Cfix_out1p
+Cfix_out2n out2n vss {2.0f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
 
 * BAND BANK
 * Each pair 1 plate has its own switch to vdd, because the segment shares take their DC
 * from these plates. Pair 2 needs only one switch between its plates.
-Cband1_0p out1p plate1_0p {1f*cscale} $ band bit 0 unit, a scaled copy of the ring 45 fF step, fitted to half the ring frequency of each band at VMID (tt)
+Cband1_0p out1p plate1_0p {0.95f*cscale} $ band bit 0 unit, a scaled copy of the ring 45 fF step, fitted to half the ring frequency of each band at VMID (tt)
 Nband1_0p plate1_0p band0 vdd vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ Ron*C 4.1 ps at 8.2 kohm a fin; rvt, since open with its plate 0.2 V above vdd it leaks 18 nA against 150 nA for lvt
-Cband1_0n out1n plate1_0n {1f*cscale} $ as Cband1_0p
+Cband1_0n out1n plate1_0n {0.95f*cscale} $ as Cband1_0p
 Nband1_0n plate1_0n band0 vdd vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Nband1_0p
-Cband2_0p out2p plate2_0p {1f*cscale} $ as Cband1_0p
-Cband2_0n out2n plate2_0n {1f*cscale} $ as Cband1_0p
+Cband2_0p out2p plate2_0p {0.95f*cscale} $ as Cband1_0p
+Cband2_0n out2n plate2_0n {0.95f*cscale} $ as Cband1_0p
 Nband2_0 plate2_0p band0 plate2_0n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ one switch serves both sides, Ron*C/2 2.1 ps
 
-Cband1_1p out1p plate1_1p {1.89f*cscale} $ 2 units, fitted as Cband1_0p
+Cband1_1p out1p plate1_1p {1.8f*cscale} $ 2 units, fitted as Cband1_0p
 Nband1_1p plate1_1p band1 vdd vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ Ron*C 3.9 ps
-Cband1_1n out1n plate1_1n {1.89f*cscale} $ as Cband1_1p
+Cband1_1n out1n plate1_1n {1.8f*cscale} $ as Cband1_1p
 Nband1_1n plate1_1n band1 vdd vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Nband1_1p
-Cband2_1p out2p plate2_1p {1.89f*cscale} $ as Cband1_1p
-Cband2_1n out2n plate2_1n {1.89f*cscale} $ as Cband1_1p
+Cband2_1p out2p plate2_1p {1.8f*cscale} $ as Cband1_1p
+Cband2_1n out2n plate2_1n {1.8f*cscale} $ as Cband1_1p
 Nband2_1 plate2_1p band1 plate2_1n vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Nband2_0
 
-Cband1_2p out1p plate1_2p {3.66f*cscale} $ 4 units, fitted as Cband1_0p
+Cband1_2p out1p plate1_2p {3.48f*cscale} $ 4 units, fitted as Cband1_0p
 Nband1_2p plate1_2p band2 vdd vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ Ron*C 3.8 ps
-Cband1_2n out1n plate1_2n {3.66f*cscale} $ as Cband1_2p
+Cband1_2n out1n plate1_2n {3.48f*cscale} $ as Cband1_2p
 Nband1_2n plate1_2n band2 vdd vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ as Nband1_2p
-Cband2_2p out2p plate2_2p {3.66f*cscale} $ as Cband1_2p
-Cband2_2n out2n plate2_2n {3.66f*cscale} $ as Cband1_2p
+Cband2_2p out2p plate2_2p {3.48f*cscale} $ as Cband1_2p
+Cband2_2n out2n plate2_2n {3.48f*cscale} $ as Cband1_2p
 Nband2_2 plate2_2p band2 plate2_2n vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ as Nband2_0
 
 * SEGMENT SHARES OF THE TRIM
 * A share switch conducts only while its plate sits at vdd, that is while its band bit is 0,
 * so one PMOS forms the band and code product. A code bit at 0 switches its capacitors in,
 * which makes code 0 the slowest and code 7 the fastest.
-Cshare0_0p out1p share0_0p {0.151f*cscale} $ code bit 0 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_0n out1n share0_0n {0.151f*cscale} $ as Cshare0_0p
+Cshare0_0p out1p share0_0p {0.143f*cscale} $ code bit 0 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare0_0n out1n share0_0n {0.143f*cscale} $ as Cshare0_0p
 Nshare0_0 share0_0p code0 share0_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare0_1p out1p share0_1p {0.245f*cscale} $ code bit 1 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_1n out1n share0_1n {0.245f*cscale} $ as Cshare0_1p
+Cshare0_1p out1p share0_1p {0.233f*cscale} $ code bit 1 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare0_1n out1n share0_1n {0.233f*cscale} $ as Cshare0_1p
 Nshare0_1 share0_1p code1 share0_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare0_2p out1p share0_2p {0.416f*cscale} $ code bit 2 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_2n out1n share0_2n {0.416f*cscale} $ as Cshare0_2p
+Cshare0_2p out1p share0_2p {0.395f*cscale} $ code bit 2 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare0_2n out1n share0_2n {0.395f*cscale} $ as Cshare0_2p
 Nshare0_2 share0_2p code2 share0_2n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_0p out1p share1_0p {0.247f*cscale} $ code bit 0 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_0n out1n share1_0n {0.247f*cscale} $ as Cshare1_0p
+Cshare1_0p out1p share1_0p {0.235f*cscale} $ code bit 0 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare1_0n out1n share1_0n {0.235f*cscale} $ as Cshare1_0p
 Nshare1_0 share1_0p code0 share1_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_1p out1p share1_1p {0.416f*cscale} $ code bit 1 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_1n out1n share1_1n {0.416f*cscale} $ as Cshare1_1p
+Cshare1_1p out1p share1_1p {0.395f*cscale} $ code bit 1 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare1_1n out1n share1_1n {0.395f*cscale} $ as Cshare1_1p
 Nshare1_1 share1_1p code1 share1_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_2p out1p share1_2p {0.738f*cscale} $ code bit 2 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_2n out1n share1_2n {0.738f*cscale} $ as Cshare1_2p
+Cshare1_2p out1p share1_2p {0.701f*cscale} $ code bit 2 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare1_2n out1n share1_2n {0.701f*cscale} $ as Cshare1_2p
 Nshare1_2 share1_2p code2 share1_2n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_0p out1p share2_0p {0.419f*cscale} $ code bit 0 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_0n out1n share2_0n {0.419f*cscale} $ as Cshare2_0p
+Cshare2_0p out1p share2_0p {0.398f*cscale} $ code bit 0 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare2_0n out1n share2_0n {0.398f*cscale} $ as Cshare2_0p
 Nshare2_0 share2_0p code0 share2_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_1p out1p share2_1p {0.739f*cscale} $ code bit 1 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_1n out1n share2_1n {0.739f*cscale} $ as Cshare2_1p
+Cshare2_1p out1p share2_1p {0.702f*cscale} $ code bit 1 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare2_1n out1n share2_1n {0.702f*cscale} $ as Cshare2_1p
 Nshare2_1 share2_1p code1 share2_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_2p out1p share2_2p {1.39f*cscale} $ code bit 2 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_2n out1n share2_2n {1.39f*cscale} $ as Cshare2_2p
+Cshare2_2p out1p share2_2p {1.32f*cscale} $ code bit 2 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
+Cshare2_2n out1n share2_2n {1.32f*cscale} $ as Cshare2_2p
 Nshare2_2 share2_2p code2 share2_2n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Ntrim0
 
 * FIXED SHARE OF THE TRIM
-Ctrim0p out1p trim0p {0.777f*cscale} $ code bit 0 share of the fixed load, fitted with the segment shares
-Ctrim0n out1n trim0n {0.777f*cscale} $ as Ctrim0p
+Ctrim0p out1p trim0p {0.738f*cscale} $ code bit 0 share of the fixed load, fitted with the segment shares
+Ctrim0n out1n trim0n {0.738f*cscale} $ as Ctrim0p
 Ntrim0 trim0p code0 trim0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin; trim and share switches grow with their capacitors to keep Ron*C/2 near 3 ps
-Ctrim1p out1p trim1p {1.44f*cscale} $ code bit 1 share of the fixed load, fitted with the segment shares
-Ctrim1n out1n trim1n {1.44f*cscale} $ as Ctrim1p
+Ctrim1p out1p trim1p {1.37f*cscale} $ code bit 1 share of the fixed load, fitted with the segment shares
+Ctrim1n out1n trim1n {1.37f*cscale} $ as Ctrim1p
 Ntrim1 trim1p code1 trim1n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Ntrim0
-Ctrim2p out1p trim2p {2.79f*cscale} $ code bit 2 share of the fixed load, fitted with the segment shares
-Ctrim2n out1n trim2n {2.79f*cscale} $ as Ctrim2p
+Ctrim2p out1p trim2p {2.65f*cscale} $ code bit 2 share of the fixed load, fitted with the segment shares
+Ctrim2n out1n trim2n {2.65f*cscale} $ as Ctrim2p
 Ntrim2 trim2p code2 trim2n vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Ntrim0
 
 * PLATE BIAS

@@ -149,7 +149,7 @@ double output_rate(const std::vector<double>& output_edges) {
 // CODE ACCEPTANCE AT VMID
 
 CodeChoice choose_code(const std::vector<double>& output_hz, double free_hz, int modulus, double reference_hz,
-                       int window_cycles, double free_limit) {
+                       int window_cycles, double free_limit, Middle middle) {
     if (output_hz.size() < 3) throw MeasureError("fewer than three codes");
     if (!(free_hz > 0) || modulus < 1 || !(reference_hz > 0) || window_cycles < 1 || !(free_limit > 0))
         throw MeasureError("free frequency, modulus, reference, window and limit must be positive");
@@ -180,9 +180,7 @@ CodeChoice choose_code(const std::vector<double>& output_hz, double free_hz, int
             start = -1;
         }
     }
-    // An even run keeps the upper of its two middle codes, because the upper lock edge lies far
-    // nearer the input than the lower one
-    if (best_length > 0) choice.kept = best_start + best_length / 2;
+    if (best_length > 0) choice.kept = best_start + (best_length - (middle == Middle::lower ? 1 : 0)) / 2;
     return choice;
 }
 
@@ -425,14 +423,17 @@ int ilfd_rate_command(int count, char** words) {
     return 0;
 }
 
-// code-keep FREE_HZ MODULUS REFERENCE_HZ WINDOW_CYCLES LIMIT OUTPUT_HZ...
+// code-keep lower|upper FREE_HZ MODULUS REFERENCE_HZ WINDOW_CYCLES LIMIT OUTPUT_HZ...
 int code_keep_command(int count, char** words) {
-    if (count < 10) throw MeasureError("usage: measure code-keep FREE_HZ MODULUS REFERENCE_HZ WINDOW_CYCLES LIMIT OUTPUT_HZ...");
+    if (count < 11)
+        throw MeasureError("usage: measure code-keep lower|upper FREE_HZ MODULUS REFERENCE_HZ WINDOW_CYCLES LIMIT OUTPUT_HZ...");
+    const std::string middle = words[2];
+    if (middle != "lower" && middle != "upper") throw MeasureError("the middle is lower or upper");
     std::vector<double> output;
-    for (int index = 7; index < count; ++index) output.push_back(parse_number(words[index], "OUTPUT_HZ"));
-    const CodeChoice choice = choose_code(output, parse_number(words[2], "FREE_HZ"), parse_count(words[3], "MODULUS"),
-                                          parse_number(words[4], "REFERENCE_HZ"), parse_count(words[5], "WINDOW_CYCLES"),
-                                          parse_number(words[6], "LIMIT"));
+    for (int index = 8; index < count; ++index) output.push_back(parse_number(words[index], "OUTPUT_HZ"));
+    const CodeChoice choice = choose_code(output, parse_number(words[3], "FREE_HZ"), parse_count(words[4], "MODULUS"),
+                                          parse_number(words[5], "REFERENCE_HZ"), parse_count(words[6], "WINDOW_CYCLES"),
+                                          parse_number(words[7], "LIMIT"), middle == "upper" ? Middle::upper : Middle::lower);
     for (std::size_t code = 0; code < choice.codes.size(); ++code) {
         print("count_" + std::to_string(code), choice.codes[code].count);
         print("free_share_" + std::to_string(code), choice.codes[code].free_share);

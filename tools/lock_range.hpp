@@ -58,15 +58,18 @@ struct CodeCount {
     bool passes = false;
 };
 
+// Which of the two middle codes of an even passing run is kept
+enum class Middle { lower, upper };
+
 struct CodeChoice {
     std::vector<CodeCount> codes;
-    int kept = -1;          // middle of the longest passing run (upper middle), -1 when none passes
+    int kept = -1;          // middle of the longest passing run, -1 when none passes
 };
 
 // A code passes when the counts at code-1, code and code+1 span at most one count and its own count
 // is below free_limit times the free count. Output frequencies are in code order.
 CodeChoice choose_code(const std::vector<double>& output_hz, double free_hz, int modulus, double reference_hz,
-                       int window_cycles, double free_limit);
+                       int window_cycles, double free_limit, Middle middle);
 
 // LOCK-RANGE EDGES
 

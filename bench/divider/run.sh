@@ -7,6 +7,9 @@ bench_setup divider strobe_ring strobe_restorer strobe_ilfd strobe_tspc
 set -o pipefail
 here=$root/bench/divider
 kit_cells INVx2_ASAP7_75t_R
+# A run that stops on a collapsed time step is run again with a tighter charge tolerance. The
+# steps collapse now and then above the upper lock edge, where the core quenches.
+retry_options=("chgtol=1e-16")
 measure=$tools/measure
 [ -x "$measure" ] || die "missing $measure; run make tools first"
 
@@ -17,6 +20,8 @@ reference_hz=400e6
 count_cycles=64
 free_limit=1.75
 middle_code=4
+middle=${MIDDLE:-lower}       # of an even passing run; the control logic keeps the lower
+[ "$middle" = lower ] || [ "$middle" = upper ] || die "MIDDLE is lower or upper"
 seeds=${SEEDS:-16}
 kvco_share=4.5                # ring gain as a share of f per volt, for the first lock-point step
 vmid=$(awk '$1 == ".param" { split($2, kv, "="); if (kv[1] == "vmid_nom") print kv[2] }' "$root/ip/strobe_window.inc")
@@ -29,9 +34,9 @@ level=$(calc "$vdd / 2")
 # ILFD bench at each corner (the band and code it keeps for 6.4 GHz, VMID). They place the
 # first bracket only, which the edge search moves out when the edge lies beyond it.
 case $corner in
-    ss) upper_share=1.32 lower_share=0.71 ;;
-    ff) upper_share=1.27 lower_share=0.43 ;;
-    *) upper_share=1.33 lower_share=0.52 ;;
+    ss) upper_share=1.36 lower_share=0.56 ;;
+    ff) upper_share=1.23 lower_share=0.50 ;;
+    *) upper_share=1.30 lower_share=0.52 ;;
 esac
 
 : >"$run_dir/probes.txt"
@@ -303,8 +308,7 @@ done
 # As calibration does it at VMID: the ring clocks the ILFD while the code counts up, each code
 # settling 1 ns and then holding six output periods. A code passes when the 64-cycle counts at
 # it and both neighbours span at most one count and its count is below 1.75 times the count at
-# the middle code with injection off. The middle of the longest passing run is kept, the upper
-# middle of an even run, since the upper lock edge is the near one.
+# the middle code with injection off. The middle of the longest passing run is kept.
 declare -a kept
 declare -A accept_seg
 : >"$run_dir/accept.runs"
@@ -335,7 +339,7 @@ for index in 0 1 2 3; do
     outputs=()
     for code in 0 1 2 3 4 5 6 7; do outputs+=("$(read_value "$run_dir/accept_b$band.rate" "rate_hz_$code")"); done
     free=$(free_hz "free_vmid_b$band" "$middle_code")
-    "$measure" code-keep "$free" "${moduli[index]}" "$reference_hz" "$count_cycles" \
+    "$measure" code-keep "$middle" "$free" "${moduli[index]}" "$reference_hz" "$count_cycles" \
         "$free_limit" "${outputs[@]}" >"$run_dir/accept_ch$index.txt" || die "no code acceptance for channel $index"
     kept[index]=$(read_value "$run_dir/accept_ch$index.txt" kept_code)
     passing=$(awk '$1 ~ /^passes_/ && $3 == 1 { n++ } END { print n + 0 }' "$run_dir/accept_ch$index.txt")
@@ -344,9 +348,11 @@ for index in 0 1 2 3; do
     [ "${kept[index]}" -ge 0 ] || die "cal_fail: no code passes in band $band at VMID for channel $index"
 done
 
-# LOWER SIDE
+# FIVE PERCENT EITHER SIDE
 # The lower edge lies near half the channel and runs into a zone where the core locks one to
-# one, so it is never searched where a run can confirm the side instead.
+# one, so it is never searched where a run can confirm the side instead. Near the upper edge a
+# seed can drop out at one input and lock again just above it, which the edge search alone would
+# step over, so the upper side is confirmed by one run too.
 # below_channel NAME SEED BAND CODE VREG FCH: one run 5% below the channel. Sets below (0 or 1)
 # and down, the distance in percent to the lower edge when that run does not hold, 0 when a
 # hole lies inside a wider range.
@@ -359,6 +365,31 @@ below_channel() {
     edge_search "low_$name" "$seed" lower "$(calc "0.95 * $fch")" 0.02 0.01 "$band" "$code" "$vr"
     down=$(awk -v f="$fch" -v lo="$edge_hz" 'BEGIN { d = 100 * (f - lo) / f; print d < 5 ? d : 0 }')
     note "lower edge of $name set by $edge_method"
+}
+
+# above_channel NAME SEED BAND CODE VREG FCH: one run 5% above the channel. Sets above (0 or 1)
+# and up, the distance in percent to the first input above the channel that does not hold when
+# that run fails, 0 when the search finds the edge beyond it.
+above_channel() {
+    local name=$1 seed=$2 band=$3 code=$4 vr=$5 fch=$6
+    probe "plus5_$name" "$seed" "$(calc "1.05 * $fch")" "$band" "$code" "$vr"
+    above=$locked
+    up=
+    [ "$above" = 1 ] && return 0
+    edge_search "gap_$name" "$seed" upper "$(calc "1.025 * $fch")" 0.02 0.01 "$band" "$code" "$vr"
+    up=$(awk -v f="$fch" -v hi="$edge_hz" 'BEGIN { d = 100 * (hi - f) / f; print d < 5 ? d : 0 }')
+    note "upper gap of $name set by $edge_method"
+}
+
+# side_hold EDGE_HZ FCH: the hold from the searched upper edge and the runs either side, which
+# must have set down, up, below and above
+side_hold() {
+    awk -v f="$2" -v hi="$1" -v down="$down" -v up="$up" 'BEGIN {
+        hold = 100 * (hi - f) / f
+        if (down != "" && down < hold) hold = down
+        if (up != "" && up < hold) hold = up
+        print hold
+    }'
 }
 
 # range_floor NAME CENTRE BAND CODE VREG: the lower end of the lock range, from one run 6%
@@ -377,7 +408,7 @@ range_floor() {
 
 # HOLD AT THE LOCK POINT
 # The kept code at the lock-point VREG: the channel with the TSPC counting, the upper edge
-# bracketed 4% about the expected one and halved to 1%, and the lower side 5% below the channel.
+# bracketed 4% about the expected one and halved to 1%, and one run 5% either side of the channel.
 declare -a high_of hold_of
 for index in 0 1 2 3; do
     band=${band_of[index]} code=${kept[index]} vr=${vlock[index]} fch=${channels[index]}
@@ -391,9 +422,10 @@ for index in 0 1 2 3; do
     high_of[index]=$edge_hz
     note "upper edge of channel $index set by $edge_method"
     below_channel "ch$index" 0 "$band" "$code" "$vr" "$fch"
+    above_channel "ch$index" 0 "$band" "$code" "$vr" "$fch"
     figure "minus5_ch${index}_locked" "$below"
-    hold_of[index]=$(awk -v f="$fch" -v hi="${high_of[index]}" -v down="$down" \
-        'BEGIN { up = 100 * (hi - f) / f; print (down != "" && down < up) ? down : up }')
+    figure "plus5_ch${index}_locked" "$above"
+    hold_of[index]=$(side_hold "${high_of[index]}" "$fch")
     range_floor "ch$index" "$centre" "$band" "$code" "$vr"
     figure "high_ch${index}_ghz" "$(calc "${high_of[index]} / 1e9")"
     figure "hold_ch${index}_pct" "${hold_of[index]}"
@@ -416,9 +448,9 @@ for band in 0 1 2 3 4 5 6 7; do
 done
 
 # SEEDS AT THE WORST CHANNEL
-# The kept code over fixed seeds: the channel itself, then the upper edge bracketed 4% about the
-# nominal edge and halved to 1%. A seed that does not hold the channel holds nothing. The lower
-# edge lies some 45% below the channel, out of reach of a 15 mV offset, so it is not run again.
+# The kept code over fixed seeds: the channel itself, one run 5% either side of it, and the upper
+# edge bracketed 4% about the nominal edge and halved to 1%. A seed that does not hold the
+# channel holds nothing.
 worst=$(for index in 0 1 2 3; do echo "$index ${hold_of[index]}"; done | awk 'NR == 1 || $2 < best { best = $2; pick = $1 } END { print pick }')
 band=${band_of[worst]} code=${kept[worst]} vr=${vlock[worst]} fch=${channels[worst]}
 : >"$run_dir/seeds.txt"
@@ -429,8 +461,12 @@ for seed in $(seq 1 "$seeds"); do
         echo "$seed 0 0" >>"$run_dir/seeds.txt"
         continue
     fi
+    below_channel "seed$seed" "$seed" "$band" "$code" "$vr" "$fch"
+    above_channel "seed$seed" "$seed" "$band" "$code" "$vr" "$fch"
+    [ "$below" = 1 ] || note "seed $seed does not hold 5% below channel $worst"
+    [ "$above" = 1 ] || note "seed $seed does not hold 5% above channel $worst"
     edge_search "high_seed$seed" "$seed" upper "${high_of[worst]}" 0.04 0.01 "$band" "$code" "$vr"
-    awk -v f="$fch" -v hi="$edge_hz" -v seed="$seed" 'BEGIN { print seed, hi, 100 * (hi - f) / f }' >>"$run_dir/seeds.txt"
+    echo "$seed $edge_hz $(side_hold "$edge_hz" "$fch")" >>"$run_dir/seeds.txt"
 done
 figure worst_channel "$worst"
 if [ "$seeds" -gt 0 ]; then

@@ -3,10 +3,13 @@ set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 # The kit-cell scan in bench_setup ends in a grep that fails when the cells use no kit cell.
 set +o pipefail
-bench_setup ilfd strobe_ilfd strobe_restorer
+bench_setup ilfd strobe_ilfd strobe_restorer strobe_ring
 set -o pipefail
 here=$root/bench/ilfd
 kit_cells INVx2_ASAP7_75t_R
+# A run that stops on a collapsed time step is run again with a tighter charge tolerance. The
+# steps collapse now and then above the upper lock edge, where the core quenches.
+retry_options=("chgtol=1e-16")
 measure=$tools/measure
 [ -x "$measure" ] || die "missing $measure; run make tools first"
 : >"$run_dir/probes.txt"
@@ -22,13 +25,15 @@ fchannel=$(awk -v c="$channel" 'BEGIN { split("4.0 4.8 5.6 6.4", f, " "); print 
 vmid=$(awk '$1 == ".param" { split($2, kv, "="); if (kv[1] == "vmid_nom") print kv[2] }' "$root/ip/strobe_window.inc")
 vdd=$(awk '$2 ~ /^vdd=/ { sub(/vdd=/, "", $2); print $2 }' "$header")
 middle_code=4
+middle=${MIDDLE:-lower}
+[ "$middle" = lower ] || [ "$middle" = upper ] || die "MIDDLE is lower or upper"
 calc() { awk "BEGIN { print $* }"; }
 level=$(calc "$vdd / 2")
 bits() { echo "alterparam ${1}0=$(($2 % 2))"; echo "alterparam ${1}1=$(($2 / 2 % 2))"; echo "alterparam ${1}2=$(($2 / 4))"; }
 
-# Lock edges as shares of twice the free-running frequency, band 5, code 4, VMID, tt (this
+# Lock edges as shares of twice the free-running frequency, band 5, code 3, VMID, tt (this
 # bench). They only place the first bracket, which the edge search moves out when it misses.
-upper_share=1.33
+upper_share=1.30
 lower_share=0.52
 
 # RUNS
@@ -254,7 +259,7 @@ vlock=${VREG:-$vmid}
 
 # KEPT CODE
 # As in calibration: every code is tried at VMID with FKEEP injected, and the middle of the
-# longest run of locked codes is kept (the upper middle when the run is even).
+# longest run of locked codes is kept, the lower middle of an even run unless MIDDLE=upper.
 if [ -n "${CODE:-}" ]; then
     code=$CODE
 else
@@ -263,7 +268,7 @@ else
         probe "keep_c$c" "${FKEEP:-$fchannel}e9" "$band" "$c" "$vmid"
         echo "$c $locked" >>"$run_dir/codes.txt"
     done
-    code=$(awk '
+    code=$(awk -v upper="$([ "$middle" = upper ] && echo 1 || echo 0)" '
         { ok[$1] = $2 }
         END {
             best = 0
@@ -273,7 +278,7 @@ else
                 if (run > best) { best = run; top = c }
             }
             if (!best) exit 1
-            print top - best + 1 + int(best / 2)
+            print top - best + 1 + int((best - 1 + upper) / 2)
         }' "$run_dir/codes.txt") || die "no code locks at ${FKEEP:-$fchannel} GHz in band $band"
 fi
 
@@ -322,6 +327,45 @@ awk -v band="$band" -v code="$code" -v vr="$vlock" -v fc="$fchannel" -v free="$f
     printf "power_uw = %.2f\n", ivreg * vr + ivdd * vdd
 }'
 echo "lower edge set by $low_method, upper edge by $high_method"
+
+# TRACKING OVER VREG
+# At the channel's band and code, the ring and the ILFD share one VREG with injection off, so one
+# run gives the ring frequency and the ILFD's free-running frequency. The upper lock edge at each
+# point is then searched with the kit driver, and set against both. The share of the ring is the
+# hold that a channel locked at that VREG would have.
+track_points="0.35 0.40 0.45 0.50 0.55"
+: >"$run_dir/track.runs"
+for vr in $track_points; do
+    {
+        echo "alterparam vr=$vr"
+        bits b "$band"
+        bits c "$code"
+        echo "reset"
+        echo "save v(ring_out) v(ilfd_out) v(xilfd.out2p) v(xilfd.out2n)"
+        echo "tran 2p 5n"
+        echo "write $run_dir/track_$vr.raw v(ring_out) v(ilfd_out) v(xilfd.out2p) v(xilfd.out2n)"
+        echo "destroy all"
+    } >>"$run_dir/track.runs"
+done
+runs_file=$run_dir/track.runs
+fill_deck "$here/track.sp" "$run_dir/track.sp"
+run_deck track
+for vr in $track_points; do
+    ends "track_$vr" 5e-9
+    ring_hz=$("$measure" freq "$run_dir/track_$vr.raw" ring_out "$level" 2e-9 5e-9 | awk '$1 == "freq_hz" { print $3 }')
+    [ -n "$ring_hz" ] || die "no ring frequency at VREG $vr"
+    "$measure" ilfd-free "$run_dir/track_$vr.raw" ilfd_out xilfd.out2p xilfd.out2n "$level" 2e-9 5e-9 >"$run_dir/track_$vr.free" \
+        || die "the ILFD does not run free at VREG $vr"
+    free_hz=$(read_value "$run_dir/track_$vr.free" free_hz_0)
+    edge_search "track_$vr" upper "$(calc "2 * $free_hz * $upper_share")" "$band" "$code" "$vr"
+    awk -v vr="$vr" -v ring="$ring_hz" -v free="$free_hz" -v edge="$edge_hz" 'BEGIN {
+        tag = sprintf("track_%03d", vr * 1000 + 0.5)
+        printf "%s_ring_ghz = %.4f\n%s_free_ghz = %.4f\n", tag, ring / 1e9, tag, free / 1e9
+        printf "%s_ratio = %.4f\n", tag, ring / (2 * free)
+        printf "%s_upper_share = %.4f\n", tag, edge / (2 * free)
+        printf "%s_ring_hold_pct = %.2f\n", tag, 100 * (edge / ring - 1)
+    }'
+done
 echo "cpu_probe_s = $cpu_probe"
 echo "cpu_free_band_s = $cpu_free_band"
 bench_totals

@@ -216,30 +216,32 @@ int main(int count, char** words) {
     // 6.4 GHz in, modulus 8: a dividing code counts 64, a free core moves 4% a code.
     std::vector<double> locked_codes(8, 3.2e9), free_codes, passing_low;
     for (int code = 0; code < 8; ++code) free_codes.push_back(3.0e9 * std::pow(1.04, code));
-    auto choice = choose_code(locked_codes, 3.1e9, 8, 400e6, 64, 1.75);
+    auto choice = choose_code(locked_codes, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     near(choice.codes[3].count, 64, 1e-9, "a dividing code counts 64");
     near(choice.codes[3].free_share, 3.2 / 3.1, 1e-9, "count over the free count");
-    check(choice.kept == 4 && !choice.codes[0].passes && !choice.codes[7].passes && choice.codes[1].passes,
-          "every code divides: codes 1 to 6 pass and 4, the upper middle, is kept");
-    choice = choose_code(free_codes, 3.1e9, 8, 400e6, 64, 1.75);
+    check(choice.kept == 3 && !choice.codes[0].passes && !choice.codes[7].passes && choice.codes[1].passes,
+          "every code divides: codes 1 to 6 pass and 3, the lower middle, is kept");
+    check(choose_code(locked_codes, 3.1e9, 8, 400e6, 64, 1.75, Middle::upper).kept == 4, "the upper middle of codes 1 to 6 is 4");
+    choice = choose_code(free_codes, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     check(choice.kept == -1, "a free-running divider with 4% steps passes no code");
-    choice = choose_code(std::vector<double>(8, 6.4e9), 3.1e9, 8, 400e6, 64, 1.75);
+    choice = choose_code(std::vector<double>(8, 6.4e9), 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     check(choice.kept == -1, "pass-through at every code passes none");
     passing_low = locked_codes;
     for (int code = 5; code < 8; ++code) passing_low[code] = 6.4e9;
-    choice = choose_code(passing_low, 3.1e9, 8, 400e6, 64, 1.75);
+    choice = choose_code(passing_low, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     check(choice.kept == 2 && !choice.codes[4].passes, "pass-through at codes 5 to 7 keeps code 2");
+    check(choose_code(passing_low, 3.1e9, 8, 400e6, 64, 1.75, Middle::upper).kept == 2, "an odd run keeps its middle either way");
     // two dividing groups one code apart in count: runs 1 and 4 to 6 pass, then 1 to 3 and 6
     std::vector<double> two_runs{3.2e9, 3.2e9, 3.2e9, 3.3e9, 3.3e9, 3.3e9, 3.3e9, 3.3e9};
-    choice = choose_code(two_runs, 3.1e9, 8, 400e6, 64, 1.75);
+    choice = choose_code(two_runs, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     check(choice.kept == 5, "the longer passing run above is kept, got " + std::to_string(choice.kept));
     std::reverse(two_runs.begin(), two_runs.end());
-    choice = choose_code(two_runs, 3.1e9, 8, 400e6, 64, 1.75);
+    choice = choose_code(two_runs, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower);
     check(choice.kept == 2, "the longer passing run below is kept, got " + std::to_string(choice.kept));
-    check(choose_code(locked_codes, 3.2e9 / 1.74, 8, 400e6, 64, 1.75).kept == 4, "1.74 times the free count passes");
-    check(choose_code(locked_codes, 3.2e9 / 1.76, 8, 400e6, 64, 1.75).kept == -1, "1.76 times the free count is refused");
-    throws<MeasureError>([&] { choose_code({3.2e9, 3.2e9}, 3.1e9, 8, 400e6, 64, 1.75); }, "two codes are too few");
-    throws<MeasureError>([&] { choose_code(locked_codes, 0, 8, 400e6, 64, 1.75); }, "no free count");
+    check(choose_code(locked_codes, 3.2e9 / 1.74, 8, 400e6, 64, 1.75, Middle::lower).kept == 3, "1.74 times the free count passes");
+    check(choose_code(locked_codes, 3.2e9 / 1.76, 8, 400e6, 64, 1.75, Middle::lower).kept == -1, "1.76 times the free count is refused");
+    throws<MeasureError>([&] { choose_code({3.2e9, 3.2e9}, 3.1e9, 8, 400e6, 64, 1.75, Middle::lower); }, "two codes are too few");
+    throws<MeasureError>([&] { choose_code(locked_codes, 0, 8, 400e6, 64, 1.75, Middle::lower); }, "no free count");
 
     // TWO-RUN ESTIMATE
     Divider pulled;
@@ -389,10 +391,16 @@ int main(int count, char** words) {
     throws<RawError>([&] {
         captured(out, ilfd_lock_command, {"measure", "ilfd-lock", cut, "inj", "ilfd_out", "xilfd.out2p", "xilfd.out2n", "0.35", "3e-9", "8e-9"});
     }, "a truncated raw file");
-    text = captured(out, code_keep_command, {"measure", "code-keep", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9", "3.2e9", "3.2e9",
+    text = captured(out, code_keep_command, {"measure", "code-keep", "lower", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9", "3.2e9", "3.2e9",
                                              "3.2e9", "3.2e9", "6.4e9", "6.4e9", "6.4e9"});
     check(printed(text, "kept_code") == 2, "code-keep keeps code 2 when codes 5 to 7 pass through");
-    throws<MeasureError>([&] { captured(out, code_keep_command, {"measure", "code-keep", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9", "x", "3.2e9"}); },
+    text = captured(out, code_keep_command, {"measure", "code-keep", "upper", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9", "3.2e9",
+                                             "3.2e9", "3.2e9", "3.2e9", "3.2e9", "3.2e9", "3.2e9"});
+    check(printed(text, "kept_code") == 4, "code-keep upper keeps code 4 when every code divides");
+    throws<MeasureError>([&] { captured(out, code_keep_command, {"measure", "code-keep", "middle", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9",
+                                                                 "3.2e9", "3.2e9"}); },
+                         "an unknown middle");
+    throws<MeasureError>([&] { captured(out, code_keep_command, {"measure", "code-keep", "lower", "3.1e9", "8", "400e6", "64", "1.75", "3.2e9", "x", "3.2e9"}); },
                          "a garbled code frequency");
     write("6.816e9 3.408e9 1 bracket\n7.384e9 7.384e9 0 bracket\n");
     text = captured(out, lock_edge_command, {"measure", "lock-edge", record, "upper", "7.1e9", "0.04", "0.01"});
