@@ -442,6 +442,14 @@ make_fit() {
     # ILFD bench's at 6.4 GHz (3.11 to 7.75 GHz in at tt), which the step never leaves.
     free=$(for value in 0 1 2 3 4 5 6 7; do awk -v f="$(value_of freq_hz "$run_dir/ilfd_code$value.freq")" 'BEGIN { printf "%.5f ", f / 1e9 }'; done)
     free=${free% }
+    # The ILFD's code 4 against VREG follows the ring's curve, scaled to its free-running output at
+    # the lock VREG, where the ring runs at the channel. The ILFD bench's tracking runs give the ring
+    # over twice the free-running output within 0.95 to 0.98 from 0.35 to 0.55 V at ff, and the
+    # step never leaves the lock range, so the curve only places the free-running output.
+    track=$(awk -v free="$free" -v ring="$ring" -v channel="$channel_ghz" 'BEGIN {
+        split(free, f, " "); n = split(ring, r, " ")
+        for (i = 1; i <= n; i++) printf "%.5f%s", r[i] * f[5] / channel, i < n ? " " : "\n"
+    }')
 
     # The model's pump is a current gated by the detector's pulses, but a short pulse carries more
     # charge per ps than the steady current (the steering nodes' charge), by 25% for the down side
@@ -500,6 +508,7 @@ make_fit() {
         echo "ilfd_vreg_v = $ilfd_vreg"
         for value in 0 1 2 3 4 5 6 7; do
             echo "ilfd_band${value}_free_ghz = $free"
+            echo "ilfd_band${value}_track_ghz = $track"
             echo "ilfd_band${value}_lock_low_frac = 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003 0.5003"
             echo "ilfd_band${value}_lock_high_frac = 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455 1.2455"
         done
