@@ -313,7 +313,9 @@ settle after the release.
 
 The loop model settles in far less than the allowance. With the logic Verilated into it
 (``build/model/rtl/strobe_model_rtl tests/cases/model_fit_tt.txt lock``, hand-made tt fit, model),
-lock comes 7.168, 7.168, 7.168 and 6.503 us after pg on channels 0 to 3. Channel 3 reads exactly
+lock comes 7.168, 7.168, 7.168 and 6.503 us after pg on channels 0 to 3. On the fits that the model
+bench writes at each corner (signoff bench ``model``, model) the worst channel locks 7.25 us after
+pg at tt, 7.70 us at ss and 8.13 us at ff. Channel 3 reads exactly
 64 in its last trial and skips the neighbour band. The longest search, where both later trials and
 the neighbour band refuse their starting code and scan every code, releases at 3810 cycles
 (9.53 us). It stays within the specification's 10 us only because the loop settles quickly, and it

@@ -7,9 +7,9 @@ The regulated rail (VREG) supplies a three-stage inverter ring and a dual-inject
 divide-by-two, so the divider follows the ring as VREG moves. A TSPC divider by 5 to 8 closes the
 loop, and a glitch-free gate with an inverter-chain buffer drives ck_out.
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
-loads) unless it says otherwise, and names the run that made it. Nothing is drawn yet, and the loop
-model is not built, so no figure here comes from a layout or from the model.
+Every figure below names the run that made it and says whether it comes from the schematic
+(transistor netlists with junction areas and estimated wire loads) or from the loop model fitted to
+the schematic's block runs at that corner. Nothing is drawn yet, so no figure comes from a layout.
 
 Operating conditions
 --------------------
@@ -41,8 +41,9 @@ Operating conditions
 Loop top ports
 --------------
 
-``strobe_pll`` is included by the loop deck. Until the control logic exists its control inputs are
-pins, driven by the bench.
+``strobe_pll`` is the analog top. Its control inputs are driven by the control logic
+``strobe_ctrl`` (``rtl/``, registers and sequences in the control logic's description); in the
+loop bench they are pins driven through 1 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +84,172 @@ pins, driven by the bench.
    * - gate_en, gate_rst_n
      - input
      - output enable, synchronised to the ring clock, and the gate's asynchronous reset
+   * - inj_en
+     - input
+     - ILFD injection enable; low, the ILFD runs free, so calibration can take its free count (DR12)
 
-Blocks
-------
+Rows at every corner
+--------------------
 
-First-cut figures of each block at tt, from the schematic. Each comes from the block's own bench,
-run alone at tt (``make bench-NAME CORNER=tt``); the ring, gate and pump benches also run at every
-corner under ``signoff run``, whose table is ``build/signoff/nova_strobe/spec/table.md``.
+Figures of the specification's rows at tt, ss and ff. Schematic rows come from the signoff benches
+(``signoff sim signoff/nova_strobe.toml BENCH --corner C``, the same commands that ``signoff run``
+runs); model rows from the model bench, which fits the loop model to its own block runs at that
+corner. Rows not met or not built stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 12 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Bench
+   * - ring_low (GHz)
+     - at most 4.0
+     - 2.369
+     - 1.896
+     - 3.222
+     - schematic
+     - ring
+   * - ring_high (GHz)
+     - at least 6.4
+     - 10.915
+     - 7.667
+     - 15.606
+     - schematic
+     - ring
+   * - band_overlap (%)
+     - at least 20
+     - 90.54
+     - 87.01
+     - 92.75
+     - schematic
+     - ring
+   * - divider_hold (%)
+     - at least 5
+     - 24.86
+     - 26.77
+     - 10.98
+     - schematic, 16 seeds
+     - divider
+   * - divider_step
+     - at most 0.333
+     - 0.0608
+     - 0.0665
+     - 0.0572
+     - schematic
+     - divider
+   * - divider_step_min (%)
+     - at least 3
+     - 3.605
+     - 3.737
+     - 3.368
+     - schematic
+     - divider
+   * - static_phase_error (ps)
+     - at most 30
+     - 16.54
+     - 12.58
+     - 18.32
+     - schematic, 16 seeds
+     - pump
+   * - min_pulse (%)
+     - at least 40
+     - 48.86
+     - 47.88
+     - 49.37
+     - schematic
+     - gate
+   * - power (mW), tt row
+     - at most 20
+     - 3.46
+     - 3.12
+     - 4.65
+     - schematic
+     - loop, transistor run
+   * - lock
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - loop, fallback pair
+   * - model_agreement (%)
+     - at most 20
+     - 9.12
+     - 9.93
+     - 2.77
+     - model against schematic
+     - loop
+   * - lock_time (us)
+     - at most 10
+     - 7.25
+     - 7.70
+     - 8.13
+     - model
+     - model
+   * - bandwidth_low (MHz)
+     - at least 4
+     - 9.46
+     - 5.37
+     - 11.20
+     - model
+     - model
+   * - bandwidth_high (MHz)
+     - at most 20
+     - 10.49
+     - 7.36
+     - 19.10
+     - model
+     - model
+   * - peaking (dB)
+     - at most 2
+     - 0.80
+     - 0.94
+     - 0.90
+     - model
+     - model
+   * - logic_failures; logic_cases
+     - 0; at least 8
+     - 0; 35
+     - no corner
+     - no corner
+     - model with the Verilated logic, on the fits of tt, ss and ff
+     - logic
+   * - vreg_noise (nV/rtHz), own row
+     - at most 4
+     - 2.16
+     - 3.48
+     - 1.77
+     - schematic, nominal devices, default noise parameters
+     - ldo
+   * - vreg_bandwidth (MHz), own row
+     - at least 150
+     - 738
+     - 193
+     - 1272
+     - schematic
+     - ldo
+   * - replica_deviation (mV), own row
+     - at most 5
+     - 34.94
+     - 32.73
+     - 35.70
+     - schematic, 16 seeds; unmet, out of reach
+     - pump
+
+The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 78.9 deg at
+every corner and load (ldo bench). Its supply rejection at 10 MHz is 38.0 dB at tt, 25.6 dB at ss
+and 42.2 dB at ff (ldo bench, schematic). The jitter row and the flow rows are not built yet.
+
+Blocks at tt
+------------
+
+Block figures at tt from the schematic, each from the block's own bench (``make bench-NAME
+CORNER=tt``) unless a signoff bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -99,167 +259,102 @@ corner under ``signoff run``, whose table is ``build/signoff/nova_strobe/spec/ta
      - Figure
      - tt
      - Run
-   * - Ring
-     - lowest frequency, band 0 at VREG = 0.35 V; highest, band 7 at 0.55 V
-     - 2.369 to 10.915 GHz
-     - ``make bench-ring``
-   * - Ring
-     - smallest overlap of adjacent bands, share of the narrower band
-     - 90.5%
-     - ``make bench-ring``
    * - ILFD
-     - lock range at the 6.4 GHz channel (band 5, code 3, VREG = 0.45 V), as input frequency;
-       output 1.557 to 3.876 GHz around 3.2 GHz
-     - 3.114 to 7.752 GHz (85%)
+     - lock range at band 4, code 3, VREG = 0.45 V, as input frequency
+     - 3.086 to 7.791 GHz (86.5%)
      - ``make bench-ilfd``
    * - ILFD
-     - free-running output at that band and code; distance from 6.4 GHz to the nearer edge
-     - 3.112 GHz; 21.1%
+     - hold of the ring's frequency at the kept code, VREG 0.35 to 0.55 V (injection off, then the
+       upper edge at each point)
+     - 30.3 to 34.6%
      - ``make bench-ilfd``
    * - ILFD
-     - step of one trim code, smallest and largest over all bands at VMID
-     - 3.69 to 4.72%
-     - ``make bench-ilfd``
-   * - ILFD
-     - codes that hold 6.4 GHz at band 5 and VMID; power in lock
-     - all 8; 40.6 uW
+     - step of one trim code, smallest and largest over all bands at VMID; power in lock
+     - 3.59 to 4.71%; 60.5 uW
      - ``make bench-ilfd``
    * - TSPC
-     - highest input frequency of the worst modulus; lowest tried
-     - 12.2 GHz; 0.5 GHz (sweep end)
+     - highest input frequency of the worst modulus
+     - 12.2 GHz
      - ``make bench-tspc``
    * - PFD
-     - reset pulse width
-     - 24.5 ps
+     - reset pulse width at tt, ss, ff
+     - 17.4, 18.6, 15.4 ps
      - ``make bench-pfd``
    * - Pump
-     - up and down current at code 7, VCTRL = VMID; mismatch over the window
-     - 13.92 and 13.88 uA; 1.1%
-     - ``make bench-pump``
-   * - Pump
-     - static phase error, worst of 16 mismatch seeds at three VCTRL points
-     - 19.7 ps
-     - ``make bench-pump``
+     - up and down current at code 8 at the 6.4 GHz lock point (steady)
+     - 16.66 and 15.01 uA
+     - signoff bench ``loop``, fit runs
    * - Regulator
-     - closed-loop bandwidth of VREG from VCTRL; loop phase margin
-     - 594 MHz; 74 deg
+     - VREG noise density, largest from 1 to 200 MHz, nominal; worst of 16 seeds
+     - 2.16; 6.22 nV/rtHz
      - ``make bench-ldo``
-   * - Regulator
-     - offset over the window; dropout at full ring current
-     - 1.6 mV; 39 mV
-     - ``make bench-ldo``
-   * - Regulator
-     - VREG ripple with the ring running at 6.4 GHz (no decoupling on VREG)
-     - 47.8 mV pp
-     - ``make bench-ldo``
-   * - Bias
-     - amplifier bias current; pump reference current; VMID
-     - 9.97 uA; 9.92 uA; 0.450 V
-     - ``make bench-bias``
    * - Filter
-     - precharge settling to VMID; leakage at VCTRL = 0.55 V
-     - 87.7 ns; 0.12 nA
-     - ``make bench-filter``
+     - precharge settling to VMID at tt, ss, ff
+     - 91.8, 163.5, 50.1 ns
+     - ``make bench-ldo``
    * - Gate
-     - shortest output high or low time, share of the period
+     - shortest output high or low time, share of the period, with the channel change at 16 phases
      - 48.86%
-     - ``signoff sim signoff/nova_strobe.toml gate --corner tt``
+     - signoff bench ``gate``
 
 Loop
 ----
 
-The loop bench (``bash bench/loop/run.sh``) presets band 5, ILFD code 3 and pump code 4 (8 uA)
-and starts VCTRL at the lock voltage found from the regulator and ring (0.4530 V at tt, Kvco
-27.2 GHz/V there), with ref trailing div by 100 ps when the pump is enabled. Under ``signoff run``
-it is the fallback pair: a settling run with behavioural oscillator and dividers fitted at the
-corner around the transistor detector, pump, filter, bias and regulator, then ten reference cycles
-on transistors alone from the same start, which must count 16 every cycle and move VCTRL in the
-direction that shrinks the error. The whole transistor deck run until settled is the ``full`` mode.
+The loop bench (``bash bench/loop/run.sh``, signoff bench ``loop``) presets the band from the band
+search with VCTRL held, the ILFD code nearest half the channel at the lock VREG and pump code 8
+(16 uA), starts VCTRL at the lock voltage found through the regulator and ring, and enables the pump
+with div 100 ps ahead of ref. Every run starts from its own operating point. Under signoff it is
+the fallback pair: a settling run with behavioural oscillator and dividers fitted at the corner
+around the transistor detector, pump, filter, bias and regulator, then ten reference cycles on
+transistors alone, which must count 16 every cycle and move VCTRL so as to shrink the error. The
+whole transistor deck (``make loop MODE=full``) took 2,308 CPU s at tt and 2,334 CPU s at ss, over
+20 CPU-minutes, so signoff keeps the fallback pair.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 18 38
+   :widths: 44 14 14 14
 
-   * - Figure at tt
-     - Value
-     - Run
-   * - locked (error within 20 ps and drift under 2 ps over the last 16 reference cycles, 16
-       counts each)
+   * - Figure (signoff bench ``loop``, schematic)
+     - tt
+     - ss
+     - ff
+   * - preset band and ILFD code; VCTRL (V)
+     - 5, 2; 0.4522
+     - 7, 2; 0.4819
+     - 0, 1; 0.4574
+   * - locked
      - 1
-     - fallback, settling run
-   * - phase error over the last 16 cycles, at the detector
-     - 7.8 to 9.1 ps
-     - fallback, settling run
-   * - drift across them
-     - -0.93 ps
-     - fallback, settling run
-   * - div's rising edge after ref's rising edge at the pin
-     - 24.3 ps
-     - fallback, settling run
-   * - ck_out cycles per reference cycle, ten cycles on transistors
-     - 16 every cycle
-     - fallback, transistor run
-   * - phase error at the first and last of those cycles; VCTRL move
-     - -109.6 to -88.5 ps; -1.52 mV
-     - fallback, transistor run
-   * - power from the supply, last four reference cycles
-     - 2.81 mW
-     - fallback, transistor run
-   * - CPU time and time steps of the fallback pair, with the preset runs
-     - 697 s; 414,294
-     - fallback
+     - 1
+     - 1
+   * - phase error at the detector over the last 16 cycles (ps)
+     - 4.16 to 5.16
+     - 6.43 to 6.90
+     - 3.98 to 5.78
+   * - drift across them (ps)
+     - -1.22
+     - -0.46
+     - -1.21
+   * - ten transistor cycles: counts; error first to last (ps)
+     - 16; -110.4 to -48.3
+     - 16; -110.2 to -70.7
+     - 16; -109.8 to -35.3
+   * - model against the settling run; against the ten cycles (% of the step)
+     - 9.12; 5.17
+     - 9.93; 3.77
+     - 2.77; 1.56
+   * - power from the supply (mW)
+     - 3.46
+     - 3.12
+     - 4.65
+   * - runs; CPU s
+     - 54; 810
+     - 54; 800
+     - 54; 864
 
-The CPU times count the preset, warm-up and loop runs. They leave out the 2 ps start-point runs
-that give each deck its operating point, which took 2 and 9 s in the fallback at tt and 10 s in the
-full run.
-
-The whole transistor deck, run until settled (``make loop MODE=full CORNER=tt``), takes over 20
-CPU-minutes, which is why ``signoff run`` uses the fallback pair. Two full runs were made at tt:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 44 18 38
-
-   * - Figure at tt, whole transistor deck
-     - Value
-     - Run
-   * - locked
-     - 0 (drift 4.24 ps)
-     - full, 260 ns after the enable
-   * - phase error over the last 16 cycles; drift
-     - 12.7 to 16.9 ps; 4.24 ps
-     - full, 260 ns after the enable
-   * - CPU time and time steps, with the preset runs
-     - 1,653 s; 326,416
-     - full, 260 ns after the enable
-   * - locked
-     - 0 (drift -2.14 ps)
-     - full, 460 ns after the enable (``SETTLE_NS=460``)
-   * - phase error over the last 16 cycles; drift; 16 counts in each
-     - 14.7 to 16.8 ps; -2.14 ps; yes
-     - full, 460 ns after the enable
-   * - div's rising edge after ref's rising edge at the pin
-     - 31.2 ps
-     - full, 460 ns after the enable
-   * - power from the supply over the last 16 cycles
-     - 2.83 mW
-     - full, 460 ns after the enable
-   * - CPU time and time steps, with the preset runs
-     - 2,837 s; 527,376
-     - full, 460 ns after the enable
-
-In both, the error stays within 20 ps once settled and the count is 16 in every cycle, but it
-wanders slowly (a peak of 19.8 ps near 350 ns), so the drift across 16 cycles is still over 2 ps.
-VCTRL ends where the fallback's does (0.4530 V). The wander is the pump's matching loop, as the
-design failure notes describe; the lock transient plot shows both runs.
-
-``signoff run`` runs the fallback pair at every corner. At ss the settling run still reads 53 ps
-after 260 ns and the ten transistor cycles hold the error at -110 ps, so ``lock`` is unmet there
-and stands in the pending list with its figures. At ff it locks: the settling run reads -0.18 to
-1.38 ps with 1.21 ps of drift, and the ten transistor cycles count 16 and bring the error from
--110 to -31 ps. The whole ff deck finds no operating point, so those cycles start from the
-settling deck's (same bias, filter, pump and regulator), and the log says so. Power at ff is
-4.02 mW.
+260 ns after the step the settled error still carries the filter zero's tail (R C1 is 240 ns): the
+pump bench's static error at the 6.4 GHz lock point is -0.16, -1.93 and 1.37 ps at tt, ss and ff,
+and the model from the same start reads 3.3, 5.0 and 6.1 ps over the same window, within 1.7 ps of
+the runs (Design failures, Loop bring-up, settled error against the pump bench).
 
 Channels at tt
 --------------

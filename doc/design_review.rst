@@ -5,7 +5,8 @@ The plan was broken before design work by readers who had only the requirements 
 fault below was shown with a worked case, and the plan was changed to carry its fix. A second reading
 of the plan added the cases R1 to R4. The last column names the test or run that shows the fix holds.
 Where that test belongs to work that is not built yet, the row says so, and the item stands in
-``signoff/pending``.
+``signoff/pending``. The cases DR12 to DR16 come from the review after the first loop locked at tt
+on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -23,47 +24,47 @@ Where that test belongs to work that is not built yet, the row says so, and the 
      - serious
      - Accept a code when the counts at code-1, code and code+1 span at most one count. A
        free-running divider with a 3% step still moves by more than three.
-     - Logic bench cases for a locked divider near a half count (accept) and a free-running one
-       (refuse). Not built yet: the logic and its bench come later.
+     - Logic bench cases ``half_count_accepted`` and ``free_running_refused`` (``bench/logic``,
+       signoff bench ``logic``).
    * - DR2
      - Keeping the last accepted code can leave the divider one step from a lock edge. When VCTRL
        moves to the lock point the ILFD drops out, and the loop then locks a free-running ILFD 9% off.
      - serious
      - Scan all eight codes in the final band and keep the middle of the passing run. The final
        band is the trial band or its neighbour, whichever counts nearer 64.
-     - divider_hold on the kept code at the lock-point VREG (divider bench), and a logic bench case
-       with a passing run of codes 0 to 5. Both not built yet. The ILFD's own bench keeps the code
-       this way and prints the hold for one channel (``make bench-ilfd``).
+     - divider_hold on the kept code at each channel's lock-point VREG over 16 seeds (signoff bench
+       ``divider``), and the logic bench case ``passing_run_codes_0_5``. Both keep the lower middle
+       of an even passing run.
    * - DR3
      - Fixed trim capacitors give a 3.0% step in band 0 and 6.6% in band 7, so band 7 holds only
        two locking codes for some alignments and channel 3 fails calibration.
      - serious
      - Each band segment of the ILFD carries its own share of the trim capacitors, so the step is
        the same share in every band. ``strobe_ilfd`` is built this way.
-     - divider_step and divider_step_min over every band (divider bench, not built yet). The ILFD's
-       own bench prints the step in each band.
+     - divider_step and divider_step_min over every band at VMID and at each lock point (signoff
+       bench ``divider``).
    * - DR4
      - At power-good C1 is empty and charges through the VMID divider and R. VCTRL is still 43 mV
        low after 64 cycles, so counts drift and no code passes.
      - serious
      - A unity-gain VMID follower drives the hold switch, a second switch shorts R during hold, and
        counting starts after 128 cycles.
-     - The filter bench's precharge run (``make bench-filter``). Its settling time feeds the model's
-       lock time, which is not built yet.
+     - The filter bench's precharge run (``make bench-filter``), and the model bench's own
+       precharge run at every corner, whose time constant the model's lock time uses.
    * - DR5
      - A ref toggle sampled on the div edge sits on that edge in lock, so the sample goes metastable
        and eight unchanged samples occur about every 1.3 us. The output drops while ref is present.
      - serious
      - The div domain watches ref divided by four through a two-flop synchroniser, so each level
        lasts two div cycles in lock.
-     - Logic bench case with aligned edges for 10,000 cycles. Not built yet.
+     - Logic bench case ``aligned_edges_10000_cycles``.
    * - DR6
      - A 100 ns loss of ref inside a count window makes the sequencer read 75 for 46, end in the
        wrong band and never lock. On return the pump was enabled while hold still tied VCTRL to VMID.
      - serious
      - Loss of ref before the first lock aborts calibration, which restarts when ref returns. The
        pump is re-enabled only if the loop had been released.
-     - Logic bench case with ref stopped in the first trial. Not built yet.
+     - Logic bench case ``loss_in_first_trial``.
    * - DR7
      - The output gate had no reset and was clocked by the ring, so the malformed first cycles while
        VREG ramps reached ck_out.
@@ -78,13 +79,15 @@ Where that test belongs to work that is not built yet, the row says so, and the 
      - Reset pulse held to 20 to 30 ps, one offset draw per logical device, long sources and a lower
        window top. The line is budgeted at 15 ps of a 27 ps total.
      - static_phase_error with 16 fixed seeds at three VCTRL points: the pump bench, a signoff
-       bench at every corner (19.7 ps at tt, ``make bench-pump``).
+       bench at every corner (worst seed 16.5 ps at tt, 12.6 ps at ss, 18.3 ps at ff, signoff
+       bench ``pump``, schematic).
    * - DR9
      - The filter resistor's noise was counted at half its value. At ss the first plan reached 4 ps.
      - serious
      - R = 3 kOhm, C1 = 80 pF, C2 = 2.67 pF, pump centre 13 uA, ring and regulator at 5 mW.
        ``strobe_filter`` carries these values.
-     - Jitter by source in the model bench at ss. Not built yet.
+     - Jitter by source in the model bench at ss. Not built yet (``signoff/pending``). The filter
+       now carries R = 1.5 kOhm, C1 = 160 pF, C2 = 5.33 pF (DR13).
    * - DR10
      - 16 seeds on every code of every channel need about 2,560 transients a corner, and the full
        transistor loop is near the 20 CPU-minute limit.
@@ -99,7 +102,7 @@ Where that test belongs to work that is not built yet, the row says so, and the 
      - The pump reference is a voltage over a resistor of the filter's kind, so Icp times R holds.
        ``strobe_bias`` is built this way.
      - The bias bench's ibias_pump times rscale at each corner (``make bench-bias``), then the model
-       bench's bandwidth and peaking at ss and ff (not built yet).
+       bench's bandwidth and peaking at every channel at tt, ss and ff (signoff bench ``model``).
    * - R1
      - In hold the pump is off and the switches are open, so VCTRL floats. 16 nA of leakage on
        82.7 pF moves it 0.19 V per ms, the ring can stop, and the div-clocked detector that must see
@@ -108,7 +111,8 @@ Where that test belongs to work that is not built yet, the row says so, and the 
      - In hold, gate the output, disable the pump, then close the hold switches to VMID from the div
        domain, and open them when the pump is re-enabled. The rule is in the control logic's
        description.
-     - A multi-millisecond hold case with leakage in the model. Not built yet.
+     - Logic bench cases ``hold_request_2ms_leakage`` and ``ref_stopped_2ms_leakage``, with the
+       filter's leakage from the model bench's fit.
    * - R2
      - One inverter on ref made the detector act on ref's falling edge, which put div edges on the
        lock counter's sampling edge, so lock could read 31, 32 or 33 and come late or never.
@@ -116,18 +120,64 @@ Where that test belongs to work that is not built yet, the row says so, and the 
      - Two kit inverters drive ref into the detector, so div rises with the rising edge of ref at the
        pin. ``strobe_pll`` is built this way.
      - The loop bench checks that div rises within 60 ps of ref's rising edge at the pin. The
-       model's check comes with the model.
+       model takes the detector's reference edge from the same rising edge.
    * - R3
      - A channel write or a cleared run while locked either leaves the band wrong, so VCTRL leaves
        its window, or resets the gate in mid-pulse, giving a pulse of 8% of the period.
      - serious
      - Gate ck_out through the synchroniser first and wait until it is low, then assert reset and
        repeat the full search. The rule is in the control logic's description.
-     - Gate and logic bench sequences. Not built yet.
+     - The gate bench's channel change at 16 phases of ck (min_pulse, signoff bench ``gate``), and
+       the logic bench cases ``channel_change_3_to_1`` and ``run_cleared``.
    * - R4
      - STATUS sits in the ref domain, so while ref is missing lock stays 1 and lor stays 0, and the
        event can vanish when ref returns.
      - serious
      - The div-domain loss flag clears lock and sets a sticky lor asynchronously, with release
        synchronised to ref, and the crossing is in the table.
-     - Logic bench check of both flags while ref is stopped. Not built yet.
+     - Logic bench case ``flags_while_ref_stopped``.
+   * - DR12
+     - Above its upper edge the ILFD's core stopped and the restorer passed the ring clock through.
+       That count does not move with the code, so the code search accepted a divider that does not
+       divide, and the loop could lock at 3.2 GHz with lock set.
+     - serious
+     - ``strobe_ilfd`` has an injection enable that gates both the switch and the tail capacitor.
+       In each trial band calibration takes one free count at the middle code, and refuses a code
+       whose count is 1.75 times that or more.
+     - Logic bench cases ``pass_through_all_codes`` (cal_fail, never lock) and
+       ``pass_through_codes_0_4`` (a dividing code is kept). The ILFD bench prints each code's count
+       against the free count above the upper edge at every corner (``make bench-ilfd``), and the
+       divider bench applies the same refusal when it keeps a code.
+   * - DR13
+     - The regulator's output noise (17 nV/rtHz at tt, 22 at ss) integrated to 8.6 ps inside the
+       loop bandwidth at ss, against 4 ps for the whole jitter row.
+     - serious
+     - An error amplifier with about 30 times the gm, and R halved at the same Icp times R:
+       R = 1.5 kOhm, C1 = 160 pF, C2 = 5.33 pF, 16 uA at 6.4 GHz.
+     - The project's own rows vreg_noise, vreg_bandwidth and vreg_phase_margin from the regulator
+       bench at every corner (signoff bench ``ldo``). The jitter budget by source is not built yet.
+   * - DR14
+     - The first pump's trim read the charge on its steered node, took the phase-error charge of a
+       step for mismatch and unwound it over hundreds of ns, so the loop did not settle at ss.
+     - serious
+     - An untrimmed pump: current steering between VCTRL and a replica node held by a unity-gain
+       buffer. No trim reads a steered node.
+     - static_phase_error untrimmed at every corner (signoff bench ``pump``), the project's own row
+       replica_deviation (unmet, out of reach after three recorded attempts, in
+       ``signoff/pending``), and lock at ss (signoff bench ``loop``).
+   * - DR15
+     - A loss of ref during a channel-change search re-enabled the pump without a search, in a trial
+       band, at ss. Lock never came and cal_fail stayed low.
+     - serious
+     - The return of ref re-acquires without a search only if the loop had been released on the
+       current channel. Any other loss restarts the search for the current channel.
+     - Logic bench case ``loss_in_channel_change_ss`` on the ss fit.
+   * - DR16
+     - The ILFD edge search from wide brackets needed about 575 runs, 25 CPU-minutes, a corner.
+     - moderate
+     - One run at 5% below the channel confirms the lower side, the upper edge is bracketed 4% about
+       the edge expected from the ILFD bench and halved to 1%, and the two-run estimate of the
+       locking-range paper is used where the unlocked state beats. The lock-edge tool says which
+       method set each edge.
+     - The divider bench's run count and CPU time in its log (about 220 runs and 12 CPU-minutes a
+       corner), the lock-edge tool's tests with a beating record, and CI's wall time.

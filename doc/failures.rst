@@ -69,12 +69,14 @@ Bias, regulator and filter
   weakly tied node the loop's start-point deck at tt needed a gmin step. 1 MOhm and 4 pF did as
   well on noise and kept that start point, but the bias line, which charges the capacitor while
   the bypass is closed, then took 78 ns instead of 12 to start at ss. None is kept.
-- **VCTRL kick at the loop's uic start (open).** In a uic run the internal drain and source nodes
+- **VCTRL kick at the loop's uic start.** In a uic run the internal drain and source nodes
   of the regulator's 640-fin input pair start at 0 V, and their jump to the terminals puts 3.1 mV
   on VCTRL at t = 0 (the old 10-fin pair gave 0.05 mV). After the loop bench's 6 ns warm-up
   VCTRL is still 2 mV high, so at tt the ten transistor cycles see the error grow from -110 to
   -150 ps before it turns, and end at -120 ps, which fails that check. With a 30 ns warm-up the
-  charge has spread into C1, and the same cycles go from -105 to -100 ps.
+  charge has spread into C1, and the same cycles go from -105 to -100 ps. The loop bench no longer starts
+  with uic: every run starts from its own operating point, and there is no kick (Loop bring-up,
+  VCTRL kick at the start).
 
 Detector and pump
 -----------------
@@ -190,7 +192,8 @@ in ``strobe_ilfd`` record.
   150 nA; rvt leaks 18 nA.
 - **Above the upper lock edge** the core stops in a common-mode state and the restorer passes the
   ring's own frequency. The TSPC then counts twice as fast, so the detector should lower VCTRL and
-  bring the ring back into the lock range. That reasoning is not yet shown by any loop run.
+  bring the ring back into the lock range. That reasoning missed the code search, which the
+  next entry shows.
 - **Pass-through counted as division (DR12).** A divider whose core has stopped holds its count as
   the code moves, so the code search accepted it. ``inj_en`` now gates the ring clock through a
   NAND and a local driver that feeds both the switch and the tail capacitor, so with it low the
@@ -347,3 +350,34 @@ Loop bring-up
   reads 3.3, 5.0 and 6.1 ps over the same window and needs some 600 ns to settle. The runs differ
   from it there by 1.7 ps at most, so the loop's settled error agrees with the pump bench's within
   about 2 ps. Running the whole deck on to 600 ns would cost about 50 CPU-minutes more a corner.
+
+Control logic
+-------------
+
+- **Pulled divider released as locked.** On the hand-made tt fit, with no code locking in the
+  final band, a divider pulled towards half the ring moved about 0.85 counts a code over 64 cycles
+  (62.6, 63.4, 64.2, 65.1 at channel 1, band 2), so three neighbouring codes read a span of one
+  count often enough to be accepted. The loop was released with the ILFD below its range and lock
+  was declared with the ring at 4.970 GHz (logic bench cases ``divider_never_locks_ch1`` and
+  ``ch2``). The final band is now counted over 128 cycles, where the pulled divider moves 1.7
+  counts a code and is refused, while a locked divider still reads one count or two neighbouring
+  ones; the free-count rule is doubled against the longer counts. Release moves from 2218 to 2730
+  reference cycles in the usual case, and every case of the logic bench passes on the fits of tt,
+  ss and ff.
+- **Gate released without output enable.** The first cut of the logic released the gate's reset
+  whatever output enable was. Release now waits for output enable, with a directed
+  sequence for it (``make rtl-sequence``).
+
+Loop model
+----------
+
+- **Steady pump current against pulse charge.** The model's pump with the steady currents
+  corrected a phase step more slowly than the transistors (11.3% of the step at tt, 16.5% at ss),
+  because a short pulse carries more charge per ps than the steady current. The loop bench's fit
+  takes the loop's own code from the charge per ps at the step's errors (Loop bring-up, model
+  slower than the transistors after the step).
+- **Fit without the ILFD's curve.** After the model took the ILFD's free-running output against
+  VREG from the fit, the loop bench's own fit, which lacked that key, stopped the model's step at
+  every corner. The loop bench now writes the curve from the ring's, scaled to the ILFD's
+  free-running output at the lock VREG.
+

@@ -387,101 +387,61 @@ never set with hold closed.
      - STATUS read 500 ns into a 1 us stop of ref after lock (R4)
      - lock 0, lor 1 and held 1 in STATUS and on the pins, lock again, lor cleared by writing 1
 
-On the hand-made tt fit alone (``bash bench/logic/run.sh``) 24 of the 27 cases pass, in 69 CPU
-seconds for the cases and the reset test, and the three misses stay listed:
+On the committed fits of tt, ss and ff (``bash bench/logic/run.sh``, signoff bench ``logic``) all
+35 cases pass, the Icarus reset test among them, in 69 CPU seconds. On the hand-made tt fit alone,
+before the fits existed, ``divider_never_locks_ch1`` and ``divider_never_locks_ch2`` failed: with no
+code locking and the fitted pull of 0.361, the count of channel 1 in band 2 moved by about 0.85 a
+code step, so three neighbouring codes read a span of one count often enough to be accepted, and the
+loop was released with the ILFD below its range. The final-band count over 128 cycles (the control
+logic's description) mended it (Design failures, Control logic). ``make test-logic`` builds the bench around the stand-in of ``tests/model``, which never
+raises cal_fail. It checks that the cases which need calibration to fail report FAIL, that a case
+without its fit fails, and that a truncated or garbled fit, a missing window and an unknown option
+stop the bench.
 
-- ``divider_never_locks_ch1`` and ``divider_never_locks_ch2`` are a fault of the logic. With no
-  code locking and the fitted pull of 0.361, the count of channel 1 in band 2 moves by about 0.85
-  a code step (62.6, 63.4, 64.2, 65.1 and so on). Three neighbouring codes then read a span of one
-  count often enough to be accepted, so the loop is released with the ILFD below its range and lock
-  is declared with the ring at 4.970 GHz (band 2, code 1). Channel 2 locks at 5.563 GHz in the same
-  way. The test of code-1, code and code+1 cannot tell such a pulled divider from a locked one,
-  whose reads differ by quantisation alone.
-- ``loss_in_channel_change_ss`` cannot run without an ss fit, and so fails until ``make fits`` has
-  committed one.
+Results at every corner
+-----------------------
 
-The lock times agree with the ``lock`` command: 5.968, 5.888, 5.888 and 5.223 us for channels 0 to
-3. Channel 2 is kept in band 3 where the analysis takes band 4, because at VMID the two counts lie
-2.9 and 2.8 counts from 64, and their reads can tie, which keeps the trial band.
-
-``make test-logic`` builds the bench around the stand-in of ``tests/model``, which never raises
-cal_fail. It checks that the cases which need calibration to fail report FAIL, that a case without
-its fit fails, and that a truncated or garbled fit, a missing window and an unknown option stop the
-bench.
-
-Results at tt
--------------
-
-From the hand-made tt fit, with pump code 8 on every channel. These are model figures and check
-the model, not the design at a corner, until the model bench writes the fit.
+Model figures from the fits that ``make fits`` wrote from the model bench at tt, ss and ff
+(``tests/cases/fit_CORNER.txt``), with pump code 8 on every channel; signoff bench ``model`` makes
+the same figures from its own fits. Lock time runs from power-good through both searches to the
+lock flag; bandwidth and peaking come from each channel's closed-loop response at its lock point.
 
 .. list-table::
    :header-rows: 1
 
-   * - Channel
-     - Band
-     - Code
-     - VCTRL (V)
-     - Kvco (GHz/V)
-     - Icp (uA)
-     - Bandwidth (MHz)
-     - Peaking (dB)
-     - Step check (%)
-     - Settling from VMID (us)
-   * - 4.0 GHz
-     - 0
-     - 3
-     - 0.4374
-     - 18.70
-     - 15.89
-     - 10.78
-     - 0.74
-     - 7.3
-     - 1.25
-   * - 4.8 GHz
-     - 2
-     - 3
-     - 0.4444
-     - 21.60
-     - 15.89
-     - 10.34
-     - 0.76
-     - 7.0
-     - 1.07
-   * - 5.6 GHz
-     - 4
-     - 3
-     - 0.4404
-     - 25.20
-     - 15.89
-     - 10.34
-     - 0.76
-     - 7.0
-     - 1.19
-   * - 6.4 GHz
-     - 5
-     - 3
-     - 0.4494
-     - 27.40
-     - 15.89
-     - 9.78
-     - 0.79
-     - 6.8
-     - 0.59
+   * - Corner
+     - Bands (ch 0 to 3)
+     - Lock time, worst (us)
+     - Bandwidth, min to max (MHz)
+     - Peaking, worst (dB)
+   * - tt
+     - 0, 2, 4, 5
+     - 7.25
+     - 9.46 to 10.49
+     - 0.80
+   * - ss
+     - 4, 6, 7, 7
+     - 7.70
+     - 5.37 to 7.36
+     - 0.94
+   * - ff
+     - 0, 0, 0, 0
+     - 8.13
+     - 11.20 to 19.10
+     - 0.90
 
-The bandwidth and peaking come from ``strobe_model tests/cases/model_fit_tt.txt analysis``, the
-step check from ``check --channel C``, and the settling from ``settle``. The four settling runs
-take 0.57 CPU-seconds together.
-
-The phase step at 6.4 GHz (``step --cycles 800``) starts at -100 ps, overshoots to +18.6 ps after
-36 cycles and settles to 8.45 ps along the filter zero's slow tail: within 5 ps of it after 100
-ref edges (250 ns), within 2 ps after 178 and within 1 ps after 237.
+The specification asks for 4 to 20 MHz of bandwidth and at most 2 dB of peaking. The slow corner's
+6.4 GHz channel sits nearest the lower bandwidth limit, because band 7 at ss runs at the lowest
+ring gain of any channel.
 
 Not built yet
 -------------
 
 - The jitter and ripple_jitter rows. The transfers are in place, but the fit has no noise spectra
   or supply rejection yet.
-- lock_time. It needs ``rtl/strobe_ctrl.sv``, and the stub only shows that the wrapper builds,
-  evaluates at the right edges and passes the register write through.
-- Fits from the model bench at every corner.
+- The ILFD above its upper edge is modelled as a pass-through, while the transistor ILFD with its
+  stronger latch now beats or divides by another ratio there (the ILFD bench's counts above the
+  edge). A pass-through count is twice the free count and the 1.75 refusal takes it; a beating
+  divider's count lies between 0.81 and 1.42 times the free count at 2.6 and 3.2 times the middle
+  code's free-running frequency, so the refusal passes it and only the span test of the code search
+  is left to refuse it. No logic case runs a beating divider yet.

@@ -16,29 +16,32 @@ bias (beta multiplier, V/R pump reference, VMID) -> pump, regulator, filter foll
 
 ## Results
 
-Every figure is from the schematic (transistor netlists with junction areas and estimated wire
-loads) at tt. None comes from the model, which is not built yet, or from a layout. The corners and
-more figures are in `doc/datasheet.rst`; `signoff run` judges the ring, gate, pump and loop rows at
-every corner.
+Figures at tt, ss and ff. Schematic figures come from transistor netlists with junction areas and
+estimated wire loads; model figures from the loop model fitted at that corner to the schematic's
+block runs. None comes from a layout. Each names its signoff bench, run by
+`signoff sim signoff/nova_strobe.toml BENCH --corner C` and by `signoff run`. The full table, with
+limits and more figures, is in `doc/datasheet.rst`.
 
-| figure | tt | run |
-|---|---|---|
-| loop locked at 6.4 GHz (error within 20 ps, drift under 2 ps, 16 counts, over 16 reference cycles) | 1 | `make loop CORNER=tt` (fallback pair), settling run |
-| phase error at the detector in lock; drift | 7.8 to 9.1 ps; -0.93 ps | `make loop CORNER=tt` (fallback pair), settling run |
-| ck_out cycles per reference cycle on transistors alone | 16 in each of 10 cycles | `make loop CORNER=tt` (fallback pair), transistor run |
-| phase error on transistors alone, first to tenth cycle | -109.6 to -88.5 ps | `make loop CORNER=tt` (fallback pair), transistor run |
-| power from the supply in lock | 2.81 mW | `make loop CORNER=tt` (fallback pair), transistor run |
-| loop bench CPU time; time steps | 697 s; 414,294 | `make loop CORNER=tt` (fallback pair) |
-| whole transistor deck, 460 ns after the step: error over the last 16 cycles; drift; locked | 14.7 to 16.8 ps; -2.14 ps; 0 | `make loop MODE=full CORNER=tt SETTLE_NS=460` |
-| ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | ring bench, `make bench-ring CORNER=tt` |
-| ILFD lock range at the 3.2 GHz output (band 5, code 3), as input frequency | 3.114 to 7.752 GHz | ILFD bench, `make bench-ilfd CORNER=tt` |
-| pump current at code 7, up and down | 13.92, 13.88 uA | pump bench, `make bench-pump CORNER=tt` |
-| static phase error, worst of 16 mismatch seeds | 19.7 ps | pump bench, `make bench-pump CORNER=tt` |
-| regulator closed-loop bandwidth; phase margin | 594 MHz; 74 deg | regulator bench, `make bench-ldo CORNER=tt` |
-| gate shortest pulse, share of the period | 48.86% | gate bench, `signoff sim signoff/nova_strobe.toml gate --corner tt` |
+| figure | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|
+| loop locked at 6.4 GHz (lock) | 1 | 1 | 1 | schematic | loop (fallback pair) |
+| phase error at the detector over the last 16 cycles | 4.2 to 5.2 ps | 6.4 to 6.9 ps | 4.0 to 5.8 ps | schematic | loop |
+| power in lock | 3.46 mW | 3.12 mW | 4.65 mW | schematic | loop |
+| model against the transistors after a 100 ps step (model_agreement) | 9.1% | 9.9% | 2.8% | model and schematic | loop |
+| ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | 1.896 to 7.667 GHz | 3.222 to 15.606 GHz | schematic | ring |
+| divider hold at the worst channel, 16 seeds (divider_hold) | 24.9% | 26.8% | 11.0% | schematic | divider |
+| smallest ILFD code step (divider_step_min) | 3.61% | 3.74% | 3.37% | schematic | divider |
+| static phase error, worst of 16 seeds | 16.5 ps | 12.6 ps | 18.3 ps | schematic | pump |
+| gate shortest pulse, share of the period | 48.9% | 47.9% | 49.4% | schematic | gate |
+| VREG noise, largest from 1 to 200 MHz, nominal devices | 2.16 nV/rtHz | 3.48 nV/rtHz | 1.77 nV/rtHz | schematic | ldo |
+| lock time from power-good, worst channel | 7.25 us | 7.70 us | 8.13 us | model | model |
+| loop bandwidth, smallest to largest channel | 9.5 to 10.5 MHz | 5.4 to 7.4 MHz | 11.2 to 19.1 MHz | model | model |
+| peaking, worst channel | 0.80 dB | 0.94 dB | 0.90 dB | model | model |
+| logic bench cases; failures | 35; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints.
+reasons in `signoff/pending`, which CI prints. The pump's replica node (own row replica_deviation)
+is unmet and out of reach after three recorded attempts.
 
 ## Channels
 
@@ -49,8 +52,9 @@ reasons in `signoff/pending`, which CI prints.
 | 2 | 5.6 | 14 | 2.8 | 7 |
 | 3 | 6.4 | 16 | 3.2 | 8 |
 
-The control logic, the loop model and the jitter budget are not built yet. Until the logic exists,
-the loop bench presets the band, the ILFD code and the pump code that calibration would find.
+The control logic (`rtl/strobe_ctrl.sv`) calibrates the band and ILFD code from power-good; the
+loop bench presets the band, ILFD code and pump code instead, and the model and logic benches run
+the logic. The jitter budget is not built yet.
 
 ## Commands
 
@@ -59,6 +63,8 @@ On a fresh machine with the ASAP7 kit under `$PDK_ROOT`:
 ```
 make loop      # the closed loop at typical, 6.4 GHz, and its result (CORNER=ss or ff for the others)
 make test      # the CI command: builds the tools, tests them, runs signoff whole, prints signoff/pending
+make rtl       # lint, synthesis, the Icarus reset test and the directed sequences of the control logic
+make fits      # the model bench at tt, ss and ff, writing the fits in tests/cases/ that the logic bench reads
 ```
 
 `bash .ci/run` installs what is missing and calls `make test`. Block benches run one corner at a
@@ -79,8 +85,10 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 |---|---|
 | `ip/` | one subcircuit a block, the loop top `strobe_pll`, and the includes for wire loads, the control window and device parameters |
 | `bench/` | ngspice decks and the scripts that run them, with `bench/loop/behavioural.sp` for bring-up only |
+| `rtl/` | the control logic `strobe_ctrl` in synthesisable SystemVerilog, with its file list |
+| `model/` | the event-driven C++17 loop model, its fit reader and linear analysis |
 | `tools/` | C++17 measurement tool (`measure`) on ngspice raw files |
-| `tests/` | tests of the tool, with known-answer decks in `tests/cases/` |
+| `tests/` | tests of the tools, the model and the logic, with known-answer decks and the committed fits (`make fits`) in `tests/cases/` |
 | `sizing/` | gm/ID and inverter delay tables and their generator |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, control-logic rules and plots |
