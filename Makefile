@@ -103,6 +103,7 @@ test-model: $(MODEL_TESTS) $(BUILD)/model/strobe_model
 	@mkdir -p $(BUILD)/tests/model/scratch
 	$(BUILD)/tests/model/test_fit tests/cases $(BUILD)/tests/model/scratch
 	$(BUILD)/tests/model/test_linear
+	$(BUILD)/tests/model/test_noise tests/cases
 	$(BUILD)/tests/model/test_simulator tests/cases
 	tests/model/run_cli_tests.sh $(BUILD)/model/strobe_model tests/cases
 

@@ -136,9 +136,9 @@ pole, T the reference period and Kvco in Hz/V. The -3 dB bandwidth is the first 
 the peak where G/(1+G) falls to 0.707, and the peaking is its largest magnitude in dB.
 
 Every noise source has its own transfer to the output phase (``from_reference``, ``from_ring``,
-``from_vreg``, ``from_pump``, ``from_resistor``), and ``integrated_jitter`` integrates a source's
-spectrum through its transfer over a band. The jitter and ripple_jitter rows will use them once the
-noise spectra and the regulator's supply rejection are fitted.
+``from_vreg``, ``from_pump``, ``from_resistor``, and the two timing transfers of the jitter
+budget below), and ``integrated_jitter`` integrates a source's spectrum through its transfer over a
+band.
 
 The linear step response is the same loop in time, with the pump's mean current following the
 detector error and the half-period delay as a (2, 2) Pade section. The ``check`` command compares
@@ -147,6 +147,119 @@ step in the first ten cycles, because each cycle's charge lands at the edge, whi
 spreads it over the period behind the half-period delay. Without the delay the worst difference
 falls from 6.8% to 3.6% at channel 3. The delay is kept, as it makes the bandwidth and peaking
 figures slightly conservative.
+
+Jitter budget
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random
+jitter is an estimate. The noise benches write one density per source on a common grid of eight
+points from 1 to 200 MHz (the noise file), each from a simulated sensitivity and .noise. The ASAP7
+cards carry no noise parameters, so every density rests on BSIM-CMG's default thermal and flicker
+noise, and every figure of the budget says so.
+
+Each channel is taken at its lock point with the pump at code 8, as in the analysis. Every source
+goes through its own transfer to the phase at ck_out:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Source
+     - Density
+     - Transfer
+   * - ring
+     - rad²/Hz at ck_out
+     - ``from_ring``, the loop's high-pass
+   * - VREG
+     - V²/Hz
+     - ``from_vreg``
+   * - pump
+     - A²/Hz into VCTRL
+     - ``from_pump``, through the filter and the regulator
+   * - filter resistor
+     - V²/Hz, 4kTR
+     - ``from_resistor``, through the divider of R and C1 against C2
+   * - ILFD, TSPC, detector, reference
+     - s²/Hz on the edges
+     - ``from_reference_timing``: phase at the reference rate, (2π f_ref)² S_t, then ``from_reference``
+   * - gate and output buffer
+     - s²/Hz on ck_out
+     - ``from_output_timing``: (2π f_out)² S_t, outside the loop
+
+A density is interpolated log-log between the grid points (a segment with a zero end is taken as a
+straight line). Each source is integrated from 1 to 200 MHz on its own, and the sources add as
+root-sum-square, since they are independent. The worst channel gives the jitter row. The model
+refuses a resistor line that is not 4kTR of the fit's R at the noise file's temperature within 2%,
+because a line taken at the nominal R or the wrong temperature would pass unnoticed otherwise.
+
+- The reference is a stated assumption, not a simulation. It is carried as timing noise on the ref
+  edge, and the noise file gives its value.
+- The regulator's density is taken at the 6.4 GHz lock point's load and used for every channel.
+- The ILFD's density is its free-running noise after the high-pass of the injection lock, so it is
+  carried with the feedback edges and not with the ring.
+
+Supply ripple (ripple_jitter) is 20 mV of amplitude at 10 MHz on the supply. The regulator's
+rejection at 10 MHz, from the regulator bench's own deck at the loop's point, carries it to VREG,
+and ``from_vreg`` at 10 MHz carries it to ck_out. The row is twice the timing amplitude
+(peak-to-peak) on the worst channel. Only the path through VREG is modelled. The ILFD's restorer,
+the TSPC, the gate and the buffer run from the supply too, and their share is left out.
+
+``bash doc/plots/make_plots.sh noise`` draws ``doc/plots/phase_noise_ss.png``, the output phase
+noise by source at 6.4 GHz, from ``build/bench/model/ss`` (``NOISE_FILE``, ``NOISE_FIT`` and
+``NOISE_RUN`` name another run, such as the noise driver's).
+
+The noise file has the fit file's form and the same strict reader. Densities are one-sided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 52
+
+   * - Key
+     - Values
+     - Meaning
+   * - ``noise_frequency_hz``
+     - 8
+     - exactly 1e6 2e6 5e6 1e7 2e7 5e7 1e8 2e8
+   * - ``noise_temp_c``
+     - 1
+     - the corner's temperature
+   * - ``ring_chC_rad2_per_hz``
+     - 8
+     - free-running ring phase noise at channel C's ck_out frequency
+   * - ``ilfd_chC_s2_per_hz``
+     - 8
+     - timing noise that the injection-locked ILFD adds to its output edges
+   * - ``tspc_chC_s2_per_hz``
+     - 8
+     - timing noise of the div edge added by the TSPC
+   * - ``detector_s2_per_hz``
+     - 8
+     - detector and the ref input's two inverters, referred to the ref edge
+   * - ``pump_a2_per_hz``
+     - 8
+     - pump current noise into VCTRL, the on-state density times the share of the period it is on
+   * - ``vreg_v2_per_hz``
+     - 8
+     - regulator output noise at the 6.4 GHz lock point's load
+   * - ``resistor_v2_per_hz``
+     - 8
+     - filter resistor, 4kTR at the corner
+   * - ``buffer_chC_s2_per_hz``
+     - 8
+     - timing noise of ck_out added by the gate and output buffer
+   * - ``reference_s2_per_hz``
+     - 8
+     - the reference, a stated assumption
+   * - ``vreg_supply_rejection_10mhz_db``
+     - 1
+     - the regulator's supply rejection at 10 MHz, in positive dB
+
+``tests/cases/noise_example.txt`` is a hand-made noise file at ss, written for the tests near the
+planned budget (ring and VREG near 1.6 ps, the resistor near 2.0 ps). On the committed ss fit it
+gives 3.15 ps at channel 0 (ring 1.65, VREG 1.62, resistor 2.06 ps) and 2.90 ps at channel 3, and
+with the regulator bench's 25.6 dB of rejection at ss, 162 ps peak-to-peak of ripple jitter at
+channel 0. These are checks of the arithmetic, not figures of the design, which come only from the
+noise benches.
 
 Fit file
 --------
@@ -290,6 +403,17 @@ Figures are printed as ``name = value``.
      - ``chC_lock_us`` from power-good, which takes in the write and the restart that the logic
        makes for it, and ``lock_us``. A channel that does not lock, or locks with another modulus,
        makes the command fail.
+   * - ``jitter NOISE``
+     - the jitter budget of every channel from a noise file, and the supply-ripple case
+     - ``chC_jitter_ps`` and ``chC_jitter_SOURCE_ps`` for the sources ring, ilfd, tspc, detector,
+       pump, vreg, resistor, buffer and reference, then ``jitter_ps``, ``jitter_channel`` and
+       ``jitter_SOURCE_ps`` at the worst channel, ``chC_ripple_jitter_ps``, ``ripple_jitter_ps`` and
+       ``ripple_channel``
+   * - ``spectrum NOISE``
+     - output phase noise of one channel (``--channel``, default 3), 20 points a decade from 1 to
+       200 MHz
+     - CSV of single-sideband L(f) = S_θ/2 in dBc/Hz by source and total. A source of zero density
+       leaves its field empty.
 
 The unit tests run with ``make test-model``, which is part of ``make test``. ``make model-rtl``
 Verilates ``rtl/strobe_ctrl.sv`` (with ``-Irtl`` for the files it includes) together with the model
@@ -437,8 +561,8 @@ ring gain of any channel.
 Not built yet
 -------------
 
-- The jitter and ripple_jitter rows. The transfers are in place, but the fit has no noise spectra
-  or supply rejection yet.
+- The jitter and ripple_jitter rows. The model reads a noise file and prints both, but the noise
+  benches that write the file from the blocks are not in the model bench yet.
 - The ILFD above its upper edge is modelled as a pass-through, while the transistor ILFD with its
   stronger latch now beats or divides by another ratio there (the ILFD bench's counts above the
   edge). A pass-through count is twice the free count and the 1.75 refusal takes it; a beating

@@ -75,6 +75,14 @@ Complex from_resistor(const LinearLoop& loop, double frequency) {
     return at_vctrl * regulator(loop, frequency) * from_vreg(loop, frequency);
 }
 
+// A timing error on a ref or div edge is a phase error of the reference's own cycle, and the
+// loop carries it to ck_out as it carries the reference phase. The sign is lost in the noise sums.
+Complex from_reference_timing(const LinearLoop& loop, double frequency) {
+    return 2 * pi / reference_period * from_reference(loop, frequency);
+}
+
+Complex from_output_timing(const LinearLoop& loop, double) { return 2 * pi * loop.output; }
+
 double integrated_jitter(const LinearLoop& loop, const std::function<double(double)>& spectrum,
                          const std::function<Complex(const LinearLoop&, double)>& transfer, double low, double high) {
     if (!(low > 0 && high > low)) throw std::invalid_argument("integration needs 0 < low < high");

@@ -38,6 +38,8 @@ Complex from_ring(const LinearLoop& loop, double frequency);      // per rad of 
 Complex from_vreg(const LinearLoop& loop, double frequency);      // per V on VREG
 Complex from_pump(const LinearLoop& loop, double frequency);      // per A into VCTRL
 Complex from_resistor(const LinearLoop& loop, double frequency);  // per V in series with R
+Complex from_reference_timing(const LinearLoop& loop, double frequency); // per s on a ref or div edge
+Complex from_output_timing(const LinearLoop& loop, double frequency);    // per s on a ck_out edge
 
 // rms timing jitter at ck_out from a one-sided spectrum (unit^2/Hz) through a transfer
 double integrated_jitter(const LinearLoop& loop, const std::function<double(double)>& spectrum,

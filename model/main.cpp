@@ -13,6 +13,7 @@
 #include "controller.hpp"
 #include "fit.hpp"
 #include "linear.hpp"
+#include "noise.hpp"
 #include "simulator.hpp"
 
 using namespace strobe::model;
@@ -20,13 +21,15 @@ using namespace strobe::model;
 namespace {
 
 const char* usage =
-    "usage: strobe_model FIT COMMAND [OPTION VALUE]...\n"
+    "usage: strobe_model FIT COMMAND [NOISE] [OPTION VALUE]...\n"
     "  analysis   bandwidth and peaking of every channel            --icp C0,C1,C2,C3\n"
     "  step       phase error at each ref edge after a phase step    --channel C --error-ps E --cycles K --icp C\n"
     "                                                                 --band B --code K --vctrl V\n"
     "  check      event-driven step against the linear loop           --channel C --step-ps S --cycles K --icp C --trace CSV\n"
     "  settle     settling from VMID with preset codes                --channel C|all --icp C --tolerance-ps T\n"
-    "  lock       power-good to lock flag with the Verilated logic    --channel C|all --limit-us U\n";
+    "  lock       power-good to lock flag with the Verilated logic    --channel C|all --limit-us U\n"
+    "  jitter     jitter by source from 1 to 200 MHz, ripple jitter    NOISE\n"
+    "  spectrum   output phase noise by source, as CSV                 NOISE --channel C\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -323,6 +326,82 @@ int lock(const LoopFit& fit, Options& options) {
     return 0;
 }
 
+// JITTER BUDGET
+// Every channel at its lock point with the pump at code 8, as the noise benches ran it
+
+constexpr double jitter_low = 1e6, jitter_high = 200e6;
+constexpr double ripple_amplitude = 0.02, ripple_frequency = 10e6;
+
+LinearLoop noise_loop(const LoopFit& fit, int index) { return linear_loop(fit, lock_point(fit, index), icp_reset_code); }
+
+void jitter(const LoopFit& fit, const NoiseFile& noise, Options& options) {
+    options.check_all_used();
+    check_resistor_line(noise, fit);
+    std::printf("# Random jitter estimates, not simulated jitter: the densities come from simulated sensitivities and\n"
+                "# .noise with BSIM-CMG's default noise parameters, since the ASAP7 cards carry none (%g C).\n"
+                "# Each source is integrated from 1 to 200 MHz through its own closed-loop transfer.\n",
+                noise.temperature);
+    ChannelJitter worst;
+    int worst_channel = -1;
+    for (int index = 0; index < channel_count; ++index) {
+        const ChannelJitter result = channel_jitter(noise, index, noise_loop(fit, index), jitter_low, jitter_high);
+        const std::string prefix = "ch" + std::to_string(index) + "_jitter";
+        figure(prefix + "_ps", result.total * 1e12);
+        for (std::size_t source = 0; source < source_count; ++source)
+            figure(prefix + "_" + source_name(sources[source]) + "_ps", result.by_source[source] * 1e12);
+        if (worst_channel < 0 || result.total > worst.total) {
+            worst = result;
+            worst_channel = index;
+        }
+    }
+    figure("jitter_ps", worst.total * 1e12);
+    figure("jitter_channel", worst_channel);
+    for (std::size_t source = 0; source < source_count; ++source)
+        figure(std::string("jitter_") + source_name(sources[source]) + "_ps", worst.by_source[source] * 1e12);
+
+    std::printf("# Supply ripple of 20 mV amplitude at 10 MHz, peak-to-peak at ck_out. Only the path through\n"
+                "# VREG is modelled (%g dB of rejection), not the supply of the ILFD, TSPC, gate or buffer.\n",
+                noise.vreg_rejection_db);
+    double ripple = -1;
+    int ripple_channel = 0;
+    for (int index = 0; index < channel_count; ++index) {
+        const double value = ripple_jitter(noise_loop(fit, index), noise.vreg_rejection_db, ripple_amplitude, ripple_frequency);
+        figure("ch" + std::to_string(index) + "_ripple_jitter_ps", value * 1e12);
+        if (value > ripple) {
+            ripple = value;
+            ripple_channel = index;
+        }
+    }
+    figure("ripple_jitter_ps", ripple * 1e12);
+    figure("ripple_channel", ripple_channel);
+}
+
+// Single-sideband phase noise L = S_theta / 2 at ck_out, 20 points a decade. A source of zero
+// density leaves its field empty.
+void spectrum(const LoopFit& fit, const NoiseFile& noise, Options& options) {
+    const int index = options.integer("channel", 3, 0, 3);
+    options.check_all_used();
+    check_resistor_line(noise, fit);
+    const LinearLoop loop = noise_loop(fit, index);
+    auto level = [](double density) { return density > 0 ? std::to_string(10 * std::log10(density / 2)) : std::string(); };
+
+    std::printf("frequency_hz");
+    for (Source source : sources) std::printf(",%s_dbc_per_hz", source_name(source));
+    std::printf(",total_dbc_per_hz\n");
+    const int steps = static_cast<int>(std::lround(20 * std::log10(jitter_high / jitter_low)));
+    for (int step = 0; step <= steps; ++step) {
+        const double frequency = step == steps ? jitter_high : jitter_low * std::pow(jitter_high / jitter_low, double(step) / steps);
+        double total = 0;
+        std::printf("%.6g", frequency);
+        for (Source source : sources) {
+            const double density = output_phase(source, noise, index, loop, frequency);
+            total += density;
+            std::printf(",%s", level(density).c_str());
+        }
+        std::printf(",%s\n", level(total).c_str());
+    }
+}
+
 } // namespace
 
 int main(int count, char** words) {
@@ -330,12 +409,17 @@ int main(int count, char** words) {
         if (count < 3) throw UsageError("a fit file and a command are needed");
         const LoopFit fit = read_fit(words[1]);
         const std::string command = words[2];
-        Options options(count, words, 3);
+        const bool with_noise = command == "jitter" || command == "spectrum";
+        if (with_noise && (count < 4 || std::string(words[3]).rfind("--", 0) == 0))
+            throw UsageError(command + " needs a noise file after the command");
+        Options options(count, words, with_noise ? 4 : 3);
         if (command == "analysis") analysis(fit, options);
         else if (command == "step") step(fit, options);
         else if (command == "check") check(fit, options);
         else if (command == "settle") settle(fit, options);
         else if (command == "lock") return lock(fit, options);
+        else if (command == "jitter") jitter(fit, read_noise(words[3]), options);
+        else if (command == "spectrum") spectrum(fit, read_noise(words[3]), options);
         else throw UsageError("unknown command " + command);
         return 0;
     } catch (const UsageError& error) {

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Draws the committed plots from bench results. First run make bench-ring CORNER=tt, make loop
 # CORNER=tt (the settle and transistor runs) and make loop MODE=full CORNER=tt (the full run).
+# The phase-noise plot is drawn only when asked for (noise), after make model and make
+# bench-model CORNER=ss.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 measure=$root/build/tools/measure
@@ -8,12 +10,12 @@ out=$root/doc/plots
 work=$root/build/plots
 mkdir -p "$work"
 
-# ARGUMENT: ring, loop or both (the default)
+# ARGUMENT: ring, loop, both (ring and loop, the default) or noise
 which=${1:-both}
-case $which in ring | loop | both) ;; *) echo "make_plots: draw ring, loop or both" >&2; exit 1 ;; esac
+case $which in ring | loop | both | noise) ;; *) echo "make_plots: draw ring, loop, both or noise" >&2; exit 1 ;; esac
 
 # RING TUNING CURVES
-if [ "$which" != loop ]; then
+if [ "$which" = ring ] || [ "$which" = both ]; then
 tuning=$root/build/bench/ring/tt/tuning.csv
 [ -s "$tuning" ] || { echo "make_plots: no $tuning; run make bench-ring CORNER=tt" >&2; exit 1; }
 gnuplot <<PLOT
@@ -35,7 +37,7 @@ fi
 # The loop runs at tt named in LOOP_RUNS, from LOOP_DIR, with the model's step beside each run
 # that has one. make loop CORNER=tt leaves settle and transistor, and make loop MODE=full
 # CORNER=tt leaves full.
-if [ "$which" != ring ]; then
+if [ "$which" = loop ] || [ "$which" = both ]; then
 loop_dir=${LOOP_DIR:-$root/build/bench/loop/tt}
 runs=${LOOP_RUNS:-settle transistor full}
 vplot= pplot=
@@ -76,4 +78,41 @@ plot $pplot
 unset multiplot
 PLOT
 fi
+# PHASE NOISE AT 6.4 GHZ, SS
+# The model bench's noise and fit files by default. The noise driver's run names its own with
+# NOISE_FILE, NOISE_FIT and NOISE_RUN, and NOISE_PLOT moves the picture (for a trial drawing).
+if [ "$which" = noise ]; then
+model=$root/build/model/strobe_model
+noise_file=${NOISE_FILE:-$root/build/bench/model/ss/noise.txt}
+noise_fit=${NOISE_FIT:-$root/build/bench/model/ss/fit.txt}
+noise_run=${NOISE_RUN:-make bench-model CORNER=ss}
+noise_plot=${NOISE_PLOT:-$out/phase_noise_ss.png}
+[ -x "$model" ] || { echo "make_plots: no $model; run make model" >&2; exit 1; }
+for file in "$noise_file" "$noise_fit"; do
+    [ -s "$file" ] || { echo "make_plots: no $file; run make bench-model CORNER=ss" >&2; exit 1; }
+done
+spectrum=$work/phase_noise_ss.csv
+"$model" "$noise_fit" spectrum "$noise_file" --channel 3 >"$spectrum" || { echo "make_plots: the model's spectrum failed" >&2; exit 1; }
+jitter=$("$model" "$noise_fit" jitter "$noise_file" | awk '$1 == "ch3_jitter_ps" { printf "%.2f", $3 }')
+[ -n "$jitter" ] || { echo "make_plots: the model printed no ch3_jitter_ps" >&2; exit 1; }
+gnuplot <<PLOT
+set terminal pngcairo size 760,520 font ",10"
+set output "$noise_plot"
+set datafile separator ","
+set title "Phase noise at 6.4 GHz, ss, model (estimate, BSIM-CMG default noise parameters)\n$noise_run: $jitter ps rms from 1 to 200 MHz" noenhanced
+set xlabel "offset frequency (Hz)"
+set ylabel "L(f) (dBc/Hz)"
+set logscale x
+set xrange [1e6:2e8]
+set format x "10^{%T}"
+set grid
+set key outside right top
+names = "ring ILFD TSPC detector pump VREG resistor buffer reference"
+colours = "#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #7f7f7f #17becf"
+plot for [column=2:10] "$spectrum" using 1:column skip 1 with lines linewidth 1.5 linecolor rgb word(colours, column - 1) \
+         title word(names, column - 1), \
+     "$spectrum" using 1:11 skip 1 with lines linewidth 3 linecolor "black" title "total"
+PLOT
+fi
+
 echo "plots written to $out"

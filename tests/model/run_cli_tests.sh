@@ -45,6 +45,24 @@ out=$("$model" "$fit" check)
 expect check_first_event_ps -10.01 -9.99 "$out"
 expect check_worst_diff_pct 0 20 "$out"
 
+# JITTER BUDGET OF THE EXAMPLE NOISE FILE
+# The windows are loose, since make fits rewrites the ss fit.
+noise=$cases/noise_example.txt
+out=$("$model" "$cases/fit_ss.txt" jitter "$noise")
+expect jitter_ps 2.5 4 "$out"
+expect jitter_resistor_ps 1.5 2.5 "$out"
+expect jitter_vreg_ps 1.2 2 "$out"
+expect jitter_buffer_ps 0.315 0.316 "$out"
+expect ch3_jitter_ring_ps 1.2 2.4 "$out"
+expect jitter_channel 0 3 "$out"
+expect ripple_jitter_ps 50 400 "$out"
+grep -q '^# .*BSIM-CMG' <<<"$out" || { echo "FAIL the jitter output does not name its noise parameters"; failures=$((failures + 1)); }
+
+spectrum=$("$model" "$cases/fit_ss.txt" spectrum "$noise" --channel 3)
+[ "$(head -n 1 <<<"$spectrum" | cut -d, -f1,11)" = "frequency_hz,total_dbc_per_hz" ] || { echo "FAIL spectrum header"; failures=$((failures + 1)); }
+expect rows 47 47 "rows = $(tail -n +2 <<<"$spectrum" | wc -l)"
+expect total_at_1mhz -95 -85 "total_at_1mhz = $(sed -n 2p <<<"$spectrum" | cut -d, -f11)"
+
 # BAD COMMAND LINES AND INPUTS
 expect_failure 2 "unknown command" "$model" "$fit" bandwidth
 expect_failure 2 "fit file and a command" "$model" "$fit"
@@ -52,6 +70,11 @@ expect_failure 2 "unknown option" "$model" "$fit" analysis --icq 8
 expect_failure 2 "channel" "$model" "$fit" step --channel 4
 expect_failure 2 "icp" "$model" "$fit" analysis --icp 1,2
 expect_failure 1 "cannot open" "$model" "$cases/no_such_fit.txt" analysis
+expect_failure 2 "needs a noise file" "$model" "$fit" jitter
+expect_failure 2 "needs a noise file" "$model" "$fit" spectrum --channel 3
+expect_failure 1 "cannot open" "$model" "$fit" jitter "$cases/no_such_noise.txt"
+expect_failure 1 "4kTR" "$model" "$fit" jitter "$noise"
+expect_failure 2 "unknown option" "$model" "$cases/fit_ss.txt" jitter "$noise" --channel 3
 if [ -z "${MODEL_WITH_RTL:-}" ]; then
     expect_failure 1 "make model-rtl" "$model" "$fit" lock
 fi
