@@ -51,19 +51,28 @@ int whole(const char* text) {
 
 // GATE
 int gate_stimulus_command(int count, char** words) {
-    expect(count, 5, "gate-stimulus PERIOD STIM EVENTS");
-    const auto stimulus = gate_stimulus(number(words[2]));
-    write_text(words[3], stimulus.clock.source("Vsrc", "src", "0") + stimulus.enable.source("Ven", "en_src", "0") +
-                             stimulus.reset_n.source("Vrst", "rst_src", "0"));
-    write_events(words[4], stimulus.events);
-    std::printf("stop_s = %.12g\n", stimulus.stop);
+    if (count < 4) throw MeasureError("usage: measure gate-stimulus PERIOD FOLDER...");
+    const auto parts = gate_parts(number(words[2]), count - 3);
+    for (std::size_t index = 0; index < parts.size(); ++index) {
+        const auto& part = parts[index];
+        const std::string folder = words[3 + index];
+        write_text(folder + "/stim.sp", part.clock.source("Vsrc", "src", "0") + part.enable.source("Ven", "en_src", "0") +
+                                            part.reset_n.source("Vrst", "rst_src", "0"));
+        write_events(folder + "/events.txt", part.events);
+        std::printf("stop_%zu_s = %.12g\nshift_%zu_s = %.12g\n", index + 1, part.stop, index + 1, part.shift);
+    }
     return 0;
 }
 
 int gate_command(int count, char** words) {
-    expect(count, 5, "gate RAW EVENTS PERIOD");
-    const auto figures = gate_figures(read_transient(words[2]), read_events(words[3]), number(words[4]));
-    for (const auto& error : figures.errors) std::fprintf(stderr, "gate: %s\n", error.c_str());
+    if (count < 5 || count % 2 == 0) throw MeasureError("usage: measure gate PERIOD RAW EVENTS [RAW EVENTS...]");
+    const double period = number(words[2]);
+    std::vector<GateFigures> parts;
+    for (int word = 3; word < count; word += 2) {
+        parts.push_back(gate_figures(read_transient(words[word]), read_events(words[word + 1]), period));
+        for (const auto& error : parts.back().errors) std::fprintf(stderr, "gate: %s: %s\n", words[word], error.c_str());
+    }
+    const auto figures = worst_of(parts);
     figure("min_pulse_pct", figures.min_pulse_pct, 2);
     figure("pulses", figures.pulses, 0);
     figure("duty_pct", figures.duty_pct, 2);

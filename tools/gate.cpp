@@ -151,4 +151,25 @@ GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events,
     return figures;
 }
 
+GateFigures worst_of(const std::vector<GateFigures>& parts) {
+    if (parts.empty()) throw MeasureError("no gate runs to combine");
+    GateFigures worst = parts.front();
+    const auto further = [](double duty, double other) { return std::abs(other - 50) > std::abs(duty - 50) ? other : duty; };
+    for (std::size_t index = 1; index < parts.size(); ++index) {
+        const auto& part = parts[index];
+        worst.min_pulse_pct = std::min(worst.min_pulse_pct, part.min_pulse_pct);
+        worst.pulses += part.pulses;
+        worst.duty_pct = further(worst.duty_pct, part.duty_pct);
+        worst.ck_duty_pct = further(worst.ck_duty_pct, part.ck_duty_pct);
+        worst.delay_ps = std::max(worst.delay_ps, part.delay_ps);
+        worst.reset_level_pct = std::max(worst.reset_level_pct, part.reset_level_pct);
+        worst.ripple_pct = std::max(worst.ripple_pct, part.ripple_pct);
+        worst.changes += part.changes;
+        worst.change_level_pct = std::max(worst.change_level_pct, part.change_level_pct);
+        worst.stop_periods = std::max(worst.stop_periods, part.stop_periods);
+        worst.errors.insert(worst.errors.end(), part.errors.begin(), part.errors.end());
+    }
+    return worst;
+}
+
 } // namespace strobe

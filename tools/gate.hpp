@@ -25,4 +25,8 @@ struct GateFigures {
 // Reads v(vdd), v(ck) and v(ck_out). The first 0.5 ns, where vdd ramps, is left out.
 GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events, double period);
 
+// Figures of a sequence run in parts: the worst of each figure, with counts and errors summed.
+// A duty is worst furthest from 50%.
+GateFigures worst_of(const std::vector<GateFigures>& parts);
+
 } // namespace strobe

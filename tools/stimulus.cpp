@@ -1,8 +1,10 @@
 #include "stimulus.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <utility>
 
 #include "table.hpp"
 #include "waveform.hpp"
@@ -47,42 +49,59 @@ std::string Pwl::source(const std::string& name, const std::string& plus, const 
     return text + ")\n";
 }
 
-GateStimulus gate_stimulus(double period) {
+namespace {
+
+// One change of en or reset_n
+struct Step {
+    double time;
+    bool enable;
+    bool high;
+};
+
+// A run of steps with the events they start; a block's first event opens it
+struct Block {
+    std::vector<Step> steps;
+    std::vector<GateEvent> events;
+};
+
+struct Sequence {
+    double period = 0;
+    std::vector<std::pair<double, double>> ramp; // start and length of each start-up cycle
+    double steady = 0;                           // first cycle at the full period
+    double release = 0;
+    std::vector<Block> blocks;
+    double stop = 0;
+};
+
+Sequence gate_sequence(double period) {
     if (!(period > 20e-12 && period < 1e-9)) throw MeasureError("gate period outside 20 ps to 1 ns");
-    GateStimulus stimulus;
-    auto& events = stimulus.events;
+    Sequence sequence;
+    sequence.period = period;
     // In lock a reference cycle is a whole number of ring periods, so every step of the
     // sequencer keeps its phase to ck.
     const double reference = std::round(reference_period / period) * period;
-    double time = 0.2e-9;
 
     // RING START-UP
     // Cycles shrink from 1 ns to the period over 3 ns while the gate is held in reset.
+    double time = 0.2e-9;
     while (time < 3.2e-9) {
         const double cycle = 1e-9 - (1e-9 - period) * time / 3.2e-9;
-        stimulus.clock.cycle(time, cycle);
+        sequence.ramp.push_back({time, cycle});
         time += cycle;
     }
+    sequence.steady = time;
 
     // RESET RELEASED WITH EN LOW
-    double at = time + 6 * period;
-    stimulus.reset_n.rise(at);
-    events.push_back({at, "idle"});
-    double base = at + 6 * period;
+    sequence.release = time + 6 * period;
+    double base = sequence.release + 6 * period;
 
     // ENABLE, RESET AND RELEASE AT EVERY PHASE
     // The last block keeps rst_n low long enough for hold to take over from the latches.
     for (int phase = 0; phase < gate_phases; ++phase) {
         const double on = base + phase * period / gate_phases, cut = on + 5 * period;
         const double back = cut + (phase < gate_phases - 1 ? 2 : 14) * period, off = back + 5 * period;
-        stimulus.enable.rise(on);
-        stimulus.reset_n.fall(cut);
-        stimulus.reset_n.rise(back);
-        stimulus.enable.fall(off);
-        events.push_back({on, "on"});
-        events.push_back({cut, "off"});
-        events.push_back({back, "on"});
-        events.push_back({off, "off"});
+        sequence.blocks.push_back({{{on, true, true}, {cut, false, false}, {back, false, true}, {off, true, false}},
+                                   {{on, "on"}, {cut, "off"}, {back, "on"}, {off, "off"}}});
         base = off + 4 * period - phase * period / gate_phases;
     }
 
@@ -94,27 +113,90 @@ GateStimulus gate_stimulus(double period) {
     for (int phase = 0; phase < gate_phases; ++phase) {
         const double on = base + phase * period / gate_phases, off = on + 5 * period;
         const double change = off + reference, release = change + reference;
-        stimulus.enable.rise(on);
-        stimulus.enable.fall(off);
-        stimulus.reset_n.fall(change);
-        stimulus.reset_n.rise(release);
-        events.push_back({on, "on"});
-        events.push_back({off, "off"});
-        events.push_back({change, "change"});
-        events.push_back({release, "idle"});
+        sequence.blocks.push_back({{{on, true, true}, {off, true, false}, {change, false, false}, {release, false, true}},
+                                   {{on, "on"}, {off, "off"}, {change, "change"}, {release, "idle"}}});
         base = release + reference - phase * period / gate_phases;
     }
     const double last_on = base + period;
-    stimulus.enable.rise(last_on);
-    events.push_back({last_on, "on"});
+    sequence.blocks.push_back({{{last_on, true, true}}, {{last_on, "on"}}});
+    sequence.stop = last_on + 8 * period;
+    return sequence;
+}
 
-    stimulus.stop = last_on + 8 * period;
-    while (time < stimulus.stop) {
-        stimulus.clock.cycle(time, period);
-        time += period;
+// Blocks first to last - 1 after the common start-up. The share moves earlier by whole periods
+// until its first event sits where the first block of the one-run sequence sits, give or take
+// its phase. Steps move in whole picoseconds, so that each one lands on the same 1 ps point
+// against ck as in the one-run sequence.
+GateStimulus gate_part(const Sequence& sequence, std::size_t first, std::size_t last) {
+    const double period = sequence.period;
+    GateStimulus part;
+    for (const auto& [start, cycle] : sequence.ramp) part.clock.cycle(start, cycle);
+    part.reset_n.rise(sequence.release);
+    part.events.push_back({sequence.release, "idle"});
+
+    const double lead = sequence.blocks[first].events.front().time - (sequence.release + 6 * period);
+    const long shift_ps = std::lround(std::floor(lead / period + 1e-6) * period * 1e12);
+    part.shift = shift_ps * 1e-12;
+    for (std::size_t index = first; index < last; ++index) {
+        for (const auto& step : sequence.blocks[index].steps) {
+            auto& signal = step.enable ? part.enable : part.reset_n;
+            const double at = (picoseconds(step.time) - shift_ps) * 1e-12;
+            if (step.high) signal.rise(at);
+            else signal.fall(at);
+        }
+        for (const auto& event : sequence.blocks[index].events) part.events.push_back({event.time - part.shift, event.kind});
     }
-    events.push_back({stimulus.stop, "end"});
-    return stimulus;
+
+    part.stop = (last < sequence.blocks.size() ? sequence.blocks[last].events.front().time : sequence.stop) - part.shift;
+    for (double time = sequence.steady; time < part.stop; time += period) part.clock.cycle(time, period);
+    part.events.push_back({part.stop, "end"});
+    return part;
+}
+
+} // namespace
+
+GateStimulus gate_stimulus(double period) {
+    const auto sequence = gate_sequence(period);
+    return gate_part(sequence, 0, sequence.blocks.size());
+}
+
+std::vector<GateStimulus> gate_parts(double period, int parts) {
+    const auto sequence = gate_sequence(period);
+    const std::size_t blocks = sequence.blocks.size();
+    if (parts < 1 || static_cast<std::size_t>(parts) > blocks)
+        throw MeasureError("the gate sequence splits into 1 to " + std::to_string(blocks) + " parts");
+    std::vector<double> length(blocks);
+    for (std::size_t index = 0; index < blocks; ++index)
+        length[index] = (index + 1 < blocks ? sequence.blocks[index + 1].events.front().time : sequence.stop) -
+                        sequence.blocks[index].events.front().time;
+
+    // BALANCED CUTS
+    // longest[k][n]: the longest share when the first n blocks go into k parts
+    const double none = 1e300;
+    std::vector<std::vector<double>> longest(parts + 1, std::vector<double>(blocks + 1, none));
+    std::vector<std::vector<std::size_t>> cut(parts + 1, std::vector<std::size_t>(blocks + 1, 0));
+    longest[0][0] = 0;
+    for (int count = 1; count <= parts; ++count)
+        for (std::size_t end = count; end <= blocks; ++end) {
+            double share = 0;
+            for (std::size_t start = end; start-- > static_cast<std::size_t>(count - 1);) {
+                share += length[start];
+                const double worst = std::max(longest[count - 1][start], share);
+                if (worst < longest[count][end]) {
+                    longest[count][end] = worst;
+                    cut[count][end] = start;
+                }
+            }
+        }
+
+    std::vector<GateStimulus> result(parts);
+    std::size_t end = blocks;
+    for (int count = parts; count >= 1; --count) {
+        const std::size_t start = cut[count][end];
+        result[count - 1] = gate_part(sequence, start, end);
+        end = start;
+    }
+    return result;
 }
 
 void write_events(const std::string& path, const std::vector<GateEvent>& events) {

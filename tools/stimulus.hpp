@@ -45,12 +45,19 @@ struct GateStimulus {
     Pwl clock{true}, enable{false}, reset_n{false};
     std::vector<GateEvent> events;
     double stop = 0;
+    double shift = 0; // whole periods; an event at t here is at t + shift in the one-run sequence
 };
 
 constexpr double reference_period = 2.5e-9; // 400 MHz
 constexpr int gate_phases = 16;
 
+// The whole sequence as one run
 GateStimulus gate_stimulus(double period);
+
+// The same sequence as independent runs of about equal length. Every part repeats the ring
+// start-up and the release with en low, then runs its share of the blocks moved earlier by whole
+// periods, so each event keeps its phase to ck. A part ends where the next part's share begins.
+std::vector<GateStimulus> gate_parts(double period, int parts);
 void write_events(const std::string& path, const std::vector<GateEvent>& events);
 std::vector<GateEvent> read_events(const std::string& path);
 

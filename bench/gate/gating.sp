@@ -1,11 +1,11 @@
-Output gate from power-up through enable, reset and channel change at 16 phases
+Output gate from power-up through enable, reset and channel change at 16 phases, one part of the sequence
 .include @HEADER@
 .include @ROOT@/ip/strobe_wires.inc
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 .include @KIT@
-.include @RUN@/stim.sp
+.include @PART@/stim.sp
 
 * SUPPLIES
 * The kit flip-flops have no DC solution at some corners, so every run starts from vdd = 0.
@@ -38,6 +38,6 @@ Cw_ck_out ck_out 0 {cwire_block*cscale}
 .options method=trap
 .control
 tran 1p @STOP@
-write @RUN@/gating.raw v(vdd) v(ck) v(ck_out)
+write @PART@/gating.raw v(vdd) v(ck) v(ck_out)
 .endc
 .end

@@ -8,18 +8,27 @@ measure=$tools/measure
 kit_cells INVx2_ASAP7_75t_R
 
 # STIMULUS
-# The period is rounded to a whole picosecond, so that every edge falls on the 1 ps grid.
+# The period is rounded to a whole picosecond, so that every edge falls on the 1 ps grid. The
+# sequence runs as four parts of about equal length, each from power-up, one ngspice each.
 freq=${GATE_FREQ_GHZ:-6.4}
 period=$(awk -v f="$freq" 'BEGIN { printf "%.0fe-12", 1e3 / f }')
-"$measure" gate-stimulus "$period" "$run_dir/stim.sp" "$run_dir/events.txt" >"$run_dir/stimulus.log" \
-    || die "no stimulus for a $period s period"
-stop=$(value_in stimulus stop_s)
+parts=()
+for part in 1 2 3 4; do
+    mkdir -p "$run_dir/part$part"
+    parts+=("$run_dir/part$part")
+done
+"$measure" gate-stimulus "$period" "${parts[@]}" >"$run_dir/stimulus.log" || die "no stimulus for a $period s period"
 
-# RUN
-fill_deck "$here/gating.sp" "$run_dir/gating.sp" -e "s|@STOP@|$stop|"
-run_deck gating
+# RUNS
+figures=()
+for part in "${!parts[@]}"; do
+    stop=$(value_in stimulus "stop_$((part + 1))_s")
+    fill_deck "$here/gating.sp" "${parts[$part]}/gating.sp" -e "s|@STOP@|$stop|" -e "s|@PART@|${parts[$part]}|g"
+    figures+=("${parts[$part]}/gating.raw" "${parts[$part]}/events.txt")
+done
+run_deck_parallel gating "${parts[@]}"
 
 # FIGURES
-"$measure" gate "$run_dir/gating.raw" "$run_dir/events.txt" "$period" || die "no gate figures, see $run_dir/gating.log"
+"$measure" gate "$period" "${figures[@]}" || die "no gate figures, see the gating.log of each part"
 "$measure" transistors "$cells" strobe_gate || die "no strobe_gate in $cells"
 bench_totals

@@ -169,6 +169,37 @@ run_deck() {
     die "$name did not run cleanly with any option set, see $log"
 }
 
+# PARALLEL RUNS
+# run_deck_parallel NAME FOLDER...: run_deck NAME in every folder at once, each in the background,
+# then waits for all of them. Each part keeps its own count and CPU seconds in NAME.totals, written
+# on exit even when it fails, and the bench's totals take them all. A part that fails fails the
+# bench once every part has stopped.
+run_deck_parallel() {
+    local name=$1 folder runs seconds failed=() pids=() index
+    shift
+    [ $# -gt 0 ] || die "no folders to run $name in"
+    for folder in "$@"; do
+        rm -f "$folder/$name.totals"
+        (
+            run_dir=$folder
+            runs_total=0
+            cpu_total=0
+            trap 'echo "$runs_total $cpu_total" >"$run_dir/$name.totals"' EXIT
+            run_deck "$name"
+        ) &
+        pids+=($!)
+    done
+    for index in "${!pids[@]}"; do
+        wait "${pids[$index]}" || failed+=("${@:index+1:1}")
+    done
+    for folder in "$@"; do
+        read -r runs seconds <"$folder/$name.totals" || die "no run totals in $folder"
+        runs_total=$((runs_total + runs))
+        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
+    done
+    [ ${#failed[@]} -eq 0 ] || die "$name failed in ${failed[*]}"
+}
+
 # values_of NAME: the "name = number" lines that a deck printed
 values_of() { grep -E '^[a-z_][a-z_0-9]* += +[-+0-9.eE]+[[:space:]]*$' "$run_dir/$1.log" || true; }
 

@@ -99,16 +99,25 @@ expect power_5_uw 699 701 "$out"
 expect rise_5_ps 7.9 8.1 "$out"
 
 printf '1e-9 idle\n2e-9 on\n8e-9 off\n12e-9 end\n' >"$work/events.txt"
-out=$("$measure" gate "$work/known_gate.raw" "$work/events.txt" 156.25e-12 2>/dev/null)
+out=$("$measure" gate 156.25e-12 "$work/known_gate.raw" "$work/events.txt" 2>/dev/null)
 expect min_pulse_pct 29.95 30.05 "$out"
 expect delay_ps 19.9 20.1 "$out"
 expect ck_duty_pct 49.9 50.1 "$out"
 expect gate_errors 1 1 "$out"
+out=$("$measure" gate 156.25e-12 "$work/known_gate.raw" "$work/events.txt" "$work/known_gate.raw" "$work/events.txt" 2>/dev/null)
+expect min_pulse_pct 29.95 30.05 "$out"
+expect gate_errors 2 2 "$out"
 
 expect transistors 11 11 "$("$measure" transistors "$root/tests/cases/known_cells.sp" top)"
-out=$("$measure" gate-stimulus 156e-12 "$work/stim.sp" "$work/gate_events.txt")
-expect channel_changes 16 16 "channel_changes = $(grep -c ' change$' "$work/gate_events.txt")"
-expect sources 3 3 "sources = $(grep -c '^V' "$work/stim.sp")"
+mkdir -p "$work/gate1" "$work/gate2" "$work/gate3" "$work/gate4"
+out=$("$measure" gate-stimulus 156e-12 "$work/gate1")
+expect stop_1_s 180.59e-9 180.60e-9 "$out"
+expect channel_changes 16 16 "channel_changes = $(grep -c ' change$' "$work/gate1/events.txt")"
+expect sources 3 3 "sources = $(grep -c '^V' "$work/gate1/stim.sp")"
+out=$("$measure" gate-stimulus 156e-12 "$work/gate1" "$work/gate2" "$work/gate3" "$work/gate4")
+expect stop_4_s 40e-9 60e-9 "$out"
+expect channel_changes 16 16 "channel_changes = $(cat "$work"/gate?/events.txt | grep -c ' change$')"
+expect sources 12 12 "sources = $(cat "$work"/gate?/stim.sp | grep -c '^V')"
 expect settle_s 14.874e-9 14.876e-9 "$("$measure" sweep-stimulus "$work/sweep.stim" 3.2 16 1.012 46 10)"
 
 # BENCH INPUTS THAT MUST FAIL
@@ -130,11 +139,14 @@ fails "a modulus without its down sweep" tspc "$work/bad.list"
 printf '5 up 3.2 30e-9 %s\n5 down 3.2 30e-9 %s\n' "$work/known_divider.raw" "$work/known_divider.raw" >"$work/bad.list"
 fails "a divider run that stops inside its steady stretch" tspc "$work/bad.list"
 printf '1e-9 idle\n2e-9 on\n8e-9 off\n20e-9 end\n' >"$work/late_events.txt"
-fails "a gate run that stops before its last event" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+fails "a gate run that stops before its last event" gate 156.25e-12 "$work/known_gate.raw" "$work/late_events.txt"
 printf '1e-9 idle\n2e-9 on\n' >"$work/late_events.txt"
-fails "a gate event list without its end" gate "$work/known_gate.raw" "$work/late_events.txt" 156.25e-12
+fails "a gate event list without its end" gate 156.25e-12 "$work/known_gate.raw" "$work/late_events.txt"
 fails "a gate run without its period" gate "$work/known_gate.raw" "$work/events.txt"
-fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
+fails "a gate period of zero" gate 0 "$work/known_gate.raw" "$work/events.txt"
+fails "a gate run without its events" gate 156.25e-12 "$work/known_gate.raw" "$work/events.txt" "$work/known_gate.raw"
+fails "a gate stimulus without a folder" gate-stimulus 156e-12
+fails "a gate stimulus into a missing folder" gate-stimulus 156e-12 "$work/absent"
 fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
 fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
 

@@ -122,6 +122,30 @@ int main() {
     figures = gate_figures(gate_plot(run), events(), period);
     near(figures.min_pulse_pct, 0, 0, "no output at all reads a 0% pulse");
 
+    // PARTS OF ONE SEQUENCE
+    // The worst of each figure, counts summed, and the duty furthest from 50%
+    run = Run();
+    run.duty = 0.6;
+    const auto clean = gate_figures(gate_plot(run), events(), period);
+    run.duty = 0.45;
+    run.extra = pulses({6.5e-9}, 100e-12, 0.25 * vdd);
+    const auto rippled = gate_figures(gate_plot(run), events(), period);
+    run = Run();
+    run.extra = pulses({3.07e-9}, 10e-12, vdd);
+    const auto runt = gate_figures(gate_plot(run), events(), period);
+    figures = worst_of({clean, rippled, runt});
+    near(figures.min_pulse_pct, 10, 0.05, "the runt of one part is the shortest pulse");
+    near(figures.ripple_pct, 25, 0.05, "the ripple of another part");
+    check(figures.pulses == clean.pulses + rippled.pulses + runt.pulses, "pulses of all parts counted");
+    check(figures.changes == 3, "channel changes of all parts counted");
+    check(figures.errors.size() == 1, "the ripple error of one part kept");
+    figures = worst_of({rippled, clean});
+    near(figures.duty_pct, 60, 0.05, "the output duty furthest from 50%, of 45 and 60%");
+    near(figures.ck_duty_pct, 60, 0.05, "the clock duty furthest from 50%");
+    figures = worst_of({runt});
+    near(figures.min_pulse_pct, runt.min_pulse_pct, 0, "one part is its own worst");
+    throws<MeasureError>([] { worst_of({}); }, "no parts to combine");
+
     // TRUNCATED OR WRONG INPUT
     run = Run();
     run.stop = 8e-9;

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -60,6 +61,62 @@ int main(int count, char** words) {
     check(phases.size() == 16, "16 distinct phases of the channel change, got " + std::to_string(phases.size()));
     check(gate.enable.high() && gate.reset_n.high(), "the run ends enabled and out of reset");
     throws<MeasureError>([] { gate_stimulus(5e-12); }, "a period too short for 10 ps edges");
+
+    // GATE SEQUENCE IN PARTS
+    const auto whole = gate_parts(period, 1);
+    check(whole.size() == 1 && whole[0].clock.source("Vsrc", "src", "0") == gate.clock.source("Vsrc", "src", "0") &&
+              whole[0].enable.source("Ven", "en_src", "0") == gate.enable.source("Ven", "en_src", "0") &&
+              whole[0].reset_n.source("Vrst", "rst_src", "0") == gate.reset_n.source("Vrst", "rst_src", "0") &&
+              whole[0].events.size() == gate.events.size() && whole[0].shift == 0,
+          "one part is the one-run sequence");
+
+    const auto parts = gate_parts(period, 4);
+    check(parts.size() == 4, "four parts");
+    const auto lines = [](const std::string& text) { return static_cast<int>(std::count(text.begin(), text.end(), '\n')); };
+    const std::string one_clock = gate.clock.source("Vsrc", "src", "0"), one_reset = gate.reset_n.source("Vrst", "rst_src", "0");
+    const std::string release = one_reset.substr(0, one_reset.find('\n', one_reset.find('\n') + 1) + 1);
+    std::vector<GateEvent> joined;
+    int enable_lines = 0, reset_lines = 0;
+    double longest = 0;
+    for (std::size_t index = 0; index < parts.size(); ++index) {
+        const auto& part = parts[index];
+        const std::string name = "part " + std::to_string(index + 1);
+
+        // Every part runs the one-run clock from power-up to its own stop, and releases the gate
+        // at the same point with en low.
+        const std::string clock = part.clock.source("Vsrc", "src", "0");
+        check(clock.size() < one_clock.size() && one_clock.compare(0, clock.size() - 2, clock, 0, clock.size() - 2) == 0,
+              name + " runs the start-up and clock of the one-run sequence");
+        check(part.reset_n.source("Vrst", "rst_src", "0").rfind(release, 0) == 0, name + " releases the reset as the one-run sequence does");
+        check(part.events.size() > 2 && part.events[0].kind == "idle" && part.events[0].time == gate.events[0].time,
+              name + " begins with power-up and the release with en low");
+        check(part.events[1].time - part.events[0].time >= 6 * period - 1e-15, name + " waits 6 periods after the release");
+        near(1e12 * std::remainder(part.shift, period), 0, 1e-4, name + " moves by whole periods (ps off)");
+        longest = std::max(longest, part.stop);
+
+        // Events of the shares, shifted back, with the common release once and the last end
+        for (std::size_t event = index == 0 ? 0 : 1; event < part.events.size(); ++event) {
+            if (part.events[event].kind == "end" && index + 1 < parts.size()) continue;
+            joined.push_back({part.events[event].time + part.shift, part.events[event].kind});
+        }
+        if (index + 1 < parts.size())
+            near(part.stop + part.shift, parts[index + 1].events[1].time + parts[index + 1].shift, 1e-15,
+                 name + " ends where the next share begins");
+        enable_lines += lines(part.enable.source("Ven", "en_src", "0")) - 1;
+        reset_lines += lines(part.reset_n.source("Vrst", "rst_src", "0")) - 2;
+    }
+    bool same = joined.size() == gate.events.size();
+    for (std::size_t index = 0; same && index < joined.size(); ++index)
+        same = joined[index].kind == gate.events[index].kind && std::abs(joined[index].time - gate.events[index].time) < 1e-15;
+    check(same, "the events of the four parts are the events of the one-run sequence");
+    check(enable_lines == lines(gate.enable.source("Ven", "en_src", "0")) - 1 &&
+              reset_lines == lines(gate.reset_n.source("Vrst", "rst_src", "0")) - 2,
+          "the parts change en and rst_n as often as the one-run sequence after the release");
+    check(longest < 0.34 * gate.stop, "the longest part runs under a third of the one-run time, got " + std::to_string(longest / gate.stop));
+    for (std::size_t index = 0; index + 1 < parts.size(); ++index)
+        check(!parts[index].enable.high() && parts[index].reset_n.high(), "a part ends with en low and out of reset");
+    throws<MeasureError>([&] { gate_parts(period, 0); }, "no parts");
+    throws<MeasureError>([&] { gate_parts(period, 40); }, "more parts than blocks");
 
     // EVENT FILES
     const std::string list = folder + "/events.txt";
