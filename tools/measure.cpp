@@ -1,4 +1,5 @@
 // Command-line measurements on ngspice raw files for the benches.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -26,6 +27,7 @@ const char* usage =
     "       measure duty RAW SIGNAL LEVEL FROM TO\n"
     "       measure average RAW SIGNAL FROM TO\n"
     "       measure transfer RAW IN OUT FREQ FROM TO\n"
+    "       measure spur RAW SIGNAL FREQ FROM TO GAIN_HZ_PER_V\n"
     "       measure loop-fit TABLE FIT [provisional]\n"
     "       measure edges RAW SIGNAL LEVEL rising|falling\n"
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
@@ -141,6 +143,23 @@ int run(int count, char** words) {
         print("gain", found.gain);
         print("phase_deg", found.phase * 180 / 3.14159265358979323846);
         print("pole_hz", found.pole);
+        return 0;
+    }
+    // Ripple on a control at FREQ over whole periods, the line through it removed, and the
+    // sideband that it puts on an oscillator of the given gain
+    if (command == "spur" && count == 8) {
+        const double frequency = number(words[4]), from = number(words[5]);
+        const Tone ripple = tone_over_drift(time, plot[words[3]], frequency, from, number(words[6]));
+        const double sideband = fm_sideband_dbc(ripple.amplitude, number(words[7]), frequency);
+        print("ripple_mv", ripple.amplitude * 1e3);
+        print("ripple_phase_deg", ripple.phase * 180 / 3.14159265358979323846);
+        print("mean_v", ripple.mean);
+        print("drift_mv_per_us", ripple.drift * 1e-3);
+        print("periods", ripple.periods);
+        print("from_s", std::max(from, time.front()));
+        print("to_s", std::max(from, time.front()) + ripple.periods / frequency);
+        print("spur_dbc", sideband);
+        print("spur_rejection_db", -sideband);
         return 0;
     }
     if (command == "edges" && count == 6) {

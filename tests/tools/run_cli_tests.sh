@@ -59,6 +59,16 @@ expect locked 1 1 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 16 30
 expect locked 0 0 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 15 30 2)"
 expect phase_error_min_ps -25.1 -24.9 "$("$measure" lock "$work/known.raw" div ref out 0.35 16 16 30 2)"
 
+# CONTROL RIPPLE AND ITS SPUR: 0.4 mV on 20 GHz/V at 400 MHz is -40 dBc
+out=$("$measure" spur "$work/known.raw" ctrl 400e6 1e-9 45e-9 20e9)
+expect ripple_mv 0.3999 0.4001 "$out"
+expect drift_mv_per_us 86.9 87.0 "$out"
+expect periods 17 17 "$out"
+expect spur_dbc -40.01 -39.99 "$out"
+expect spur_rejection_db 39.99 40.01 "$out"
+fails "a spur window under two periods" spur "$work/known.raw" ctrl 400e6 1e-9 5e-9 20e9
+fails "a spur without gain" spur "$work/known.raw" ctrl 400e6 1e-9 45e-9 0
+
 # RUNS THAT MUST FAIL
 checks=$((checks + 1))
 "$measure" ends "$work/known.raw" 46e-9 >/dev/null || { echo "FAIL a whole run read as cut short"; failures=$((failures + 1)); }

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "signals.hpp"
 #include "tone.hpp"
 #include "waveform.hpp"
 
@@ -99,6 +100,59 @@ void single_pole() {
     throws([&] { transfer(time, flat, output, frequency, 2e-9, 22e-9); }, "an input with no tone");
 }
 
+// A control near 0.45 V drifting by 4 mV over the run, with 0.4 mV at 400 MHz, its harmonics and a
+// ring's ripple at 6.4 GHz on top
+void drifting_control() {
+    const auto time = uneven_time();
+    const double reference = 400e6, slope = 4e-3 / 22e-9;
+    const auto value = wave(time, [&](double t) {
+        return 0.452 + slope * (t - 11e-9) + 0.4e-3 * std::sin(2 * pi * reference * t + 1.1) +
+               0.25e-3 * std::sin(4 * pi * reference * t) + 0.1e-3 * std::cos(6 * pi * reference * t) +
+               2e-3 * std::sin(2 * pi * 6.4e9 * t);
+    });
+    const Tone found = tone_over_drift(time, value, reference, 1.3e-9, 21.8e-9);
+    check(found.periods == 8, "window cut to eight whole periods");
+    near(found.amplitude * 1e3, 0.4, 1e-5, "ripple under drift (mV)");
+    near(found.phase, 1.1, 1e-4, "ripple phase under drift (rad)");
+    near(found.drift, slope, 1e-4 * slope, "drift (V/s)");
+    near(found.mean, 0.452 + slope * (0.5 * (1.3e-9 + 1.3e-9 + 20e-9) - 11e-9), 1e-7, "mean (V)");
+
+    // Without the line the drift adds some 0.15 mV
+    const Tone plain = tone(time, value, reference, 1.3e-9, 21.8e-9);
+    check(std::abs(plain.amplitude - 0.4e-3) > 1000 * std::abs(found.amplitude - 0.4e-3), "the plain tone is spoilt by the drift");
+
+    // A steady control gives the plain tone's answer
+    const auto steady = wave(time, [&](double t) { return 0.452 + 0.4e-3 * std::sin(2 * pi * reference * t + 1.1); });
+    near(tone_over_drift(time, steady, reference, 1.3e-9, 21.8e-9).amplitude * 1e3, 0.4, 1e-5, "ripple without drift (mV)");
+    throws([&] { tone_over_drift(time, steady, reference, 1.3e-9, 5e-9); }, "a drift from one period");
+    near(tone_over_drift(time, steady, reference, 1.3e-9, 21.8e-9).drift, 0, 1e-3, "no drift (V/s)");
+}
+
+// Pump pulses once a reference period, 0.5 mV high, 100 ps wide between the middles of 20 ps edges,
+// on a ramp. The fundamental of that trapezoid train is (2 h / pi) sin(pi w / T) sinc(pi e / T).
+void pulse_train() {
+    const double reference = 400e6, period = 1 / reference, height = 0.5e-3, width = 100e-12, edge = 20e-12;
+    const auto time = signals::grid(30e-9);
+    std::vector<double> starts;
+    for (double start = 0.3e-9; start < 30e-9; start += period) starts.push_back(start);
+    auto value = signals::sample(time, 0, signals::pulses(starts, width, height), edge);
+    for (std::size_t point = 0; point < time.size(); ++point) value[point] += 0.45 - 0.1 * time[point] * 1e6;
+    const double x = pi * edge / period;
+    const double expected = 2 * height / pi * std::sin(pi * width / period) * std::sin(x) / x;
+    const Tone found = tone_over_drift(time, value, reference, 2.5e-9, 27.5e-9);
+    check(found.periods == 10, "ten whole periods of pulses");
+    near(found.amplitude * 1e6, expected * 1e6, 1e-3, "fundamental of the pulse train (uV)");
+    near(found.drift, -0.1e6, 1, "ramp under the pulses (V/s)");
+}
+
+void sideband() {
+    near(fm_sideband_dbc(0.4e-3, 20e9, 400e6), -40, 1e-9, "0.4 mV on 20 GHz/V at 400 MHz (dBc)");
+    near(fm_sideband_dbc(0.8e-3, 20e9, 400e6), -40 + 20 * std::log10(2.0), 1e-9, "twice the ripple (dBc)");
+    throws([] { fm_sideband_dbc(0, 20e9, 400e6); }, "no ripple");
+    throws([] { fm_sideband_dbc(0.4e-3, 0, 400e6); }, "no gain");
+    throws([] { fm_sideband_dbc(0.4e-3, 20e9, -400e6); }, "a negative frequency");
+}
+
 void bad_input() {
     const auto time = uneven_time();
     const auto value = wave(time, [](double t) { return std::sin(omega * t); });
@@ -121,6 +175,9 @@ int main() {
     single_tone();
     ripple();
     single_pole();
+    drifting_control();
+    pulse_train();
+    sideband();
     bad_input();
     std::printf("test_tone: %d checks, %d failed\n", checks, failures);
     return failures == 0 ? 0 : 1;
