@@ -70,6 +70,10 @@ preset() {
         $1 == a { va = $2; fa = $3 } $1 == b { vb = $2; fb = $3 }
         END { if (fa != fb && va != "" && vb != "") printf "%.6f\n", va + (vb - va) * (f - fa) / (fb - fa) }' <<<"$preset_points")
     [ -n "$lock_vreg" ] || die "no VREG for the preset runs nearest $channel_ghz GHz"
+    ring_slope=$(awk -v a="${preset_fit_a%% *}" -v b="${preset_fit_b%% *}" '
+        $1 == a { va = $2; fa = $3 } $1 == b { vb = $2; fb = $3 }
+        END { if (va != vb && va != "" && vb != "") printf "%.6g\n", (fb - fa) / (vb - va) }' <<<"$preset_points")
+    [ -n "$ring_slope" ] || die "no ring slope against VREG from the preset runs nearest $channel_ghz GHz"
     behavioural_line
     log "band $band: lock at VCTRL $vctrl_lock V, VREG $lock_vreg V; behavioural ring $ring_freq_a Hz at VREG $ring_vreg_a V, $ring_freq_b Hz at $ring_vreg_b V"
 }
@@ -273,6 +277,19 @@ settled_run() {
     log "run $name: ref starts at $start s, pump enabled at $warmup s, stop at $stop s"
     loop_deck "$name" "$stop" "$start" 1 "$behavioural"
     trajectory "$name"
+}
+
+# REFERENCE SPUR
+# spur RUN FROM TO: the ripple at the reference on VCTRL and on VREG over whole periods, less the
+# line through the period averages, as narrowband FM on ck_out through Kvco and the ring's slope
+spur() {
+    local name=$1 from=$2 to=$3
+    "$tools/measure" spur "$run_dir/$name.raw" xpll.vctrl "$(calc "1 / $period")" "$from" "$to" "$preset_kvco" \
+        >"$run_dir/$name.spur" || die "no VCTRL ripple in $name"
+    "$tools/measure" spur "$run_dir/$name.raw" xpll.vreg "$(calc "1 / $period")" "$from" "$to" "$ring_slope" \
+        >"$run_dir/$name.vreg_spur" || die "no VREG ripple in $name"
+    sed "s/^/spur from VCTRL in $name: /" "$run_dir/$name.spur" >>"$run_dir/loop.log"
+    sed "s/^/spur from VREG in $name: /" "$run_dir/$name.vreg_spur" >>"$run_dir/loop.log"
 }
 
 # MODEL FIT
@@ -610,6 +627,10 @@ case $mode in
         figure transistor_error_first_ps "$first_error"
         figure transistor_error_last_ps "$last_error"
         figure transistor_vctrl_step_mv "$(calc "($vctrl_end - $vctrl_start) * 1e3")"
+        # The ten cycles are the step response, so their ripple carries the correction of the error
+        # and is no figure of lock. It is kept beside the lock figure for comparison.
+        spur transistor "$(calc "$stop - 2 * $period")" "$stop"
+        figure transistor_spur_rejection_db "$(value_of spur_rejection_db "$run_dir/transistor.spur")"
         power=$(window_power transistor "$stop" 4)
         echo "run: transistor at $corner gives the transistor_ figures and power_mw"
         run=settle
@@ -668,6 +689,22 @@ figure polarity_ok "$pin_ok"
 figure locked "$locked"
 figure power_mw "$power"
 echo "run: $run at $corner gives the phase, count, polarity and lock figures; log in $run_dir/loop.log"
+
+# Spur over the lock window
+spur_to=$(calc "$warmup + $settle")
+spur "$run" "$(calc "$spur_to - $window_cycles * $period")" "$spur_to"
+figure spur_rejection_db "$(value_of spur_rejection_db "$run_dir/$run.spur")"
+figure vreg_spur_rejection_db "$(value_of spur_rejection_db "$run_dir/$run.vreg_spur")"
+figure spur_ripple_uv "$(calc "$(value_of ripple_mv "$run_dir/$run.spur") * 1e3")"
+figure vreg_spur_ripple_uv "$(calc "$(value_of ripple_mv "$run_dir/$run.vreg_spur") * 1e3")"
+figure ring_slope_ghz_per_v "$(calc "$ring_slope / 1e9")"
+echo "run: spur_rejection_db and vreg_spur_rejection_db are estimates from the $run run at $corner, over the" \
+    "$(value_of periods "$run_dir/$run.spur") reference periods of the lock window, $(value_of from_s "$run_dir/$run.spur") to $(value_of to_s "$run_dir/$run.spur") s: the ripple at" \
+    "400 MHz on VCTRL through Kvco, and on VREG through the ring's slope, as narrowband FM"
+if [ "$mode" = fallback ]; then
+    echo "run: in the settle run the detector, pump, filter, bias and regulator are transistors and the oscillator" \
+        "and dividers behavioural; transistor_spur_rejection_db is the transistor run's last two periods, still in its step response"
+fi
 if [ -n "${step_error:-}" ]; then
     figure step_error_pct "$step_error"
     echo "run: step_error_pct is the model's step against the $step_runs runs at $corner"
