@@ -12,7 +12,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_HEADERS := $(wildcard tools/*.hpp)
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-tools tables loop loop-bringup bench-% signoff pending plots clean
+.PHONY: all tools test test-tools test-wires tables loop loop-bringup bench-% signoff pending plots clean
 
 all: tools
 
@@ -31,6 +31,10 @@ test-tools: $(TOOL_TESTS) $(BUILD)/tools/measure $(BUILD)/spice/.spiceinit
 	@mkdir -p $(BUILD)/tests/unit
 	for program in $(TOOL_TESTS); do $$program $(BUILD)/tests/unit || exit 1; done
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice tests/tools/run_cli_tests.sh
+
+# The wire scale must reach every deck, whichever way a bench writes it
+test-wires: $(BUILD)/tools/measure
+	tests/bench/run_wire_tests.sh
 
 $(BUILD)/spice/.spiceinit:
 	@mkdir -p $(@D)
@@ -190,7 +194,7 @@ plots: tools
 
 # The test command of the README and of CI: the pending list, then signoff whole, whose last
 # line is the verdict
-test: $(BENCH_PROGRAMS) test-tools test-model test-logic rtl
+test: $(BENCH_PROGRAMS) test-tools test-wires test-model test-logic rtl
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	signoff run signoff/nova_strobe.toml
 

@@ -10,7 +10,28 @@ tools=$root/build/tools
 die() { echo "$bench_name: $*" >&2; exit 1; }
 
 # CORNER HEADER
+# A name from the locked limits, or else one of the crossings in bench/crossings.txt, which are
+# run outside signoff only.
 corner_header() {
+    local corner=$1
+    locked_corner_header "$corner" || crossing_header "$corner"
+}
+
+crossing_header() {
+    awk -v want="$1" -v pdk="$PDK_ROOT" '
+    /^#/ || NF == 0 { next }
+    NF != 6 { print "bench/crossings.txt: line " NR " holds " NF " fields" > "/dev/stderr"; exit 2 }
+    $1 == want {
+        printf ".include %s/asap7/models/ngspice/7nm_%s.pm\n.option seed=1\n.temp %s\n.param vdd=%s\n", pdk, toupper($2), $4, $3
+        printf ".param rscale=%s\n.param cscale=%s\n", $5, $6
+        found = 1
+        exit
+    }
+    END { if (!found) exit 1 }
+    ' "$root/bench/crossings.txt"
+}
+
+locked_corner_header() {
     local corner=$1
     awk -v want="$corner" -v pdk="$PDK_ROOT" '
     function flush() {
@@ -83,6 +104,21 @@ bench_setup() {
             "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" >"$root/build/spice/.spiceinit"
         export SPICE_USERINIT_DIR=$root/build/spice
     fi
+    wire_loads
+}
+
+# WIRE LOADS
+# Every deck takes the run folder's copy of ip/strobe_wires.inc, whose wscale line carries WSCALE
+# (1 unless set), so the doubled-load run reaches the decks that fill_deck does not write.
+wire_loads() {
+    wscale=${WSCALE-1}
+    [[ $wscale =~ ^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]] && awk -v s="$wscale" 'BEGIN { exit !(s > 0) }' \
+        || die "WSCALE must be a positive number, not '$wscale'"
+    wires=$run_dir/strobe_wires.inc
+    [ "$(grep -c '^\.param wscale=1$' "$root/ip/strobe_wires.inc")" -eq 1 ] \
+        || die "ip/strobe_wires.inc must set wscale=1 on exactly one line"
+    sed "s/^\.param wscale=1\$/.param wscale=$wscale/" "$root/ip/strobe_wires.inc" >"$wires"
+    echo "# wire loads at wscale $wscale"
 }
 
 # ONE NGSPICE RUN
@@ -117,15 +153,16 @@ kit_cells() {
 
 # DECKS
 # fill_deck TEMPLATE OUT [SED-ARGUMENT...]: the corner's header, the cells, the project root, the
-# kit cells and the run folder go in for @HEADER@, @CELLS@, @ROOT@, @KIT@ and @RUN@. A line that
-# reads @RUNS@ takes the file given as runs_file, for decks with a control section.
+# kit cells and the run folder go in for @HEADER@, @CELLS@, @ROOT@, @KIT@ and @RUN@, and the run's
+# wire loads for @ROOT@/ip/strobe_wires.inc. A line that reads @RUNS@ takes the file given as
+# runs_file, for decks with a control section.
 fill_deck() {
     local template=$1 out=$2
     shift 2
     [ -f "$template" ] || die "no deck template $template"
     local insert=()
     [ -n "${runs_file:-}" ] && insert=(-e "/^@RUNS@\$/{r $runs_file" -e "d}")
-    sed -e "s|@HEADER@|$header|g" -e "s|@CELLS@|$cells|g" -e "s|@ROOT@|$root|g" \
+    sed -e "s|@HEADER@|$header|g" -e "s|@CELLS@|$cells|g" -e "s|@ROOT@/ip/strobe_wires\.inc|$wires|g" -e "s|@ROOT@|$root|g" \
         -e "s|@KIT@|$run_dir/kit.sp|g" -e "s|@RUN@|$run_dir|g" "${insert[@]}" "$@" "$template" >"$out"
     if grep -q '@[A-Z0-9_]*@' "$out"; then
         die "$out keeps a placeholder: $(grep -o '@[A-Z0-9_]*@' "$out" | sort -u | tr '\n' ' ')"
@@ -146,6 +183,7 @@ failure_pattern='^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too
 run_deck() {
     local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp seconds analyses
     [ -f "$deck" ] || die "no deck $deck"
+    ! grep -q "$root/ip/strobe_wires\.inc" "$deck" || die "$deck takes the wire loads from ip/, not from $wires"
     # grep -c exits 1 on a count of 0, which would end the bench here without a word
     analyses=$(grep -Eic "$analysis_pattern" "$deck" || true)
     [ "$analyses" -gt 0 ] || die "$deck holds no analysis"

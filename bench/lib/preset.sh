@@ -18,7 +18,7 @@ preset_head() {
     cat <<EOF
 $1
 .include $header
-.include $root/ip/strobe_wires.inc
+.include $wires
 .include $root/ip/strobe_window.inc
 .include $root/ip/strobe_devices.inc
 .include $cells

@@ -15,6 +15,8 @@ if [ ${#fits[@]} -eq 0 ]; then
 fi
 for fit in "${fits[@]}"; do [ -f "$fit" ] || die "no fit $fit"; done
 echo "fits: ${fits[*]}"
+# No deck runs here, so the wire scale reaches the logic only through the fits.
+echo "# wire loads at wscale ${WSCALE:-1}: none in this bench, whose model runs on the committed fits"
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     run_dir=$SIGNOFF_DIR
