@@ -179,6 +179,33 @@ loop-bringup: tools
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh
 
+# CROSSINGS (outside CI)
+# Each block's shortest bench at every crossing of bench/crossings.txt, two runs at a time, the gate
+# last because it is the longest. A run's log and exit status stay in build/crossings/BENCH/.
+CROSSINGS := $(shell awk '!/^\#/ && NF { print $$1 }' bench/crossings.txt)
+CROSSING_BENCHES := ring bias pfd filter ldo tspc pump ilfd gate
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench)/$(crossing).status))
+
+.PHONY: crossings crossing-runs wires
+
+crossings: tools
+	rm -rf $(BUILD)/crossings
+	$(MAKE) -j2 crossing-runs
+	bash doc/tables/make_crossing_table.sh
+
+crossing-runs: $(CROSSING_RUNS)
+
+$(BUILD)/crossings/%.status:
+	@mkdir -p $(@D)
+	status=0; CORNER=$(*F) WSCALE=1 bash bench/$(*D)/run.sh >$(BUILD)/crossings/$*.log 2>&1 || status=$$?; echo $$status >$@
+
+# DOUBLED WIRE LOADS (outside CI)
+# signoff whole at wscale 2 beside the last run at wscale 1 (make test or make signoff), then the
+# table of margins at both. A failing verdict at wscale 2 still gets its table, then fails here.
+wires: $(BENCH_PROGRAMS)
+	status=0; signoff run signoff/nova_strobe.toml -D wscale=2 --out $(BUILD)/signoff/nova_strobe-w2 || status=$$?; \
+	    bash doc/tables/make_wire_table.sh && exit $$status
+
 # SIGN-OFF
 # The model and logic benches call the model and the Verilated logic, which are built first.
 BENCH_PROGRAMS := tools model model-rtl logic-bench

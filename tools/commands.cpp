@@ -10,6 +10,7 @@
 
 #include "divider.hpp"
 #include "gate.hpp"
+#include "limits.hpp"
 #include "netlist.hpp"
 #include "raw_file.hpp"
 #include "ring.hpp"
@@ -210,6 +211,94 @@ int restorer_command(int count, char** words) {
 int transistors_command(int count, char** words) {
     expect(count, 4, "transistors NETLIST CELL");
     figure("transistors", transistor_count(words[2], words[3]), 0);
+    return 0;
+}
+
+// LIMITS AND MARGINS
+namespace {
+
+std::vector<std::string> configurations(int count, char** words, int first) {
+    std::vector<std::string> paths;
+    for (int index = first; index < count; ++index) paths.push_back(words[index]);
+    return paths;
+}
+
+std::string status_of(const Limit& limit, bool measured, double figure) {
+    std::string status = !measured ? "not measured" : margin(limit, figure) >= 0 ? "met" : "missed";
+    return limit.stretch ? status + " (stretch)" : status;
+}
+
+} // namespace
+
+int wire_margins_command(int count, char** words) {
+    if (count < 5) throw MeasureError("usage: measure wire-margins VALUES_1X VALUES_2X CONFIG...");
+    const auto limits = read_limits(configurations(count, words, 4));
+    const RowValues single = read_row_values(words[2]), doubled = read_row_values(words[3]);
+    for (const auto* values : {&single, &doubled}) {
+        for (const auto& key : values->order) {
+            bool known = false;
+            for (const auto& limit : limits) known = known || limit.name == key.first;
+            if (!known) throw MeasureError("row " + key.first + " of a values table has no limit in the configurations");
+        }
+    }
+
+    std::printf("row,where,unit,limit,figure_1x,margin_1x,figure_2x,margin_2x,margin_change,status_2x\n");
+    for (const auto& limit : limits) {
+        // corners in the order that the 1x table gives them, then any that only the 2x table has
+        std::vector<std::string> corners;
+        for (const auto* values : {&single, &doubled}) {
+            for (const auto& key : values->order) {
+                if (key.first != limit.name) continue;
+                bool listed = false;
+                for (const auto& corner : corners) listed = listed || corner == key.second;
+                if (!listed) corners.push_back(key.second);
+            }
+        }
+        if (corners.empty()) {
+            std::printf("%s,,%s,%s,,,,,,%s\n", limit.name.c_str(), limit.unit.c_str(), limit_text(limit).c_str(),
+                        status_of(limit, false, 0).c_str());
+            continue;
+        }
+        for (const auto& corner : corners) {
+            const auto key = std::make_pair(limit.name, corner);
+            const bool has_single = single.value.count(key), has_doubled = doubled.value.count(key);
+            const double one = has_single ? single.value.at(key) : 0, two = has_doubled ? doubled.value.at(key) : 0;
+            const std::string figure_1x = has_single ? shown(one) : "";
+            const std::string margin_1x = has_single ? shown(margin(limit, one)) : "";
+            const std::string figure_2x = has_doubled ? shown(two) : "";
+            const std::string margin_2x = has_doubled ? shown(margin(limit, two)) : "";
+            const std::string change = has_single && has_doubled ? shown(margin(limit, two) - margin(limit, one)) : "";
+            std::printf("%s,%s,%s,%s,%s,%s,%s,%s,%s,%s\n", limit.name.c_str(), corner.c_str(), limit.unit.c_str(),
+                        limit_text(limit).c_str(), figure_1x.c_str(), margin_1x.c_str(), figure_2x.c_str(), margin_2x.c_str(),
+                        change.c_str(), status_of(limit, has_doubled, two).c_str());
+        }
+    }
+    return 0;
+}
+
+int judge_command(int count, char** words) {
+    if (count < 5) throw MeasureError("usage: measure judge BENCH LOG CONFIG...");
+    const std::string prefix = std::string(words[2]) + ".";
+    const auto printed = read_printed(words[3]);
+    std::printf("row,figure,unit,limit,value,margin,status\n");
+    for (const auto& limit : read_limits(configurations(count, words, 4))) {
+        if (limit.figure.compare(0, prefix.size(), prefix) != 0) continue;
+        const std::string key = limit.figure.substr(prefix.size());
+        const auto found = printed.find(key);
+        const bool measured = found != printed.end();
+        std::printf("%s,%s,%s,%s,%s,%s,%s\n", limit.name.c_str(), key.c_str(), limit.unit.c_str(), limit_text(limit).c_str(),
+                    measured ? shown(found->second).c_str() : "", measured ? shown(margin(limit, found->second)).c_str() : "",
+                    status_of(limit, measured, measured ? found->second : 0).c_str());
+    }
+    return 0;
+}
+
+int worked_command(int count, char** words) {
+    expect(count, 4, "worked STATUS LOG");
+    const int status = integer_field(words[2], "exit status");
+    if (status < 0) throw MeasureError(std::string("not an exit status: ") + words[2]);
+    const std::string failure = run_failure(status, read_printed(words[3]));
+    std::printf("%s\n", failure.empty() ? "worked" : ("failed: " + failure).c_str());
     return 0;
 }
 

@@ -18,5 +18,8 @@ int ring_channels_command(int count, char** words);
 int ring_lock_command(int count, char** words);
 int restorer_command(int count, char** words);
 int transistors_command(int count, char** words);
+int wire_margins_command(int count, char** words);
+int judge_command(int count, char** words);
+int worked_command(int count, char** words);
 
 } // namespace strobe

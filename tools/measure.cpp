@@ -41,7 +41,10 @@ const char* usage =
     "       measure ring-channels GRID VMID CHANNEL_GHZ...\n"
     "       measure ring-lock LIST\n"
     "       measure restorer LIST\n"
-    "       measure transistors NETLIST CELL\n";
+    "       measure transistors NETLIST CELL\n"
+    "       measure wire-margins VALUES_1X VALUES_2X CONFIG...\n"
+    "       measure judge BENCH LOG CONFIG...\n"
+    "       measure worked STATUS LOG\n";
 
 // Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
 std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
@@ -71,6 +74,9 @@ int run(int count, char** words) {
     if (command == "transistors") return transistors_command(count, words);
     if (command == "trajectory") return trajectory_command(count, words);
     if (command == "settled") return settled_command(count, words);
+    if (command == "wire-margins") return wire_margins_command(count, words);
+    if (command == "judge") return judge_command(count, words);
+    if (command == "worked") return worked_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes

@@ -138,5 +138,36 @@ fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
 fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
 fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
 
+# MARGINS AGAINST THE PROJECT'S LIMITS
+# same() compares one line of output with the line wanted
+same() {
+    checks=$((checks + 1))
+    grep -qxF "$2" <<<"$3" || { echo "FAIL $1: no line '$2'"; failures=$((failures + 1)); }
+}
+config=("$root/signoff/nova_strobe.limits.toml" "$root/signoff/nova_strobe.toml")
+printf 'row,where,value,unit,netlist\nstatic_phase_error,tt,16,ps,schematic\nring_high,tt,7,GHz,schematic\nring_high,ss,6.5,GHz,schematic\n' \
+    >"$work/one.csv"
+printf 'row,where,value,unit,netlist\nring_high,tt,6.2,GHz,schematic\nstatic_phase_error,tt,31,ps,schematic\n' >"$work/two.csv"
+out=$("$measure" wire-margins "$work/one.csv" "$work/two.csv" "${config[@]}")
+same "an upper bound missed at 2x" "static_phase_error,tt,ps,at most 30,16,14,31,-1,-15,missed" "$out"
+same "a lower bound missed at 2x" "ring_high,tt,GHz,at least 6.4,7,0.6,6.2,-0.2,-0.8,missed" "$out"
+same "a corner missing at 2x" "ring_high,ss,GHz,at least 6.4,6.5,0.1,,,,not measured" "$out"
+same "a row measured at neither" "jitter,,ps rms,at most 4,,,,,,not measured" "$out"
+printf 'row,where,value,unit,netlist\nnokit_row,tt,1,,schematic\n' >"$work/stray.csv"
+fails "a row without a limit" wire-margins "$work/one.csv" "$work/stray.csv" "${config[@]}"
+fails "a missing values table" wire-margins "$work/one.csv" "$work/absent.csv" "${config[@]}"
+
+printf '# wire loads at wscale 1\nfmin_ghz = 1.5\nfmax_ghz = 6.3\ncpu_s = 40\n' >"$work/ring.log"
+out=$("$measure" judge ring "$work/ring.log" "${config[@]}")
+same "a met upper bound" "ring_low,fmin_ghz,GHz,at most 4,1.5,2.5,met" "$out"
+same "a missed lower bound" "ring_high,fmax_ghz,GHz,at least 6.4,6.3,-0.1,missed" "$out"
+same "a figure the bench did not print" "band_overlap,overlap_pct,%,at least 20,,,not measured" "$out"
+same "a whole run" "worked" "$("$measure" worked 0 "$work/ring.log")"
+same "a failed run" "failed: exit status 3" "$("$measure" worked 3 "$work/ring.log")"
+printf 'gate_errors = 2\ncpu_s = 500\n' >"$work/gate.log"
+same "a run with errors" "failed: gate_errors = 2" "$("$measure" worked 0 "$work/gate.log")"
+fails "a status that is not a number" worked ok "$work/ring.log"
+fails "a missing bench log" judge ring "$work/absent.log" "${config[@]}"
+
 echo "command tests: $checks checks, $failures failed"
 [ "$failures" -eq 0 ]
