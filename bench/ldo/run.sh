@@ -6,6 +6,9 @@ source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 bench_setup ldo strobe_ldo strobe_bias INVx2_ASAP7_75t_R || die "set-up failed"
 here=$root/bench/ldo
 kit_cells INVx2_ASAP7_75t_R
+# A deck whose operating point fails is run again with 10 GOhm on every node, which draws 45 pA
+# from VREG. Seed 8 at ss_cold needs it, in the bias core.
+retry_options=("rshunt=1e10")
 
 # CONTROL WINDOW
 window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
@@ -21,6 +24,11 @@ case $corner in
     tt) ring_ma=(1.48 3.37 5.88) ;;
     ss) ring_ma=(1.33 2.67 4.42) ;;
     ff) ring_ma=(1.80 4.57 8.18) ;;
+    # crossings of bench/crossings.txt, the mean over the eight bands of make bench-ring there
+    ss_cold) ring_ma=(1.05 2.71 4.96) ;;
+    ff_hot_low) ring_ma=(2.25 4.45 7.33) ;;
+    ss_low_rc) ring_ma=(1.33 2.67 4.43) ;;
+    ff_high_rc) ring_ma=(1.80 4.57 8.24) ;;
     *) die "no ring current for corner $corner" ;;
 esac
 points=()
