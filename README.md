@@ -67,6 +67,17 @@ make rtl       # lint, synthesis, the Icarus reset test and the directed sequenc
 make fits      # the model bench at tt, ss and ff, writing the fits in tests/cases/ that the logic bench reads
 ```
 
+Two longer runs stay outside CI and write their tables in `doc/tables/`:
+
+```
+make wires       # signoff whole with doubled wire loads (-D wscale=2), then the margins at wscale 1 and 2 in wire_loads.rst
+make crossings   # each block's shortest bench at the crossings of bench/crossings.txt, two at a time, into crossings.rst
+```
+
+`make wires` reads the wscale-1 values that `make test` or `make signoff` leaves in `build/signoff/nova_strobe`.
+Any bench takes the wire scale from `WSCALE` (default 1), for example `make bench-ring WSCALE=2`, and a crossing's
+name serves as a corner (`make bench-ldo CORNER=ss_cold`).
+
 `bash .ci/run` installs what is missing and calls `make test`. Block benches run one corner at a
 time (`make bench-ring CORNER=tt`, and likewise `bench-ldo`, `bench-bias`, `bench-filter`,
 `bench-pfd`, `bench-pump`, `bench-ilfd`, `bench-tspc`, `bench-gate`). `make tables` regenerates the
