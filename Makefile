@@ -12,7 +12,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_HEADERS := $(wildcard tools/*.hpp)
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-tools tables loop loop-bringup bench-% signoff pending plots clean
+.PHONY: all tools test test-tools tables loop loop-bringup bench-noise bench-% signoff pending plots clean
 
 all: tools
 
@@ -171,6 +171,10 @@ loop: tools
 loop-bringup: tools
 	for step in 1 2 3; do CORNER=$(CORNER) bash bench/loop/run.sh bringup $$step || exit 1; \
 	    rm -rf build/bench/loop-bringup$$step; cp -r build/bench/loop/$(CORNER) build/bench/loop-bringup$$step; done
+
+# The noise bench runs the model's analysis on the committed fit of the corner
+bench-noise: tools model
+	CORNER=$(CORNER) bash bench/noise/run.sh
 
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh

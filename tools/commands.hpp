@@ -18,5 +18,11 @@ int ring_channels_command(int count, char** words);
 int ring_lock_command(int count, char** words);
 int restorer_command(int count, char** words);
 int transistors_command(int count, char** words);
+int isf_command(int count, char** words);
+int isf_compare_command(int count, char** words);
+int cycle_points_command(int count, char** words);
+int noise_fit_command(int count, char** words);
+int phase_noise_command(int count, char** words);
+int lock_corner_command(int count, char** words);
 
 } // namespace strobe

@@ -41,7 +41,13 @@ const char* usage =
     "       measure ring-channels GRID VMID CHANNEL_GHZ...\n"
     "       measure ring-lock LIST\n"
     "       measure restorer LIST\n"
-    "       measure transistors NETLIST CELL\n";
+    "       measure transistors NETLIST CELL\n"
+    "       measure isf RAW SIGNAL LEVEL FROM SKIP KICKS OUT\n"
+    "       measure isf-compare ISF_A ISF_B NODE\n"
+    "       measure cycle-points RAW REF LEVEL FROM TO COUNT SIGNAL...\n"
+    "       measure noise-fit RAW FROM_HZ TO_HZ\n"
+    "       measure phase-noise FREQ_HZ CORNER_HZ ISF NODE NOISE NODES [ISF NODE NOISE NODES]...\n"
+    "       measure lock-corner FREE_HZ OUTPUT_HZ LOW_FRAC HIGH_FRAC\n";
 
 // Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
 std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
@@ -71,6 +77,12 @@ int run(int count, char** words) {
     if (command == "transistors") return transistors_command(count, words);
     if (command == "trajectory") return trajectory_command(count, words);
     if (command == "settled") return settled_command(count, words);
+    if (command == "isf") return isf_command(count, words);
+    if (command == "isf-compare") return isf_compare_command(count, words);
+    if (command == "cycle-points") return cycle_points_command(count, words);
+    if (command == "noise-fit") return noise_fit_command(count, words);
+    if (command == "phase-noise") return phase_noise_command(count, words);
+    if (command == "lock-corner") return lock_corner_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes
