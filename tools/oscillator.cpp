@@ -98,6 +98,9 @@ KickResponse kick_response(const std::vector<double>& rising, const std::vector<
     // steady edges and the run each belongs to
     const std::size_t runs = kicks.size() + 1;
     std::vector<int> run_of(edges.size(), -1);
+    // An edge just ahead of a kick's centre can already carry the start of its pulse, when the
+    // edge is taken on the kicked node itself, so it is left out too.
+    const double guard = 0.02 * (edges.back() - edges.front()) / (edges.size() - 1);
     std::size_t kick = 0;
     int since = skip; // edges since the last kick, so the first run keeps every edge
     for (std::size_t index = 0; index < edges.size(); ++index) {
@@ -105,7 +108,8 @@ KickResponse kick_response(const std::vector<double>& rising, const std::vector<
             ++kick;
             since = 0;
         }
-        if (since >= skip) run_of[index] = static_cast<int>(kick);
+        const bool ahead = kick < kicks.size() && kicks[kick].time - edges[index] < guard;
+        if (since >= skip && !ahead) run_of[index] = static_cast<int>(kick);
         ++since;
     }
     std::vector<int> members(runs, 0);

@@ -33,7 +33,7 @@ struct KickResponse {
 };
 
 // Rising edges from `from` on are split by the kicks into steady runs, leaving out the first
-// `skip` edges after each kick. A period that drifts slowly (a cubic in the edge count), one
+// `skip` edges after each kick and any edge within 2% of a period ahead of one. A period that drifts slowly (a cubic in the edge count), one
 // alternating offset (a divider on the same rail can make odd and even cycles differ) and one
 // time offset for each run are fitted by least squares. A kick's shift is the offset after it less the offset before it, so the edges after a
 // kick are compared with the extrapolation of those before it.

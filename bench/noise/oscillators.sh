@@ -13,7 +13,7 @@ osc_spacing_ilfd=6.309017 # each node's own kicks then step by the golden share
 osc_skip=2              # edges left out after a kick while the amplitude settles
 osc_skip_ilfd=3
 osc_phases=12           # bias points over the cycle for .noise
-osc_charge=1e-15        # C a kick on the ring, under 1% of a node's swing, checked by osc_linearity
+osc_charge=1e-15        # C a kick on the ring, checked against -1 and 2 fC by osc_linearity
 osc_charge_ilfd=2e-17   # C a kick on the ILFD; 1 fC there moved its edges by 14 ps rms, far from linear
 osc_ring_start=2.5e-9   # the regulator settles from its start-up
 osc_ilfd_start=12e-9    # the free core's period falls by 1.4% over its first 15 ns (ss, 3.2 GHz)
@@ -100,7 +100,7 @@ osc_noise_table() {
 # The ring on VREG from the regulator at the channel's VCTRL, with the ILFD injected at its
 # code, as in lock. Kicks of charge on ring1 at spread phases, 200 steps a cycle. By the ring's
 # symmetry ring2 and ring3 carry the same ISF and the same noise, shifted by a third of a cycle,
-# so the phase noise counts three nodes (ring3's restorer adds about 1 fF of 200).
+# so the phase noise counts three nodes (ring3 also drives the restorer, about 1 fF more).
 osc_ring() {
     local channel=$1 charge=${2:-$osc_charge} suffix=${3:-}
     local name=osc_ring_ch$channel$suffix band code vctrl frequency period step first stop
