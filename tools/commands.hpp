@@ -21,5 +21,11 @@ int transistors_command(int count, char** words);
 int wire_margins_command(int count, char** words);
 int judge_command(int count, char** words);
 int worked_command(int count, char** words);
+int isf_command(int count, char** words);
+int isf_compare_command(int count, char** words);
+int cycle_points_command(int count, char** words);
+int noise_fit_command(int count, char** words);
+int phase_noise_command(int count, char** words);
+int lock_corner_command(int count, char** words);
 
 } // namespace strobe
