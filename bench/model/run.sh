@@ -337,7 +337,27 @@ done
 "$model_rtl" "$fit" lock >"$run_dir/lock.out" || die "a channel did not lock in the model, see $run_dir/lock.out"
 "$model" "$fit" check --channel 3 >"$run_dir/check.out" || die "the model's step check failed, see $run_dir/check.out"
 
+# JITTER BUDGET
+# Every source at this corner and at each channel's lock point, through the fitted closed loop.
+# The ring and the ILFD come from their impulse sensitivity and .noise over their cycle, the rest
+# from .noise, all with BSIM-CMG's default noise parameters, since the ASAP7 cards have none.
+analysis=$run_dir/analysis.out
+temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
+[ -n "$temperature" ] || die "the corner header sets no temperature"
+{
+    echo "# Noise spectra at $corner for the model's jitter, written by bench/model/run.sh"
+    echo "noise_frequency_hz = 1e6 2e6 5e6 1e7 2e7 5e7 1e8 2e8"
+    echo "noise_temp_c = $temperature"
+} >"$run_dir/noise.txt"
+source "$root/bench/noise/oscillators.sh"
+source "$root/bench/noise/circuits.sh"
+oscillator_noise >"$run_dir/oscillators.out"
+circuit_noise >"$run_dir/circuits.out"
+"$model" "$fit" jitter "$run_dir/noise.txt" >"$run_dir/jitter.out" || die "the model's jitter failed, see $run_dir/jitter.out"
+
 # FIGURES
+cat "$run_dir/oscillators.out" "$run_dir/circuits.out"
+grep -E '^(#|(ch[0-3]_)?(jitter|ripple)[a-z_]* = )' "$run_dir/jitter.out" || die "the model printed no jitter, see $run_dir/jitter.out"
 for channel in 0 1 2 3; do
     for name in band code vctrl_v kvco_ghz_per_v icp_ua bw_mhz peaking_db; do
         echo "ch${channel}_$name = $(model_figure "ch${channel}_$name" "$run_dir/analysis.out")"
