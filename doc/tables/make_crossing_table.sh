@@ -59,7 +59,8 @@ for entry in "${benches[@]}"; do
         cpu=$(value_in "$log" cpu_s)
         if [ "$worked" != worked ]; then
             failed_runs=$((failed_runs + 1))
-            reason=$(grep -v '^#' "$log" | tail -n 1 | sed "s|$root/||g")
+            # the bench's own message, or the measure tool's, names the cause
+            reason=$(grep "^$bench: " "$log" | tail -n 1 | sed "s|$root/||g" || true)
             worked="$worked (${reason:-no message})"
         fi
         judged=$("$measure" judge "$bench" "$log" "${config[@]}") || die "no judgement of $log"
