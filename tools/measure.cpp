@@ -11,6 +11,7 @@
 #include "commands.hpp"
 #include "lock_range.hpp"
 #include "loop_fit.hpp"
+#include "noise.hpp"
 #include "raw_file.hpp"
 #include "tone.hpp"
 #include "trajectory.hpp"
@@ -41,7 +42,13 @@ const char* usage =
     "       measure ring-channels GRID VMID CHANNEL_GHZ...\n"
     "       measure ring-lock LIST\n"
     "       measure restorer LIST\n"
-    "       measure transistors NETLIST CELL\n";
+    "       measure transistors NETLIST CELL\n"
+    "       measure slew RAW SIGNAL LEVEL SPAN rising|falling FROM TO\n"
+    "       measure delay RAW CAUSE rising|falling EFFECT rising|falling LEVEL FROM TO\n"
+    "       measure noise-grid NOISE_RAW SCALE\n"
+    "       measure edge-noise RATE (voltage NOISE_RAW SLEW | current NOISE_RAW DURATION CURRENT)...\n"
+    "       measure thermal-noise OHMS CELSIUS\n"
+    "       measure reference-noise DBC_PER_HZ CARRIER_HZ\n";
 
 // Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
 std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
@@ -49,6 +56,71 @@ std::vector<double> edges(const Plot& plot, const std::string& signal, double le
 }
 
 void print(const char* name, double value) { std::printf("%s = %.9g\n", name, value); }
+
+void print_grid(const char* name, const GridDensity& grid) {
+    std::printf("%s =", name);
+    for (double value : grid) std::printf(" %.6e", value);
+    std::printf("\n");
+}
+
+Edge sense_of(const std::string& word) {
+    if (word == "rising") return Edge::rising;
+    if (word == "falling") return Edge::falling;
+    throw MeasureError(usage);
+}
+
+// NOISE DENSITIES ON THE GRID
+int noise_command(int count, char** words) {
+    const std::string command = words[1];
+    if (command == "noise-grid" && count == 4) {
+        const double scale = number(words[3]);
+        if (!(scale > 0)) throw MeasureError("the scale must be positive");
+        GridDensity grid = on_grid(noise_spectrum(read_raw(words[2])));
+        for (double& value : grid) value *= scale;
+        print_grid("density", grid);
+        print("density_10mhz", grid[3]);
+        print("root_density_10mhz", std::sqrt(grid[3]));
+        return 0;
+    }
+    if (command == "edge-noise" && count >= 6) {
+        const double rate = number(words[2]);
+        GridDensity sum{};
+        double variance = 0;
+        int word = 3;
+        while (word < count) {
+            const std::string kind = words[word];
+            EdgeNoise term;
+            if (kind == "voltage" && word + 2 < count) {
+                term = voltage_edge_noise(noise_spectrum(read_raw(words[word + 1])), number(words[word + 2]), rate);
+                word += 3;
+            } else if (kind == "current" && word + 3 < count) {
+                term = current_edge_noise(noise_spectrum(read_raw(words[word + 1])), number(words[word + 2]), number(words[word + 3]), rate);
+                word += 4;
+            } else {
+                throw MeasureError(usage);
+            }
+            for (std::size_t index = 0; index < sum.size(); ++index) sum[index] += term.density[index];
+            variance += term.rms * term.rms;
+        }
+        print_grid("density", sum);
+        print("density_10mhz", sum[3]);
+        print("rms_s", std::sqrt(variance));
+        return 0;
+    }
+    if (command == "thermal-noise" && count == 4) {
+        const GridDensity grid = thermal_noise(number(words[2]), number(words[3]));
+        print_grid("density", grid);
+        print("root_density", std::sqrt(grid[0]));
+        return 0;
+    }
+    if (command == "reference-noise" && count == 4) {
+        const GridDensity grid = reference_noise(number(words[2]), number(words[3]));
+        print_grid("density", grid);
+        print("rms_to_nyquist_s", std::sqrt(grid[0] * number(words[3]) / 2));
+        return 0;
+    }
+    throw MeasureError(usage);
+}
 
 int run(int count, char** words) {
     if (count < 3) throw MeasureError(usage);
@@ -71,6 +143,8 @@ int run(int count, char** words) {
     if (command == "transistors") return transistors_command(count, words);
     if (command == "trajectory") return trajectory_command(count, words);
     if (command == "settled") return settled_command(count, words);
+    if (command == "noise-grid" || command == "edge-noise" || command == "thermal-noise" || command == "reference-noise")
+        return noise_command(count, words);
 
     // Initial conditions from the first point of a transient, which is its operating point with
     // the deck's .ic held, for the node voltages under the given prefixes
@@ -148,6 +222,18 @@ int run(int count, char** words) {
         if (sense != "rising" && sense != "falling") throw MeasureError(usage);
         for (double edge : edges(plot, words[3], number(words[4]), sense == "rising" ? Edge::rising : Edge::falling))
             std::printf("%.12g\n", edge);
+        return 0;
+    }
+    if (command == "slew" && count == 9) {
+        const double level = number(words[4]), span = number(words[5]);
+        print("slew_v_per_s", slew(time, plot[words[3]], level, span, sense_of(words[6]), number(words[7]), number(words[8])));
+        return 0;
+    }
+    if (command == "delay" && count == 10) {
+        const double level = number(words[7]), from = number(words[8]), to = number(words[9]);
+        const auto cause = edges(plot, words[3], level, sense_of(words[4]));
+        const auto effect = window(edges(plot, words[5], level, sense_of(words[6])), from, to);
+        print("delay_s", mean_delay(cause, effect));
         return 0;
     }
     if (command == "phases" && (count == 6 || count == 7)) {

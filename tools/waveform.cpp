@@ -132,4 +132,38 @@ double drift(const std::vector<double>& reference, const std::vector<double>& er
     return covariance / variance * (reference.back() - reference.front());
 }
 
+double slew(const std::vector<double>& time, const std::vector<double>& value, double level, double span, Edge edge,
+            double from, double to) {
+    if (!(span > 0)) throw MeasureError("the slew span must be positive");
+    const auto centre = window(crossings(time, value, level, edge, span), from, to);
+    if (centre.empty()) throw MeasureError("no edge in the slew window");
+    const double start_level = edge == Edge::rising ? level - span : level + span;
+    const double end_level = edge == Edge::rising ? level + span : level - span;
+    const auto starts = crossings(time, value, start_level, edge, 0.2 * span);
+    const auto ends = crossings(time, value, end_level, edge, 0.2 * span);
+    double sum = 0;
+    for (double moment : centre) {
+        const auto after_start = std::upper_bound(starts.begin(), starts.end(), moment);
+        const auto end = std::lower_bound(ends.begin(), ends.end(), moment);
+        if (after_start == starts.begin() || end == ends.end()) throw MeasureError("an edge leaves the slew span at the run's end");
+        const double duration = *end - *(after_start - 1);
+        if (!(duration > 0)) throw MeasureError("an edge of no duration");
+        sum += 2 * span / duration;
+    }
+    return sum / static_cast<double>(centre.size());
+}
+
+double mean_delay(const std::vector<double>& cause, const std::vector<double>& effect) {
+    double sum = 0;
+    int count = 0;
+    for (double moment : effect) {
+        const auto after = std::lower_bound(cause.begin(), cause.end(), moment);
+        if (after == cause.begin()) continue;
+        sum += moment - *(after - 1);
+        ++count;
+    }
+    if (count == 0) throw MeasureError("no edge follows an edge of its cause");
+    return sum / count;
+}
+
 } // namespace strobe

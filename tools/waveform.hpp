@@ -44,6 +44,14 @@ std::vector<double> phase_errors(const std::vector<double>& reference, const std
 // Fast edges in each interval [reference[k], reference[k + 1])
 std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast);
 
+// Mean |dv/dt| of the edges that cross level inside [from, to], each over the span from level - span
+// to level + span about it
+double slew(const std::vector<double>& time, const std::vector<double>& value, double level, double span, Edge edge,
+            double from, double to);
+
+// Mean time from the latest earlier edge of `cause` to each edge of `effect` that has one
+double mean_delay(const std::vector<double>& cause, const std::vector<double>& effect);
+
 // Change of the least-squares line through the errors over their span, in the errors' unit
 double drift(const std::vector<double>& reference, const std::vector<double>& errors);
 

@@ -111,6 +111,18 @@ expect channel_changes 16 16 "channel_changes = $(grep -c ' change$' "$work/gate
 expect sources 3 3 "sources = $(grep -c '^V' "$work/stim.sp")"
 expect settle_s 14.874e-9 14.876e-9 "$("$measure" sweep-stimulus "$work/sweep.stim" 3.2 16 1.012 46 10)"
 
+# NOISE OF A KNOWN RC
+(cd "$work" && ngspice -b "$root/tests/cases/known_noise.sp" >known_noise.log 2>&1)
+[ -s "$work/known_noise.raw" ] || { echo "FAIL ngspice made no known_noise.raw, see $work/known_noise.log"; exit 1; }
+expect density_10mhz 1.645e-17 1.657e-17 "$("$measure" noise-grid "$work/known_noise.raw" 1)"
+expect density_10mhz 3.29e-18 3.31e-18 "$("$measure" noise-grid "$work/known_noise.raw" 0.2)"
+out=$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10)
+expect rms_s 6.40e-15 6.47e-15 "$out"
+expect density_10mhz 2.52e-37 2.56e-37 "$out"
+expect density_10mhz 5.04e-37 5.12e-37 "$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10 voltage "$work/known_noise.raw" 1e10)"
+expect root_density 4.07e-9 4.075e-9 "$("$measure" thermal-noise 1e3 27)"
+expect density 3.16e-34 3.17e-34 "$("$measure" reference-noise -150 400e6)"
+
 # BENCH INPUTS THAT MUST FAIL
 fails "a missing run list" ring-grid "$work/absent.list"
 echo "0 0.45" >"$work/short.list"
@@ -137,6 +149,13 @@ fails "a gate run without its period" gate "$work/known_gate.raw" "$work/events.
 fails "a gate period of zero" gate "$work/known_gate.raw" "$work/events.txt" 0
 fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cells.sp" nokit_cell
 fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
+fails "a noise grid from a transient" noise-grid "$work/known.raw" 1
+fails "a noise grid scaled by zero" noise-grid "$work/known_noise.raw" 0
+fails "an edge without its slew" edge-noise 400e6 voltage "$work/known_noise.raw"
+fails "an edge noise term of no kind" edge-noise 400e6 sideways "$work/known_noise.raw" 1e10
+fails "an edge rate below the grid" edge-noise 100e6 voltage "$work/known_noise.raw" 1e10
+fails "a slew on a missing signal" slew "$work/known.raw" nosuch 0.35 0.1 rising 0 40e-9
+fails "a delay after no cause" delay "$work/known.raw" out rising ref rising 0.35 0 0.1e-9
 
 echo "command tests: $checks checks, $failures failed"
 [ "$failures" -eq 0 ]
