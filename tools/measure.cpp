@@ -46,7 +46,7 @@ const char* usage =
     "       measure slew RAW SIGNAL LEVEL SPAN rising|falling FROM TO\n"
     "       measure delay RAW CAUSE rising|falling EFFECT rising|falling LEVEL FROM TO\n"
     "       measure noise-grid NOISE_RAW SCALE\n"
-    "       measure edge-noise RATE (voltage NOISE_RAW SLEW | current NOISE_RAW DURATION CURRENT)...\n"
+    "       measure edge-noise RATE (voltage NOISE_RAW SLEW SWING | current NOISE_RAW DURATION CURRENT)...\n"
     "       measure thermal-noise OHMS CELSIUS\n"
     "       measure reference-noise DBC_PER_HZ CARRIER_HZ\n";
 
@@ -90,9 +90,9 @@ int noise_command(int count, char** words) {
         while (word < count) {
             const std::string kind = words[word];
             EdgeNoise term;
-            if (kind == "voltage" && word + 2 < count) {
-                term = voltage_edge_noise(noise_spectrum(read_raw(words[word + 1])), number(words[word + 2]), rate);
-                word += 3;
+            if (kind == "voltage" && word + 3 < count) {
+                term = voltage_edge_noise(noise_spectrum(read_raw(words[word + 1])), number(words[word + 2]), number(words[word + 3]), rate);
+                word += 4;
             } else if (kind == "current" && word + 3 < count) {
                 term = current_edge_noise(noise_spectrum(read_raw(words[word + 1])), number(words[word + 2]), number(words[word + 3]), rate);
                 word += 4;

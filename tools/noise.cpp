@@ -60,30 +60,35 @@ GridDensity on_grid(const Spectrum& spectrum) {
     return grid;
 }
 
-double integral_above(const Spectrum& spectrum, double from) {
+double integral_between(const Spectrum& spectrum, double from, double to) {
     const auto& f = spectrum.frequency;
-    if (from < f.front() || from >= f.back()) throw MeasureError("integral start outside the noise sweep");
-    double sum = 0, last_f = from, last_s = density_at(spectrum, from);
+    if (!(to > from)) throw MeasureError("an empty integration range");
+    const double low = density_at(spectrum, from), high = density_at(spectrum, to);
+    double sum = 0, last_f = from, last_s = low;
     for (std::size_t point = 0; point < f.size(); ++point) {
-        if (f[point] <= from) continue;
+        if (f[point] <= from || f[point] >= to) continue;
         sum += 0.5 * (last_s + spectrum.density[point]) * (f[point] - last_f);
         last_f = f[point];
         last_s = spectrum.density[point];
     }
-    const double tail = spectrum.density.back() * f.back();
-    if (tail > 0.01 * sum) throw MeasureError("the noise sweep ends before the node's noise rolls off");
-    return sum;
+    return sum + 0.5 * (last_s + high) * (to - last_f);
 }
 
-EdgeNoise voltage_edge_noise(const Spectrum& voltage, double slew, double rate) {
-    if (!(slew > 0) || !(rate > 0)) throw MeasureError("slew and rate must be positive");
-    const double nyquist = rate / 2;
+double edge_bandwidth(double slew, double swing) {
+    if (!(slew > 0) || !(swing > 0)) throw MeasureError("slew and swing must be positive");
+    return 0.35 * slew / (0.8 * swing);
+}
+
+EdgeNoise voltage_edge_noise(const Spectrum& voltage, double slew, double swing, double rate) {
+    if (!(rate > 0)) throw MeasureError("the edge rate must be positive");
+    const double nyquist = rate / 2, top = edge_bandwidth(slew, swing);
     if (nyquist < noise_grid.back()) throw MeasureError("the edge rate is too low for the grid");
-    const double floor = 2 / rate * integral_above(voltage, nyquist);
+    if (top <= nyquist) throw MeasureError("an edge slower than half its own rate");
+    const double floor = 2 / rate * integral_between(voltage, nyquist, top);
     EdgeNoise found;
     const GridDensity grid = on_grid(voltage);
     for (std::size_t index = 0; index < grid.size(); ++index) found.density[index] = (grid[index] + floor) / (slew * slew);
-    found.rms = std::sqrt(integral_above(voltage, voltage.frequency.front())) / slew;
+    found.rms = std::sqrt(integral_between(voltage, voltage.frequency.front(), top)) / slew;
     return found;
 }
 

@@ -25,20 +25,23 @@ Spectrum noise_spectrum(const std::vector<Plot>& plots);
 double density_at(const Spectrum& spectrum, double frequency);
 GridDensity on_grid(const Spectrum& spectrum);
 
-// Integral from a frequency to the top of the sweep. The sweep must reach the roll-off: a tail
-// beyond the top, taken as falling with f^-2, of over 1% of the integral is an error.
-double integral_above(const Spectrum& spectrum, double from);
+// Integral between two frequencies inside the sweep
+double integral_between(const Spectrum& spectrum, double from, double to);
 
 // TIMING NOISE OF AN EDGE
 // An edge at a switching node samples the node's noise voltage once a period (rate). Below the
 // node's bandwidth the timing noise is S_v / slew^2, and the noise above half the rate aliases to
-// a flat floor of 2 / rate times its integral, over slew^2.
+// a flat floor of 2 / rate times its integral, over slew^2. The crossing averages out noise faster
+// than the edge itself, so the integral stops at the edge's bandwidth, 0.35 over its 10 to 90%
+// rise time at this slew and swing. The kit cells' parasitic resistors keep a node's noise up to
+// 100 THz, which no edge sees.
 struct EdgeNoise {
     GridDensity density{}; // s^2/Hz
     double rms = 0;        // s, one edge's whole variance
 };
 
-EdgeNoise voltage_edge_noise(const Spectrum& voltage, double slew, double rate);
+double edge_bandwidth(double slew, double swing);
+EdgeNoise voltage_edge_noise(const Spectrum& voltage, double slew, double swing, double rate);
 
 // A dynamic node discharged by a current I for a time T before it crosses: slow current noise
 // moves the edge by i T / I, and white noise of density S_w gives each edge a variance

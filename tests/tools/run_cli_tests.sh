@@ -116,10 +116,10 @@ expect settle_s 14.874e-9 14.876e-9 "$("$measure" sweep-stimulus "$work/sweep.st
 [ -s "$work/known_noise.raw" ] || { echo "FAIL ngspice made no known_noise.raw, see $work/known_noise.log"; exit 1; }
 expect density_10mhz 1.645e-17 1.657e-17 "$("$measure" noise-grid "$work/known_noise.raw" 1)"
 expect density_10mhz 3.29e-18 3.31e-18 "$("$measure" noise-grid "$work/known_noise.raw" 0.2)"
-out=$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10)
-expect rms_s 6.40e-15 6.47e-15 "$out"
-expect density_10mhz 2.52e-37 2.56e-37 "$out"
-expect density_10mhz 5.04e-37 5.12e-37 "$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10 voltage "$work/known_noise.raw" 1e10)"
+out=$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10 0.7)
+expect rms_s 6.34e-15 6.43e-15 "$out"
+expect density_10mhz 2.49e-37 2.53e-37 "$out"
+expect density_10mhz 4.98e-37 5.06e-37 "$("$measure" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10 0.7 voltage "$work/known_noise.raw" 1e10 0.7)"
 expect root_density 4.07e-9 4.075e-9 "$("$measure" thermal-noise 1e3 27)"
 expect density 3.16e-34 3.17e-34 "$("$measure" reference-noise -150 400e6)"
 
@@ -151,9 +151,9 @@ fails "a cell missing from the netlist" transistors "$root/tests/cases/known_cel
 fails "a sweep ratio below 1" sweep-stimulus "$work/sweep.stim" 3.2 16 0.9 46 10
 fails "a noise grid from a transient" noise-grid "$work/known.raw" 1
 fails "a noise grid scaled by zero" noise-grid "$work/known_noise.raw" 0
-fails "an edge without its slew" edge-noise 400e6 voltage "$work/known_noise.raw"
-fails "an edge noise term of no kind" edge-noise 400e6 sideways "$work/known_noise.raw" 1e10
-fails "an edge rate below the grid" edge-noise 100e6 voltage "$work/known_noise.raw" 1e10
+fails "an edge without its swing" edge-noise 400e6 voltage "$work/known_noise.raw" 1e10
+fails "an edge noise term of no kind" edge-noise 400e6 sideways "$work/known_noise.raw" 1e10 0.7
+fails "an edge rate below the grid" edge-noise 100e6 voltage "$work/known_noise.raw" 1e10 0.7
 fails "a slew on a missing signal" slew "$work/known.raw" nosuch 0.35 0.1 rising 0 40e-9
 fails "a delay after no cause" delay "$work/known.raw" out rising ref rising 0.35 0 0.1e-9
 

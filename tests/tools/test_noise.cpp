@@ -45,27 +45,34 @@ void grid_and_interpolation() {
     throws<MeasureError>([&] { on_grid(sweep(1e5, 1e8, [](double) { return 1.0; })); }, "a sweep that stops below the grid");
 }
 
-void integral_and_roll_off() {
+void integral_and_bandwidth() {
     const Spectrum whole = sweep(1e5, 1e14, lorentzian);
-    const double expected = level * corner * (pi / 2 - std::atan(200e6 / corner));
-    check(relative(integral_above(whole, 200e6), expected) < 2e-3, "integral of a single pole above 200 MHz");
-    throws<MeasureError>([&] { integral_above(sweep(1e5, 1e10, lorentzian), 200e6); }, "a sweep that stops before the roll-off");
+    const double expected = level * corner * (std::atan(5) - std::atan(200e6 / corner));
+    check(relative(integral_between(whole, 200e6, 5 * corner), expected) < 2e-3, "integral of a single pole from 200 MHz to 50 GHz");
+    throws<MeasureError>([&] { integral_between(whole, 1e9, 1e9); }, "an empty range");
+    throws<MeasureError>([&] { integral_between(sweep(1e5, 1e10, lorentzian), 200e6, 1e11); }, "a range beyond the sweep");
+    check(relative(edge_bandwidth(0.7 / 20e-12, 0.7), 0.35 / 16e-12) < 1e-12, "bandwidth of a 16 ps 10 to 90% rise");
+    throws<MeasureError>([] { edge_bandwidth(1e10, 0); }, "a swing of zero");
 }
 
 void edges_from_voltage() {
     const Spectrum whole = sweep(1e5, 1e14, lorentzian);
-    const double slew = 2e10, rate = 400e6;
-    const EdgeNoise found = voltage_edge_noise(whole, slew, rate);
-    const double floor = 2 / rate * level * corner * (pi / 2 - std::atan(200e6 / corner));
+    const double slew = 2e10, swing = 0.7, rate = 400e6;
+    const double top = 0.35 * slew / (0.8 * swing); // 12.5 GHz
+    const EdgeNoise found = voltage_edge_noise(whole, slew, swing, rate);
+    const double floor = 2 / rate * level * corner * (std::atan(top / corner) - std::atan(200e6 / corner));
     check(relative(found.density[0], (lorentzian(1e6) + floor) / (slew * slew)) < 2e-3, "edge noise at 1 MHz");
     check(relative(found.density[7], (lorentzian(2e8) + floor) / (slew * slew)) < 2e-3, "edge noise at 200 MHz");
-    check(relative(found.rms, std::sqrt(level * corner * pi / 2) / slew) < 2e-3, "rms of one edge");
-    const EdgeNoise slower = voltage_edge_noise(whole, slew / 2, rate);
-    check(relative(slower.density[3], 4 * found.density[3]) < 1e-9, "half the slew, four times the density");
-    const EdgeNoise faster = voltage_edge_noise(whole, slew, 2 * rate);
+    check(relative(found.rms, std::sqrt(level * corner * std::atan(top / corner)) / slew) < 2e-3, "rms of one edge");
+    const EdgeNoise slower = voltage_edge_noise(whole, slew / 2, swing, rate);
+    const double slower_floor = 2 / rate * level * corner * (std::atan(top / 2 / corner) - std::atan(200e6 / corner));
+    check(relative(slower.density[3], 4 * (lorentzian(1e7) + slower_floor) / (slew * slew)) < 2e-3,
+          "half the slew, four times the density over half the bandwidth");
+    const EdgeNoise faster = voltage_edge_noise(whole, slew, swing, 2 * rate);
     check(faster.density[3] < found.density[3], "a faster edge rate spreads the alias thinner");
-    throws<MeasureError>([&] { voltage_edge_noise(whole, 0, rate); }, "a slew of zero");
-    throws<MeasureError>([&] { voltage_edge_noise(whole, slew, 100e6); }, "an edge rate below twice the grid's top");
+    throws<MeasureError>([&] { voltage_edge_noise(whole, 0, swing, rate); }, "a slew of zero");
+    throws<MeasureError>([&] { voltage_edge_noise(whole, slew, swing, 100e6); }, "an edge rate below twice the grid's top");
+    throws<MeasureError>([&] { voltage_edge_noise(whole, 1e8, swing, rate); }, "an edge slower than half its rate");
 }
 
 void edges_from_current() {
@@ -131,7 +138,7 @@ void slew_and_delay() {
 
 int main() {
     grid_and_interpolation();
-    integral_and_roll_off();
+    integral_and_bandwidth();
     edges_from_voltage();
     edges_from_current();
     flat_sources();
