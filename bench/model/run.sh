@@ -342,21 +342,15 @@ done
 # The ring and the ILFD come from their impulse sensitivity and .noise over their cycle, the rest
 # from .noise, all with BSIM-CMG's default noise parameters, since the ASAP7 cards have none.
 analysis=$run_dir/analysis.out
-temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
-[ -n "$temperature" ] || die "the corner header sets no temperature"
-{
-    echo "# Noise spectra at $corner for the model's jitter, written by bench/model/run.sh"
-    echo "noise_frequency_hz = 1e6 2e6 5e6 1e7 2e7 5e7 1e8 2e8"
-    echo "noise_temp_c = $temperature"
-} >"$run_dir/noise.txt"
+echo "# Noise spectra at $corner for the model's jitter, written by bench/model/run.sh" >"$run_dir/noise.txt"
 source "$root/bench/noise/oscillators.sh"
 source "$root/bench/noise/circuits.sh"
-oscillator_noise >"$run_dir/oscillators.out"
 circuit_noise >"$run_dir/circuits.out"
+oscillator_noise >"$run_dir/oscillators.out"
 "$model" "$fit" jitter "$run_dir/noise.txt" >"$run_dir/jitter.out" || die "the model's jitter failed, see $run_dir/jitter.out"
 
 # FIGURES
-cat "$run_dir/oscillators.out" "$run_dir/circuits.out"
+cat "$run_dir/circuits.out" "$run_dir/oscillators.out"
 grep -E '^(#|(ch[0-3]_)?(jitter|ripple)[a-z_]* = )' "$run_dir/jitter.out" || die "the model printed no jitter, see $run_dir/jitter.out"
 for channel in 0 1 2 3; do
     for name in band code vctrl_v kvco_ghz_per_v icp_ua bw_mhz peaking_db; do
