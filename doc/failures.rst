@@ -381,3 +381,40 @@ Loop model
   every corner. The loop bench now writes the curve from the ring's, scaled to the ILFD's
   free-running output at the lock VREG.
 
+
+Phase noise and the reference spur
+----------------------------------
+
+These come from the noise runs inside the model bench (``make bench-noise CORNER=ss``, or
+``CORNER=ss bash bench/model/run.sh``) and from the loop bench (``make loop CORNER=tt``), schematic.
+
+- **ILFD kicks of 1 fC.** The ILFD's nodes are far smaller than the ring's, and 1 fC moved its
+  edges by 14 ps rms, far outside the linear range. Its kicks are now 20 aC.
+- **ILFD period drift after start.** The free-running core's period fell by 1.4% over its first
+  15 ns (ss, 3.2 GHz), so kicks from 1 ns could not be fitted. The kicks now start at 12 ns, and the
+  kick fit takes a slowly drifting period (cubic in the edge count).
+- **ILFD edges through the restorer.** The restorer's AC-coupled input takes nanoseconds to recover
+  from a kick, so the ilfd_out edges scattered by 30 fs rms about the fit, against 7 fs for the
+  core node crossing its own mean. The ILFD's ISF and bias points are now taken on out2p.
+- **Kick on the measured node.** A kick on out2p that landed during an out2p crossing moved that
+  edge by 0.5 ps. Edges within 2% of a period ahead of a kick are left out.
+- **Straight-line edge crossings.** With 1.5 to 2.5 ps steps, linear interpolation misplaced edges
+  by some tens of fs. Each crossing is now placed on the cubic through the four nearest samples.
+- **Kick linearity at one phase.** At ss and 6.4 GHz the ring's ISF with 2 fC kicks agrees with the
+  1 fC one within 6.6% of its peak, and with -1 fC kicks within about 5%, except one kick at 0.29 of
+  the cycle (29% of the peak). The cause is not found. That point stays in the ISF.
+- **Spur fit leaked harmonics into the drift.** Fitting a line together with the 400 MHz tone let the
+  pump ripple's harmonics pull the line, so the tone was biased. The drift is now the line through
+  the averages of whole reference periods, to which a periodic ripple adds nothing.
+- **No steady lock on transistors alone.** The ten transistor cycles of the loop bench are a phase
+  step response and never settle, so the spur comes from the settling run's last 16 periods, where
+  the detector, pump, filter, bias and regulator are transistors and the oscillator is behavioural.
+
+Crossings
+---------
+
+From ``make crossings`` (schematic, wscale 1).
+
+- **Regulator seed at ss_cold.** Seed 8's operating point failed in the bias core at ss, 0.665 V and
+  -40 C. The regulator bench now retries a failed deck with 10 GOhm from every node (45 pA on VREG),
+  which moves no figure at tt, ss or ff because it only fires on a failure.
