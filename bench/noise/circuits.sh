@@ -15,6 +15,10 @@ circuit_noise() {
     [ -f "${analysis:-}" ] || die "no analysis output for the lock points"
     [ -f "${fit:-}" ] || die "no fit file"
     kit_cells INVx2_ASAP7_75t_R
+    # No deck here is retried, because KLU breaks .noise and a failed operating point at ff costs
+    # minutes.
+    local saved_retries=("${retry_options[@]}")
+    retry_options=()
 
     # SETTINGS
     noise_key() { awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1; exit } END { exit !found }' "$2" \
@@ -176,4 +180,5 @@ circuit_noise() {
     echo "reference_s2_per_hz = $(noise_grid_of "$run_dir/noise_reference.out")" >>"$out"
     echo "# reference: assumed white floor of -150 dBc/Hz at 400 MHz, not simulated"
     echo "reference_rms_to_200mhz_fs = $(awk -v s="$(noise_figure rms_to_nyquist_s "$run_dir/noise_reference.out")" 'BEGIN { printf "%.1f", s * 1e15 }')"
+    retry_options=("${saved_retries[@]}")
 }

@@ -7,9 +7,9 @@ gate and output buffer noise on the ck_out edge, each stage at its own switching
 .include @KIT@
 
 * KLU gives wrong .noise results, so this deck keeps the default solver. With ck held, the kit
-* flip-flops of the synchroniser have floating nodes and the operating point fails, so every
-* node gets 1 TOhm to ground, whose noise lies far under the stages'.
-.options sparse rshunt=1e12
+* flip-flops of the synchroniser have floating nodes and the operating point fails at ff, so every
+* node gets 10 GOhm to ground, whose noise lies far under the stages'.
+.options sparse rshunt=1e10
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}

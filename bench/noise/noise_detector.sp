@@ -6,8 +6,10 @@ detector path noise: the ref inverters and both flip-flop inputs, each at its ow
 .include @CELLS@
 .include @KIT@
 
-* KLU gives wrong .noise results, so this deck keeps the default solver
-.options sparse
+* KLU gives wrong .noise results, so this deck keeps the default solver. With ref or div held, the
+* detector's precharged nodes float and the operating point fails at ff, so every node gets 1 TOhm
+* to ground, whose noise lies far under the stages'. 10 GOhm fails at ff as well.
+.options sparse rshunt=1e12
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}
@@ -26,6 +28,7 @@ Vsecond second_n 0 dc {vdd} ac 1
 Xsecond 0 vdd second_n second_buf INVx2_ASAP7_75t_R
 Xsecond_pfd vdd 0 second_buf second_div second_up second_upb second_dn second_dnb strobe_pfd
 Vsecond_div second_div 0 0
+Vsecond_first xsecond_pfd.up_first 0 {vdd} $ precharged, as when ref rises
 Cw_second_buf second_buf 0 {cwire_block*cscale}
 
 * FLIP-FLOP INPUTS
@@ -64,10 +67,12 @@ Cw_dn_dnb dn_dnb 0 {cwire_block*cscale}
 
 .control
 * A failed meas stops the bench through the run's error check, so no stale trip point is used.
-dc Vfirst 0 $&supply 1m
+let low = 0.3 * supply
+let high = 0.7 * supply
+dc Vfirst $&low $&high 1m
 meas dc first_trip when v(first_n)=$&half
 alter Vfirst dc = $&first_trip
-dc Vsecond 0 $&supply 1m
+dc Vsecond $&low $&high 1m
 meas dc second_trip when v(second_buf)=$&half
 alter Vsecond dc = $&second_trip
 op

@@ -6,9 +6,9 @@ TSPC noise on the div edge: the clock stage into q2 and the output inverter
 .include @CELLS@
 
 * KLU gives wrong .noise results, so this deck keeps the default solver. With ck held, the
-* TSPC's dynamic nodes float and the operating point fails, so every node gets 1 TOhm to ground,
-* whose current noise lies eight decades under the stack's.
-.options sparse rshunt=1e12
+* TSPC's dynamic nodes float and the operating point fails at ff, so every node gets 10 GOhm to
+* ground, whose current noise lies six decades under the stack's. 1 TOhm fails at ff as well.
+.options sparse rshunt=1e10
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}
@@ -32,13 +32,15 @@ Cw_clock_div clock_div 0 {cwire_block*cscale}
 * With ck low no clocked device drives q2, so its source alone sets the switching point of div.
 Vout_ck out_ck 0 0
 Xout vdd 0 out_ck mod0 mod1 out_div strobe_tspc
-Vout_hold xout.q2 0 dc 0 ac 1
+Vout_hold xout.q2 0 dc {vdd/2} ac 1
 Cout_load out_div 0 {2f*cscale} $ detector clock input
 Cw_out_div out_div 0 {cwire_block*cscale}
 
 .control
 * A failed meas stops the bench through the run's error check, so no stale trip point is used.
-dc Vout_hold 0 $&supply 1m
+let low = 0.3 * supply
+let high = 0.7 * supply
+dc Vout_hold $&low $&high 1m
 meas dc out_trip when v(out_div)=$&half
 alter Vout_hold dc = $&out_trip
 op
