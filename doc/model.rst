@@ -157,6 +157,26 @@ points from 1 to 200 MHz (the noise file), each from a simulated sensitivity and
 cards carry no noise parameters, so every density rests on BSIM-CMG's default thermal and flicker
 noise, and every figure of the budget says so.
 
+The model bench writes the noise file after its own fit and analysis, from two scripts that it
+sources, and ``make bench-noise CORNER=c`` runs the same scripts on the committed fit of the
+corner. Every run is at the corner's devices, supply, temperature and passives.
+
+- Ring and ILFD (``bench/noise/oscillators.sh``). At each channel's lock point the ring runs on the
+  regulator with the ILFD injected, and 20 kicks of 1 fC land on one ring node at spread phases of
+  the cycle in one transient at 200 steps a cycle. The shift of the following edges against the
+  steady edges before each kick gives the impulse sensitivity g(x) in rad/C. .noise of the ring
+  with its nodes held at 12 points of the cycle gives the white and flicker current density W(x)
+  and F(x) into the node. The free-running phase noise is
+  S(f) = n [mean(g² W) + mean(g √F)² / f] / (2π f)², with n = 3 nodes by the ring's symmetry. The
+  ILFD is treated the same way free-running (16 kicks of 20 aC on both stages), and in lock its own
+  noise is high-passed at the corner that its lock range sets.
+- Pump, detector, TSPC, gate and buffer, regulator, resistor and reference
+  (``bench/noise/circuits.sh``). The pump's .noise is taken with up and down both on at code 8 and
+  scaled by the reset pulse's share of the period. Switching stages are held at their trip point
+  and their node noise is turned into edge timing by the slew. The regulator's noise and its
+  supply rejection at 10 MHz come from the regulator bench's own decks at the 6.4 GHz lock point's
+  load.
+
 Each channel is taken at its lock point with the pump at code 8, as in the analysis. Every source
 goes through its own transfer to the phase at ck_out:
 
@@ -257,8 +277,7 @@ The noise file has the fit file's form and the same strict reader. Densities are
 ``tests/cases/noise_example.txt`` is a hand-made noise file at ss, written for the tests near the
 planned budget (ring and VREG near 1.6 ps, the resistor near 2.0 ps). On the committed ss fit it
 gives 3.15 ps at channel 0 (ring 1.65, VREG 1.62, resistor 2.06 ps) and 2.90 ps at channel 3, and
-with the regulator bench's 25.6 dB of rejection at ss, 162 ps peak-to-peak of ripple jitter at
-channel 0. These are checks of the arithmetic, not figures of the design, which come only from the
+with 25.6 dB of rejection, 162 ps peak-to-peak of ripple jitter at channel 0. These are checks of the arithmetic, not figures of the design, which come only from the
 noise benches.
 
 Fit file
@@ -561,8 +580,6 @@ ring gain of any channel.
 Not built yet
 -------------
 
-- The jitter and ripple_jitter rows. The model reads a noise file and prints both, but the noise
-  benches that write the file from the blocks are not in the model bench yet.
 - The ILFD above its upper edge is modelled as a pass-through, while the transistor ILFD with its
   stronger latch now beats or divides by another ratio there (the ILFD bench's counts above the
   edge). A pass-through count is twice the free count and the 1.75 refusal takes it; a beating
