@@ -172,16 +172,32 @@ fill_deck() {
 # RUNS, WITH THEIR COUNT AND CPU TIME
 # run_deck NAME: runs $run_dir/NAME.sp in the run folder, log in NAME.log. A deck whose
 # operating point fails is retried with each option set of retry_options in turn (empty: no
-# retry), so a bench that allows it says so where it sets them. Every analysis line of the deck
-# counts as a run, and the user and system time of every attempt counts.
+# retry), so a bench that allows it says so where it sets them. If the operating point still
+# fails, the function named in start_fallback (empty: none) may rewrite the deck, which then
+# runs once more. Every analysis line of the deck counts as a run, and the user and system time
+# of every attempt counts.
 runs_total=0
 cpu_total=0
 retry_options=()
+start_fallback=
 analysis_pattern='^[[:space:]]*\.?(tran|ac|dc|op|noise)([[:space:]]|$)'
 failure_pattern='^[[:space:]]*(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|measure.*failed|no such vector'
+op_failure_pattern='operating point could not be simulated|transient op failed'
+
+# run_attempt NAME DECK: one ngspice run of DECK in the run folder, counted
+run_attempt() {
+    local name=$1 deck=$2 seconds analyses status=0
+    analyses=$(grep -Eic "$analysis_pattern" "$deck" || true)
+    (cd "$run_dir" && /usr/bin/time -f '%U %S' -o "$name.cpu" ngspice -b "$deck" >"$name.log" 2>&1) || status=$?
+    seconds=$(awk 'END { print $1 + $2 }' "$run_dir/$name.cpu" 2>/dev/null || echo 0)
+    cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
+    [ $status -eq 0 ] && ! grep -Eiq "$failure_pattern" "$run_dir/$name.log" || return 1
+    runs_total=$((runs_total + analyses))
+    last_cpu=$seconds
+}
 
 run_deck() {
-    local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp seconds analyses
+    local name=$1 options deck=$run_dir/$1.sp log=$run_dir/$1.log attempt=$run_dir/$1.run.sp analyses
     [ -f "$deck" ] || die "no deck $deck"
     ! grep -q "$root/ip/strobe_wires\.inc" "$deck" || die "$deck takes the wire loads from ip/, not from $wires"
     # grep -c exits 1 on a count of 0, which would end the bench here without a word
@@ -193,18 +209,36 @@ run_deck() {
         else
             cp "$deck" "$attempt"
         fi
-        local status=0
-        (cd "$run_dir" && /usr/bin/time -f '%U %S' -o "$name.cpu" ngspice -b "$name.run.sp" >"$log" 2>&1) || status=$?
-        seconds=$(awk 'END { print $1 + $2 }' "$run_dir/$name.cpu" 2>/dev/null || echo 0)
-        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
-        if [ $status -eq 0 ] && ! grep -Eiq "$failure_pattern" "$log"; then
-            runs_total=$((runs_total + analyses))
-            last_cpu=$seconds
+        if run_attempt "$name" "$attempt"; then
             [ -n "$options" ] && echo "$name: ran with .options $options" >>"$run_dir/retries.log"
             return 0
         fi
     done
+    if [ -n "$start_fallback" ] && grep -Eiq "$op_failure_pattern" "$log"; then
+        "$start_fallback" "$name"
+        cp "$deck" "$attempt"
+        if run_attempt "$name" "$attempt"; then
+            echo "$name: ran from the start that $start_fallback gave" >>"$run_dir/retries.log"
+            return 0
+        fi
+    fi
     die "$name did not run cleanly with any option set, see $log"
+}
+
+# start_from_op NAME: a start_fallback for a deck without a control section. The deck's circuit
+# alone gets an op, whose source stepping can converge where the transient's own start does not
+# (ss devices at -40 C), and every node of it then goes into the deck as an .ic. No node is left
+# free, so the transient begins at that operating point and not at a partly settled state.
+start_from_op() {
+    local name=$1 deck=$run_dir/$1.sp
+    grep -qi '^[[:space:]]*\.control' "$deck" && die "start_from_op cannot rewrite $deck, which has a control section"
+    sed -E -e '/^[[:space:]]*\.(tran|meas|measure)([[:space:]]|$)/Id' \
+        -e "s|^\.end\$|.control\nop\nwrnodev $run_dir/$name.ic\n.endc\n.end|" "$deck" >"$run_dir/$name.op.sp"
+    rm -f "$run_dir/$name.ic"
+    run_attempt "$name.op" "$run_dir/$name.op.sp" || die "$name.op found no operating point either, see $run_dir/$name.op.log"
+    [ -s "$run_dir/$name.ic" ] || die "$name.op wrote no $run_dir/$name.ic"
+    sed -i "s|^\.end\$|.include $run_dir/$name.ic\n.end|" "$deck"
+    echo "$name: started from the op of $run_dir/$name.op.sp" >>"$run_dir/retries.log"
 }
 
 # PARALLEL RUNS

@@ -7,6 +7,9 @@ kit_cells INVx2_ASAP7_75t_R
 # The cold operating point can diverge, so a failed one is retried with a single gmin step and
 # then with a 0.1 nS shunt on every node, which moves no result here.
 retry_options=("noopiter gminsteps=1" "rshunt=1e10" "noopiter gminsteps=1 rshunt=1e10")
+# With ss devices at -40 C the transient's start fails even so, while an op of the same circuit
+# converges by source stepping, so that op is the start.
+start_fallback=start_from_op
 
 for point in "zero 0" "lead20 20p" "lag20 -20p" "lead2 2p" "lag2 -2p"; do
     set -- $point
