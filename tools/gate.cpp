@@ -30,6 +30,20 @@ double level_at(const std::vector<double>& time, const std::vector<double>& valu
     return value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step;
 }
 
+// A run can stop while ck_out is still on its way from one rail to the other. The points after
+// the last one near a rail are left out of the ripple when the output moves steadily away from
+// that rail to the end, because that stretch is an unfinished edge. A bump that turns back before
+// the end is still judged.
+std::size_t before_unfinished_edge(const std::vector<double>& output) {
+    const double near_rail = 0.1, wobble = 0.005;
+    std::size_t settled = output.size() - 1;
+    while (settled > 0 && std::min(output[settled], 1 - output[settled]) > near_rail) --settled;
+    const double direction = output[settled] < 0.5 ? 1 : -1;
+    for (std::size_t point = settled + 1; point < output.size(); ++point)
+        if (direction * (output[point] - output[point - 1]) < -wobble) return output.size();
+    return settled + 1;
+}
+
 } // namespace
 
 GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events, double period) {
@@ -118,7 +132,8 @@ GateFigures gate_figures(const Plot& plot, const std::vector<GateEvent>& events,
     // or more away from any crossing.
     double ripple = 0;
     std::size_t next = 0;
-    for (std::size_t point = 0; point < time.size(); ++point) {
+    const std::size_t judged = before_unfinished_edge(output);
+    for (std::size_t point = 0; point < judged; ++point) {
         while (next < edges.size() && edges[next].time <= time[point]) ++next;
         if (next > 0 && time[point] - edges[next - 1].time < 30e-12) continue;
         if (next < edges.size() && edges[next].time - time[point] < 30e-12) continue;

@@ -83,6 +83,33 @@ int main() {
     near(figures.reset_level_pct, 30, 0.05, "a bump of 0.3 vdd in reset");
     check(figures.errors.size() == 2, "a bump in reset is an error, and ripple too");
 
+    // RUN ENDING IN THE MIDDLE OF AN EDGE
+    // The last ck_out pulse is falling through 60% of vdd when the run stops, 49 ps after its rise.
+    const std::vector<GateEvent> cut_events{{1.0e-9, "idle"}, {2.0e-9, "on"}, {4.0e-9, "off"}, {5.0e-9, "change"},
+                                            {6.0e-9, "idle"}, {7.0e-9, "on"}, {8.974e-9, "end"}};
+    run = Run();
+    run.duty = 0.5;
+    run.stop = 8.974e-9;
+    figures = gate_figures(gate_plot(run), cut_events, period);
+    near(figures.ripple_pct, 0, 1e-6, "an edge cut off by the end of the run is no ripple");
+    check(figures.errors.empty(), "a run that stops in the middle of a fall has no gate errors");
+
+    run.extra = pulses({6.5e-9}, 100e-12, 0.25 * vdd);
+    figures = gate_figures(gate_plot(run), cut_events, period);
+    near(figures.ripple_pct, 25, 0.05, "a bump while idle is still 25% ripple when the run ends mid-edge");
+    check(figures.errors.size() == 1, "and still one error");
+
+    // A runt of 0.3 vdd that is on its way back down when the run stops
+    const std::vector<GateEvent> idle_end{{1.0e-9, "idle"}, {2.0e-9, "on"}, {4.0e-9, "off"}, {5.0e-9, "change"},
+                                          {6.0e-9, "idle"}, {8.969e-9, "end"}};
+    run = Run();
+    run.windows = {{2.2e-9, 4.2e-9}};
+    run.stop = 8.969e-9;
+    run.extra = pulses({8.944e-9}, 20e-12, 0.3 * vdd);
+    figures = gate_figures(gate_plot(run), idle_end, period);
+    near(figures.ripple_pct, 30, 0.05, "a runt turning back at the end of the run is 30% ripple");
+    check(figures.errors.size() == 1, "a runt at the end of the run is one error");
+
     // SEQUENCE ERRORS
     run = Run();
     run.windows = {{2.2e-9, 5.5e-9}, {7.2e-9, 9.0e-9}};
