@@ -242,8 +242,140 @@ corner. Rows not met or not built stand in ``signoff/pending``.
      - pump
 
 The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 78.9 deg at
-every corner and load (ldo bench). Its supply rejection at 10 MHz is 38.0 dB at tt, 25.6 dB at ss
-and 42.2 dB at ff (ldo bench, schematic). The jitter row and the flow rows are not built yet.
+every corner and load (ldo bench). The flow rows are not built yet.
+
+Jitter budget
+-------------
+
+The jitter row is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so each source's density comes from a simulated sensitivity and .noise, with BSIM-CMG's
+default noise parameters because the ASAP7 cards carry none. The ring and the ILFD take their
+phase noise from the impulse sensitivity (20 and 16 charge kicks in one transient a channel) and
+.noise at 12 points of their cycle. The pump, detector, TSPC, gate and buffer and the regulator come
+from .noise, the filter resistor is 4kTR, and the reference is an assumed white floor of
+-150 dBc/Hz at 400 MHz. The model bench passes each source through its own transfer of the fitted
+closed loop and integrates from 1 to 200 MHz on every channel (the loop model's notes give the
+method). The figures below come from ``signoff run signoff/nova_strobe.toml`` on this state
+(model bench, wscale 1). The worst channel is the 4.0 GHz one at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, worst channel (ps rms)
+     - tt
+     - ss
+     - ff
+   * - filter resistor
+     - 1.76
+     - 2.06
+     - 1.84
+   * - regulator (VREG)
+     - 0.86
+     - 1.18
+     - 0.92
+   * - ring
+     - 0.49
+     - 0.76
+     - 0.45
+   * - pump
+     - 0.18
+     - 0.15
+     - 0.18
+   * - gate and output buffer
+     - 0.07
+     - 0.11
+     - 0.04
+   * - reference (assumed)
+     - 0.06
+     - 0.05
+     - 0.08
+   * - detector
+     - 0.04
+     - 0.06
+     - 0.03
+   * - ILFD
+     - 0.03
+     - 0.04
+     - 0.05
+   * - TSPC
+     - 0.03
+     - 0.04
+     - 0.02
+   * - total, root-sum-square (jitter row, at most 4 ps at ss)
+     - 2.03
+     - 2.50
+     - 2.12
+
+At ss the 6.4 GHz channel reads 2.12 ps. The filter resistor is the largest source at every corner,
+as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The plot shows the output
+phase noise by source at 6.4 GHz and ss from the same run.
+
+.. image:: plots/phase_noise_ss.png
+   :width: 600
+
+Stretch rows
+------------
+
+The reference spur (reference_spur, at least 35 dB below the carrier) is 75.7 dB at tt, 78.2 dB at
+ss and 73.2 dB at ff. It is an estimate from the 400 MHz ripple on VCTRL over the last 16 reference
+periods of the loop bench's settling run, carried to ck_out by Kvco. In that run the detector, pump,
+filter, bias and regulator are transistors and the oscillator and dividers are behavioural, because
+the ten cycles on transistors alone are a phase-step response and never settle. Taken from VREG
+through the ring's gain it reads 76.4, 80.4 and 73.6 dB.
+
+Added jitter under 20 mV of supply ripple at 10 MHz (ripple_jitter, at most 15 ps peak-to-peak) is
+34.0 ps at tt, 63.5 ps at ss and 31.6 ps at ff, from the model on the regulator's supply rejection at
+10 MHz at the 6.4 GHz lock point (40.4, 33.7 and 43.1 dB). The row is not met. Only the path
+through VREG is modelled. Meeting 15 ps at ss would need about 46 dB of rejection at 10 MHz, or
+decoupling on VREG, which the regulator does not have.
+
+Regulator noise and supply rejection
+------------------------------------
+
+From the regulator bench (signoff bench ``ldo``, schematic) in the same run, at the loop's point
+(VCTRL at VMID) for the noise densities and over the ring's loads for the worst rejection.
+Noise figures are estimates with BSIM-CMG's default noise parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - VREG noise at 1 MHz (nV/rtHz)
+     - 2.08
+     - 2.93
+     - 1.69
+   * - VREG noise at 10 MHz (nV/rtHz)
+     - 2.03
+     - 2.84
+     - 1.66
+   * - VREG noise at 100 MHz (nV/rtHz)
+     - 2.02
+     - 2.81
+     - 1.66
+   * - VREG noise at 200 MHz (nV/rtHz)
+     - 2.01
+     - 2.73
+     - 1.65
+   * - VREG noise, largest over the loads, 1 to 200 MHz (vreg_noise, nV/rtHz)
+     - 2.16
+     - 3.48
+     - 1.77
+   * - VREG noise, worst of 16 seeds (nV/rtHz, own pending item vreg_noise_mismatch)
+     - 6.22
+     - 4.13
+     - 12.79
+   * - supply rejection at 10 MHz, smallest over the loads (dB)
+     - 38.0
+     - 25.6
+     - 42.2
+   * - supply rejection at 10 MHz at the 6.4 GHz lock point, model bench (dB)
+     - 40.4
+     - 33.7
+     - 43.1
+
 
 Blocks at tt
 ------------
@@ -390,3 +522,41 @@ Kvco grows with frequency as N does, so one pump code serves every channel to wi
      - 0.451
      - 27.4
      - 3.40
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands for the layout
+step. ``make wires`` runs ``signoff run signoff/nova_strobe.toml -D wscale=2`` and sets it against
+the wscale-1 run of the same state (both made on this state, 2,709 s and 2,638 s of wall time run
+side by side). The table below is generated from the two runs. Rows that did not run at every
+corner at wscale 2 have no figure there, and the paragraph after the table gives what their logs
+hold.
+
+- At wscale 2 the ring's range, the band overlap, divider_hold (9.1% at ff), divider_step, the
+  static phase error (17.1 ps at ss), power, the regulator rows and the logic hold their limits.
+- divider_step_min falls to 2.84, 2.92 and 2.69% against 3%, and min_pulse to 38.9% at ss against
+  40%. Both stand in ``signoff/pending`` with these figures.
+- At ss the detector gives no down pulse when ref and div arrive together, so the loop bench's
+  settling run and the model bench stop there. At ff the model bench stops in the ILFD's kick run,
+  whose kicks leave 0.254 of the cycle without a point against its coverage check's 0.25. Both
+  stand in ``signoff/pending``.
+- From the logs at tt: the loop locks with model_agreement 11.4% (9.1% at wscale 1) and 3.49 mW,
+  the model's bandwidth is 9.45 to 10.49 MHz with 0.80 dB of peaking, lock time 7.25 us and jitter
+  2.03 ps, all within 0.1% of wscale 1. At ff the loop locks with model_agreement 3.1%.
+- The gate's tt run at wscale 2 reports ck_out ripple of 39% and two gate errors. This is the
+  end-of-run artefact that the gate measurement now leaves out (Design failures, Crossings), and
+  the run was made before that fix.
+
+.. include:: tables/wire_loads.rst
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the four crossings of the
+specification's ranges (``bench/crossings.txt``), at wscale 1. Every block works at every crossing
+except the pump at ss_cold, whose bench finds no operating point there. That case stands in
+``signoff/pending``. Every row judged by these benches is met except replica_deviation, which is
+out of reach at every corner too.
+
+.. include:: tables/crossings.rst

@@ -418,3 +418,44 @@ From ``make crossings`` (schematic, wscale 1).
 - **Regulator seed at ss_cold.** Seed 8's operating point failed in the bias core at ss, 0.665 V and
   -40 C. The regulator bench now retries a failed deck with 10 GOhm from every node (45 pA on VREG),
   which moves no figure at tt, ss or ff because it only fires on a failure.
+- **Detector bench start at ss_cold.** The transient's operating point failed with every retry
+  option and every node ended NaN. An op of the same deck converges by source stepping, so the
+  detector bench now starts from that op, with an .ic on every node, only when the plain start
+  fails. A uic or short pseudo-transient start left the reset bias unsettled and gave 34 to 41 ps
+  reset pulses instead of 25.7 ps.
+- **Pump bench start at ss_cold (open).** The op of the pump's start deck fails too, source stepping
+  included, and a 2 ns pseudo-transient start gave an unsettled state (spe near 3.5 ns). The pump at
+  ss_cold stands in ``signoff/pending``.
+- **Gate ripple at the end of a run.** The ripple check counted the last ck_out edge, cut off by
+  the end of the run, as ripple (36% at ss_cold, 25% at ss_low_rc). It now leaves out a trailing
+  edge that moves steadily away from its rail. A runt inside the run, or a bump that turns back at
+  the end, is still caught.
+
+Circuit noise
+-------------
+
+From ``make bench-noise CORNER=c`` (schematic, estimates with BSIM-CMG default noise parameters).
+
+- **Noise operating points at ff.** Holding a clock or data input at DC leaves precharged and
+  dynamic nodes (the detector's, the TSPC's and the kit flip-flops') floating, and the operating
+  point failed at ff and -40 C. Each noise deck now carries a resistor from every node to ground
+  (rshunt, 1 TOhm for the detector, 10 GOhm for the TSPC and the gate), the precharged nodes are
+  held at the supply, and trip searches stay within 0.3 to 0.7 of the supply. Retries were dropped
+  for these decks, since failed attempts at ff cost 832 CPU s.
+- **Gate noise deck CPU.** With ck at half the supply the synchroniser's flip-flops sat at their own
+  switching point, and each DC point took seconds (160 s a run). Two gate copies with alternate
+  stages held, and the clock AND switched from its gate input with ck high, bring it to 9 to 13 s.
+- **Edge noise integral.** A kit cell's node noise falls only as about 1/f up to 100 THz because of
+  its parasitic resistors, so the folded noise floor grew with the sweep's top. The fold is now
+  integrated only up to the edge's own bandwidth.
+
+Doubled wire loads
+------------------
+
+From ``make wires`` (schematic, wscale 2). These are open and stand in ``signoff/pending``.
+
+- **ILFD code step.** The smallest code step falls to 2.69% at ff (3.37% at wscale 1), under the 3%
+  that the 64-cycle count needs. The trim capacitors' step shrinks against the heavier core nodes.
+- **Gate pulse at ss.** The shortest output pulse falls to 38.9% of the period at ss.
+- **Detector at ss.** With ref and div together the detector gives no down pulse, so the loop and
+  model benches stop at ss.

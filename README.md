@@ -37,6 +37,9 @@ limits and more figures, is in `doc/datasheet.rst`.
 | lock time from power-good, worst channel | 7.25 us | 7.70 us | 8.13 us | model | model |
 | loop bandwidth, smallest to largest channel | 9.5 to 10.5 MHz | 5.4 to 7.4 MHz | 11.2 to 19.1 MHz | model | model |
 | peaking, worst channel | 0.80 dB | 0.94 dB | 0.90 dB | model | model |
+| integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.03 ps | 2.50 ps | 2.12 ps | model on .noise and impulse sensitivity | model |
+| reference spur below the carrier (stretch, estimate) | 75.7 dB | 78.2 dB | 73.2 dB | schematic, settling run | loop |
+| added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 34.0 ps | 63.5 ps | 31.6 ps | model | model |
 | logic bench cases; failures | 35; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
@@ -54,7 +57,7 @@ is unmet and out of reach after three recorded attempts.
 
 The control logic (`rtl/strobe_ctrl.sv`) calibrates the band and ILFD code from power-good; the
 loop bench presets the band, ILFD code and pump code instead, and the model and logic benches run
-the logic. The jitter budget is not built yet.
+the logic.
 
 ## Commands
 
