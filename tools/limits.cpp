@@ -14,12 +14,6 @@ namespace strobe {
 
 namespace {
 
-std::string trim(const std::string& text) {
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos) return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
-
 // A '#' inside a quoted string is text, not a comment
 std::string without_comment(const std::string& line) {
     bool quoted = false;

@@ -7,13 +7,13 @@
 
 namespace strobe {
 
-namespace {
-
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
     if (first == std::string::npos) return "";
     return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
 }
+
+namespace {
 
 std::vector<std::string> split(const std::string& line, char separator) {
     std::vector<std::string> fields;

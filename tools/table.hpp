@@ -13,6 +13,9 @@ namespace strobe {
 std::vector<std::vector<std::string>> read_rows(const std::string& path, std::size_t columns, char separator = ' ',
                                                 bool has_header = false);
 
+// The text without its leading and trailing blanks, tabs and carriage returns
+std::string trim(const std::string& text);
+
 // Strict conversions of one field, naming where it came from on failure
 double number_field(const std::string& text, const std::string& where);
 int integer_field(const std::string& text, const std::string& where);
