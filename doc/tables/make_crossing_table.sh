@@ -26,14 +26,7 @@ benches=(
     "gate|gate|the only bench of the gate"
 )
 
-table_row() {
-    local cell first=1
-    for cell in "$@"; do
-        if [ $first -eq 1 ]; then printf '   * -'; first=0; else printf '     -'; fi
-        [ -n "$cell" ] && printf ' %s' "$cell"
-        printf '\n'
-    done
-}
+source "$root/doc/tables/list_table.sh"
 
 table_head() {
     echo ".. list-table::"

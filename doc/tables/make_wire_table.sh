@@ -13,15 +13,7 @@ die() { echo "make_wire_table: $*" >&2; exit 1; }
 [ -s "$single" ] || die "no $single; make signoff or make test leaves it"
 [ -s "$doubled" ] || die "no $doubled; make wires makes it"
 
-# One row of a list-table; an empty cell is a bare dash
-table_row() {
-    local cell first=1
-    for cell in "$@"; do
-        if [ $first -eq 1 ]; then printf '   * -'; first=0; else printf '     -'; fi
-        [ -n "$cell" ] && printf ' %s' "$cell"
-        printf '\n'
-    done
-}
+source "$root/doc/tables/list_table.sh"
 
 margins=$(mktemp)
 trap 'rm -f "$margins"' EXIT
