@@ -5,36 +5,67 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CORNER ?= tt
 MODE ?= fallback
 BUILD := build
+# The model and logic benches call the model and the Verilated logic, which are built first.
+BENCH_PROGRAMS := tools model model-rtl logic-bench
 
 # Every tools/*.cpp but the command's own main is a library source, and every
-# tests/tools/test_*.cpp is a unit-test program of its own.
+# tests/tools/test_*.cpp is a unit-test program of its own. Each source is compiled once into
+# build/obj, and the programs are linked from the objects.
+JOBS ?= $(shell nproc)
+OBJ := $(BUILD)/obj
+DEPFLAGS = -MMD -MP
 TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
-TOOL_HEADERS := $(wildcard tools/*.hpp)
+TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-tools test-wires tables loop loop-bringup bench-noise bench-% signoff pending plots clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots clean
 
 all: tools
+
+# Objects are kept after the programs are linked
+.SECONDARY:
+
+# OBJECTS
+$(OBJ)/tools/%.o: tools/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Itools -c -o $@ $<
+
+$(OBJ)/tests/tools/%.o: tests/tools/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Itools -Itests/tools -c -o $@ $<
+
+$(OBJ)/model/%.o: model/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Imodel -c -o $@ $<
+
+$(OBJ)/tests/model/%.o: tests/model/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Imodel -Itests/model -c -o $@ $<
+
+-include $(wildcard $(OBJ)/*/*.d $(OBJ)/*/*/*.d)
 
 # MEASUREMENT TOOLS
 tools: $(BUILD)/tools/measure
 
-$(BUILD)/tools/measure: tools/measure.cpp $(TOOL_SOURCES) $(TOOL_HEADERS)
+$(BUILD)/tools/measure: $(OBJ)/tools/measure.o $(TOOL_OBJECTS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tools/measure.cpp $(TOOL_SOURCES)
+	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BUILD)/tests/test_%: tests/tools/test_%.cpp $(TOOL_SOURCES) $(TOOL_HEADERS) $(wildcard tests/tools/*.hpp)
+$(BUILD)/tests/test_%: $(OBJ)/tests/tools/test_%.o $(TOOL_OBJECTS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(TOOL_SOURCES)
+	$(CXX) $(CXXFLAGS) -o $@ $^
 
 test-tools: $(TOOL_TESTS) $(BUILD)/tools/measure $(BUILD)/spice/.spiceinit
-	@mkdir -p $(BUILD)/tests/unit
-	for program in $(TOOL_TESTS); do $$program $(BUILD)/tests/unit || exit 1; done
+	for program in $(TOOL_TESTS); do $$program || exit 1; done
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice tests/tools/run_cli_tests.sh
 
 # The wire scale must reach every deck, whichever way a bench writes it
 test-wires: $(BUILD)/tools/measure
 	tests/bench/run_wire_tests.sh
+
+# Parts of a bench that run at once
+test-parallel: $(BUILD)/tools/measure
+	tests/bench/run_parallel_tests.sh
 
 $(BUILD)/spice/.spiceinit:
 	@mkdir -p $(@D)
@@ -87,21 +118,24 @@ rtl-sequence: $(RTL_SOURCES) tests/rtl/sequence_test.sv tests/rtl/divider_standi
 # The model builds without the logic. make model-rtl Verilates rtl/strobe_ctrl.sv into a second
 # binary, which is the one that runs power-good to lock.
 MODEL_SOURCES := $(filter-out model/main.cpp model/rtl_controller.cpp model/rtl_absent.cpp,$(wildcard model/*.cpp))
+MODEL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(MODEL_SOURCES))
 MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_TESTS := $(patsubst tests/model/%.cpp,$(BUILD)/tests/model/%,$(wildcard tests/model/test_*.cpp))
 VERILATOR ?= verilator
+VERILATOR_BUILD = $(VERILATOR) --cc --exe --build -j $(JOBS) --no-timing -Wno-fatal -Irtl --top-module strobe_ctrl \
+    -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model"
 
 .PHONY: model model-rtl test-model test-model-rtl
 
 model: $(BUILD)/model/strobe_model
 
-$(BUILD)/model/strobe_model: model/main.cpp model/rtl_absent.cpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+$(BUILD)/model/strobe_model: $(OBJ)/model/main.o $(OBJ)/model/rtl_absent.o $(MODEL_OBJECTS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/main.cpp model/rtl_absent.cpp $(MODEL_SOURCES)
+	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BUILD)/tests/model/test_%: tests/model/test_%.cpp tests/model/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+$(BUILD)/tests/model/test_%: $(OBJ)/tests/model/test_%.o $(OBJ)/model/rtl_absent.o $(MODEL_OBJECTS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -Itests/model -o $@ $< model/rtl_absent.cpp $(MODEL_SOURCES)
+	$(CXX) $(CXXFLAGS) -o $@ $^
 
 test-model: $(MODEL_TESTS) $(BUILD)/model/strobe_model
 	@mkdir -p $(BUILD)/tests/model/scratch
@@ -112,16 +146,18 @@ test-model: $(MODEL_TESTS) $(BUILD)/model/strobe_model
 	tests/model/run_cli_tests.sh $(BUILD)/model/strobe_model tests/cases
 
 # MODEL_RTL names the logic to Verilate. The wrapper's own test uses the stand-in in tests/model.
+# The Verilated build compiles only the logic and its wrapper, and links the model's objects.
 MODEL_RTL ?= $(RTL_SOURCES)
 MODEL_RTL_DIR ?= $(BUILD)/model/rtl
 
-model-rtl:
+model-rtl: $(MODEL_RTL_DIR)/strobe_model_rtl
+
+$(MODEL_RTL_DIR)/strobe_model_rtl: $(MODEL_RTL) model/rtl_controller.cpp $(OBJ)/model/main.o $(MODEL_OBJECTS) $(MODEL_HEADERS)
 	@for file in $(MODEL_RTL); do test -f $$file || { echo "model-rtl: $$file is missing, so there is no logic to Verilate" >&2; exit 1; }; done
 	@command -v $(VERILATOR) >/dev/null || { echo "model-rtl: $(VERILATOR) is not installed" >&2; exit 1; }
 	@mkdir -p $(MODEL_RTL_DIR)
-	$(VERILATOR) --cc --exe --build -j 1 --no-timing -Wno-fatal -Irtl --top-module strobe_ctrl \
-	    -Mdir $(MODEL_RTL_DIR) -o strobe_model_rtl -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
-	    $(MODEL_RTL) $(addprefix $(CURDIR)/,model/main.cpp model/rtl_controller.cpp $(MODEL_SOURCES))
+	$(VERILATOR_BUILD) -Mdir $(MODEL_RTL_DIR) -o strobe_model_rtl \
+	    $(MODEL_RTL) $(CURDIR)/model/rtl_controller.cpp $(addprefix $(CURDIR)/,$(OBJ)/model/main.o $(MODEL_OBJECTS))
 
 test-model-rtl:
 	$(MAKE) model-rtl MODEL_RTL=tests/model/strobe_ctrl_stub.sv MODEL_RTL_DIR=$(BUILD)/model/stub
@@ -132,18 +168,16 @@ test-model-rtl:
 # LOGIC_RTL swaps the logic, as the bench's own test does with the stand-in.
 LOGIC_RTL ?= $(RTL_SOURCES)
 LOGIC_DIR ?= $(BUILD)/logic
-LOGIC_SOURCES := bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_SOURCES)
 
 .PHONY: logic logic-bench test-logic
 
 logic-bench: $(LOGIC_DIR)/strobe_logic_bench
 
-$(LOGIC_DIR)/strobe_logic_bench: $(LOGIC_RTL) $(LOGIC_SOURCES) $(MODEL_HEADERS)
+$(LOGIC_DIR)/strobe_logic_bench: $(LOGIC_RTL) bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
 	@command -v $(VERILATOR) >/dev/null || { echo "logic-bench: $(VERILATOR) is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC_DIR)
-	$(VERILATOR) --cc --exe --build -j 1 --no-timing -Wno-fatal -Irtl --top-module strobe_ctrl \
-	    -Mdir $(LOGIC_DIR) -o strobe_logic_bench -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
-	    $(LOGIC_RTL) $(addprefix $(CURDIR)/,$(LOGIC_SOURCES))
+	$(VERILATOR_BUILD) -Mdir $(LOGIC_DIR) -o strobe_logic_bench \
+	    $(LOGIC_RTL) $(addprefix $(CURDIR)/,bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_OBJECTS))
 
 logic:
 	bash bench/logic/run.sh
@@ -170,7 +204,7 @@ tables:
 	bash sizing/make_tables.sh
 
 # BENCHES, ONE CORNER AT A TIME: make loop CORNER=ss, make loop MODE=full
-loop: tools
+loop: tools model
 	CORNER=$(CORNER) bash bench/loop/run.sh $(MODE)
 
 loop-bringup: tools
@@ -180,6 +214,15 @@ loop-bringup: tools
 # The noise bench runs the model's analysis on the committed fit of the corner
 bench-noise: tools model
 	CORNER=$(CORNER) bash bench/noise/run.sh
+
+bench-model: tools model model-rtl
+	CORNER=$(CORNER) bash bench/model/run.sh
+
+bench-loop: tools model
+	CORNER=$(CORNER) bash bench/loop/run.sh $(MODE)
+
+bench-logic: logic-bench
+	bash bench/logic/run.sh
 
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh
@@ -212,9 +255,6 @@ wires: $(BENCH_PROGRAMS)
 	    bash doc/tables/make_wire_table.sh && exit $$status
 
 # SIGN-OFF
-# The model and logic benches call the model and the Verilated logic, which are built first.
-BENCH_PROGRAMS := tools model model-rtl logic-bench
-
 signoff: $(BENCH_PROGRAMS)
 	signoff run signoff/nova_strobe.toml
 
@@ -224,11 +264,17 @@ pending:
 plots: tools
 	bash doc/plots/make_plots.sh
 
-# The test command of the README and of CI: the pending list, then signoff whole, whose last
-# line is the verdict
-test: $(BENCH_PROGRAMS) test-tools test-wires test-model test-logic rtl
+# The test command of the README and of CI: everything built and every own test run side by side,
+# then the pending list, then signoff whole, whose last line is the verdict
+test:
+	$(MAKE) -j$(JOBS) --output-sync=target test-build
+	$(MAKE) -j$(JOBS) --output-sync=target test-checks
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	signoff run signoff/nova_strobe.toml
+
+test-build: $(BENCH_PROGRAMS) $(TOOL_TESTS) $(MODEL_TESTS) $(BUILD)/spice/.spiceinit
+
+test-checks: test-tools test-wires test-parallel test-model test-logic rtl
 
 clean:
 	rm -rf $(BUILD)

@@ -81,7 +81,8 @@ make crossings   # each block's shortest bench at the crossings of bench/crossin
 Any bench takes the wire scale from `WSCALE` (default 1), for example `make bench-ring WSCALE=2`, and a crossing's
 name serves as a corner (`make bench-ldo CORNER=ss_cold`).
 
-`bash .ci/run` installs what is missing and calls `make test`. Block benches run one corner at a
+`bash .ci/run` installs what is missing and calls `make test`, which compiles every source once and
+builds and tests side by side on every core before signoff starts. Block benches run one corner at a
 time (`make bench-ring CORNER=tt`, and likewise `bench-ldo`, `bench-bias`, `bench-filter`,
 `bench-pfd`, `bench-pump`, `bench-ilfd`, `bench-tspc`, `bench-gate`). `make tables` regenerates the
 sizing tables, and `doc/plots/make_plots.sh` redraws the plots from the last ring and loop runs.
