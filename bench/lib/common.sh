@@ -99,9 +99,11 @@ bench_setup() {
         cells=$run_dir/cells.spice
         corner_header "$corner" >"$header" || die "no corner $corner in the locked limits"
         standalone_netlist "$cells" "$@"
+        # Benches and tests that start at once share this file, so it is replaced whole
         mkdir -p "$root/build/spice"
         printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
-            "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" >"$root/build/spice/.spiceinit"
+            "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" >"$root/build/spice/.spiceinit.$BASHPID"
+        mv -f "$root/build/spice/.spiceinit.$BASHPID" "$root/build/spice/.spiceinit"
         export SPICE_USERINIT_DIR=$root/build/spice
     fi
     wire_loads
@@ -144,11 +146,15 @@ kit_cells() {
     for cell in "$@"; do
         grep -qi "^\.subckt $cell " "$cells" || wanted+=("$cell")
     done
+    # Parts that run at once may each call this, so the file is replaced whole, never rewritten
+    # in place under a running deck.
+    local staged=$run_dir/kit.sp.$BASHPID
     if [ ${#wanted[@]} -eq 0 ]; then
-        echo "* kit cells are in the cell netlist" >"$run_dir/kit.sp"
+        echo "* kit cells are in the cell netlist" >"$staged"
     else
-        bash "$root/bench/lib/kitcells.sh" "${wanted[@]}" >"$run_dir/kit.sp" || die "kit cells ${wanted[*]} not found"
+        bash "$root/bench/lib/kitcells.sh" "${wanted[@]}" >"$staged" || die "kit cells ${wanted[*]} not found"
     fi
+    mv -f "$staged" "$run_dir/kit.sp"
 }
 
 # DECKS
@@ -270,6 +276,43 @@ run_deck_parallel() {
         cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
     done
     [ ${#failed[@]} -eq 0 ] || die "$name failed in ${failed[*]}"
+}
+
+# parallel_parts PART...: each PART is a command line of a shell function, such as "edge_chain
+# lower", run at once in its own subshell. Shell variables set by a part are lost, so a part hands
+# its results on through files. Counts and CPU seconds come back through the part's totals file.
+parallel_parts() {
+    local part label pids=() labels=() failed=() index runs seconds words
+    [ $# -gt 0 ] || die "no parts to run"
+    for part in "$@"; do
+        label=part_${part//[^A-Za-z0-9_]/_}
+        rm -f "$run_dir/$label.totals"
+        (
+            runs_total=0
+            cpu_total=0
+            trap 'echo "$runs_total $cpu_total" >"$run_dir/'"$label"'.totals"' EXIT
+            read -r -a words <<<"$part"
+            "${words[@]}"
+        ) &
+        pids+=($!)
+        labels+=("$label")
+    done
+    for index in "${!pids[@]}"; do
+        wait "${pids[$index]}" || failed+=("${@:index+1:1}")
+    done
+    for label in "${labels[@]}"; do
+        read -r runs seconds <"$run_dir/$label.totals" || die "no run totals for $label"
+        runs_total=$((runs_total + runs))
+        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
+    done
+    [ ${#failed[@]} -eq 0 ] || die "parts failed: ${failed[*]}"
+}
+
+# run_decks NAME...: run_deck of every named deck of the run folder at once
+run_decks() {
+    local name parts=()
+    for name in "$@"; do parts+=("run_deck $name"); done
+    parallel_parts "${parts[@]}"
 }
 
 # values_of NAME: the "name = number" lines that a deck printed

@@ -105,9 +105,10 @@ behavioural_line() {
 }
 
 # PRESET ILFD CODE
-# Free-running ILFD at the lock VREG in the chosen band; the code nearest half the channel is kept.
+# Free-running ILFD at the lock VREG in the chosen band, every code at once; the code nearest half
+# the channel is kept.
 pick_code() {
-    local best_error=1e30 candidate frequency error name vreg
+    local best_error=1e30 candidate frequency error name vreg parts=()
     ilfd_vreg=$lock_vreg
     vreg=$ilfd_vreg
     for candidate in 0 1 2 3 4 5 6 7; do
@@ -131,7 +132,11 @@ pick_code() {
             echo ".endc"
             echo ".end"
         } >"$run_dir/$name.sp"
-        simulate "$name" 6e-9
+        parts+=("simulate $name 6e-9")
+    done
+    parallel_parts "${parts[@]}"
+    for candidate in 0 1 2 3 4 5 6 7; do
+        name=ilfd_code$candidate
         "$tools/measure" freq "$run_dir/$name.raw" ilfd_out "$half" 2e-9 6e-9 >"$run_dir/$name.freq" \
             || die "no ILFD frequency at code $candidate"
         frequency=$(value_of freq_hz "$run_dir/$name.freq")
@@ -424,11 +429,9 @@ filter_value() {
         END { exit !found }' "$cells" || die "no $1 in strobe_filter"
 }
 
-make_fit() {
-    local out=$1 points grid ring free up down value
-    [ -x "$model" ] || die "missing $model; run make model first"
+# The pump, detector, regulator and filter runs of the fit, which need only the preset
+fit_decks() {
     kit_cells INVx2_ASAP7_75t_R
-
     runs_file=$run_dir/fit_pump.runs
     fit_pump_runs >"$runs_file"
     fill_deck "$root/bench/pump/currents.sp" "$run_dir/fit_pump.sp"
@@ -447,6 +450,11 @@ make_fit() {
     fill_deck "$root/bench/loop/fit_filter.sp" "$run_dir/fit_filter.sp"
     run_deck fit_filter
     runs_file=
+}
+
+make_fit() {
+    local out=$1 points grid ring free up down value
+    [ -x "$model" ] || die "missing $model; run make model first"
 
     # Ring and regulator line from the preset's three runs through the regulator
     points=$preset_points
@@ -600,15 +608,17 @@ case $mode in
         ;;
     fallback)
         # Settling run: transistor detector, pump, filter, bias and regulator around the
-        # behavioural oscillator, dividers and gate, fitted above at this corner
-        settled_run settle "ring ilfd tspc gate" "$(calc "$warmup + $settle")"
+        # behavioural oscillator, dividers and gate, fitted above at this corner. Beside it, ten
+        # reference cycles on transistors alone from the same start: the count must be 16 in
+        # every cycle, VCTRL must fall and the error must shrink. The model fit's block runs go
+        # alongside.
+        stop=$(calc "$warmup + 10.4 * $period")
+        settle_chain() { settled_run settle "ring ilfd tspc gate" "$(calc "$warmup + $settle")"; }
+        transistor_chain() { settled_run transistor "" "$stop"; }
+        parallel_parts settle_chain transistor_chain fit_decks
         check_lock settle
         settle_locked=$(value_of locked "$run_dir/settle.lock")
 
-        # Ten reference cycles on transistors alone from the same start: the count must be 16 in
-        # every cycle, VCTRL must fall and the error must shrink.
-        stop=$(calc "$warmup + 10.4 * $period")
-        settled_run transistor "" "$stop"
         "$tools/measure" lock "$run_dir/transistor.raw" xpll.ref_buf xpll.div ck_out "$half" 10 "$ratio" 1000 1000 \
             >"$run_dir/transistor.lock" || die "no counts in the transistor run"
         # Its tolerances are opened so that only the counts are judged; its locked line means nothing.

@@ -86,12 +86,6 @@ runs_file=$run_dir/filter.runs
 fill_deck "$here/filter.sp" "$run_dir/filter.sp"
 run_deck filter
 held=$(mean "$run_dir/precharge.raw" vctrl 380e-9 400e-9)
-# The model takes the precharge as exponential, with the time to come within 5 mV of the level.
-within=$("$tools/measure" edges "$run_dir/precharge.raw" vctrl "$(calc "$held - 0.005")" rising | head -n 1)
-[ -n "$within" ] || die "VCTRL never came within 5 mV of its held level"
-record held "$held"
-record precharge 1e-9 "$within"
-record leakage "$(mean "$run_dir/leakage.raw" "i(vforce)" 1e-9 2e-9)"
 
 # RING AND REGULATOR
 # Five VCTRL steps across the window in every band, the ILFD at code 4 with injection off beside
@@ -103,19 +97,55 @@ first=5e-9
 dwell=3.5e-9
 settle=1.5e-9
 read -r -a vctrl_points <<<"$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (i = 0; i < 5; i++) printf "%.4f ", lo + i * (hi - lo) / 4 }')"
-runs_file=$run_dir/sweep.runs
-: >"$runs_file"
 for band in 0 1 2 3 4 5 6 7; do
     steps=5
     top=${vctrl_points[4]}
     [ "$band" = 7 ] && { steps=6; top=$vdd; }
+    runs_file=$run_dir/sweep_b$band.runs
     transient "sweep_b$band" "$(calc "$first + ($steps - 1) * $dwell")" 2p "$regulated_vectors" "$(bits b "$band")" "$(bits c 4)" \
         "alterparam v1=${vctrl_points[0]}" "alterparam v2=${vctrl_points[1]}" "alterparam v3=${vctrl_points[2]}" \
         "alterparam v4=${vctrl_points[3]}" "alterparam v5=${vctrl_points[4]}" "alterparam v6=$top" \
-        "alterparam first=$first" "alterparam dwell=$dwell" >>"$runs_file"
+        "alterparam first=$first" "alterparam dwell=$dwell" >"$runs_file"
+    fill_deck "$here/regulated.sp" "$run_dir/sweep_b$band.sp"
 done
-fill_deck "$here/regulated.sp" "$run_dir/sweep.sp"
-run_deck sweep
+
+# PUMP CURRENTS
+# Each side steered alone into VCTRL held at VMID, the other into dump, as the pump bench does.
+# Code 0 turns every unit off, so its current is zero by construction and is not run.
+runs_file=$run_dir/pump.runs
+: >"$runs_file"
+for code in $(seq 1 15); do
+    for side in up down; do
+        transient "pump_${side}_c$code" 100p 10p "i(vcontrol)" "$(bits i "$code" 4)" "alterparam control=$vmid" \
+            "alterparam upward=$([ "$side" = up ] && echo 1 || echo 0)" >>"$runs_file"
+    done
+done
+fill_deck "$here/pump.sp" "$run_dir/pump.sp"
+
+# DETECTOR RESET
+# ref and div together for two whole periods; both pulses last the reset delay.
+runs_file=$run_dir/reset.runs
+transient reset 5.3n 2p "v(up) v(dn)" "$(bits i "$pump_code" 4)" "alterparam offset=0" "alterparam control=$vmid" >"$runs_file"
+fill_deck "$here/detector.sp" "$run_dir/reset.sp"
+
+# SOFT START
+# The segments come on one at a time in band 0 and code 0 with VCTRL held, as after reset. Each
+# ceiling is VREG over the last 2 ns before the next segment.
+runs_file=$run_dir/softstart.runs
+transient softstart 18.5n 2p "$regulated_vectors" "$(bits b 0)" "$(bits c 0)" "alterparam soft=1" \
+    "alterparam on0=0.5n" "alterparam on1=5n" "alterparam on2=9.5n" "alterparam on3=14n" \
+    "alterparam v1=$held" "alterparam v2=$held" "alterparam v3=$held" "alterparam v4=$held" "alterparam v5=$held" \
+    "alterparam v6=$held" >"$runs_file"
+fill_deck "$here/regulated.sp" "$run_dir/softstart.sp"
+
+# The eight bands, the soft start, the pump and the detector run at once.
+run_decks sweep_b0 sweep_b1 sweep_b2 sweep_b3 sweep_b4 sweep_b5 sweep_b6 sweep_b7 softstart pump reset
+# The model takes the precharge as exponential, with the time to come within 5 mV of the level.
+within=$("$tools/measure" edges "$run_dir/precharge.raw" vctrl "$(calc "$held - 0.005")" rising | head -n 1)
+[ -n "$within" ] || die "VCTRL never came within 5 mV of its held level"
+record held "$held"
+record precharge 1e-9 "$within"
+record leakage "$(mean "$run_dir/leakage.raw" "i(vforce)" 1e-9 2e-9)"
 for band in 0 1 2 3 4 5 6 7; do
     raw=$run_dir/sweep_b$band.raw
     for point in 1 2 3 4 5; do
@@ -136,20 +166,19 @@ record dropout "$(mean "$run_dir/sweep_b7.raw" vreg "$(calc "$first + 4 * $dwell
 # serve.
 lead=1e-9
 code_settle=0.3e-9
-runs_file=$run_dir/codes.runs
-: >"$runs_file"
 : >"$run_dir/codes.seg"
 for band in 0 1 2 3 4 5 6 7; do
     ring=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $5 }' "$table")
     middle=$(awk -v b="$band" '$1 == "sweep" && $2 == b { n++; if (n == 3) print $6 }' "$table")
     seg=$(calc "$code_settle + 4.2 / $middle")
     echo "$band $seg" >>"$run_dir/codes.seg"
+    runs_file=$run_dir/codes_b$band.runs
     transient "codes_b$band" "$(calc "$lead + 8 * $seg")" 4p "$ilfd_vectors" "$(bits b "$band")" "alterparam sweep=1" \
         "alterparam drive=1" "alterparam fin=$ring" "alterparam injection=0" "alterparam vr=$held" "alterparam lead=$lead" \
-        "alterparam seg=$seg" >>"$runs_file"
+        "alterparam seg=$seg" >"$runs_file"
+    fill_deck "$here/ilfd.sp" "$run_dir/codes_b$band.sp"
 done
-fill_deck "$here/ilfd.sp" "$run_dir/codes.sp"
-run_deck codes
+run_decks codes_b0 codes_b1 codes_b2 codes_b3 codes_b4 codes_b5 codes_b6 codes_b7
 record rail "$held"
 while read -r band seg; do
     raw=$run_dir/codes_b$band.raw
@@ -158,43 +187,14 @@ while read -r band seg; do
     done
 done <"$run_dir/codes.seg"
 
-# SOFT START
-# The segments come on one at a time in band 0 and code 0 with VCTRL held, as after reset. Each
-# ceiling is VREG over the last 2 ns before the next segment.
-runs_file=$run_dir/softstart.runs
-transient softstart 18.5n 2p "$regulated_vectors" "$(bits b 0)" "$(bits c 0)" "alterparam soft=1" \
-    "alterparam on0=0.5n" "alterparam on1=5n" "alterparam on2=9.5n" "alterparam on3=14n" \
-    "alterparam v1=$held" "alterparam v2=$held" "alterparam v3=$held" "alterparam v4=$held" "alterparam v5=$held" \
-    "alterparam v6=$held" >"$runs_file"
-fill_deck "$here/regulated.sp" "$run_dir/softstart.sp"
-run_deck softstart
 record ceiling "$(mean "$run_dir/softstart.raw" vreg 3e-9 5e-9)" "$(mean "$run_dir/softstart.raw" vreg 7.5e-9 9.5e-9)" \
     "$(mean "$run_dir/softstart.raw" vreg 12e-9 14e-9)"
 
-# PUMP CURRENTS
-# Each side steered alone into VCTRL held at VMID, the other into dump, as the pump bench does.
-# Code 0 turns every unit off, so its current is zero by construction and is not run.
-runs_file=$run_dir/pump.runs
-: >"$runs_file"
-for code in $(seq 1 15); do
-    for side in up down; do
-        transient "pump_${side}_c$code" 100p 10p "i(vcontrol)" "$(bits i "$code" 4)" "alterparam control=$vmid" \
-            "alterparam upward=$([ "$side" = up ] && echo 1 || echo 0)" >>"$runs_file"
-    done
-done
-fill_deck "$here/pump.sp" "$run_dir/pump.sp"
-run_deck pump
 for code in $(seq 1 15); do
     record pump "$code" "$(mean "$run_dir/pump_up_c$code.raw" "i(vcontrol)" 50e-12 100e-12)" \
         "$(mean "$run_dir/pump_down_c$code.raw" "i(vcontrol)" 50e-12 100e-12)"
 done
 
-# DETECTOR RESET
-# ref and div together for two whole periods; both pulses last the reset delay.
-runs_file=$run_dir/reset.runs
-transient reset 5.3n 2p "v(up) v(dn)" "$(bits i "$pump_code" 4)" "alterparam offset=0" "alterparam control=$vmid" >"$runs_file"
-fill_deck "$here/detector.sp" "$run_dir/reset.sp"
-run_deck reset
 up_duty=$("$tools/measure" duty "$run_dir/reset.raw" up "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no up pulses in the reset run"
 down_duty=$("$tools/measure" duty "$run_dir/reset.raw" dn "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no down pulses in the reset run"
 record reset "$up_duty" "$down_duty"
@@ -241,17 +241,23 @@ edge_search() {
     done
     edge_found=$input
 }
-width=0.04
+# The lower and upper edges are two chains that run at once, since each band's bracket follows
+# only the same side of the band before.
+edge_chain() {
+    local side=$1 share=$2 width=0.04 band free
+    for band in $edge_bands; do
+        edge_search "$band" "$side" "$share" "$width"
+        echo "$edge_found" >"$run_dir/edge_b${band}_$side.found"
+        width=0.02
+        free=$(awk -v b="$band" -v c="$edge_code" '$1 == "free" && $2 == b && $3 == c { print $4 }' "$table")
+        share=$(calc "$edge_found / (2 * $free)")
+    done
+}
+parallel_parts "edge_chain lower $low_share" "edge_chain upper $high_share"
 for band in $edge_bands; do
-    edge_search "$band" lower "$low_share" "$width"
-    low=$edge_found
-    edge_search "$band" upper "$high_share" "$width"
-    high=$edge_found
-    width=0.02
+    low=$(cat "$run_dir/edge_b${band}_lower.found") && high=$(cat "$run_dir/edge_b${band}_upper.found") \
+        || die "no edges of band $band"
     record edges "$band" "$edge_code" "$low" "$high"
-    free=$(awk -v b="$band" -v c="$edge_code" '$1 == "free" && $2 == b && $3 == c { print $4 }' "$table")
-    low_share=$(calc "$low / (2 * $free)")
-    high_share=$(calc "$high / (2 * $free)")
 done
 
 # PULL BELOW THE RANGE
@@ -308,16 +314,12 @@ transient tone 22n 2p "$regulated_vectors" "$(bits b "$lock_band")" "$(bits c "$
     "alterparam v1=$lock_vctrl" "alterparam v2=$lock_vctrl" "alterparam v3=$lock_vctrl" "alterparam v4=$lock_vctrl" \
     "alterparam v5=$lock_vctrl" "alterparam v6=$lock_vctrl" "alterparam tone=5m" "alterparam ftone=$tone_frequency" >"$runs_file"
 fill_deck "$here/regulated.sp" "$run_dir/tone.sp"
-run_deck tone
-"$tools/measure" transfer "$run_dir/tone.raw" vctrl vreg "$tone_frequency" 2e-9 22e-9 >"$run_dir/tone.out" \
-    || die "no single pole from the tone run"
-record pole "$(figure_of pole_hz <"$run_dir/tone.out")"
 
 # DETECTOR OFFSET
 # Net charge of the third cycle, which the second matches, at div-less-ref offsets of -20, 0 and
 # 20 ps, at the lock point with the channel's pump code. The charge is linear on each side of
 # zero with its own slope, so the zero is placed between the two runs that straddle it, and it
-# is the transistors' settled error.
+# is the transistors' settled error. It runs beside the tone.
 runs_file=$run_dir/offset.runs
 : >"$runs_file"
 for offset in -20 0 20; do
@@ -325,7 +327,11 @@ for offset in -20 0 20; do
         "alterparam offset=${offset}p" "alterparam control=$lock_vctrl" >>"$runs_file"
 done
 fill_deck "$here/detector.sp" "$run_dir/offset.sp"
-run_deck offset
+run_decks tone offset
+"$tools/measure" transfer "$run_dir/tone.raw" vctrl vreg "$tone_frequency" 2e-9 22e-9 >"$run_dir/tone.out" \
+    || die "no single pole from the tone run"
+record pole "$(figure_of pole_hz <"$run_dir/tone.out")"
+
 for offset in -20 0 20; do
     record charge "$pump_code" "${offset}e-12" "$(mean "$run_dir/offset$offset.raw" "i(vsense)" \
         "$(calc "200e-12 - 40e-12 + 2 * $period")" "$(calc "200e-12 - 40e-12 + 3 * $period")")"
@@ -345,8 +351,11 @@ analysis=$run_dir/analysis.out
 echo "# Noise spectra at $corner for the model's jitter, written by bench/model/run.sh" >"$run_dir/noise.txt"
 source "$root/bench/noise/oscillators.sh"
 source "$root/bench/noise/circuits.sh"
-circuit_noise >"$run_dir/circuits.out"
-oscillator_noise >"$run_dir/oscillators.out"
+# The circuits and the oscillators run at once, each into its own part of the noise file.
+circuit_part() { noise_file=$run_dir/noise_circuits.txt; : >"$noise_file"; circuit_noise >"$run_dir/circuits.out"; }
+oscillator_part() { noise_file=$run_dir/noise_oscillators.txt; : >"$noise_file"; oscillator_noise >"$run_dir/oscillators.out"; }
+parallel_parts circuit_part oscillator_part
+cat "$run_dir/noise_circuits.txt" "$run_dir/noise_oscillators.txt" >>"$run_dir/noise.txt"
 "$model" "$fit" jitter "$run_dir/noise.txt" >"$run_dir/jitter.out" || die "the model's jitter failed, see $run_dir/jitter.out"
 
 # FIGURES

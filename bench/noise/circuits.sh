@@ -1,4 +1,4 @@
-# Sourced by a bench that has run bench_setup; circuit_noise appends to $run_dir/noise.txt.
+# Sourced by a bench that has run bench_setup; circuit_noise appends to $noise_file (by default $run_dir/noise.txt).
 #
 # Every density here is an estimate from .noise with BSIM-CMG's default noise parameters, since the
 # ASAP7 cards carry none. An edge's timing noise is the noise at its switching node over the slew
@@ -9,7 +9,7 @@
 # the crossing, so a node's noise counts up to the edge's own bandwidth.
 
 circuit_noise() {
-    local here=$root/bench/noise out=$run_dir/noise.txt
+    local here=$root/bench/noise out=${noise_file:-$run_dir/noise.txt}
     local measure=$tools/measure channel
     [ -x "$measure" ] || die "missing $measure; run make tools first"
     [ -f "${analysis:-}" ] || die "no analysis output for the lock points"

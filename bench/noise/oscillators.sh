@@ -241,7 +241,7 @@ osc_linearity() {
 }
 
 oscillator_noise() {
-    local here=$root/bench/noise out=$run_dir/noise.txt channel
+    local here=$root/bench/noise out=${noise_file:-$run_dir/noise.txt} channel
     # KLU gives wrong .noise results, so no deck here is retried with it
     local retry_options=()
     [ -f "${analysis:-}" ] || die "no model analysis for the oscillator noise"
