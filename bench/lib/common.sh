@@ -248,34 +248,16 @@ start_from_op() {
 }
 
 # PARALLEL RUNS
-# run_deck_parallel NAME FOLDER...: run_deck NAME in every folder at once, each in the background,
-# then waits for all of them. Each part keeps its own count and CPU seconds in NAME.totals, written
-# on exit even when it fails, and the bench's totals take them all. A part that fails fails the
-# bench once every part has stopped.
+# run_deck_parallel NAME FOLDER...: run_deck NAME in every folder at once, through parallel_parts
+# below, with the bench's totals taking every part's count and CPU seconds. A part that fails
+# fails the bench once every part has stopped.
+deck_in() { run_dir=$1; run_deck "$2"; }
 run_deck_parallel() {
-    local name=$1 folder runs seconds failed=() pids=() index
+    local name=$1 folder parts=()
     shift
     [ $# -gt 0 ] || die "no folders to run $name in"
-    for folder in "$@"; do
-        rm -f "$folder/$name.totals"
-        (
-            run_dir=$folder
-            runs_total=0
-            cpu_total=0
-            trap 'echo "$runs_total $cpu_total" >"$run_dir/$name.totals"' EXIT
-            run_deck "$name"
-        ) &
-        pids+=($!)
-    done
-    for index in "${!pids[@]}"; do
-        wait "${pids[$index]}" || failed+=("${@:index+1:1}")
-    done
-    for folder in "$@"; do
-        read -r runs seconds <"$folder/$name.totals" || die "no run totals in $folder"
-        runs_total=$((runs_total + runs))
-        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
-    done
-    [ ${#failed[@]} -eq 0 ] || die "$name failed in ${failed[*]}"
+    for folder in "$@"; do parts+=("deck_in $folder $name"); done
+    parallel_parts "${parts[@]}"
 }
 
 # parallel_parts PART...: each PART is a command line of a shell function, such as "edge_chain
@@ -290,7 +272,7 @@ parallel_parts() {
         (
             runs_total=0
             cpu_total=0
-            trap 'echo "$runs_total $cpu_total" >"$run_dir/'"$label"'.totals"' EXIT
+            trap 'echo "$runs_total $cpu_total" >"'"$run_dir/$label"'.totals"' EXIT
             read -r -a words <<<"$part"
             "${words[@]}"
         ) &

@@ -254,30 +254,16 @@ oscillator_noise() {
     half=$(osc_calc "$vdd / 2")
     osc_vreg=() osc_free=() osc_corner=()
 
-    # The four channels run at once, one ngspice each. A channel's counts and its ILFD's free
-    # frequency and lock corner come back through files, since each runs in its own subshell.
-    local pids=() failed=() runs seconds free corner
-    for channel in 0 1 2 3; do
-        rm -f "$run_dir/osc_ch$channel.totals" "$run_dir/osc_ch$channel.lock"
-        (
-            runs_total=0
-            cpu_total=0
-            trap 'echo "$runs_total $cpu_total" >"$run_dir/osc_ch$channel.totals"' EXIT
-            osc_ring "$channel"
-            osc_ilfd "$channel"
-            echo "${osc_free[$channel]} ${osc_corner[$channel]}" >"$run_dir/osc_ch$channel.lock"
-        ) &
-        pids+=($!)
-    done
-    for channel in 0 1 2 3; do
-        wait "${pids[$channel]}" || failed+=("$channel")
-    done
-    for channel in 0 1 2 3; do
-        read -r runs seconds <"$run_dir/osc_ch$channel.totals" || die "no run totals for channel $channel"
-        runs_total=$((runs_total + runs))
-        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
-    done
-    [ ${#failed[@]} -eq 0 ] || die "the oscillator noise failed at channel ${failed[*]}"
+    # The four channels run at once, one ngspice each. A channel's ILFD free frequency and lock
+    # corner come back through a file, since each runs in its own subshell.
+    local free corner
+    osc_channel() {
+        rm -f "$run_dir/osc_ch$1.lock"
+        osc_ring "$1"
+        osc_ilfd "$1"
+        echo "${osc_free[$1]} ${osc_corner[$1]}" >"$run_dir/osc_ch$1.lock"
+    }
+    parallel_parts "osc_channel 0" "osc_channel 1" "osc_channel 2" "osc_channel 3"
     for channel in 0 1 2 3; do
         read -r free corner <"$run_dir/osc_ch$channel.lock" || die "no ILFD lock corner for channel $channel"
         osc_free[$channel]=$free
