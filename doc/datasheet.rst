@@ -440,7 +440,9 @@ the fallback pair: a settling run with behavioural oscillator and dividers fitte
 around the transistor detector, pump, filter, bias and regulator, then ten reference cycles on
 transistors alone, which must count 16 every cycle and move VCTRL so as to shrink the error. The
 whole transistor deck (``make loop MODE=full``) took 2,308 CPU s at tt and 2,334 CPU s at ss, over
-20 CPU-minutes, so signoff keeps the fallback pair.
+20 CPU-minutes, so signoff keeps the fallback pair. The settling run and the ten transistor cycles
+start from the same preset and run side by side, so the bench takes about 590 s of wall time at tt
+when run alone.
 
 .. list-table::
    :header-rows: 1
@@ -478,10 +480,10 @@ whole transistor deck (``make loop MODE=full``) took 2,308 CPU s at tt and 2,334
      - 3.46
      - 3.12
      - 4.65
-   * - runs; CPU s
-     - 54; 810
-     - 54; 800
-     - 54; 864
+   * - runs; CPU s (clean-clone ``bash .ci/run``)
+     - 54; 920
+     - 54; 930
+     - 54; 988
 
 260 ns after the step the settled error still carries the filter zero's tail (R C1 is 240 ns): the
 pump bench's static error at the 6.4 GHz lock point is -0.16, -1.93 and 1.37 ps at tt, ss and ff,

@@ -96,7 +96,8 @@ on transistors.
      - Bench budgets are counts of runs times measured cost. The loop bench uses the fallback pair
        where the full run is over 20 CPU-minutes.
      - The loop bench's log, which names each run and counts its time steps and CPU seconds, and
-       CI's wall time.
+       CI's wall time (1,370 s for ``bash .ci/run`` on a clean clone with an empty HOME, 1,350 s of
+       it in signoff's spec group).
    * - DR11
      - A beta multiplier's current goes as 1/R squared and uses up the loop-gain spread.
      - serious
