@@ -194,6 +194,8 @@ op_failure_pattern='operating point could not be simulated|transient op failed'
 run_attempt() {
     local name=$1 deck=$2 seconds analyses status=0
     analyses=$(grep -Eic "$analysis_pattern" "$deck" || true)
+    # Progress goes to stderr. Inside a part of parallel_parts the count is that part's own.
+    echo "$bench_name: starting $name after $runs_total runs" >&2
     (cd "$run_dir" && /usr/bin/time -f '%U %S' -o "$name.cpu" ngspice -b "$deck" >"$name.log" 2>&1) || status=$?
     seconds=$(awk 'END { print $1 + $2 }' "$run_dir/$name.cpu" 2>/dev/null || echo 0)
     cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { printf "%.2f", a + b }')
