@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots clean
 
 all: tools
 
@@ -66,6 +66,10 @@ test-wires: $(BUILD)/tools/measure
 # Parts of a bench that run at once
 test-parallel: $(BUILD)/tools/measure
 	tests/bench/run_parallel_tests.sh
+
+# Control window values at the corner's supply
+test-window:
+	tests/bench/run_window_tests.sh
 
 $(BUILD)/spice/.spiceinit:
 	@mkdir -p $(@D)
@@ -224,6 +228,10 @@ bench-loop: tools model
 bench-logic: logic-bench
 	bash bench/logic/run.sh
 
+# The divider bench prints the band that the logic picks in the model beside its own
+bench-divider: tools model-rtl
+	CORNER=$(CORNER) bash bench/divider/run.sh
+
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh
 
@@ -274,7 +282,7 @@ test:
 
 test-build: $(BENCH_PROGRAMS) $(TOOL_TESTS) $(MODEL_TESTS) $(BUILD)/spice/.spiceinit
 
-test-checks: test-tools test-wires test-parallel test-model test-logic rtl
+test-checks: test-tools test-wires test-parallel test-window test-model test-logic rtl
 
 clean:
 	rm -rf $(BUILD)

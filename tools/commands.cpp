@@ -1,5 +1,6 @@
 #include "commands.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -174,6 +175,29 @@ int ring_channels_command(int count, char** words) {
         const auto pick = channel_band(grid, number(words[word]), vmid);
         std::printf("%.1f,%d,%.4f\n", pick.channel_ghz, pick.band, pick.vreg);
     }
+    return 0;
+}
+
+int band_search_command(int count, char** words) {
+    expect(count, 3 + band_count, "band-search CHANNEL_HZ RING_HZ... (bands 0 to 7, at VMID)");
+    const double channel = number(words[2]);
+    std::vector<double> counts;
+    for (int band = 0; band < band_count; ++band) counts.push_back(trial_count(number(words[3 + band]), channel));
+    const auto found = band_search(counts);
+    std::vector<int> printed;
+    for (int band : found.path) {
+        if (std::find(printed.begin(), printed.end(), band) != printed.end()) continue;
+        figure("count_b" + std::to_string(band), counts[band], 3);
+        printed.push_back(band);
+    }
+    auto listed = [](const std::vector<int>& bands) {
+        std::string text;
+        for (int band : bands) text += (text.empty() ? "" : " ") + std::to_string(band);
+        return text;
+    };
+    std::printf("path = %s\n", listed(found.path).c_str());
+    std::printf("read_bands = %s\n", listed(found.read_bands).c_str());
+    figure("band", found.band, 0);
     return 0;
 }
 

@@ -15,6 +15,7 @@ int tspc_command(int count, char** words);
 int ring_grid_command(int count, char** words);
 int ring_bands_command(int count, char** words);
 int ring_channels_command(int count, char** words);
+int band_search_command(int count, char** words);
 int ring_lock_command(int count, char** words);
 int restorer_command(int count, char** words);
 int transistors_command(int count, char** words);

@@ -42,6 +42,7 @@ const char* usage =
     "       measure ring-grid LIST\n"
     "       measure ring-bands GRID VLO VHI\n"
     "       measure ring-channels GRID VMID CHANNEL_GHZ...\n"
+    "       measure band-search CHANNEL_HZ RING_HZ...\n"
     "       measure ring-lock LIST\n"
     "       measure restorer LIST\n"
     "       measure transistors NETLIST CELL\n"
@@ -149,6 +150,7 @@ int run(int count, char** words) {
     if (command == "ring-grid") return ring_grid_command(count, words);
     if (command == "ring-bands") return ring_bands_command(count, words);
     if (command == "ring-channels") return ring_channels_command(count, words);
+    if (command == "band-search") return band_search_command(count, words);
     if (command == "ring-lock") return ring_lock_command(count, words);
     if (command == "restorer") return restorer_command(count, words);
     if (command == "transistors") return transistors_command(count, words);

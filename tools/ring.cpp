@@ -4,7 +4,9 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <map>
+#include <set>
 
 #include "table.hpp"
 #include "waveform.hpp"
@@ -111,26 +113,84 @@ BandFigures band_figures(const std::vector<RingPoint>& grid, double low, double 
     return figures;
 }
 
+double trial_count(double ring_hz, double channel_hz) {
+    if (!(ring_hz > 0) || !(channel_hz > 0)) throw MeasureError("a trial count needs a positive ring and channel frequency");
+    return trial_cycles * ring_hz / channel_hz;
+}
+
+namespace {
+
+// One pass of the search, with read(band, step) as the count of the step-th count taken
+BandSearch search(const std::function<double(int, int)>& read) {
+    BandSearch found;
+    int band = first_band;
+    double count = 0;
+    for (int trial = 0; trial < 3; ++trial) {
+        count = read(band, trial);
+        found.path.push_back(band);
+        if (trial < 2) band += (count < trial_cycles ? 1 : -1) * (2 >> trial);
+    }
+    found.band = band;
+    if (count == trial_cycles || (count < trial_cycles && band == band_count - 1)) return found;
+
+    const int neighbour = count < trial_cycles ? band + 1 : band - 1;
+    const double other = read(neighbour, 3);
+    found.path.push_back(neighbour);
+    if (std::abs(other - trial_cycles) < std::abs(count - trial_cycles)) found.band = neighbour;
+    return found;
+}
+
+} // namespace
+
+BandSearch band_search(const std::vector<double>& counts) {
+    if (counts.size() != static_cast<std::size_t>(band_count)) throw MeasureError("the band search needs one count for each of 8 bands");
+    for (double count : counts)
+        if (!(count > 0) || !std::isfinite(count)) throw MeasureError("a band's count is not a positive number");
+
+    BandSearch found = search([&](int band, int) { return counts[band]; });
+
+    // A locked divider reads the floor or the ceiling of its count, whichever the phase gives.
+    std::set<int> bands;
+    for (int reads = 0; reads < 16; ++reads)
+        bands.insert(search([&](int band, int step) {
+                         return (reads >> step) & 1 ? std::ceil(counts[band]) : std::floor(counts[band]);
+                     }).band);
+    found.read_bands.assign(bands.begin(), bands.end());
+    return found;
+}
+
 ChannelBand channel_band(const std::vector<RingPoint>& grid, double channel_ghz, double vmid) {
     std::map<int, std::vector<RingPoint>> bands;
     for (const auto& point : grid) bands[point.band].push_back(point);
-    ChannelBand best;
-    double distance = 1e300;
-    for (auto& [band, points] : bands) {
-        std::sort(points.begin(), points.end(), [](const RingPoint& a, const RingPoint& b) { return a.vreg < b.vreg; });
+    if (bands.size() != static_cast<std::size_t>(band_count) || bands.begin()->first != 0 || bands.rbegin()->first != band_count - 1)
+        throw MeasureError("the grid does not hold bands 0 to 7");
+
+    // frequencies at VMID
+    auto interpolated = [](const std::vector<RingPoint>& points, double vreg) {
         for (std::size_t index = 0; index + 1 < points.size(); ++index) {
             const auto &below = points[index], &above = points[index + 1];
-            if (!(below.freq_ghz <= channel_ghz && above.freq_ghz > channel_ghz)) continue;
-            const double crossing =
-                below.vreg + (channel_ghz - below.freq_ghz) * (above.vreg - below.vreg) / (above.freq_ghz - below.freq_ghz);
-            if (std::abs(crossing - vmid) < distance) {
-                distance = std::abs(crossing - vmid);
-                best = {channel_ghz, band, crossing};
-            }
+            if (below.vreg <= vreg && vreg <= above.vreg)
+                return below.freq_ghz + (vreg - below.vreg) * (above.freq_ghz - below.freq_ghz) / (above.vreg - below.vreg);
         }
+        throw MeasureError("VMID " + key(vreg) + " V lies off the grid");
+    };
+    std::vector<double> counts;
+    for (auto& [band, points] : bands) {
+        std::sort(points.begin(), points.end(), [](const RingPoint& a, const RingPoint& b) { return a.vreg < b.vreg; });
+        counts.push_back(trial_count(interpolated(points, vmid), channel_ghz));
     }
-    if (distance == 1e300) throw MeasureError("no band reaches " + key(channel_ghz) + " GHz");
-    return best;
+    const int band = band_search(counts).band;
+
+    // crossing in the picked band
+    const auto& points = bands[band];
+    for (std::size_t index = 0; index + 1 < points.size(); ++index) {
+        const auto &below = points[index], &above = points[index + 1];
+        if (!(below.freq_ghz <= channel_ghz && above.freq_ghz > channel_ghz)) continue;
+        const double crossing =
+            below.vreg + (channel_ghz - below.freq_ghz) * (above.vreg - below.vreg) / (above.freq_ghz - below.freq_ghz);
+        return {channel_ghz, band, crossing};
+    }
+    throw MeasureError("band " + std::to_string(band) + ", which the search picks, does not reach " + key(channel_ghz) + " GHz on the grid");
 }
 
 ChannelFigures channel_figures(double channel_ghz, std::vector<RingPoint> points) {

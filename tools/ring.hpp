@@ -36,9 +36,32 @@ struct BandFigures {
 
 BandFigures band_figures(const std::vector<RingPoint>& grid, double low, double high);
 
+// BAND SEARCH
+// The control logic's search over the div counts of a 64-cycle trial, with VCTRL held at VMID
+// and the divider locked to the ring. Trials in bands 4, then 6 or 2, then 7, 5, 3 or 1 move up
+// on a count below 64 and down otherwise. The neighbour of the last trial towards 64 is counted
+// too, unless that trial read exactly 64 or band 7 read below it, and is kept only when its
+// count lies strictly nearer 64.
+constexpr int band_count = 8;
+constexpr int first_band = 4;
+constexpr double trial_cycles = 64; // also the target count
+
+struct BandSearch {
+    int band = 0;
+    std::vector<int> path;       // bands in the order counted, the neighbour last
+    std::vector<int> read_bands; // every band that floor or ceiling reads of the counts can give
+};
+
+// The count of one trial window for a ring frequency and a channel
+double trial_count(double ring_hz, double channel_hz);
+
+// counts holds one count for each band, 0 slowest
+BandSearch band_search(const std::vector<double>& counts);
+
 // CHANNELS
-// The band whose crossing of the channel frequency lies nearest VMID, and that crossing, by
-// linear interpolation between grid points.
+// The band that the search picks on the ring's frequencies at VMID, interpolated on the grid,
+// and the crossing of the channel frequency in that band, by linear interpolation between grid
+// points.
 struct ChannelBand {
     double channel_ghz = 0;
     int band = 0;

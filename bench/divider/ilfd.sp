@@ -9,7 +9,7 @@ Divider testbench: restored ring clock into strobe_ilfd at a lock-point VREG
 .include @CELLS@
 .include @KIT@
 
-.param fin=6.4g enable=1 vr=0.45 b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 m0=1 m1=1
+.param fin=6.4g enable=1 vr={vmid} b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 m0=1 m1=1
 .param sweep=0 lead=1n seg=2n edge=10p
 
 * SUPPLIES

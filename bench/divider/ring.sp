@@ -5,7 +5,7 @@ Divider testbench: the ring on VREG clocks strobe_ilfd, as in the loop
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 
-.param vr=0.45 b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 enable=1
+.param vr={vmid} b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 enable=1
 .param sweep=0 lead=1n seg=2n edge=10p
 
 * SUPPLIES

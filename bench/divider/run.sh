@@ -24,7 +24,7 @@ middle=${MIDDLE:-lower}       # of an even passing run; the control logic keeps 
 [ "$middle" = lower ] || [ "$middle" = upper ] || die "MIDDLE is lower or upper"
 seeds=${SEEDS:-16}
 kvco_share=4.5                # ring gain as a share of f per volt, for the first lock-point step
-vmid=$(awk '$1 == ".param" { split($2, kv, "="); if (kv[1] == "vmid_nom") print kv[2] }' "$root/ip/strobe_window.inc")
+vmid=$(window vmid)
 vdd=$(grep -o 'vdd=[0-9.]*' "$header" | head -n 1 | cut -d= -f2)
 [ -n "$vmid" ] && [ -n "$vdd" ] || die "no VMID or vdd"
 calc() { awk "BEGIN { print $* }"; }
@@ -233,14 +233,39 @@ for band in 0 1 2 3 4 5 6 7; do
     figure "ring_b${band}_vmid_ghz" "$(calc "${ring_vmid[band]} / 1e9")"
 done
 
-# CHANNEL BANDS AND LOCK POINTS
-# Calibration keeps the band whose count at VMID lies nearest the channel's. The lock-point
-# VREG comes from two secant steps on the ring in that band.
-declare -a band_of vreg_a vreg_b freq_a freq_b vlock
+# CHANNEL BANDS
+# Each channel takes the band that the control logic's search picks on the counts of the ring
+# at VMID.
+declare -a band_of model_band_of vreg_a vreg_b freq_a freq_b vlock
 for index in 0 1 2 3; do
-    band_of[index]=$(for band in 0 1 2 3 4 5 6 7; do echo "$band ${ring_vmid[band]}"; done \
-        | awk -v f="${channels[index]}" '{ d = ($2 - f) ^ 2; if (NR == 1 || d < best) { best = d; pick = $1 } } END { print pick }')
+    "$measure" band-search "${channels[index]}" "${ring_vmid[@]}" >"$run_dir/search_ch$index.txt" \
+        || die "no band search for channel $index"
+    band_of[index]=$(read_value "$run_dir/search_ch$index.txt" band)
+    note "channel $index counts bands $(sed -n 's/^path = //p' "$run_dir/search_ch$index.txt")"
+    reads=$(sed -n 's/^read_bands = //p' "$run_dir/search_ch$index.txt")
+    [ "$reads" = "${band_of[index]}" ] || note "channel $index: a read one count off can give bands $reads"
 done
+
+# The band that the logic picks in the loop model on the committed fit of this corner. That fit
+# was made at wscale 1 and the corner's own supply, so another wire scale or supply is only noted.
+fit=$root/tests/cases/fit_$corner.txt
+if [ -f "$fit" ]; then
+    model_rtl=$root/build/model/rtl/strobe_model_rtl
+    [ -x "$model_rtl" ] || die "missing $model_rtl; run make model-rtl first"
+    fit_vdd=$(read_value "$fit" vdd_v)
+    /usr/bin/time -f '%U %S' -o "$run_dir/model_lock.cpu" "$model_rtl" "$fit" lock --channel all \
+        >"$run_dir/model_lock.txt" 2>"$run_dir/model_lock.err" \
+        || note "the model does not lock every channel on $fit, see $run_dir/model_lock.err"
+    cpu_total=$(awk -v a="$cpu_total" 'END { printf "%.2f", a + $1 + $2 }' "$run_dir/model_lock.cpu")
+    for index in 0 1 2 3; do model_band_of[index]=$(read_value "$run_dir/model_lock.txt" "ch${index}_band"); done
+    awk -v a="$fit_vdd" -v b="$vdd" 'BEGIN { exit !(a == b) }' || note "the model's bands come from a fit at vdd $fit_vdd V"
+    [ "$wscale" = 1 ] || note "the model's bands come from a fit at wscale 1"
+else
+    note "no committed fit at corner $corner, so no model band"
+fi
+
+# LOCK POINTS
+# The lock-point VREG comes from two secant steps on the ring in each channel's band.
 for round in a b; do
     : >"$run_dir/ring_lock_$round.runs"
     for index in 0 1 2 3; do
@@ -272,6 +297,7 @@ done
 for index in 0 1 2 3; do
     vlock[index]=$(calc "${vreg_b[index]} + (${channels[index]} - ${freq_b[index]}) * (${vreg_b[index]} - ${vreg_a[index]}) / (${freq_b[index]} - ${freq_a[index]})")
     figure "band_ch$index" "${band_of[index]}"
+    [ -z "${model_band_of[index]:-}" ] || figure "model_band_ch$index" "${model_band_of[index]}"
     figure "vreg_ch${index}_v" "$(calc "${vlock[index]}")"
     figure "ring_ch${index}_secant_error_pct" "$(calc "100 * (${freq_b[index]} - ${channels[index]}) / ${channels[index]}")"
 done

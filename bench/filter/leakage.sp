@@ -7,9 +7,9 @@ strobe_filter leakage into VCTRL with hold low, and the held level with hold hig
 .include @KIT@
 
 * SUPPLY
-.param level=0.45 forcing=1m
+.param level={vmid} forcing=1m
 .csparam window_lo={vctrl_lo}
-.csparam window_mid={vmid_nom}
+.csparam window_mid={vmid}
 .csparam window_hi={vctrl_hi}
 vsupply vdd 0 {vdd}
 

@@ -22,7 +22,7 @@ measure=$tools/measure
 channel=${CHANNEL:-3}
 fchannel=$(awk -v c="$channel" 'BEGIN { split("4.0 4.8 5.6 6.4", f, " "); print f[c + 1] }')
 [ -n "$fchannel" ] || die "no channel $channel"
-vmid=$(awk '$1 == ".param" { split($2, kv, "="); if (kv[1] == "vmid_nom") print kv[2] }' "$root/ip/strobe_window.inc")
+vmid=$(window vmid)
 vdd=$(awk '$2 ~ /^vdd=/ { sub(/vdd=/, "", $2); print $2 }' "$header")
 middle_code=4
 middle=${MIDDLE:-lower}

@@ -123,6 +123,129 @@ wire_loads() {
     echo "# wire loads at wscale $wscale"
 }
 
+# CONTROL WINDOW
+# window NAME: a parameter of ip/strobe_window.inc as a number. An expression is evaluated with
+# the parameters of the bench's corner header, so VMID follows the corner's own supply.
+window() {
+    local name=$1 value
+    [ -n "${header:-}" ] && [ -f "$header" ] || die "window $name: no corner header, so bench_setup must run first"
+    value=$(awk -v want="$name" '
+    function fail(message) { print "window " want ": " message > "/dev/stderr"; failed = 1; exit 1 }
+
+    # PARAMETER LINES
+    # name=value words, spaces allowed about the equals sign, a value in braces taken whole. A
+    # line is read only as far as it can be, and a value that cannot be read is kept as it is,
+    # so the error comes only when a bench asks for that name.
+    function read_params(line,    rest, key, value, close_at) {
+        sub(/[ \t]\$.*/, "", line)
+        sub(/;.*/, "", line)
+        rest = line
+        sub(/^[ \t]*\.[Pp][Aa][Rr][Aa][Mm]/, "", rest)
+        while (match(rest, /^[ \t]*[A-Za-z_][A-Za-z0-9_]*[ \t]*=[ \t]*/)) {
+            key = substr(rest, RSTART, RLENGTH)
+            gsub(/[ \t=]/, "", key)
+            rest = substr(rest, RLENGTH + 1)
+            if (substr(rest, 1, 1) == "{") {
+                close_at = index(rest, "}")
+                if (close_at == 0) {
+                    expression[tolower(key)] = rest
+                    return
+                }
+                value = substr(rest, 2, close_at - 2)
+                rest = substr(rest, close_at + 1)
+            } else {
+                match(rest, /^[^ \t]*/)
+                value = substr(rest, 1, RLENGTH)
+                rest = substr(rest, RLENGTH + 1)
+            }
+            expression[tolower(key)] = value
+        }
+    }
+
+    # EXPRESSIONS
+    # Numbers, names, + - * / and parentheses. Each name is evaluated in its own turn, so the
+    # tokens of the expression that refers to it are kept aside meanwhile.
+    function resolve(key,    saved_text, saved_at, result) {
+        key = tolower(key)
+        if (!(key in expression)) fail("no parameter " key)
+        if (key in busy) fail(key " refers to itself")
+        busy[key] = 1
+        saved_text = text
+        saved_at = at
+        text = expression[key]
+        at = 1
+        result = sum()
+        skip()
+        if (at <= length(text)) fail("cannot read \"" text "\"")
+        text = saved_text
+        at = saved_at
+        delete busy[key]
+        return result
+    }
+    function skip() { while (substr(text, at, 1) ~ /[ \t]/) at++ }
+    function sum(    value, operator) {
+        value = product()
+        for (;;) {
+            skip()
+            operator = substr(text, at, 1)
+            if (operator != "+" && operator != "-") return value
+            at++
+            value = operator == "+" ? value + product() : value - product()
+        }
+    }
+    function product(    value, operator, divisor) {
+        value = unary()
+        for (;;) {
+            skip()
+            operator = substr(text, at, 1)
+            if (operator != "*" && operator != "/") return value
+            at++
+            if (operator == "*") value *= unary()
+            else {
+                divisor = unary()
+                if (divisor == 0) fail("division by zero in \"" text "\"")
+                value /= divisor
+            }
+        }
+    }
+    function unary() {
+        skip()
+        if (substr(text, at, 1) == "-") { at++; return -unary() }
+        if (substr(text, at, 1) == "+") { at++; return unary() }
+        return primary()
+    }
+    function primary(    rest, value) {
+        skip()
+        rest = substr(text, at)
+        if (substr(rest, 1, 1) == "(") {
+            at++
+            value = sum()
+            skip()
+            if (substr(text, at, 1) != ")") fail("a missing parenthesis in \"" text "\"")
+            at++
+            return value
+        }
+        if (match(rest, /^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?/)) {
+            at += RLENGTH
+            if (substr(text, at, 1) ~ /[A-Za-z_]/) fail("a number with a unit suffix in \"" text "\"")
+            return substr(rest, 1, RLENGTH) + 0
+        }
+        if (match(rest, /^[A-Za-z_][A-Za-z0-9_]*/)) {
+            at += RLENGTH
+            return resolve(substr(rest, 1, RLENGTH))
+        }
+        fail("cannot read \"" text "\"")
+    }
+
+    tolower($1) == ".param" { read_params($0) }
+    END {
+        if (failed) exit 1
+        printf "%.6g\n", resolve(want)
+    }
+    ' "$header" "$root/ip/strobe_window.inc") && [ -n "$value" ] || die "no value of $name from ip/strobe_window.inc at this corner"
+    echo "$value"
+}
+
 # ONE NGSPICE RUN
 # Fails on an error line, an aborted analysis or a raw file that ends before the stop time,
 # because an aborted transient can still exit 0.

@@ -129,13 +129,14 @@ circuit_noise() {
     # REGULATOR
     # The ldo bench's own decks, loaded as that bench loads its points: the ring's current at the
     # window ends and VMID (make bench-ring), here interpolated to the 6.4 GHz lock point's VCTRL.
-    local window_file=$root/ip/strobe_window.inc ring_ma vlo vmid vhi load
+    local ring_ma vlo vmid vhi load
     ring_ma=$(sed -n "s/^ *$corner) ring_ma=(\([0-9. ]*\)).*/\1/p" "$root/bench/ldo/run.sh")
     [ -n "$ring_ma" ] || die "no ring current for corner $corner in bench/ldo/run.sh"
-    vlo=$(awk -F'[ =]' '$1 == ".param" && $2 == "vctrl_lo" { print $3 }' "$window_file")
-    vmid=$(awk -F'[ =]' '$1 == ".param" && $2 == "vmid_nom" { print $3 }' "$window_file")
-    vhi=$(awk -F'[ =]' '$1 == ".param" && $2 == "vctrl_hi" { print $3 }' "$window_file")
-    [ -n "$vlo" ] && [ -n "$vmid" ] && [ -n "$vhi" ] || die "no control window in $window_file"
+    vlo=$(window vctrl_lo)
+    vmid=$(window vmid)
+    vhi=$(window vctrl_hi)
+    awk -v lo="$vlo" -v mid="$vmid" -v hi="$vhi" 'BEGIN { exit !(lo + 0 < mid + 0 && mid + 0 < hi + 0) }' \
+        || die "no control window from ip/strobe_window.inc: '$vlo' '$vmid' '$vhi'"
     load=$(awk -v v="$lock_vctrl" -v lo="$vlo" -v mid="$vmid" -v hi="$vhi" -v list="$ring_ma" 'BEGIN {
         split(list, i, " ")
         if (v <= mid) value = i[1] + (i[2] - i[1]) * (v - lo) / (mid - lo)

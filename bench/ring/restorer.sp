@@ -5,7 +5,7 @@ restorer driven from a VREG-level clock
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 
-.param vr={vmid_nom} freq=2g
+.param vr={vmid} freq=2g
 
 * SUPPLY AND SOURCE
 * A sine from 0 to VREG stands for the ILFD output, the slowest edges the restorer meets.

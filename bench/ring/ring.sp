@@ -5,7 +5,7 @@ ring oscillator over band and VREG
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 
-.param vr={vmid_nom} b0=0 b1=0 b2=0
+.param vr={vmid} b0=0 b1=0 b2=0
 
 * SUPPLIES AND BAND BITS
 Vdd vdd 0 {vdd}

@@ -7,9 +7,8 @@ measure=$tools/measure
 [ -x "$measure" ] || die "missing $measure; run make tools first"
 
 # CONTROL WINDOW
-window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
 vlo=$(window vctrl_lo)
-vmid=$(window vmid_nom)
+vmid=$(window vmid)
 vhi=$(window vctrl_hi)
 vregs=$(printf '%s\n' 0.30 0.35 0.40 0.45 0.50 0.55 0.60 "$vlo" "$vmid" "$vhi" | awk '{ printf "%.3f\n", $1 }' | sort -un)
 channels=(4.0 4.8 5.6 6.4)
@@ -56,8 +55,8 @@ cpu_point=$(awk -v a="$last_cpu" -v n="$points" 'BEGIN { printf "%.2f", a / n }'
 "$measure" ring-bands "$run_dir/tuning.csv" "$vlo" "$vhi" || die "no band figures"
 
 # CHANNELS
-# Each channel takes the band whose crossing lies nearest VMID, found on the grid, then three
-# runs about that crossing give Kvco, the current and the duty.
+# Each channel takes the band that the control logic's search picks on the grid's frequencies
+# at VMID, then three runs about its crossing give Kvco, the current and the duty.
 "$measure" ring-channels "$run_dir/tuning.csv" "$vmid" "${channels[@]}" >"$run_dir/channels.csv" || die "a channel has no band"
 runs_file=$run_dir/lock.runs
 : >"$runs_file"

@@ -152,6 +152,17 @@ head -c 4000 "$work/known_ring.raw" >"$work/cut_ring.raw"
 echo "0 0.45 $work/cut_ring.raw" >"$work/short.list"
 fails "a cut ring raw file" ring-grid "$work/short.list"
 head -n 1 "$work/grid.csv" >"$work/empty.csv"
+# Channel 0 at ss: the ring at VMID in bands 0 to 7 against 4 GHz
+ring_vmid=(2.50e9 2.81e9 3.13e9 3.50e9 3.869e9 4.281e9 4.775e9 5.313e9)
+out=$("$measure" band-search 4.0e9 "${ring_vmid[@]}")
+expect band 4 4 "$out"
+expect count_b5 68.49 68.5 "$out"
+checks=$((checks + 1))
+grep -qx 'path = 4 6 5 4' <<<"$out" || { echo "FAIL the search's path: $(grep '^path' <<<"$out")"; failures=$((failures + 1)); }
+expect band 6 6 "$("$measure" band-search 4.8e9 "${ring_vmid[@]}")"
+fails "a band search over seven bands" band-search 4.0e9 "${ring_vmid[@]:1}"
+fails "a band search with a garbled frequency" band-search 4.0e9 "${ring_vmid[@]:1}" 5.3e9x
+
 fails "a grid without points" ring-bands "$work/empty.csv" 0.35 0.55
 fails "a grid with one band" ring-bands "$work/grid.csv" 0.45 0.45
 printf '5 sideways 3.2 12e-9 %s\n' "$work/known_divider.raw" >"$work/bad.list"

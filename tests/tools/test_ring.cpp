@@ -34,7 +34,7 @@ RingPoint point(int band, double vreg, double freq_ghz) {
     return made;
 }
 
-// Three bands that are linear in VREG: f = base + slope * (v - 0.35)
+// Bands that are linear in VREG: f = base + slope * (v - 0.35)
 std::vector<RingPoint> grid_of(const std::vector<std::pair<double, double>>& bands) {
     std::vector<RingPoint> made;
     for (std::size_t band = 0; band < bands.size(); ++band)
@@ -76,15 +76,44 @@ int main(int count, char** words) {
     throws<MeasureError>([] { band_figures(grid_of({{2.0, 10}, {2.5, 10}}), 0.35, 0.57); }, "a window end off the grid");
     throws<MeasureError>([] { band_figures(grid_of({{2.0, 10}}), 0.35, 0.55); }, "a single band");
 
+    // BAND SEARCH
+    // Channel 0 at ss: band 4 reads below 64, 6 and 5 above, and the neighbour 4 is nearer 64.
+    auto search = band_search({40, 45, 50, 56, 61.9, 68.5, 76.4, 85});
+    check(search.band == 4, "the neighbour below the last trial kept");
+    check(search.path == std::vector<int>({4, 6, 5, 4}), "trials 4, 6 and 5, then the neighbour 4");
+    check(search.read_bands == std::vector<int>({4}), "every read gives band 4");
+    search = band_search({30, 35, 40, 46, 51.6, 57.1, 63.7, 71.5});
+    check(search.band == 6 && search.path == std::vector<int>({4, 6, 7, 6}), "the neighbour 6 of band 7, 0.3 counts from 64");
+    check(search.read_bands == std::vector<int>({6}), "band 6 whether it reads 63 or 64");
+    search = band_search({20, 24, 28, 32, 36, 40, 44, 48});
+    check(search.band == 7 && search.path == std::vector<int>({4, 6, 7}), "band 7 below 64 counts no neighbour");
+    search = band_search({40, 45, 50, 55, 60, 64, 70, 76});
+    check(search.band == 5 && search.path == std::vector<int>({4, 6, 5}), "a last trial of exactly 64 counts no neighbour");
+    search = band_search({40, 45, 50, 55, 60, 62, 66, 76});
+    check(search.band == 5 && search.path.back() == 6, "a tie keeps the trial band");
+    search = band_search({66, 70, 75, 80, 85, 90, 95, 100});
+    check(search.band == 0 && search.path == std::vector<int>({4, 2, 1, 0}), "band 0 only as the neighbour of band 1");
+    search = band_search({40, 45, 50, 55, 58, 63.6, 64.5, 76});
+    check(search.band == 5, "band 5, 0.4 counts from 64 against 0.5");
+    check(search.read_bands == std::vector<int>({5, 6}), "reads of 63 and 64 can also give band 6");
+    near(trial_count(4.475e9, 4.0e9), 71.6, 1e-9, "64 cycles times the ring over the channel");
+    throws<MeasureError>([] { band_search({60, 62, 64, 66, 68, 70, 72}); }, "seven bands");
+    throws<MeasureError>([] { band_search({60, 62, 64, 66, 0, 70, 72, 74}); }, "a band with no count");
+    throws<MeasureError>([] { trial_count(4e9, 0); }, "a channel of 0 Hz");
+
     // CHANNEL BANDS
-    // 4 GHz: band 0 crosses at 0.55 V and band 1 at 0.40 V, so band 1 is nearer VMID.
-    tuning = grid_of({{2.0, 10}, {3.5, 10}});
+    // At 0.45 V band 3 runs 0.2 GHz under 4 GHz at 8 GHz/V and band 4 0.22 GHz over it at 10 GHz/V.
+    // The search keeps band 3 on the counts, although band 4 crosses nearer VMID.
+    tuning = grid_of({{1.8, 8}, {2.2, 8}, {2.6, 8}, {3.0, 8}, {3.22, 10}, {3.7, 10}, {4.2, 10}, {4.7, 10}});
     auto pick = channel_band(tuning, 4.0, 0.45);
-    check(pick.band == 1, "the band crossing nearer VMID");
-    near(pick.vreg, 0.40, 1e-9, "crossing found between grid points");
-    pick = channel_band(tuning, 4.0, 0.56);
-    check(pick.band == 0, "the other band when VMID moves towards its crossing");
-    throws<MeasureError>([&] { channel_band(tuning, 9.0, 0.45); }, "no band reaches the channel");
+    check(pick.band == 3, "the band whose count lies nearer 64");
+    near(pick.vreg, 0.475, 1e-9, "its crossing found between grid points");
+    pick = channel_band(tuning, 4.0, 0.4275);
+    check(pick.band == 4, "VMID between grid points, frequencies interpolated there");
+    near(pick.vreg, 0.428, 1e-9, "band 4 crosses 4 GHz at 0.428 V");
+    throws<MeasureError>([&] { channel_band(tuning, 4.0, 0.65); }, "VMID off the grid");
+    throws<MeasureError>([&] { channel_band(tuning, 9.0, 0.45); }, "the picked band does not reach the channel");
+    throws<MeasureError>([] { channel_band(grid_of({{2.0, 10}, {3.5, 10}}), 4.0, 0.45); }, "a grid of two bands");
 
     // LOCK POINT
     std::vector<RingPoint> three{point(5, 0.46, 6.4 + 0.27), point(5, 0.44, 6.4 - 0.27), point(5, 0.45, 6.4)};
