@@ -19,7 +19,7 @@ Cw_ibias ibias 0 {cwire_block*cscale}
 * BLOCK, OPENED
 * The two halves of strobe_ldo with its own gate wire. The inductor closes the loop at DC
 * and opens it at AC, where the capacitor drives the feedback input from the test source.
-Xamp vdd 0 vctrl feedback gate ibias strobe_ldo_amp
+Xamp vdd 0 vctrl feedback gate ibias vdd strobe_ldo_amp
 Xpass vdd 0 gate vreg vdd vdd vdd vdd strobe_ldo_pass
 Cw_gate gate 0 {cwire_local*cscale}
 Cw_vreg vreg 0 {cwire_block*cscale}

@@ -7,7 +7,7 @@ bench_setup ldo strobe_ldo strobe_bias INVx2_ASAP7_75t_R || die "set-up failed"
 here=$root/bench/ldo
 kit_cells INVx2_ASAP7_75t_R
 # A deck whose operating point fails is run again with 10 GOhm on every node, which draws 45 pA
-# from VREG. Seed 8 at ss_cold needs it, in the bias core.
+# from VREG. A run that needed it is named in retries.log.
 retry_options=("rshunt=1e10")
 
 # CONTROL WINDOW
@@ -111,13 +111,15 @@ worst closed 6 min supply_rejection_10mhz_db
 simulate noise noise.runs "$loop_point" "${points[@]}"
 awk '$1 == "point" { printf "noise_1mhz_nv = %.3f\nnoise_10mhz_nv = %.3f\nnoise_100mhz_nv = %.3f\nnoise_200mhz_nv = %.3f\n", $4, $5, $6, $7; exit }' \
     "$run_dir/noise.log"
-worst noise 8 max noise_max_nv
+nominal=$(worst noise 8 max noise_nominal_max_nv)
+echo "$nominal"
 echo "# noise: estimate from BSIM-CMG default noise parameters (the ASAP7 cards have none), .noise of the closed regulator"
-echo "# noise: the loop's point is VCTRL $vmid V at ${ring_ma[1]} mA; noise_max_nv is the largest from 1 to 200 MHz over all points"
+echo "# noise: the loop's point is VCTRL $vmid V at ${ring_ma[1]} mA; noise_nominal_max_nv is the largest from 1 to 200 MHz over all points"
 
 # MISMATCH
-# Sixteen fixed seeds at the loop's point. A seed's offset in the second stage unbalances the
-# first, which then passes some of the bias line's noise, so the noise moves with the seed.
+# Sixteen fixed seeds at the loop's point. The line's threshold error moves the tail currents by
+# up to 40% at ff, and a seed's offset in the second stage unbalances the first, which passes what
+# the tail filter leaves of the line's noise. Both move the noise with the seed.
 for seed in $(seq 1 16); do
     write_runs seeds.runs "$loop_point"
     fill_deck "$here/seeds.sp" "$run_dir/seed_$seed.sp" -e "s|@SEED@|$seed|"
@@ -125,9 +127,14 @@ for seed in $(seq 1 16); do
     run_deck "seed_$seed"
     grep '^point ' "$run_dir/seed_$seed.log" | sed "s/^point /seed $seed /"
 done >"$run_dir/seeds.txt"
-awk '$1 == "seed" { n++; o = $5 < 0 ? -$5 : $5; if (o > offset) { offset = o; signed = $5 }; if ($6 > noise) noise = $6 }
-     END { if (n != 16) exit 1; printf "seed_offset_max_mv = %.3f\nseed_noise_max_nv = %.3f\n", signed, noise }' "$run_dir/seeds.txt" \
+seeds=$(awk '$1 == "seed" { n++; o = $5 < 0 ? -$5 : $5; if (o > offset) { offset = o; signed = $5 }; if ($6 > noise) { noise = $6; worst = $2 } }
+     END { if (n != 16) exit 1; printf "seed_offset_max_mv = %.3f\nseed_noise_max_nv = %.3f\n# seed_noise_max_nv at seed %d\n", signed, noise, worst }' "$run_dir/seeds.txt") \
     || die "a seed run gave no point, see $run_dir/seeds.txt"
+echo "$seeds"
+
+# The row takes the worse of the nominal sweep and the seeds
+printf '%s\n' "$nominal" "$seeds" | awk '$2 == "=" && ($1 == "noise_nominal_max_nv" || $1 == "seed_noise_max_nv") { n++; if ($3 + 0 > most) most = $3 + 0 }
+    END { if (n != 2) exit 1; printf "noise_max_nv = %.4g\n", most }' || die "no nominal or seed noise figure"
 
 # LOAD STEP AND SOFT START
 for deck in step softstart; do
@@ -135,6 +142,29 @@ for deck in step softstart; do
     run_deck "$deck"
     figures_of "$deck"
 done
+
+# POWER-UP
+# Bias and regulator from a supply step with power-good at once, through the soft start. The line
+# carries the tail filter's capacitor until the last segment opens the bypass, and whatever the
+# line still lacks then stays on the tails for about 60 us.
+fill_deck "$here/powerup.sp" "$run_dir/powerup.sp" -e "s|@LOAD@|${ring_ma[1]}m|"
+run_deck powerup
+raw=$run_dir/powerup.raw
+"$tools/measure" ends "$raw" 330e-9 >/dev/null || die "powerup stopped early, see $run_dir/powerup.log"
+value_of() { awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }'; }
+line_end=$("$tools/measure" average "$raw" "i(vline)" 300e-9 330e-9 | value_of average) || die "no line current in powerup"
+line_start=$("$tools/measure" edges "$raw" "i(vline)" "$(awk -v i="$line_end" 'BEGIN { print 0.9 * i }')" rising | awk 'NR == 1')
+[ -n "$line_start" ] || die "the line current never reached 90% in powerup"
+held=$("$tools/measure" average "$raw" tail_error 300e-9 330e-9 | value_of average) || die "no tail error in powerup"
+vreg_end=$("$tools/measure" average "$raw" "v(vreg)" 300e-9 330e-9 | value_of average) || die "no VREG in powerup"
+# VREG's last crossing of either edge of a 5 mV band about its end value, from reset release at 1 ns
+vreg_in=$(for level in $(awk -v v="$vreg_end" 'BEGIN { print v - 0.005, v + 0.005 }'); do
+    for sense in rising falling; do "$tools/measure" edges "$raw" "v(vreg)" "$level" "$sense"; done
+done | sort -g | tail -n 1)
+[ -n "$vreg_in" ] || die "VREG never crossed its band in powerup"
+awk -v line="$line_start" -v held="$held" -v vreg="$vreg_in" -v end="$vreg_end" 'BEGIN {
+    printf "powerup_line_ns = %.4g\npowerup_tail_held_mv = %.4g\npowerup_vreg_settle_ns = %.4g\npowerup_vreg_v = %.5g\n",
+        line * 1e9, held * 1e3, (vreg - 1e-9) * 1e9, end }'
 
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_ldo.sp")"
 bench_totals
