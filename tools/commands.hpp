@@ -27,5 +27,7 @@ int cycle_points_command(int count, char** words);
 int noise_fit_command(int count, char** words);
 int phase_noise_command(int count, char** words);
 int lock_corner_command(int count, char** words);
+int peak_command(int count, char** words);
+int charge_gain_command(int count, char** words);
 
 } // namespace strobe

@@ -59,7 +59,9 @@ const char* usage =
     "       measure noise-grid NOISE_RAW SCALE\n"
     "       measure edge-noise RATE (voltage NOISE_RAW SLEW SWING | current NOISE_RAW DURATION CURRENT)...\n"
     "       measure thermal-noise OHMS CELSIUS\n"
-    "       measure reference-noise DBC_PER_HZ CARRIER_HZ\n";
+    "       measure reference-noise DBC_PER_HZ CARRIER_HZ\n"
+    "       measure peak RAW SIGNAL high|low SUPPLY FROM TO SHARE\n"
+    "       measure charge-gain TABLE\n";
 
 // Hysteresis of a fifth of the threshold keeps small ringing out of the edge lists
 std::vector<double> edges(const Plot& plot, const std::string& signal, double level, Edge edge) {
@@ -163,6 +165,8 @@ int run(int count, char** words) {
     if (command == "noise-fit") return noise_fit_command(count, words);
     if (command == "phase-noise") return phase_noise_command(count, words);
     if (command == "lock-corner") return lock_corner_command(count, words);
+    if (command == "peak") return peak_command(count, words);
+    if (command == "charge-gain") return charge_gain_command(count, words);
     if (command == "noise-grid" || command == "edge-noise" || command == "thermal-noise" || command == "reference-noise")
         return noise_command(count, words);
 

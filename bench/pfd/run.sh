@@ -4,29 +4,34 @@ source "$(dirname "${BASH_SOURCE[0]}")/../lib/common.sh"
 bench_setup pfd strobe_pfd strobe_pump
 here=$root/bench/pfd
 kit_cells INVx2_ASAP7_75t_R
-# The cold operating point can diverge, so a failed one is retried with a single gmin step and
-# then with a 0.1 nS shunt on every node, which moves no result here.
+# A failed operating point is retried with a single gmin step and then with a 0.1 nS shunt on
+# every node, which moves no result here.
 retry_options=("noopiter gminsteps=1" "rshunt=1e10" "noopiter gminsteps=1 rshunt=1e10")
-# With ss devices at -40 C the transient's start fails even so, while an op of the same circuit
-# converges by source stepping, so that op is the start.
-start_fallback=start_from_op
 
-for point in "zero 0" "lead20 20p" "lag20 -20p" "lead2 2p" "lag2 -2p"; do
+# RUNS
+# Each point is its own deck, and two decks run at once.
+points=("zero 0" "lead20 20p" "lag20 -20p" "lead5 5p" "lag5 -5p" "lead2 2p" "lag2 -2p")
+names=()
+for point in "${points[@]}"; do
     set -- $point
-    fill_deck "$here/pfd.sp" "$run_dir/$1.sp" -e "s|@OFFSET@|$2|"
-    run_deck "$1"
-    value_in "$1" end_v >/dev/null
+    fill_deck "$here/pfd.sp" "$run_dir/$1.sp" -e "s|@OFFSET@|$2|" -e "s|@NAME@|$1|"
+    names+=("$1")
 done
+run_in_turn() {
+    local name
+    for name in "$@"; do run_deck "$name"; done
+}
+parallel_parts "run_in_turn zero lead5 lag5 lead2" "run_in_turn lead20 lag20 lag2"
+for name in "${names[@]}"; do value_in "$name" end_v >/dev/null; done
 
 # FIGURES
-# dn is one stage behind dnb by design, so its skews are negative.
-keys="up_ps dn_ps up_peak dn_peak supply_v up_skew_rise up_skew_fall dn_skew_rise dn_skew_fall"
+# up and dn trail upb and dnb by one light stage by design, so every skew is negative.
+keys="up_ps dn_ps supply_v up_skew_rise up_skew_fall dn_skew_rise dn_skew_fall"
 arguments=()
 for name in zero lead20 lag20 lead2 lag2; do
     for key in $keys; do arguments+=(-v "${name}_$key=$(value_in "$name" "$key")"); done
 done
 awk "${arguments[@]}" '
-    function abs(x) { return x < 0 ? -x : x }
     BEGIN {
         printf "reset_ps = %.2f\n", 0.5e12 * (zero_up_ps + zero_dn_ps)
         printf "up_lead20_ps = %.2f\ndn_lead20_ps = %.2f\n", 1e12 * lead20_up_ps, 1e12 * lead20_dn_ps
@@ -34,13 +39,32 @@ awk "${arguments[@]}" '
         # Width difference over offset near zero; 1 means no dead zone.
         printf "deadzone_gain = %.3f\n", ((lead2_up_ps - lead2_dn_ps) - (lag2_up_ps - lag2_dn_ps)) / 4e-12
         printf "difference_lead2_ps = %.2f\ndifference_lag2_ps = %.2f\n", 1e12 * (lead2_up_ps - lead2_dn_ps), 1e12 * (lag2_up_ps - lag2_dn_ps)
-        low = zero_up_peak < zero_dn_peak ? zero_up_peak : zero_dn_peak
-        printf "reset_peak_pct = %.1f\n", 100 * low / zero_supply_v
         printf "up_skew_rise_ps = %.2f\nup_skew_fall_ps = %.2f\n", 1e12 * zero_up_skew_rise, 1e12 * zero_up_skew_fall
         printf "dn_skew_rise_ps = %.2f\ndn_skew_fall_ps = %.2f\n", 1e12 * zero_dn_skew_rise, 1e12 * zero_dn_skew_fall
-        # The pump gains the upb lag at the end of an up pulse and the dnb lead at the start of a
-        # down pulse, so these two should cancel.
-        printf "skew_balance_ps = %.2f\n", 1e12 * (zero_up_skew_fall + zero_dn_skew_rise)
     }'
+
+# OUTPUT PEAKS
+# upb and dnb are measured down from the supply, and the spare is the time beyond 95% of it.
+supply=$(value_in zero supply_v)
+: >"$run_dir/peaks.out"
+for name in zero lead5 lag5; do
+    for output in up:high upb:low dn:high dnb:low; do
+        signal=${output%%:*}
+        "$tools/measure" peak "$run_dir/$name.raw" "$signal" "${output#*:}" "$supply" 90e-12 400e-12 0.95 \
+            >"$run_dir/peak_${signal}_$name.out" || die "no peak of $signal in $run_dir/$name.raw"
+        awk -v signal="$signal" -v name="$name" '
+            $1 == "peak_pct" { printf "%s_peak_%s_pct = %.2f\n", signal, name, $3 }
+            $1 == "dwell_s" { printf "%s_spare_%s_ps = %.2f\n", signal, name, 1e12 * $3 }' \
+            "$run_dir/peak_${signal}_$name.out" >>"$run_dir/peaks.out"
+    done
+done
+cat "$run_dir/peaks.out"
+awk '
+    $1 ~ /_peak_/ { if (peaks++ == 0 || $3 < low) low = $3 }
+    $1 ~ /_spare_/ { if (spares++ == 0 || $3 < spare) spare = $3 }
+    END {
+        if (peaks != 12 || spares != 12) { print "pfd: " peaks " peaks and " spares " spares, expected 12 of each" > "/dev/stderr"; exit 1 }
+        printf "peak_pct = %.2f\npeak_spare_ps = %.2f\n", low, spare
+    }' "$run_dir/peaks.out"
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_pfd.sp")"
 bench_totals

@@ -14,6 +14,7 @@ period=2.5e-9
 edge=200e-12
 cycles=3                      # charge of the third cycle, which the second matches within 0.2 ps
 settle_cycles=8               # nominal lock point, to show that the state has settled
+sweep_cycles=2                # gain sweep: an offset common to every point leaves its slopes alone
 step_ps=20                    # second run of a point, on the side where the error lies
 supply=$(preset_supply)
 # Op retries: KLU, then a 10 GOhm shunt on every node (50 pA on vctrl, 0.01 ps)
@@ -43,13 +44,20 @@ echo "lock_kvco_ghz_per_v = $(calc "$preset_kvco / 1e9")"
 point_value() { local point; for point in $points; do [ "${point%%:*}" = "$1" ] && echo "${point#*:}"; done; }
 
 # DECKS
-# spe_deck NAME SEED ENABLE NODESET: one seed (0 for nominal devices) with the runs in $runs_file
-spe_deck() {
+# spe_deck NAME SEED ENABLE NODESET: one seed (0 for nominal devices) with the runs in $runs_file,
+# written by write_spe_deck and then run
+write_spe_deck() {
     local name=$1 seed=$2 enable=$3 nodeset=$4 seedline="* nominal devices" mismatch=0
     [ "$seed" -gt 0 ] && { seedline=".option seed=$seed"; mismatch=1; }
     fill_deck "$here/spe.sp" "$run_dir/$name.sp" -e "s|@SEEDLINE@|$seedline|" -e "s|@MISMATCH@|$mismatch|" \
         -e "s|@ENABLE@|$enable|" -e "s|@NODESET@|$nodeset|"
-    run_deck "$name"
+}
+spe_deck() { write_spe_deck "$@"; run_deck "$1"; }
+
+# run_in_turn NAME...: decks one after the other, as one of the parts that run at once
+run_in_turn() {
+    local name
+    for name in "$@"; do run_deck "$name"; done
 }
 
 # Window of cycle K, counted from 1, from 40 ps before its ref edge to 40 ps before the next
@@ -188,8 +196,8 @@ for point in $points; do
 done
 printf 'replica_rout_ohm = %.1f\n' "$worst_rout"
 
-# STATIC PHASE ERROR, NOMINAL
-# Every point, the lock point over more cycles, and the charge slopes near zero and at 20 ps
+# STATIC PHASE ERROR DECKS
+# Nominal devices at every point, the lock point over more cycles
 {
     values_file spe_nominal
     for point in $points; do
@@ -197,42 +205,38 @@ printf 'replica_rout_ohm = %.1f\n' "$worst_rout"
         [ "${point%%:*}" = lock ] && last=$settle_cycles
         spe_point "${point%%:*}" "${point#*:}" "$last"
     done
-    echo "alterparam control=$(point_value mid)"
-    for offset in m20:-20 m3:-3 zero:0 p3:3 p20:20; do
-        echo "alterparam offset=${offset#*:}p"
-        echo "reset"
-        charges "$cycles"
-        echo "set charge_${offset%%:*} = \"\$&qb\""
-    done
-    echo 'let slope_up = 1e18*($charge_p20 - $charge_zero)/20'
-    echo 'let slope_dn = 1e18*($charge_zero - $charge_m20)/20'
-    echo 'let gain_lead = 1e18*($charge_p3 - $charge_zero)/3/slope_up'
-    echo 'let gain_lag = 1e18*($charge_zero - $charge_m3)/3/slope_dn'
-    echo "echo \"charge_gain_lead = \$&gain_lead\" >> $values"
-    echo "echo \"charge_gain_lag = \$&gain_lag\" >> $values"
-    echo "echo \"charge_slope_up_ua = \$&slope_up\" >> $values"
-    echo "echo \"charge_slope_dn_ua = \$&slope_dn\" >> $values"
 } >"$run_dir/nominal.runs"
-runs_file=$run_dir/nominal.runs spe_deck spe_nominal 0 "{vdd}" "$nodeset"
-: >"$run_dir/spe.out"
-for point in $points; do
-    tag=${point%%:*}
-    error=$(figure_in spe_nominal "spe_${tag}_ps")
-    deviation=$(figure_in spe_nominal "dev_${tag}_mv")
-    printf 'spe_nominal_%s_ps = %.2f\ndev_nominal_%s_mv = %.3f\n' "$tag" "$error" "$tag" "$deviation" >>"$run_dir/spe.out"
-done
-cat "$run_dir/spe.out"
-for key in charge_gain_lead charge_gain_lag charge_slope_up_ua charge_slope_dn_ua; do
-    value=$(figure_in spe_nominal "$key")
-    printf '%s = %.3f\n' "$key" "$value"
-done
-lock_error=$(figure_in spe_nominal spe_lock_ps)
-lock_before=$(figure_in spe_nominal spe_lock_before_ps)
-printf 'spe_lock_nominal_ps = %.2f\n' "$lock_error"
-awk -v a="$lock_error" -v b="$lock_before" 'BEGIN { d = a - b; printf "spe_settle_ps = %.3f\n", d < 0 ? -d : d }'
+runs_file=$run_dir/nominal.runs write_spe_deck spe_nominal 0 "{vdd}" "$nodeset"
 
-# STATIC PHASE ERROR, SEEDS
-# Window ends and VMID; the lock point lies between them.
+# GAIN SWEEP AT THE LOCK POINT
+# Phase error from -20 to 20 ps in 2.5 ps steps, split over two decks. The runs at -5, 0 and 5 ps
+# keep the detector's outputs for their peaks.
+sweep_offsets=$(seq -f %g -20 2.5 20)
+peak_offsets="-5 0 5"
+offset_tag() { awk -v o="$1" 'BEGIN { printf "%s%g", o < 0 ? "m" : "p", o < 0 ? -o : o }' | tr . _; }
+for half in 0 1; do
+    {
+        values_file "sweep$half"
+        echo "alterparam control=$preset_vctrl"
+        index=0
+        for offset in $sweep_offsets; do
+            index=$((index + 1))
+            [ $((index % 2)) -eq "$half" ] || continue
+            tag=$(offset_tag "$offset")
+            echo "alterparam offset=${offset}p"
+            echo "reset"
+            charges "$sweep_cycles"
+            echo "echo \"charge_$tag = \$&qb\" >> $values"
+            case " $peak_offsets " in
+                *" $offset "*) echo "write $run_dir/outputs_$tag.raw v(up) v(upb) v(dn) v(dnb)" ;;
+            esac
+        done
+    } >"$run_dir/sweep$half.runs"
+    runs_file=$run_dir/sweep$half.runs write_spe_deck "sweep$half" 0 "{vdd}" "$nodeset"
+done
+
+# SEEDED DECKS
+# Window ends and VMID, with the lock point between them
 for seed in $(seq 1 "$seeds"); do
     {
         values_file "spe_seed$seed"
@@ -240,26 +244,8 @@ for seed in $(seq 1 "$seeds"); do
             [ "${point%%:*}" = lock ] || spe_point "${point%%:*}" "${point#*:}" "$cycles"
         done
     } >"$run_dir/seed$seed.runs"
-    runs_file=$run_dir/seed$seed.runs spe_deck "spe_seed$seed" "$seed" "{vdd}" "$nodeset"
-    for point in $points; do
-        tag=${point%%:*}
-        [ "$tag" = lock ] && continue
-        error=$(figure_in "spe_seed$seed" "spe_${tag}_ps")
-        deviation=$(figure_in "spe_seed$seed" "dev_${tag}_mv")
-        printf 'spe_seed%d_%s_ps = %.2f\ndev_seed%d_%s_mv = %.3f\n' "$seed" "$tag" "$error" "$seed" "$tag" "$deviation" >>"$run_dir/spe.out"
-    done
+    runs_file=$run_dir/seed$seed.runs write_spe_deck "spe_seed$seed" "$seed" "{vdd}" "$nodeset"
 done
-awk -v seeds="$seeds" '
-    function abs(x) { return x < 0 ? -x : x }
-    $1 ~ /^spe_/ { if (abs($3) > worst) worst = abs($3) }
-    $1 ~ /^spe_seed/ { if (n++ == 0 || $3 < low) low = $3; if (n == 1 || $3 > high) high = $3 }
-    $1 ~ /^dev_/ { if (abs($3) > deviation) deviation = abs($3) }
-    $1 ~ /^dev_nominal_/ { if (abs($3) > nominal) nominal = abs($3) }
-    END {
-        if (n != 3 * seeds) { print "pump: " n " seeded figures, expected " 3 * seeds > "/dev/stderr"; exit 1 }
-        if (seeds > 0) printf "spe_seed_min_ps = %.2f\nspe_seed_max_ps = %.2f\n", low, high
-        printf "spe_seeds = %d\nreplica_dev_nominal_mv = %.2f\nreplica_dev_mv = %.2f\nspe_ps = %.2f\n", seeds, nominal, deviation, worst
-    }' "$run_dir/spe.out"
 
 # HOLD AND RELEASE
 # en low for three and a half cycles with the edges 100 ps apart, then high. In hold the pump must
@@ -283,7 +269,99 @@ awk -v seeds="$seeds" '
     echo "echo \"release_charge_ac = \$&kick\" >> $values"
     echo "echo \"release_step_pct = \$&step\" >> $values"
 } >"$run_dir/hold.runs"
-runs_file=$run_dir/hold.runs spe_deck hold 0 "pwl(0 0 {release} 0 {release+20p} {vdd})" "$nodeset"
+runs_file=$run_dir/hold.runs write_spe_deck hold 0 "pwl(0 0 {release} 0 {release+20p} {vdd})" "$nodeset"
+
+# RUNS
+# Two parts of about the same CPU time, each running its decks in turn
+first=(spe_nominal sweep0) second=(sweep1 hold)
+for seed in $(seq 1 "$seeds"); do
+    if [ $((seed % 2)) -eq 1 ]; then first+=("spe_seed$seed"); else second+=("spe_seed$seed"); fi
+done
+parallel_parts "run_in_turn ${first[*]}" "run_in_turn ${second[*]}"
+
+# STATIC PHASE ERROR, NOMINAL
+# Every point, and the lock point over more cycles
+: >"$run_dir/spe.out"
+for point in $points; do
+    tag=${point%%:*}
+    error=$(figure_in spe_nominal "spe_${tag}_ps")
+    deviation=$(figure_in spe_nominal "dev_${tag}_mv")
+    printf 'spe_nominal_%s_ps = %.2f\ndev_nominal_%s_mv = %.3f\n' "$tag" "$error" "$tag" "$deviation" >>"$run_dir/spe.out"
+done
+cat "$run_dir/spe.out"
+lock_error=$(figure_in spe_nominal spe_lock_ps)
+lock_before=$(figure_in spe_nominal spe_lock_before_ps)
+printf 'spe_lock_nominal_ps = %.2f\n' "$lock_error"
+awk -v a="$lock_error" -v b="$lock_before" 'BEGIN { d = a - b; printf "spe_settle_ps = %.3f\n", d < 0 ? -d : d }'
+
+# STATIC PHASE ERROR, SEEDS
+for seed in $(seq 1 "$seeds"); do
+    for point in $points; do
+        tag=${point%%:*}
+        [ "$tag" = lock ] && continue
+        error=$(figure_in "spe_seed$seed" "spe_${tag}_ps")
+        deviation=$(figure_in "spe_seed$seed" "dev_${tag}_mv")
+        printf 'spe_seed%d_%s_ps = %.2f\ndev_seed%d_%s_mv = %.3f\n' "$seed" "$tag" "$error" "$seed" "$tag" "$deviation" >>"$run_dir/spe.out"
+    done
+done
+awk -v seeds="$seeds" '
+    function abs(x) { return x < 0 ? -x : x }
+    $1 ~ /^spe_/ { if (abs($3) > worst) worst = abs($3) }
+    $1 ~ /^spe_seed/ { if (n++ == 0 || $3 < low) low = $3; if (n == 1 || $3 > high) high = $3 }
+    $1 ~ /^dev_/ { if (abs($3) > deviation) deviation = abs($3) }
+    $1 ~ /^dev_nominal_/ { if (abs($3) > nominal) nominal = abs($3) }
+    END {
+        if (n != 3 * seeds) { print "pump: " n " seeded figures, expected " 3 * seeds > "/dev/stderr"; exit 1 }
+        if (seeds > 0) printf "spe_seed_min_ps = %.2f\nspe_seed_max_ps = %.2f\n", low, high
+        printf "spe_seeds = %d\nreplica_dev_nominal_mv = %.2f\nreplica_dev_mv = %.2f\nspe_ps = %.2f\n", seeds, nominal, deviation, worst
+    }' "$run_dir/spe.out"
+
+# GAIN AT THE LOCK POINT
+# The smallest slope between neighbouring points against the end-to-end slope shows a dead zone.
+tool_value() { awk -v key="$2" '$1 == key && $2 == "=" { print $3; exit }' "$1"; }
+: >"$run_dir/charges.txt"
+index=0
+for offset in $sweep_offsets; do
+    index=$((index + 1))
+    echo "${offset}e-12 $(figure_in "sweep$((index % 2))" "charge_$(offset_tag "$offset")")" >>"$run_dir/charges.txt"
+done
+"$tools/measure" charge-gain "$run_dir/charges.txt" >"$run_dir/gain.out" || die "no charge gain from $run_dir/charges.txt"
+awk -v lead="$(awk '$1 == "20e-12" { print $2 }' "$run_dir/charges.txt")" -v lag="$(awk '$1 == "-20e-12" { print $2 }' "$run_dir/charges.txt")" '
+    $1 == "linearity" { printf "gain_linearity = %.3f\n", $3 }
+    $1 == "end_slope_a" { printf "charge_slope_ua = %.3f\n", 1e6 * $3 }
+    $1 == "min_slope_a" { printf "charge_slope_min_ua = %.3f\n", 1e6 * $3 }
+    $1 == "min_slope_at_s" { printf "charge_slope_min_at_ps = %.2f\n", 1e12 * $3 }
+    END { printf "charge_lead20_ac = %.1f\ncharge_lag20_ac = %.1f\n", 1e18 * lead, 1e18 * lag }' "$run_dir/gain.out"
+[ -n "$(tool_value "$run_dir/gain.out" linearity)" ] || die "the charge gain printed no linearity"
+
+# OUTPUT PEAKS
+# Each output over the last cycle of its run, upb and dnb measured down from the supply, with the
+# time each spends beyond 95% of the supply as the spare.
+peak_from=$(cycle_start "$sweep_cycles")
+peak_to=$(stop_after "$sweep_cycles")
+: >"$run_dir/peaks.out"
+for offset in $peak_offsets; do
+    tag=$(offset_tag "$offset")
+    for output in up:high upb:low dn:high dnb:low; do
+        signal=${output%%:*}
+        "$tools/measure" peak "$run_dir/outputs_$tag.raw" "$signal" "${output#*:}" "$supply" "$peak_from" "$peak_to" 0.95 \
+            >"$run_dir/peak_${signal}_$tag.out" || die "no peak of $signal in $run_dir/outputs_$tag.raw"
+        awk -v signal="$signal" -v tag="$tag" '
+            $1 == "peak_pct" { printf "%s_peak_%s_pct = %.2f\n", signal, tag, $3 }
+            $1 == "dwell_s" { printf "%s_spare_%s_ps = %.2f\n", signal, tag, 1e12 * $3 }' \
+            "$run_dir/peak_${signal}_$tag.out" >>"$run_dir/peaks.out"
+    done
+done
+cat "$run_dir/peaks.out"
+awk '
+    $1 ~ /_peak_/ { if (peaks++ == 0 || $3 < low) low = $3 }
+    $1 ~ /_spare_/ { if (spares++ == 0 || $3 < spare) spare = $3 }
+    END {
+        if (peaks != 12 || spares != 12) { print "pump: " peaks " peaks and " spares " spares, expected 12 of each" > "/dev/stderr"; exit 1 }
+        printf "peak_pct = %.2f\npeak_spare_ps = %.2f\n", low, spare
+    }' "$run_dir/peaks.out"
+
+# HOLD AND RELEASE FIGURES
 for key in hold_charge_ac hold_leak_na release_charge_ac release_step_pct; do
     value=$(figure_in hold "$key")
     printf '%s = %.3f\n' "$key" "$value"

@@ -79,6 +79,23 @@ fails "an unknown signal" freq "$work/known.raw" nosuch 0.35 0 1e-9
 fails "initial conditions for no node" ic "$work/known.raw" nosuch
 fails "a lock window longer than the run" lock "$work/known.raw" ref div out 0.35 40 16 20 2
 
+# DETECTOR PEAKS AND CHARGE GAIN
+out=$("$measure" peak "$work/known.raw" div high 0.7 1e-9 2.4e-9 0.95)
+expect peak_pct 99.99 100.01 "$out"
+expect dwell_s 1.2409e-9 1.2411e-9 "$out"
+out=$("$measure" peak "$work/known.raw" div low 0.7 1.1e-9 2.4e-9 0.95)
+expect peak_pct 99.99 100.01 "$out"
+expect dwell_s 115.4e-12 115.6e-12 "$out"
+printf '%s\n' "# offset charge" "-20e-12 -300e-18" "0 0" "5e-12 20e-18" "20e-12 300e-18" >"$work/charges.txt"
+out=$("$measure" charge-gain "$work/charges.txt")
+expect end_slope_a 14.99e-6 15.01e-6 "$out"
+expect min_slope_a 3.99e-6 4.01e-6 "$out"
+expect linearity 0.2666 0.2667 "$out"
+fails "a peak share of one" peak "$work/known.raw" div high 0.7 1e-9 2.4e-9 1
+fails "a swing of no kind" peak "$work/known.raw" div sideways 0.7 1e-9 2.4e-9 0.95
+printf '%s\n' "0 0" "5e-12 20e-18" >"$work/charges.txt"
+fails "a charge gain from two offsets" charge-gain "$work/charges.txt"
+
 # BENCH MEASUREMENTS ON KNOWN WAVEFORMS
 for case in ring divider gate; do
     (cd "$work" && ngspice -b "$root/tests/cases/known_$case.sp" >"known_$case.log" 2>&1)
