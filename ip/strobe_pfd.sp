@@ -71,8 +71,8 @@ Ndnb_load vss dnb vss vss nmos_slvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} pse
 
 * RESET
 * The reset is taken from upb and dnb, after their drivers and wire loads, so it cannot begin
-* before they have swung. up and dn trail them by one light stage and are at 95% of the supply
-* 10 ps or more before the pulse ends at every corner with doubled wire loads.
+* before they have swung. up and dn trail them by one light stage. Every output stays beyond 95%
+* of the supply for 9.9 ps or more at every corner, with doubled wire loads as well.
 Nreset_up_a reset_mid_a upb vdd vdd pmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ two series paths in opposite order, so the pulse does not depend on which edge came first
 Nreset_dn_a reset dnb reset_mid_a vdd pmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ 4 fins a path; 8 shortened the pulse by 1 ps at ff and left 8 ps of spare there
 Nreset_dn_b reset_mid_b dnb vdd vdd pmos_lvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as path a, order swapped
