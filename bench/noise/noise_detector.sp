@@ -32,7 +32,7 @@ Vsecond_first xsecond_pfd.up_first 0 {vdd} $ precharged, as when ref rises
 Cw_second_buf second_buf 0 {cwire_block*cscale}
 
 * FLIP-FLOP INPUTS
-* up_second and dn_second are dynamic nodes against a weak leaker, so they have no useful switching
+* up_second and dn_second are dynamic nodes against a small always-on keeper, so they have no useful switching
 * point at DC. Each is held at half the supply with its input high, as halfway through its
 * discharge, and the current noise into the holding source is read through a unit CCVS. The
 * precharged node above the stack floats at DC with its input high, so it is held at the supply,
