@@ -1,8 +1,11 @@
 .subckt strobe_gate vdd vss ck en rst_n ck_out
 * SYNCHRONISER
 * The second flop is set rather than reset, so its QN output (en2) is low while rst_n is low.
-Xsync1 vss vdd ck en rst_n vdd en1_n DFFASRHQNx1_ASAP7_75t_R
-Xsync2 vss vdd ck en1_n vdd rst_n en2 DFFASRHQNx1_ASAP7_75t_R
+* Both flops are clocked on ck_n, so en2 settles close to the start of the master's open phase. At
+* ss their clock-to-QN is about half a period, and clocked on ck they put en2 on the master's
+* closing edge.
+Xsync1 vss vdd ck_n en rst_n vdd en1_n DFFASRHQNx1_ASAP7_75t_R
+Xsync2 vss vdd ck_n en1_n vdd rst_n en2 DFFASRHQNx1_ASAP7_75t_R
 
 * RESET HOLD
 * hold clears the gate 1.1 to 1.8 ns after rst_n falls and lets go within 10 ps of rst_n rising. A
@@ -21,16 +24,17 @@ Nn02 hold rst_n vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={
 Nn03 hold rst_rc vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nn02
 
 * MASTER LATCH
-* Transparent while ck is high. en2 moves at any time when rst_n falls, and this stage keeps such a
-* change away from the gating latch while that one is open.
-Np05 ck_n ck vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: drives four latch gates, keeps the ck load small
-Nn04 ck_n ck vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np05
-Np06 master_pu en2 vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: en2 settles a whole cycle ahead
-Np07 master_n ck_n master_pu vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np06
-Nn05 master_n ck master_pd vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np06
-Nn06 master_pd en2 vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np06
-Np08 master master_n vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: drives the keeper and two latch gates
-Nn07 master master_n vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np08
+* Transparent while ck is high. en2 moves at any time when rst_n falls, and a change that reaches
+* this stage before it closes still settles gate ahead of the next ck rise. An edge right at the
+* closing can resolve late, as in any synchroniser.
+Np05 ck_n ck vdd vdd pmos_lvt l=21n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} $ 3 fins: drives both flop clocks and four latch gates
+Nn04 ck_n ck vss vss nmos_lvt l=21n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} $ as Np05
+Np06 master_pu en2 vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: two in series pass en2 on to master in about 45 ps at ss with doubled wires
+Np07 master_n ck_n master_pu vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Np06
+Nn05 master_n ck master_pd vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Np06
+Nn06 master_pd en2 vss vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Np06
+Np08 master master_n vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: master rising only drives the 2-fin nmos pair of the gating latch
+Nn07 master master_n vss vss nmos_lvt l=21n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} $ 3 fins: drives the 3-fin pmos pair of the gating latch
 Np09 master_kpu master vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: keeper, never fights the input stage
 Np10 master_n ck master_kpu vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np09
 Nn08 master_n ck_n master_kpd vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np09
@@ -38,18 +42,18 @@ Nn09 master_kpd master vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)}
 
 * GATING LATCH
 * Transparent while ck is low, so gate only moves while the AND below is blocked by ck.
-Np11 latch_pu master vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: master settles half a cycle ahead
-Np12 latch ck latch_pu vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np11
-Nn10 latch ck_n latch_pd vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np11
-Nn11 latch_pd master vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np11
+Np11 latch_pu master vdd vdd pmos_lvt l=21n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} $ 3 fins: latch rising is the disable edge, which a late en2 leaves least time
+Np12 latch ck latch_pu vdd pmos_lvt l=21n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)} $ as Np11
+Nn10 latch ck_n latch_pd vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: latch falling follows a synchronous en2 that settled half a cycle ahead
+Nn11 latch_pd master vss vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Nn10
 Np13 keep_pu gate vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: keeper, never fights the input stage
 Np14 latch ck_n keep_pu vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np13
 Nn12 latch ck keep_pd vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np13
 Nn13 keep_pd gate vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Np13
-Np15 gate_pu hold vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: two in series rise as fast as one nmos falls
+Np15 gate_pu hold vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: two in series, gate rises 20 ps before ck at ss with doubled wires
 Np16 gate latch gate_pu vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Np15
-Nn14 gate latch vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: gate drives 7 fins
-Nn15 gate hold vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Nn14
+Nn14 gate latch vss vss nmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: gate falls into 7 fins in 15 ps at ss with doubled wires
+Nn15 gate hold vss vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin: hold is static
 
 * CLOCK AND
 Np17 gated_n ck vdd vdd pmos_lvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ 2 fins: ck falling sets the end of every output pulse
