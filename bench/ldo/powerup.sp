@@ -10,7 +10,7 @@ strobe_ldo and strobe_bias from a fast supply step through the soft start
 * Power-good comes with the supply, the worst case for the bias line, and the hold switches keep
 * VCTRL at VMID.
 vsupply vdd 0 pwl(0 0 1n {vdd})
-vctrl vctrl 0 pwl(0 0 1n {vmid_nom})
+vctrl vctrl 0 pwl(0 0 1n {vmid})
 Cw_vctrl vctrl 0 {cwire_block*cscale}
 
 * BIAS
@@ -47,7 +47,7 @@ Cw_vreg vreg 0 {cwire_block*cscale}
 
 * LOAD
 * The ring's current at VMID
-Rload vreg 0 {vmid_nom/@LOAD@}
+Rload vreg 0 {vmid/@LOAD@}
 Cload vreg 0 0.5p
 
 .options method=trap

@@ -11,9 +11,8 @@ kit_cells INVx2_ASAP7_75t_R
 retry_options=("rshunt=1e10")
 
 # CONTROL WINDOW
-window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
 vlo=$(window vctrl_lo)
-vmid=$(window vmid_nom)
+vmid=$(window vmid)
 vhi=$(window vctrl_hi)
 [ -n "$vlo" ] && [ -n "$vmid" ] && [ -n "$vhi" ] || die "no control window in ip/strobe_window.inc"
 

@@ -8,7 +8,7 @@ strobe_ldo soft start into a switching ring load
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
-vctrl vctrl 0 {vmid_nom}
+vctrl vctrl 0 {vmid}
 Cw_vctrl vctrl 0 {cwire_block*cscale}
 
 * BIAS LINE

@@ -7,7 +7,7 @@ strobe_ldo offset, dropout and quiescent current
 
 * SUPPLY AND CONTROL
 .param vc=0.45 iload=2m
-.csparam window_mid={vmid_nom}
+.csparam window_mid={vmid}
 vsupply vdd 0 {vdd}
 vctrl vctrl 0 {vc}
 Cw_vctrl vctrl 0 {cwire_block*cscale}

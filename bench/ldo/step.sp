@@ -7,7 +7,7 @@ strobe_ldo load step from 0.5 to 4 mA
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
-vctrl vctrl 0 {vmid_nom}
+vctrl vctrl 0 {vmid}
 Cw_vctrl vctrl 0 {cwire_block*cscale}
 
 * BIAS LINE
@@ -22,7 +22,7 @@ Cw_vreg vreg 0 {cwire_block*cscale}
 
 * LOAD
 * 0.5 mA in the resistor, 3.5 mA more from 5 to 15 ns with 100 ps edges
-Rload vreg 0 {vmid_nom/0.5m}
+Rload vreg 0 {vmid/0.5m}
 Cload vreg 0 0.5p
 istep vreg 0 pulse(0 3.5m 5n 100p 100p 10n 100n)
 

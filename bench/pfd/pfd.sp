@@ -26,7 +26,7 @@ vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {vdd}
 iref vdd ibias {10u/rscale}
-vcontrol vctrl 0 {vmid_nom}
+vcontrol vctrl 0 {vmid}
 
 * WIRES
 Cw_ref ref 0 {cwire_block*cscale}

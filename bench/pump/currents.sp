@@ -4,7 +4,7 @@ strobe_pump held in one steering state, currents into a fixed vctrl
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
-.param control={vmid_nom}
+.param control={vmid}
 
 * SUPPLIES AND CONTROLS
 * Every pin through 1 kOhm, as from a logic output; the runs below set the sources.

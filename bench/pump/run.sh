@@ -20,7 +20,6 @@ supply=$(preset_supply)
 # Op retries: KLU, then a 10 GOhm shunt on every node (50 pA on vctrl, 0.01 ps)
 retry_options=("klu" "rshunt=1e10" "klu rshunt=1e10")
 
-window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
 calc() { awk "BEGIN { print $* }"; }
 seconds() { awk -v t="$1" 'BEGIN { printf "%.6g", t }'; }
 
@@ -37,7 +36,7 @@ figure_in() {
 
 # LOCK POINT OF THE 6.4 GHZ CHANNEL
 preset_lock "$channel_ghz"
-points="lo:$(window vctrl_lo) mid:$(window vmid_nom) hi:$(window vctrl_hi) lock:$preset_vctrl"
+points="lo:$(window vctrl_lo) mid:$(window vmid) hi:$(window vctrl_hi) lock:$preset_vctrl"
 echo "lock_band = $preset_band_value"
 echo "lock_vctrl_v = $preset_vctrl"
 echo "lock_kvco_ghz_per_v = $(calc "$preset_kvco / 1e9")"

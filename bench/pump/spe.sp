@@ -8,7 +8,7 @@ strobe_pfd and strobe_pump on the loop filter, net charge of each reference cycl
 .param mismatch=@MISMATCH@
 .include @CELLS@
 .include @KIT@
-.param control={vmid_nom} offset=0 edge=200p period=2.5n release=0
+.param control={vmid} offset=0 edge=200p period=2.5n release=0
 
 * SUPPLIES AND CONTROLS
 vsupply vdd 0 {vdd}
