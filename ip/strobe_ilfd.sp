@@ -66,31 +66,31 @@ Cinject inj_gate tail1 {3f*cscale} $ the tail kick speeds the injected stage aft
 * The lock range reaches about half the free-running frequency below and only 20 to 30% above it,
 * so the channel is placed low in the range. Code 3, which calibration keeps when every code
 * passes, runs 3% (band 0) to 5% (band 7) above half the ring frequency at VMID (tt).
-Cfix_out1p out1p vss {1.3f*cscale} $ every other bank capacitor is 0.95 times its mid-scale fit, and this load makes up the rest of the shift
-Cfix_out1n out1n vss {1.3f*cscale} $ as Cfix_out1p
-Cfix_out2p out2p vss {1.3f*cscale} $ as Cfix_out1p
-Cfix_out2n out2n vss {2.0f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
+Cfix_out1p out1p vss {1.11f*cscale} $ every other bank capacitor is 0.95 times its mid-scale fit, and this load makes up the rest of the shift, less 0.19 fF on every node for the mid-code load of the larger trim capacitors
+Cfix_out1n out1n vss {1.11f*cscale} $ as Cfix_out1p
+Cfix_out2p out2p vss {1.11f*cscale} $ as Cfix_out1p
+Cfix_out2n out2n vss {1.81f*cscale} $ as Cfix_out1p plus 0.7 fF, the restorer input load on out2p
 
 * BAND BANK
 * Each pair 1 plate has its own switch to vdd, because the segment shares take their DC
 * from these plates. Pair 2 needs only one switch between its plates.
-Cband1_0p out1p plate1_0p {0.95f*cscale} $ band bit 0 unit, a scaled copy of the ring 45 fF step, fitted to half the ring frequency of each band at VMID (tt)
+Cband1_0p out1p plate1_0p {0.93f*cscale} $ band bit 0 unit, a scaled copy of the ring 45 fF step, fitted to half the ring frequency of each band at VMID (tt); 0.02 fF off each stage's pair for the mid-code load that its larger trim shares added
 Nband1_0p plate1_0p band0 vdd vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ Ron*C 4.1 ps at 8.2 kohm a fin; rvt, since open with its plate 0.2 V above vdd it leaks 18 nA against 150 nA for lvt
-Cband1_0n out1n plate1_0n {0.95f*cscale} $ as Cband1_0p
+Cband1_0n out1n plate1_0n {0.93f*cscale} $ as Cband1_0p
 Nband1_0n plate1_0n band0 vdd vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Nband1_0p
-Cband2_0p out2p plate2_0p {0.95f*cscale} $ as Cband1_0p
-Cband2_0n out2n plate2_0n {0.95f*cscale} $ as Cband1_0p
+Cband2_0p out2p plate2_0p {0.93f*cscale} $ as Cband1_0p
+Cband2_0n out2n plate2_0n {0.93f*cscale} $ as Cband1_0p
 Nband2_0 plate2_0p band0 plate2_0n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ one switch serves both sides, Ron*C/2 2.1 ps
 
-Cband1_1p out1p plate1_1p {1.8f*cscale} $ 2 units, fitted as Cband1_0p
+Cband1_1p out1p plate1_1p {1.78f*cscale} $ 2 units, fitted and trimmed as Cband1_0p
 Nband1_1p plate1_1p band1 vdd vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ Ron*C 3.9 ps
-Cband1_1n out1n plate1_1n {1.8f*cscale} $ as Cband1_1p
+Cband1_1n out1n plate1_1n {1.78f*cscale} $ as Cband1_1p
 Nband1_1n plate1_1n band1 vdd vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Nband1_1p
-Cband2_1p out2p plate2_1p {1.8f*cscale} $ as Cband1_1p
-Cband2_1n out2n plate2_1n {1.8f*cscale} $ as Cband1_1p
+Cband2_1p out2p plate2_1p {1.78f*cscale} $ as Cband1_1p
+Cband2_1n out2n plate2_1n {1.78f*cscale} $ as Cband1_1p
 Nband2_1 plate2_1p band1 plate2_1n vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Nband2_0
 
-Cband1_2p out1p plate1_2p {3.48f*cscale} $ 4 units, fitted as Cband1_0p
+Cband1_2p out1p plate1_2p {3.48f*cscale} $ 4 units, fitted as Cband1_0p; its shares added under 0.01 fF at mid-code
 Nband1_2p plate1_2p band2 vdd vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ Ron*C 3.8 ps
 Cband1_2n out1n plate1_2n {3.48f*cscale} $ as Cband1_2p
 Nband1_2n plate1_2n band2 vdd vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ as Nband1_2p
@@ -102,43 +102,49 @@ Nband2_2 plate2_2p band2 plate2_2n vdd pmos_rvt l=21n nfin=8 asej={ajn(8)} adej=
 * A share switch conducts only while its plate sits at vdd, that is while its band bit is 0,
 * so one PMOS forms the band and code product. A code bit at 0 switches its capacitors in,
 * which makes code 0 the slowest and code 7 the fastest.
-Cshare0_0p out1p share0_0p {0.143f*cscale} $ code bit 0 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_0n out1n share0_0n {0.143f*cscale} $ as Cshare0_0p
+Cshare0_0p out1p share0_0p {0.164f*cscale} $ code bit 0 share of band bit 0, its step over Ctrim0p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare0_0n out1n share0_0n {0.164f*cscale} $ as Cshare0_0p
 Nshare0_0 share0_0p code0 share0_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare0_1p out1p share0_1p {0.233f*cscale} $ code bit 1 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_1n out1n share0_1n {0.233f*cscale} $ as Cshare0_1p
+Cshare0_1p out1p share0_1p {0.253f*cscale} $ code bit 1 share of band bit 0, its step over Ctrim1p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare0_1n out1n share0_1n {0.253f*cscale} $ as Cshare0_1p
 Nshare0_1 share0_1p code1 share0_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare0_2p out1p share0_2p {0.395f*cscale} $ code bit 2 share of band bit 0, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare0_2n out1n share0_2n {0.395f*cscale} $ as Cshare0_2p
+Cshare0_2p out1p share0_2p {0.406f*cscale} $ code bit 2 share of band bit 0, its step over Ctrim2p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare0_2n out1n share0_2n {0.406f*cscale} $ as Cshare0_2p
 Nshare0_2 share0_2p code2 share0_2n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_0p out1p share1_0p {0.235f*cscale} $ code bit 0 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_0n out1n share1_0n {0.235f*cscale} $ as Cshare1_0p
+Cshare1_0p out1p share1_0p {0.262f*cscale} $ code bit 0 share of band bit 1, its step over Ctrim0p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare1_0n out1n share1_0n {0.262f*cscale} $ as Cshare1_0p
 Nshare1_0 share1_0p code0 share1_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_1p out1p share1_1p {0.395f*cscale} $ code bit 1 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_1n out1n share1_1n {0.395f*cscale} $ as Cshare1_1p
+Cshare1_1p out1p share1_1p {0.422f*cscale} $ code bit 1 share of band bit 1, its step over Ctrim1p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare1_1n out1n share1_1n {0.422f*cscale} $ as Cshare1_1p
 Nshare1_1 share1_1p code1 share1_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare1_2p out1p share1_2p {0.701f*cscale} $ code bit 2 share of band bit 1, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare1_2n out1n share1_2n {0.701f*cscale} $ as Cshare1_2p
+Cshare1_2p out1p share1_2p {0.702f*cscale} $ code bit 2 share of band bit 1, its step over Ctrim2p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare1_2n out1n share1_2n {0.702f*cscale} $ as Cshare1_2p
 Nshare1_2 share1_2p code2 share1_2n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_0p out1p share2_0p {0.398f*cscale} $ code bit 0 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_0n out1n share2_0n {0.398f*cscale} $ as Cshare2_0p
+Cshare2_0p out1p share2_0p {0.430f*cscale} $ code bit 0 share of band bit 2, its step over Ctrim0p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare2_0n out1n share2_0n {0.430f*cscale} $ as Cshare2_0p
 Nshare2_0 share2_0p code0 share2_0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_1p out1p share2_1p {0.702f*cscale} $ code bit 1 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_1n out1n share2_1n {0.702f*cscale} $ as Cshare2_1p
+Cshare2_1p out1p share2_1p {0.719f*cscale} $ code bit 1 share of band bit 2, its step over Ctrim1p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare2_1n out1n share2_1n {0.719f*cscale} $ as Cshare2_1p
 Nshare2_1 share2_1p code1 share2_1n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ as Ntrim0
-Cshare2_2p out1p share2_2p {1.32f*cscale} $ code bit 2 share of band bit 2, fitted with the other shares for a 4.7% step in every band (tt)
-Cshare2_2n out1n share2_2n {1.32f*cscale} $ as Cshare2_2p
+Cshare2_2p out1p share2_2p {1.28f*cscale} $ code bit 2 share of band bit 2, its step over Ctrim2p's in proportion to the period that the segment adds at mid-code (ff, doubled wires)
+Cshare2_2n out1n share2_2n {1.28f*cscale} $ as Cshare2_2p
 Nshare2_2 share2_2p code2 share2_2n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Ntrim0
 
 * FIXED SHARE OF THE TRIM
-Ctrim0p out1p trim0p {0.738f*cscale} $ code bit 0 share of the fixed load, fitted with the segment shares
-Ctrim0n out1n trim0n {0.738f*cscale} $ as Ctrim0p
-Ntrim0 trim0p code0 trim0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin; trim and share switches grow with their capacitors to keep Ron*C/2 near 3 ps
-Ctrim1p out1p trim1p {1.37f*cscale} $ code bit 1 share of the fixed load, fitted with the segment shares
-Ctrim1n out1n trim1n {1.37f*cscale} $ as Ctrim1p
+* With its switch open a code capacitor still loads the core through its plate's wire and
+* junction, and that load grows with the wires. It costs a small capacitor the largest share of
+* its step. With sizes fitted on single wire loads, doubled wires cut bit 0 by 14% and bit 2 by
+* 5%, and the smallest step fell to 2.69% at ff. Every code capacitor is therefore sized for its
+* step with doubled wires, where the bits are binary, so with single wires the small ones step a
+* little more than their weight.
+Ctrim0p out1p trim0p {0.90f*cscale} $ code bit 0 share of the fixed load, one unit of step (0.65 fF with doubled wires), which gives band 7 a first step of 3.3% at ff
+Ctrim0n out1n trim0n {0.90f*cscale} $ as Ctrim0p
+Ntrim0 trim0p code0 trim0n vdd pmos_rvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ 1 fin; trim and share switches grow with their capacitors to keep Ron*C/2 at 3 to 4 ps
+Ctrim1p out1p trim1p {1.61f*cscale} $ code bit 1 share of the fixed load, two units of step with doubled wires
+Ctrim1n out1n trim1n {1.61f*cscale} $ as Ctrim1p
 Ntrim1 trim1p code1 trim1n vdd pmos_rvt l=21n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)} $ as Ntrim0
-Ctrim2p out1p trim2p {2.65f*cscale} $ code bit 2 share of the fixed load, fitted with the segment shares
-Ctrim2n out1n trim2n {2.65f*cscale} $ as Ctrim2p
+Ctrim2p out1p trim2p {3.01f*cscale} $ code bit 2 share of the fixed load, four units of step with doubled wires
+Ctrim2n out1n trim2n {3.01f*cscale} $ as Ctrim2p
 Ntrim2 trim2p code2 trim2n vdd pmos_rvt l=21n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as Ntrim0
 
 * PLATE BIAS
