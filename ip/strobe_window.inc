@@ -3,7 +3,4 @@
 .param vctrl_lo=0.35
 .param vctrl_hi=0.55
 * VMID is the bias divider's tap (200k, 50k, 450k), 9/14 of the corner's supply at any rscale.
-* Expressions are written with spaces about the equals sign, because the logic bench's reader
-* needs a number after name= and passes over a name that stands apart from its value.
-.param vmid = {vdd*9/14}
-.param vmid_nom = {vmid}
+.param vmid={vdd*9/14}

@@ -60,11 +60,13 @@ Window read_window(const std::string& path) {
         if (!(words >> keyword >> assignment) || keyword != ".param") continue;
         const auto equals = assignment.find('=');
         if (equals == std::string::npos) continue;
+        const std::string name = assignment.substr(0, equals);
+        if (name != "vctrl_lo" && name != "vctrl_hi") continue;
         char* end = nullptr;
         const std::string text = assignment.substr(equals + 1);
         const double value = std::strtod(text.c_str(), &end);
         if (end == text.c_str() || *end != '\0') throw UsageError(path + ": " + assignment + " is not a number");
-        values[assignment.substr(0, equals)] = value;
+        values[name] = value;
     }
     if (!values.count("vctrl_lo") || !values.count("vctrl_hi")) throw UsageError(path + " gives no vctrl_lo and vctrl_hi");
     Window window{values["vctrl_lo"], values["vctrl_hi"]};

@@ -50,7 +50,6 @@ refused() {
 expect tt vmid 0.45
 expect ss vmid 0.4275
 expect ff vmid 0.4725
-expect ss vmid_nom 0.4275
 expect ff_hot_low vmid 0.4275
 expect ss vctrl_lo 0.35
 expect ff vctrl_hi 0.55
