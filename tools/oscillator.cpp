@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <string>
 
 #include "waveform.hpp"
@@ -214,6 +215,24 @@ KickResponse kick_response(const std::vector<double>& rising, const std::vector<
     }
     found.shift_rms = std::sqrt(shifts / kicks.size());
     return found;
+}
+
+// COVERAGE OF THE CYCLE
+std::map<std::string, double> kick_gaps(const std::vector<Sensitivity>& points) {
+    constexpr double allowed = 0.2;
+    std::map<std::string, std::vector<double>> phases;
+    for (const auto& point : points) phases[point.node].push_back(point.phase);
+    std::map<std::string, double> gaps;
+    for (auto& [node, list] : phases) {
+        std::sort(list.begin(), list.end());
+        double gap = list.front() + 1 - list.back();
+        for (std::size_t index = 1; index < list.size(); ++index) gap = std::max(gap, list[index] - list[index - 1]);
+        if (gap > allowed)
+            throw MeasureError("the kicks on " + node + " leave " + std::to_string(gap) + " of the cycle without a point, against " +
+                               std::to_string(allowed));
+        gaps[node] = gap;
+    }
+    return gaps;
 }
 
 // BIAS POINTS OVER THE CYCLE

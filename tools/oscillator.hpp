@@ -1,6 +1,7 @@
 // Impulse sensitivity and phase noise of the ring and the ILFD from charge kicks and .noise.
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -38,6 +39,11 @@ struct KickResponse {
 // time offset for each run are fitted by least squares. A kick's shift is the offset after it less the offset before it, so the edges after a
 // kick are compared with the extrapolation of those before it.
 KickResponse kick_response(const std::vector<double>& rising, const std::vector<Kick>& kicks, double from, int skip);
+
+// Largest share of the cycle between neighbouring kick phases of each node, the last joined to
+// the first one cycle on. A node whose kicks leave more than 0.2 of the cycle without a point
+// throws, since the phase noise would take the ISF there from a straight line.
+std::map<std::string, double> kick_gaps(const std::vector<Sensitivity>& points);
 
 // Mean of each signal at `count` evenly spaced phases of the cycles between rising edges, over
 // the whole cycles inside [from, to]. Result [phase][signal].

@@ -64,16 +64,7 @@ int isf_command(int count, char** words) {
         throw MeasureError("the steady edges scatter by " + std::to_string(found.residual_rms * 1e15) + " fs rms about their fit, against " +
                            std::to_string(found.shift_rms * 1e15) + " fs rms of shift");
 
-    // A gap of more than a quarter of the cycle between kick phases would leave the ISF guessed there
-    std::map<std::string, std::vector<double>> phases;
-    for (const auto& point : found.points) phases[point.node].push_back(point.phase);
-    for (auto& [node, list] : phases) {
-        std::sort(list.begin(), list.end());
-        double gap = list.front() + 1 - list.back();
-        for (std::size_t index = 1; index < list.size(); ++index) gap = std::max(gap, list[index] - list[index - 1]);
-        if (gap > 0.25) throw MeasureError("the kicks on " + node + " leave " + std::to_string(gap) + " of the cycle without a point");
-        figure("isf_" + node + "_largest_gap", gap);
-    }
+    for (const auto& [node, gap] : kick_gaps(found.points)) figure("isf_" + node + "_largest_gap", gap);
 
     std::ofstream out(words[8]);
     if (!out) throw MeasureError(std::string(words[8]) + ": can't write");

@@ -86,6 +86,27 @@ void kicks() {
     checks::throws<MeasureError>([&] { kick_response(run.edges, run.kicks, 2e-9, 2); }, "a kick before the steady edges");
 }
 
+void coverage() {
+    // Eight kicks a node every 0.125 of the cycle, one of them moved on b
+    std::vector<Sensitivity> points;
+    for (int k = 0; k < 8; ++k) {
+        points.push_back({"a", k / 8.0 + 0.01, 1});
+        points.push_back({"b", k == 3 ? 0.44 : k / 8.0, 1});
+    }
+    auto gaps = kick_gaps(points);
+    check(gaps.size() == 2, "one gap a node");
+    near(gaps["a"], 0.125, 1e-12, "even phases");
+    near(gaps["b"], 0.19, 1e-12, "a gap of 0.19 passes");
+
+    auto wide = points;
+    wide[7].phase = 0.46;
+    checks::throws<MeasureError>([&] { kick_gaps(wide); }, "a gap of 0.21 fails");
+    auto wrapped = points;
+    wrapped[0].phase = 0.1;
+    wrapped[14].phase = 0.85;
+    checks::throws<MeasureError>([&] { kick_gaps(wrapped); }, "a gap of 0.25 across the wrap fails");
+}
+
 void fine_edges() {
     // A sharp sine edge sampled every 2.5 ps at an uneven offset
     const double period = 500e-12, rise = 40e-12;
@@ -207,6 +228,7 @@ void lock_corners() {
 
 int main() {
     kicks();
+    coverage();
     fine_edges();
     bias_points();
     noise_fits();
