@@ -217,6 +217,20 @@ KickResponse kick_response(const std::vector<double>& rising, const std::vector<
     return found;
 }
 
+void check_kick_steps(const std::vector<double>& time, const std::vector<Kick>& kicks) {
+    constexpr double width = 1e-12, slack = 1e-15;
+    for (const auto& kick : kicks) {
+        for (double corner : {kick.time - width, kick.time, kick.time + width}) {
+            const auto upper = std::lower_bound(time.begin(), time.end(), corner);
+            double nearest = upper == time.end() ? 1 : *upper - corner;
+            if (upper != time.begin()) nearest = std::min(nearest, corner - *(upper - 1));
+            if (!(nearest <= slack))
+                throw MeasureError("no time step at " + std::to_string(corner * 1e9) + " ns, a corner of the kick on " + kick.node +
+                                   ", so its pulse fell between steps");
+        }
+    }
+}
+
 // COVERAGE OF THE CYCLE
 std::map<std::string, double> kick_gaps(const std::vector<Sensitivity>& points) {
     constexpr double allowed = 0.2;

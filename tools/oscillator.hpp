@@ -40,6 +40,11 @@ struct KickResponse {
 // kick are compared with the extrapolation of those before it.
 KickResponse kick_response(const std::vector<double>& rising, const std::vector<Kick>& kicks, double from, int skip);
 
+// Throws unless the run has a time point within 1 fs of every corner of every kick, a triangle
+// from 1 ps before its time to 1 ps after. A pulse whose corners fell between steps put in some
+// other charge.
+void check_kick_steps(const std::vector<double>& time, const std::vector<Kick>& kicks);
+
 // Largest share of the cycle between neighbouring kick phases of each node, the last joined to
 // the first one cycle on. A node whose kicks leave more than 0.2 of the cycle without a point
 // throws, since the phase noise would take the ISF there from a straight line.

@@ -53,6 +53,7 @@ int isf_command(int count, char** words) {
 
     std::vector<Kick> kicks;
     for (const auto& row : read_rows(words[7], 3)) kicks.push_back({number_field(row[0], words[7]), number_field(row[1], words[7]), row[2]});
+    check_kick_steps(plot["time"], kicks);
     const double skipped = number(words[6]);
     if (skipped < 0 || skipped != std::floor(skipped)) throw MeasureError("the edges to skip must be a whole count");
     const int skip = static_cast<int>(skipped);

@@ -34,29 +34,92 @@ osc_bits() {
     for bit in 0 1 2; do echo "alterparam $prefix$bit=$(((value >> bit) & 1))"; done
 }
 
-# osc_kicks NAME FIRST PERIOD SPACING COUNT CHARGE NODE... writes NAME.kicks (time, charge, label) and
-# NAME.inc (the current pulses, 2 ps triangles, one source a node, in turn over the nodes)
+# KICKS AT THE OSCILLATOR'S OWN PERIOD
+# The kicks are set from the run itself. Its transient stops at PLACE, a few cycles in, and runs
+# NAME.place, whose osc_place takes the period and the last rising edge of SIGNAL so far and
+# writes the kicks, SPACING cycles apart. The transient then goes on with them. Kicks placed from
+# an estimated period drift in phase over the hundred cycles of a run, and 0.6% off at ff with
+# doubled wire loads they left 0.254 of the ILFD's cycle without a point.
+#
+# osc_kicks NAME SIGNAL LEVEL FROM PLACE STOP STEP SPACING COUNT SKIP CHARGE VECTORS NODE... writes
+# NAME.inc and NAME.place and prints the transient's control lines. The kicks go in turn over the
+# nodes. LEVEL mean takes the mean of SIGNAL from FROM to PLACE.
 osc_kicks() {
-    local name=$1 first=$2 period=$3 spacing=$4 count=$5 charge=$6
-    shift 6
-    awk -v first="$first" -v period="$period" -v count="$count" -v charge="$charge" -v spacing="$spacing" \
-        -v nodes="$*" -v kicks="$run_dir/$name.kicks" '
+    local name=$1 signal=$2 level=$3 from=$4 place=$5 stop=$6 step=$7 spacing=$8 count=$9 skip=${10} charge=${11} vectors=${12}
+    shift 12
+    local nodes=("$@") hold kick
+    hold=$(osc_calc "$place + 10 * $step")
+    rm -f "$run_dir/$name.kicks" "$run_dir/$name.level" "$run_dir/$name.kick"
+
+    # Each 2 ps triangle is two sources. Ikick ramps from the kick's start to twice its peak at its
+    # end and Iturn from its peak down to minus that, and then both fall back to zero together.
+    # ngspice sets a breakpoint at the first corner of a PWL from any breakpoint before it, but at
+    # a later corner only from a step that landed exactly on the corner before. One step landed
+    # 1.3e-17 s short of a peak (ss, doubled wire loads), and a single PWL of all the kicks lost
+    # every corner after it. The sources wait at HOLD until they are altered, from the loaded
+    # vectors, since $&kick0 would give the times to six digits.
+    {
+        echo ".options reltol=1e-5"
+        for ((kick = 0; kick < count; kick++)); do
+            echo "Ikick$kick 0 ${nodes[kick % ${#nodes[@]}]} pwl($hold 0)"
+            echo "Iturn$kick 0 ${nodes[kick % ${#nodes[@]}]} pwl($hold 0)"
+        done
+    } >"$run_dir/$name.inc"
+    printf '%s\n' "set -euo pipefail" "source $root/bench/lib/common.sh" "source $root/bench/noise/oscillators.sh" \
+        "bench_name=$bench_name run_dir=$run_dir" \
+        "osc_place $name $signal $level $from $place $stop $hold $spacing $count $skip $charge $*" >"$run_dir/$name.place"
+
+    printf '%s\n' "stop when time > $place" "tran $step $stop 0 $step" "write $run_dir/${name}_start.raw $vectors" \
+        "shell bash $run_dir/$name.place" "load $run_dir/$name.kick"
+    for ((kick = 0; kick < count; kick++)); do
+        printf '%s\n' "alter @ikick$kick[pwl] = kick$kick" "alter @iturn$kick[pwl] = turn$kick"
+    done
+    printf '%s\n' destroy "delete all" resume "write $run_dir/$name.raw $vectors"
+}
+
+# osc_place NAME SIGNAL LEVEL FROM PLACE STOP HOLD SPACING COUNT SKIP CHARGE NODE..., from
+# NAME.place: NAME.kicks (time of the peak, charge, label), NAME.level and NAME.kick, the PWL of
+# every source as an ngspice raw file. The first kick peaks 1.25 cycles after the last edge.
+osc_place() {
+    local name=$1 signal=$2 level=$3 from=$4 place=$5 stop=$6 hold=$7 spacing=$8 count=$9 skip=${10} charge=${11}
+    shift 11
+    local raw=$run_dir/${name}_start.raw period edge
+    if [ "$level" = mean ]; then
+        level=$("$tools/measure" average "$raw" "$signal" "$from" "$place" | awk '$1 == "average" { print $3 }')
+        [ -n "$level" ] || die "no mean of $signal ahead of the kicks of $name"
+    fi
+    period=$("$tools/measure" freq "$raw" "$signal" "$level" "$from" "$place" | awk '$1 == "freq_hz" && $3 > 0 { printf "%.9g", 1 / $3 }')
+    edge=$("$tools/measure" edges "$raw" "$signal" "$level" rising | awk -v to="$place" '$1 <= to { last = $1 } END { print last }')
+    [ -n "$period" ] && [ -n "$edge" ] || die "no period or edge of $signal ahead of the kicks of $name"
+
+    awk -v edge="$edge" -v period="$period" -v spacing="$spacing" -v count="$count" -v charge="$charge" -v hold="$hold" \
+        -v stop="$stop" -v skip="$skip" -v nodes="$*" -v base="$run_dir/$name" -v bench="$bench_name" '
+        function fail(text) { print bench ": " text >"/dev/stderr"; failed = 1; exit 1 }
         BEGIN {
             n = split(nodes, node, " ")
+            width = 1e-12
+            peak = charge / width
             for (k = 0; k < count; k++) {
-                t = first + k * spacing * period
-                t = sprintf("%.4e", t) + 0
-                j = k % n + 1
-                printf "%.6e %.6e %s\n", t, charge, node[j] >kicks
-                points[j] = points[j] sprintf(" %.6e 0 %.6e %.6e %.6e 0", t - 1e-12, t, charge / 1e-12, t + 1e-12)
+                t = edge + (1.25 + k * spacing) * period
+                label = node[k % n + 1]
+                sub(/.*\./, "", label)
+                printf "%.9e %.6e %s\n", t, charge, label >(base ".kicks")
+                split(sprintf("%.9e 0 %.9e %.9e %.9e 0", t - width, t + width, 2 * peak, t + 2 * width), kick, " ")
+                split(sprintf("%.9e 0 %.9e %.9e %.9e 0", t, t + width, -2 * peak, t + 2 * width), turn, " ")
+                for (i = 1; i <= 6; i++) { value[2 * k, i] = kick[i]; value[2 * k + 1, i] = turn[i] }
             }
-            print ".options reltol=1e-5"
-            for (j = 1; j <= n; j++) {
-                label = node[j]; sub(/.*\./, "", label)
-                printf "Ikick_%s 0 %s pwl(0 0%s)\n", label, node[j], points[j]
-            }
-        }' >"$run_dir/$name.inc"
-    sed -i 's/ x[a-z]*\./ /' "$run_dir/$name.kicks"
+            if (edge + 1.25 * period - width <= hold) fail("the first kick of " base " comes before the transient goes on")
+            if (t + (skip + 2) * period > stop) fail("the last kick of " base " leaves too few edges before the stop")
+            file = base ".kick"
+            printf "Title: kicks\nDate: none\nPlotname: kicks\nFlags: real\nNo. Variables: %d\nNo. Points: 6\nVariables:\n", 2 * count >file
+            for (k = 0; k < count; k++) printf "\t%d\tkick%d\tnotype\n\t%d\tturn%d\tnotype\n", 2 * k, k, 2 * k + 1, k >file
+            print "Values:" >file
+            for (i = 1; i <= 6; i++)
+                for (j = 0; j < 2 * count; j++) printf "%s\t%s\n", j == 0 ? " " (i - 1) : "", value[j, i] >file
+            close(file)
+        }
+        END { if (failed) exit 1 }'
+    echo "$level" >"$run_dir/$name.level"
 }
 
 # osc_noise_runs NAME SENSE POINTS SOURCES... writes NAME.runs: one .noise a bias point, each
@@ -103,16 +166,15 @@ osc_noise_table() {
 # so the phase noise counts three nodes (ring3 also drives the restorer, about 1 fF more).
 osc_ring() {
     local channel=$1 charge=${2:-$osc_charge} suffix=${3:-}
-    local name=osc_ring_ch$channel$suffix band code vctrl frequency period step first stop
+    local name=osc_ring_ch$channel$suffix band code vctrl frequency period step place stop
     band=$(osc_value "$analysis" "ch${channel}_band")
     code=$(osc_value "$analysis" "ch${channel}_code")
     vctrl=$(osc_value "$analysis" "ch${channel}_vctrl_v")
     frequency=$(osc_calc "(10 + 2 * $channel) * 400e6")
     period=$(osc_calc "1 / $frequency")
     step=$(osc_calc "$period / 200")
-    first=$(osc_calc "$osc_ring_start + 4.5 * $period")
-    stop=$(osc_calc "$first + ($osc_kicks_ring * $osc_spacing + 2) * $period")
-    osc_kicks "$name" "$first" "$period" "$osc_spacing" "$osc_kicks_ring" "$charge" xring.ring1
+    place=$(osc_calc "$osc_ring_start + 4 * $period")
+    stop=$(osc_calc "$place + ($osc_kicks_ring * $osc_spacing + 3) * $period")
 
     local vectors="v(ring_out) v(vreg) v(xring.ring1) v(xring.ring2) v(xring.ring3)" level
     runs_file=$run_dir/$name.runs
@@ -120,7 +182,9 @@ osc_ring() {
         osc_bits b "$band"
         osc_bits c "$code"
         for level in 1 2 3 4 5 6; do echo "alterparam v$level=$vctrl"; done
-        printf '%s\n' "alterparam injection=1" reset "save $vectors" "tran $step $stop 0 $step" "write $run_dir/$name.raw $vectors"
+        printf '%s\n' "alterparam injection=1" reset "save $vectors"
+        osc_kicks "$name" ring_out "$half" "$osc_ring_start" "$place" "$stop" "$step" "$osc_spacing" "$osc_kicks_ring" \
+            "$osc_skip" "$charge" "$vectors" xring.ring1
     } >"$runs_file"
     fill_deck "$root/bench/model/regulated.sp" "$run_dir/$name.sp" -e "/^\.control\$/i .include $run_dir/$name.inc"
     run_deck "$name"
@@ -128,7 +192,7 @@ osc_ring() {
         "$run_dir/$name.isf" >"$run_dir/$name.out" || die "no ISF from $name"
     [ -n "$suffix" ] && return 0
 
-    "$tools/measure" cycle-points "$run_dir/$name.raw" ring_out "$half" "$osc_ring_start" "$first" "$osc_phases" \
+    "$tools/measure" cycle-points "$run_dir/$name.raw" ring_out "$half" "$osc_ring_start" "$place" "$osc_phases" \
         xring.ring1 xring.ring2 xring.ring3 vreg >"$run_dir/$name.points" || die "no bias points from $name"
     osc_vreg[$channel]=$("$tools/measure" average "$run_dir/$name.raw" vreg "$osc_ring_start" "$stop" | awk '$1 == "average" { print $3 }')
     [ -n "${osc_vreg[$channel]}" ] || die "no mean VREG in $name"
@@ -152,13 +216,13 @@ osc_ring() {
 # free, at 200 steps a cycle. Kicks alternate between out1p and out2p, the nodes of its two stages, whose loads differ
 # (the trim and share capacitors sit on stage 1). Each stands for itself and its complement.
 osc_ilfd() {
-    local channel=$1 name=osc_ilfd_ch$1 band code vreg estimate period step first stop
+    local channel=$1 name=osc_ilfd_ch$1 band code vreg estimate period step place stop
     band=$(osc_value "$analysis" "ch${channel}_band")
     code=$(osc_value "$analysis" "ch${channel}_code")
     vreg=${osc_vreg[$channel]}
 
-    # Free-running frequency as the model takes it, only to place the kicks: the code's table
-    # value moved with VREG as code 4 of the band moves in its tracking curve
+    # Free-running frequency as the model takes it, only for the step and the run's length: the
+    # code's table value moved with VREG as code 4 of the band moves in its tracking curve
     estimate=$(awk -v band="$band" -v code="$code" -v vreg="$vreg" '
         $1 == "ring_vreg_v" { n = split($0, v, " "); for (i = 3; i <= n; i++) grid[i - 2] = v[i]; points = n - 2 }
         $1 == "ilfd_vreg_v" { rail = $3 }
@@ -173,17 +237,17 @@ osc_ilfd() {
     period=$(osc_calc "1 / $estimate")
     # At 100 steps a cycle the steady periods scattered by 20 fs, 7% of the kicks' shifts
     step=$(osc_calc "$period / 200")
-    first=$(osc_calc "$osc_ilfd_start + 4.5 * $period")
-    stop=$(osc_calc "$first + ($osc_kicks_ilfd * $osc_spacing_ilfd + 2) * $period")
-    osc_kicks "$name" "$first" "$period" "$osc_spacing_ilfd" "$osc_kicks_ilfd" "$osc_charge_ilfd" xilfd.out1p xilfd.out2p
+    place=$(osc_calc "$osc_ilfd_start + 4 * $period")
+    stop=$(osc_calc "$place + ($osc_kicks_ilfd * $osc_spacing_ilfd + 3) * $period")
 
     local vectors="v(ilfd_out) v(xilfd.out1p) v(xilfd.out1n) v(xilfd.out2p) v(xilfd.out2n)"
     runs_file=$run_dir/$name.runs
     {
         osc_bits b "$band"
         osc_bits c "$code"
-        printf '%s\n' "alterparam injection=0" "alterparam drive=0" "alterparam vr=$vreg" reset "save $vectors" \
-            "tran $step $stop 0 $step" "write $run_dir/$name.raw $vectors"
+        printf '%s\n' "alterparam injection=0" "alterparam drive=0" "alterparam vr=$vreg" reset "save $vectors"
+        osc_kicks "$name" xilfd.out2p mean "$osc_ilfd_start" "$place" "$stop" "$step" "$osc_spacing_ilfd" "$osc_kicks_ilfd" \
+            "$osc_skip_ilfd" "$osc_charge_ilfd" "$vectors" xilfd.out1p xilfd.out2p
     } >"$runs_file"
     fill_deck "$root/bench/model/ilfd.sp" "$run_dir/$name.sp" -e "/^\.control\$/i .include $run_dir/$name.inc"
     run_deck "$name"
@@ -192,13 +256,12 @@ osc_ilfd() {
     # recover from a kick, which moved the ilfd_out edges by 30 fs rms about their fit, against
     # 7 fs for out2p crossing its mean.
     local level
-    level=$("$tools/measure" average "$run_dir/$name.raw" xilfd.out2p "$osc_ilfd_start" "$first" | awk '$1 == "average" { print $3 }')
-    [ -n "$level" ] || die "no mean of out2p in $name"
+    read -r level <"$run_dir/$name.level" && [ -n "$level" ] || die "no mean of out2p from the kick placement of $name"
     "$tools/measure" isf "$run_dir/$name.raw" xilfd.out2p "$level" "$osc_ilfd_start" "$osc_skip_ilfd" "$run_dir/$name.kicks" \
         "$run_dir/$name.isf" >"$run_dir/$name.out" || die "no ISF from $name"
     osc_free[$channel]=$(osc_value "$run_dir/$name.out" period_s)
     osc_free[$channel]=$(osc_calc "1 / ${osc_free[$channel]}")
-    "$tools/measure" cycle-points "$run_dir/$name.raw" xilfd.out2p "$level" "$osc_ilfd_start" "$first" "$osc_phases" \
+    "$tools/measure" cycle-points "$run_dir/$name.raw" xilfd.out2p "$level" "$osc_ilfd_start" "$place" "$osc_phases" \
         xilfd.out1p xilfd.out1n xilfd.out2p xilfd.out2n >"$run_dir/$name.points" || die "no bias points from $name"
     sed -i "s/\$/ $vreg/" "$run_dir/$name.points"
 
@@ -289,11 +352,15 @@ oscillator_noise() {
             echo "ring_ch${channel}_$name = $(osc_value "$pn" "$name")"
         done
         echo "ring_ch${channel}_isf_residual_fs = $(osc_value "$run_dir/osc_ring_ch$channel.out" residual_fs)"
+        echo "ring_ch${channel}_isf_largest_gap = $(osc_value "$run_dir/osc_ring_ch$channel.out" isf_ring1_largest_gap)"
         pn=$run_dir/osc_ilfd_ch$channel.pn
         for name in pn_1mhz_dbc pn_10mhz_dbc pn_100mhz_dbc jitter_free_ps jitter_ps; do
             echo "ilfd_ch${channel}_$name = $(osc_value "$pn" "$name")"
         done
         echo "ilfd_ch${channel}_free_ghz = $(osc_calc "${osc_free[$channel]} / 1e9")"
         echo "ilfd_ch${channel}_corner_mhz = $(osc_calc "${osc_corner[$channel]} / 1e6")"
+        for name in out1p out2p; do
+            echo "ilfd_ch${channel}_isf_${name}_largest_gap = $(osc_value "$run_dir/osc_ilfd_ch$channel.out" "isf_${name}_largest_gap")"
+        done
     done
 }

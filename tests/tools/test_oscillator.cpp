@@ -107,6 +107,18 @@ void coverage() {
     checks::throws<MeasureError>([&] { kick_gaps(wrapped); }, "a gap of 0.25 across the wrap fails");
 }
 
+void kick_steps() {
+    std::vector<double> time;
+    for (int point = 0; point <= 100; ++point) time.push_back(point * 1e-12);
+    check_kick_steps(time, {{20e-12, 1e-15, "a"}, {20e-12 + 0.5e-15, 1e-15, "a"}, {1e-12, 1e-15, "a"}, {99e-12, 1e-15, "a"}});
+    checks::throws<MeasureError>([&] { check_kick_steps(time, {{20.5e-12, 1e-15, "a"}}); }, "a kick between steps");
+    checks::throws<MeasureError>([&] { check_kick_steps(time, {{100e-12, 1e-15, "a"}}); }, "a kick that ends after the run");
+    auto missed = time;
+    missed.erase(missed.begin() + 31);
+    check_kick_steps(missed, {{20e-12, 1e-15, "a"}});
+    checks::throws<MeasureError>([&] { check_kick_steps(missed, {{30e-12, 1e-15, "a"}}); }, "a kick whose end fell between steps");
+}
+
 void fine_edges() {
     // A sharp sine edge sampled every 2.5 ps at an uneven offset
     const double period = 500e-12, rise = 40e-12;
@@ -229,6 +241,7 @@ void lock_corners() {
 int main() {
     kicks();
     coverage();
+    kick_steps();
     fine_edges();
     bias_points();
     noise_fits();
