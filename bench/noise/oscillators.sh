@@ -37,16 +37,17 @@ osc_bits() {
 # KICKS AT THE OSCILLATOR'S OWN PERIOD
 # The kicks are set from the run itself. Its transient stops at PLACE, a few cycles in, and runs
 # NAME.place, whose osc_place takes the period and the last rising edge of SIGNAL so far and
-# writes the kicks, SPACING cycles apart. The transient then goes on with them. Kicks placed from
-# an estimated period drift in phase over the hundred cycles of a run, and 0.6% off at ff with
-# doubled wire loads they left 0.254 of the ILFD's cycle without a point.
+# writes the kicks, SPACING cycles apart, and the time to stop, SPACING and 2 cycles after the last
+# kick. The transient then goes on with them. Kicks placed from an estimated period drift in phase
+# over the hundred cycles of a run, and 0.6% off at ff with doubled wire loads they left 0.254 of
+# the ILFD's cycle without a point.
 #
-# osc_kicks NAME SIGNAL LEVEL FROM PLACE STOP STEP SPACING COUNT SKIP CHARGE VECTORS NODE... writes
+# osc_kicks NAME SIGNAL LEVEL FROM PLACE LIMIT STEP SPACING COUNT CHARGE VECTORS NODE... writes
 # NAME.inc and NAME.place and prints the transient's control lines. The kicks go in turn over the
-# nodes. LEVEL mean takes the mean of SIGNAL from FROM to PLACE.
+# nodes. LEVEL mean takes the mean of SIGNAL from FROM to PLACE. The run never goes past LIMIT.
 osc_kicks() {
-    local name=$1 signal=$2 level=$3 from=$4 place=$5 stop=$6 step=$7 spacing=$8 count=$9 skip=${10} charge=${11} vectors=${12}
-    shift 12
+    local name=$1 signal=$2 level=$3 from=$4 place=$5 limit=$6 step=$7 spacing=$8 count=$9 charge=${10} vectors=${11}
+    shift 11
     local nodes=("$@") hold kick
     hold=$(osc_calc "$place + 10 * $step")
     rm -f "$run_dir/$name.kicks" "$run_dir/$name.level" "$run_dir/$name.kick"
@@ -67,22 +68,23 @@ osc_kicks() {
     } >"$run_dir/$name.inc"
     printf '%s\n' "set -euo pipefail" "source $root/bench/lib/common.sh" "source $root/bench/noise/oscillators.sh" \
         "bench_name=$bench_name run_dir=$run_dir" \
-        "osc_place $name $signal $level $from $place $stop $hold $spacing $count $skip $charge $*" >"$run_dir/$name.place"
+        "osc_place $name $signal $level $from $place $limit $hold $spacing $count $charge $*" >"$run_dir/$name.place"
 
-    printf '%s\n' "stop when time > $place" "tran $step $stop 0 $step" "write $run_dir/${name}_start.raw $vectors" \
+    printf '%s\n' "stop when time > $place" "tran $step $limit 0 $step" "write $run_dir/${name}_start.raw $vectors" \
         "shell bash $run_dir/$name.place" "load $run_dir/$name.kick"
     for ((kick = 0; kick < count; kick++)); do
         printf '%s\n' "alter @ikick$kick[pwl] = kick$kick" "alter @iturn$kick[pwl] = turn$kick"
     done
-    printf '%s\n' destroy "delete all" resume "write $run_dir/$name.raw $vectors"
+    printf '%s\n' "delete all" "let finish = until[0]" "stop when time > \$&finish" destroy resume "write $run_dir/$name.raw $vectors"
 }
 
-# osc_place NAME SIGNAL LEVEL FROM PLACE STOP HOLD SPACING COUNT SKIP CHARGE NODE..., from
+# osc_place NAME SIGNAL LEVEL FROM PLACE LIMIT HOLD SPACING COUNT CHARGE NODE..., from
 # NAME.place: NAME.kicks (time of the peak, charge, label), NAME.level and NAME.kick, the PWL of
-# every source as an ngspice raw file. The first kick peaks 1.25 cycles after the last edge.
+# every source and the stop time (until) as an ngspice raw file. The first kick peaks 1.25 cycles
+# after the last edge.
 osc_place() {
-    local name=$1 signal=$2 level=$3 from=$4 place=$5 stop=$6 hold=$7 spacing=$8 count=$9 skip=${10} charge=${11}
-    shift 11
+    local name=$1 signal=$2 level=$3 from=$4 place=$5 limit=$6 hold=$7 spacing=$8 count=$9 charge=${10}
+    shift 10
     local raw=$run_dir/${name}_start.raw period edge
     if [ "$level" = mean ]; then
         level=$("$tools/measure" average "$raw" "$signal" "$from" "$place" | awk '$1 == "average" { print $3 }')
@@ -93,7 +95,7 @@ osc_place() {
     [ -n "$period" ] && [ -n "$edge" ] || die "no period or edge of $signal ahead of the kicks of $name"
 
     awk -v edge="$edge" -v period="$period" -v spacing="$spacing" -v count="$count" -v charge="$charge" -v hold="$hold" \
-        -v stop="$stop" -v skip="$skip" -v nodes="$*" -v base="$run_dir/$name" -v bench="$bench_name" '
+        -v limit="$limit" -v nodes="$*" -v base="$run_dir/$name" -v bench="$bench_name" '
         function fail(text) { print bench ": " text >"/dev/stderr"; failed = 1; exit 1 }
         BEGIN {
             n = split(nodes, node, " ")
@@ -109,13 +111,15 @@ osc_place() {
                 for (i = 1; i <= 6; i++) { value[2 * k, i] = kick[i]; value[2 * k + 1, i] = turn[i] }
             }
             if (edge + 1.25 * period - width <= hold) fail("the first kick of " base " comes before the transient goes on")
-            if (t + (skip + 2) * period > stop) fail("the last kick of " base " leaves too few edges before the stop")
+            until = t + (spacing + 2) * period
+            if (until > limit) fail("the kicks of " base " need the run to go on to " until " s, past " limit " s")
+            for (i = 1; i <= 6; i++) value[2 * count, i] = sprintf("%.9e", until)
             file = base ".kick"
-            printf "Title: kicks\nDate: none\nPlotname: kicks\nFlags: real\nNo. Variables: %d\nNo. Points: 6\nVariables:\n", 2 * count >file
+            printf "Title: kicks\nDate: none\nPlotname: kicks\nFlags: real\nNo. Variables: %d\nNo. Points: 6\nVariables:\n", 2 * count + 1 >file
             for (k = 0; k < count; k++) printf "\t%d\tkick%d\tnotype\n\t%d\tturn%d\tnotype\n", 2 * k, k, 2 * k + 1, k >file
-            print "Values:" >file
+            printf "\t%d\tuntil\tnotype\nValues:\n", 2 * count >file
             for (i = 1; i <= 6; i++)
-                for (j = 0; j < 2 * count; j++) printf "%s\t%s\n", j == 0 ? " " (i - 1) : "", value[j, i] >file
+                for (j = 0; j <= 2 * count; j++) printf "%s\t%s\n", j == 0 ? " " (i - 1) : "", value[j, i] >file
             close(file)
         }
         END { if (failed) exit 1 }'
@@ -166,7 +170,7 @@ osc_noise_table() {
 # so the phase noise counts three nodes (ring3 also drives the restorer, about 1 fF more).
 osc_ring() {
     local channel=$1 charge=${2:-$osc_charge} suffix=${3:-}
-    local name=osc_ring_ch$channel$suffix band code vctrl frequency period step place stop
+    local name=osc_ring_ch$channel$suffix band code vctrl frequency period step place limit end
     band=$(osc_value "$analysis" "ch${channel}_band")
     code=$(osc_value "$analysis" "ch${channel}_code")
     vctrl=$(osc_value "$analysis" "ch${channel}_vctrl_v")
@@ -174,7 +178,7 @@ osc_ring() {
     period=$(osc_calc "1 / $frequency")
     step=$(osc_calc "$period / 200")
     place=$(osc_calc "$osc_ring_start + 4 * $period")
-    stop=$(osc_calc "$place + ($osc_kicks_ring * $osc_spacing + 3) * $period")
+    limit=$(osc_calc "$place + 1.25 * ($osc_kicks_ring * $osc_spacing + 3) * $period")
 
     local vectors="v(ring_out) v(vreg) v(xring.ring1) v(xring.ring2) v(xring.ring3)" level
     runs_file=$run_dir/$name.runs
@@ -183,8 +187,8 @@ osc_ring() {
         osc_bits c "$code"
         for level in 1 2 3 4 5 6; do echo "alterparam v$level=$vctrl"; done
         printf '%s\n' "alterparam injection=1" reset "save $vectors"
-        osc_kicks "$name" ring_out "$half" "$osc_ring_start" "$place" "$stop" "$step" "$osc_spacing" "$osc_kicks_ring" \
-            "$osc_skip" "$charge" "$vectors" xring.ring1
+        osc_kicks "$name" ring_out "$half" "$osc_ring_start" "$place" "$limit" "$step" "$osc_spacing" "$osc_kicks_ring" \
+            "$charge" "$vectors" xring.ring1
     } >"$runs_file"
     fill_deck "$root/bench/model/regulated.sp" "$run_dir/$name.sp" -e "/^\.control\$/i .include $run_dir/$name.inc"
     run_deck "$name"
@@ -194,7 +198,8 @@ osc_ring() {
 
     "$tools/measure" cycle-points "$run_dir/$name.raw" ring_out "$half" "$osc_ring_start" "$place" "$osc_phases" \
         xring.ring1 xring.ring2 xring.ring3 vreg >"$run_dir/$name.points" || die "no bias points from $name"
-    osc_vreg[$channel]=$("$tools/measure" average "$run_dir/$name.raw" vreg "$osc_ring_start" "$stop" | awk '$1 == "average" { print $3 }')
+    end=$("$tools/measure" ends "$run_dir/$name.raw" 0 | awk '$1 == "end_s" { print $3 }')
+    osc_vreg[$channel]=$("$tools/measure" average "$run_dir/$name.raw" vreg "$osc_ring_start" "$end" | awk '$1 == "average" { print $3 }')
     [ -n "${osc_vreg[$channel]}" ] || die "no mean VREG in $name"
 
     # DEVICE NOISE OVER THE CYCLE
@@ -216,7 +221,7 @@ osc_ring() {
 # free, at 200 steps a cycle. Kicks alternate between out1p and out2p, the nodes of its two stages, whose loads differ
 # (the trim and share capacitors sit on stage 1). Each stands for itself and its complement.
 osc_ilfd() {
-    local channel=$1 name=osc_ilfd_ch$1 band code vreg estimate period step place stop
+    local channel=$1 name=osc_ilfd_ch$1 band code vreg estimate period step place limit
     band=$(osc_value "$analysis" "ch${channel}_band")
     code=$(osc_value "$analysis" "ch${channel}_code")
     vreg=${osc_vreg[$channel]}
@@ -238,7 +243,7 @@ osc_ilfd() {
     # At 100 steps a cycle the steady periods scattered by 20 fs, 7% of the kicks' shifts
     step=$(osc_calc "$period / 200")
     place=$(osc_calc "$osc_ilfd_start + 4 * $period")
-    stop=$(osc_calc "$place + ($osc_kicks_ilfd * $osc_spacing_ilfd + 3) * $period")
+    limit=$(osc_calc "$place + 1.25 * ($osc_kicks_ilfd * $osc_spacing_ilfd + 3) * $period")
 
     local vectors="v(ilfd_out) v(xilfd.out1p) v(xilfd.out1n) v(xilfd.out2p) v(xilfd.out2n)"
     runs_file=$run_dir/$name.runs
@@ -246,8 +251,8 @@ osc_ilfd() {
         osc_bits b "$band"
         osc_bits c "$code"
         printf '%s\n' "alterparam injection=0" "alterparam drive=0" "alterparam vr=$vreg" reset "save $vectors"
-        osc_kicks "$name" xilfd.out2p mean "$osc_ilfd_start" "$place" "$stop" "$step" "$osc_spacing_ilfd" "$osc_kicks_ilfd" \
-            "$osc_skip_ilfd" "$osc_charge_ilfd" "$vectors" xilfd.out1p xilfd.out2p
+        osc_kicks "$name" xilfd.out2p mean "$osc_ilfd_start" "$place" "$limit" "$step" "$osc_spacing_ilfd" "$osc_kicks_ilfd" \
+            "$osc_charge_ilfd" "$vectors" xilfd.out1p xilfd.out2p
     } >"$runs_file"
     fill_deck "$root/bench/model/ilfd.sp" "$run_dir/$name.sp" -e "/^\.control\$/i .include $run_dir/$name.inc"
     run_deck "$name"
