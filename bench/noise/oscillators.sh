@@ -198,7 +198,8 @@ osc_ring() {
 
     "$tools/measure" cycle-points "$run_dir/$name.raw" ring_out "$half" "$osc_ring_start" "$place" "$osc_phases" \
         xring.ring1 xring.ring2 xring.ring3 vreg >"$run_dir/$name.points" || die "no bias points from $name"
-    end=$("$tools/measure" ends "$run_dir/$name.raw" 0 | awk '$1 == "end_s" { print $3 }')
+    # Mean VREG up to the last kick, since ngspice gives the stop time to six digits
+    end=$(awk 'END { print $1 }' "$run_dir/$name.kicks")
     osc_vreg[$channel]=$("$tools/measure" average "$run_dir/$name.raw" vreg "$osc_ring_start" "$end" | awk '$1 == "average" { print $3 }')
     [ -n "${osc_vreg[$channel]}" ] || die "no mean VREG in $name"
 
@@ -226,8 +227,9 @@ osc_ilfd() {
     code=$(osc_value "$analysis" "ch${channel}_code")
     vreg=${osc_vreg[$channel]}
 
-    # Free-running frequency as the model takes it, only for the step and the run's length: the
-    # code's table value moved with VREG as code 4 of the band moves in its tracking curve
+    # Free-running frequency as the model takes it, only for the step, the placing time and the
+    # run's limit: the code's table value moved with VREG as code 4 of the band moves in its
+    # tracking curve
     estimate=$(awk -v band="$band" -v code="$code" -v vreg="$vreg" '
         $1 == "ring_vreg_v" { n = split($0, v, " "); for (i = 3; i <= n; i++) grid[i - 2] = v[i]; points = n - 2 }
         $1 == "ilfd_vreg_v" { rail = $3 }
