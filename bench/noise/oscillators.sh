@@ -37,10 +37,10 @@ osc_bits() {
 # KICKS AT THE OSCILLATOR'S OWN PERIOD
 # The kicks are set from the run itself. Its transient stops at PLACE, a few cycles in, and runs
 # NAME.place, whose osc_place takes the period and the last rising edge of SIGNAL so far and
-# writes the kicks, SPACING cycles apart, and the time to stop, SPACING and 2 cycles after the last
-# kick. The transient then goes on with them. Kicks placed from an estimated period drift in phase
-# over the hundred cycles of a run, and 0.6% off at ff with doubled wire loads they left 0.254 of
-# the ILFD's cycle without a point.
+# writes the kicks, SPACING cycles apart, and the time to stop, SPACING plus two cycles after the
+# last kick. The transient then goes on with them. Kicks placed from an estimated period drift in
+# phase over the hundred cycles of a run. With the ILFD's estimate 0.6% off (ff, doubled wire
+# loads) they left 0.254 of its cycle without a point.
 #
 # osc_kicks NAME SIGNAL LEVEL FROM PLACE LIMIT STEP SPACING COUNT CHARGE VECTORS NODE... writes
 # NAME.inc and NAME.place and prints the transient's control lines. The kicks go in turn over the
