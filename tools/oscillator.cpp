@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <string>
 
 #include "waveform.hpp"
@@ -214,6 +215,38 @@ KickResponse kick_response(const std::vector<double>& rising, const std::vector<
     }
     found.shift_rms = std::sqrt(shifts / kicks.size());
     return found;
+}
+
+void check_kick_steps(const std::vector<double>& time, const std::vector<Kick>& kicks) {
+    constexpr double width = 1e-12, slack = 1e-15;
+    for (const auto& kick : kicks) {
+        for (double corner : {kick.time - width, kick.time, kick.time + width}) {
+            const auto upper = std::lower_bound(time.begin(), time.end(), corner);
+            double nearest = upper == time.end() ? 1 : *upper - corner;
+            if (upper != time.begin()) nearest = std::min(nearest, corner - *(upper - 1));
+            if (!(nearest <= slack))
+                throw MeasureError("no time step at " + std::to_string(corner * 1e9) + " ns, a corner of the kick on " + kick.node +
+                                   ", so its pulse fell between steps");
+        }
+    }
+}
+
+// COVERAGE OF THE CYCLE
+std::map<std::string, double> kick_gaps(const std::vector<Sensitivity>& points) {
+    constexpr double allowed = 0.2;
+    std::map<std::string, std::vector<double>> phases;
+    for (const auto& point : points) phases[point.node].push_back(point.phase);
+    std::map<std::string, double> gaps;
+    for (auto& [node, list] : phases) {
+        std::sort(list.begin(), list.end());
+        double gap = list.front() + 1 - list.back();
+        for (std::size_t index = 1; index < list.size(); ++index) gap = std::max(gap, list[index] - list[index - 1]);
+        if (gap > allowed)
+            throw MeasureError("the kicks on " + node + " leave " + std::to_string(gap) + " of the cycle without a point, against " +
+                               std::to_string(allowed));
+        gaps[node] = gap;
+    }
+    return gaps;
 }
 
 // BIAS POINTS OVER THE CYCLE
