@@ -5,8 +5,6 @@
 namespace strobe::model {
 
 constexpr double reference_period = 2.5e-9;
-constexpr int channel_count = 4;
-constexpr int icp_reset_code = 8;
 
 struct Channel {
     double frequency; // ck_out

@@ -193,6 +193,32 @@ double RingCurve::vreg_for(double target) const {
 
 double LoopFit::ring_frequency(int band, double vreg) const { return ring.at(band).frequency(vreg); }
 
+// PUMP
+
+double PumpSide::extra(double beyond) const { return beyond > 0 ? (gain - wide) * knee * -std::expm1(-beyond / knee) : 0.0; }
+
+double PumpLaw::charge(double error) const {
+    if (error >= 0) return zero + up.wide * error + up.extra(error);
+    return zero - down.wide * -error - down.extra(-error);
+}
+
+// Only the channel's own code was run. Another code takes the law scaled by the steady currents
+// of the two codes, side by side, which is an estimate for choosing a code.
+PumpLaw LoopFit::pump(int channel, int code) const {
+    if (channel < 0 || channel >= channel_count) throw FitError("no channel " + std::to_string(channel));
+    if (code < 0 || code >= pump_code_count) throw FitError("no pump code " + std::to_string(code));
+    PumpLaw law = pump_law[channel];
+    const int measured = pump_code[channel];
+    if (code == measured) return law;
+    const double up_scale = pump_up[code] / pump_up[measured], down_scale = pump_down[code] / pump_down[measured];
+    law.up.gain *= up_scale;
+    law.up.wide *= up_scale;
+    law.down.gain *= down_scale;
+    law.down.wide *= down_scale;
+    law.zero *= 0.5 * (up_scale + down_scale);
+    return law;
+}
+
 // Every code of a band is taken to move with VREG as its code 4 does.
 double LoopFit::ilfd_frequency(int band, int code, double vreg) const {
     const double at_table = ilfd_track.at(band).frequency(ilfd_vreg);
@@ -304,6 +330,30 @@ LoopFit fit_from(const FitFile& file) {
     };
     currents("pump_up_ua", fit.pump_up);
     currents("pump_down_ua", fit.pump_down);
+    const auto codes = file.numbers("pump_gain_code", channel_count);
+    auto per_channel = [&](const std::string& key, double unit, bool signed_value) {
+        auto values = file.numbers(key, channel_count);
+        for (double& value : values) {
+            if (!signed_value && value <= 0) fail(key, "must be positive");
+            value *= unit;
+        }
+        return values;
+    };
+    const auto zero = per_channel("pump_gain_zero_fc", 1e-15, true);
+    const auto up_gain = per_channel("pump_gain_up_ua", 1e-6, false), down_gain = per_channel("pump_gain_down_ua", 1e-6, false);
+    const auto up_wide = per_channel("pump_wide_up_ua", 1e-6, false), down_wide = per_channel("pump_wide_down_ua", 1e-6, false);
+    const auto up_knee = per_channel("pump_knee_up_ps", 1e-12, false), down_knee = per_channel("pump_knee_down_ps", 1e-12, false);
+    for (int channel = 0; channel < channel_count; ++channel) {
+        const double code = codes[channel];
+        if (code != std::floor(code) || code < 1 || code >= pump_code_count) fail("pump_gain_code", "a code is 1 to 15");
+        fit.pump_code[channel] = static_cast<int>(code);
+        if (!(fit.pump_up[fit.pump_code[channel]] > 0 && fit.pump_down[fit.pump_code[channel]] > 0))
+            fail("pump_gain_code", "code " + std::to_string(fit.pump_code[channel]) + " has no steady current to scale by");
+        PumpLaw& law = fit.pump_law[channel];
+        law.zero = zero[channel];
+        law.up = PumpSide{up_gain[channel], up_wide[channel], up_knee[channel]};
+        law.down = PumpSide{down_gain[channel], down_wide[channel], down_knee[channel]};
+    }
     fit.pump_offset = file.number("pump_offset_ps") * 1e-12;
 
     // FILTER

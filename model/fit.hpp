@@ -18,6 +18,7 @@ constexpr int band_count = 8;
 constexpr int code_count = 8;
 constexpr int pump_code_count = 16;
 constexpr int segment_count = 4;
+constexpr int channel_count = 4;
 
 // Lines of "key = value ...", with # comments. A key that fit_from never reads is an error, so a
 // misspelt key cannot stand in for a missing one.
@@ -63,6 +64,23 @@ private:
     double low_ = 0, high_ = 0;
 };
 
+// Net charge of a reference cycle against the error at the detector (div less ref). On each side
+// of zero the slope is the gain at zero error and falls to the wide slope over a few knees, as the
+// detector and pump's charge runs bend.
+struct PumpSide {
+    double gain = 0, wide = 0; // A
+    double knee = 0;           // s
+    double extra(double beyond) const; // charge above wide * beyond for a pulse this much past the reset
+};
+
+struct PumpLaw {
+    double zero = 0; // C, with ref and div aligned
+    PumpSide up, down;
+
+    double charge(double error) const;
+    double small_signal() const { return 0.5 * (up.gain + down.gain); }
+};
+
 // SI units throughout: V, Hz, A, s, ohm, F.
 struct LoopFit {
     std::string corner;
@@ -80,8 +98,10 @@ struct LoopFit {
 
     double pfd_reset = 0;
 
-    std::array<double, pump_code_count> pump_up{}, pump_down{};
-    double pump_offset = 0; // settled div-minus-ref error at the detector
+    std::array<double, pump_code_count> pump_up{}, pump_down{}; // steady, which scale the laws
+    std::array<int, channel_count> pump_code{};                 // of each channel's charge runs
+    std::array<PumpLaw, channel_count> pump_law{};              // at the channel's lock and code
+    double pump_offset = 0; // lag of the detector's ref input
 
     double filter_r = 0, filter_c1 = 0, filter_c2 = 0; // nominal, before rscale and cscale
     double filter_leak = 0;                            // drawn from VCTRL
@@ -91,6 +111,7 @@ struct LoopFit {
     double c1() const { return filter_c1 * cscale; }
     double c2() const { return filter_c2 * cscale; }
     double ring_frequency(int band, double vreg) const;
+    PumpLaw pump(int channel, int code) const;
     double ilfd_frequency(int band, int code, double vreg) const;
 };
 

@@ -19,7 +19,7 @@ LinearLoop linear_loop(const LoopFit& fit, const OperatingPoint& point, int icp_
     if (icp_code < 0 || icp_code >= pump_code_count) throw FitError("no pump code " + std::to_string(icp_code));
     const Channel target = channel(point.channel);
     LinearLoop loop;
-    loop.icp = 0.5 * (fit.pump_up[icp_code] + fit.pump_down[icp_code]);
+    loop.icp = fit.pump(point.channel, icp_code).small_signal();
     loop.ring_slope = point.ring_slope;
     loop.reg_gain = fit.reg_gain;
     loop.reg_pole = fit.reg_bandwidth;

@@ -13,7 +13,7 @@ using Complex = std::complex<double>;
 // Continuous-time loop about one lock point. A regulator pole of zero frequency means none, and
 // so does a delay of zero.
 struct LinearLoop {
-    double icp = 0;        // A
+    double icp = 0;        // A, slope of the pump's charge against the error about zero
     double ring_slope = 0; // Hz/V of VREG
     double reg_gain = 1;   // VREG per VCTRL
     double reg_pole = 0;   // Hz

@@ -23,6 +23,8 @@ namespace {
 const char* usage =
     "usage: strobe_model FIT COMMAND [NOISE] [OPTION VALUE]...\n"
     "  analysis   bandwidth and peaking of every channel            --icp C0,C1,C2,C3\n"
+    "  codes      bandwidth and peaking of every channel at every     --with FIT,FIT --low-mhz L --high-mhz H\n"
+    "             pump code, and the codes inside the limits           --peaking-db P\n"
     "  step       phase error at each ref edge after a phase step    --channel C --error-ps E --cycles K --icp C\n"
     "                                                                 --band B --code K --vctrl V\n"
     "  check      event-driven step against the linear loop           --channel C --step-ps S --cycles K --icp C --trace CSV\n"
@@ -87,9 +89,10 @@ std::vector<int> channels_of(Options& options) {
     throw UsageError("--channel is 0 to 3 or all");
 }
 
-std::vector<int> icp_codes(Options& options) {
+// Each channel runs its own code of the fit unless --icp gives one code or four
+std::vector<int> icp_codes(Options& options, const LoopFit& fit) {
     const std::string list = options.text("icp", "");
-    std::vector<int> codes(channel_count, icp_reset_code);
+    std::vector<int> codes(fit.pump_code.begin(), fit.pump_code.end());
     if (list.empty()) return codes;
     std::size_t start = 0;
     for (int index = 0; index < channel_count; ++index) {
@@ -146,8 +149,12 @@ struct PresetRun {
     }
 };
 
+int icp_of(Options& options, const LoopFit& fit, int channel_index) {
+    return options.integer("icp", fit.pump_code.at(channel_index), 0, pump_code_count - 1);
+}
+
 void analysis(const LoopFit& fit, Options& options) {
-    const auto codes = icp_codes(options);
+    const auto codes = icp_codes(options, fit);
     options.check_all_used();
     double low = std::numeric_limits<double>::infinity(), high = 0, peaking = 0;
     for (int index = 0; index < channel_count; ++index) {
@@ -159,6 +166,7 @@ void analysis(const LoopFit& fit, Options& options) {
         figure(prefix + "code", point.code);
         figure(prefix + "vctrl_v", point.vctrl);
         figure(prefix + "kvco_ghz_per_v", point.kvco / 1e9);
+        figure(prefix + "icp", codes[index]);
         figure(prefix + "icp_ua", loop.icp * 1e6);
         figure(prefix + "bw_mhz", response.bandwidth / 1e6);
         figure(prefix + "peaking_db", response.peaking_db);
@@ -171,11 +179,62 @@ void analysis(const LoopFit& fit, Options& options) {
     figure("peaking_db", peaking);
 }
 
+// Bandwidth and peaking of every channel at every pump code on this fit and those of --with. A
+// code is inside when every fit gives a bandwidth within the limits and no more than the peaking,
+// and the best code is the one whose worst bandwidth lies furthest inside, as a ratio.
+void codes(const LoopFit& fit, Options& options) {
+    std::vector<LoopFit> fits{fit};
+    const std::string others = options.text("with", "");
+    for (std::size_t start = 0; !others.empty() && start <= others.size();) {
+        const auto comma = others.find(',', start);
+        const std::string path = others.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        if (path.empty()) throw UsageError("--with takes fit files separated by commas");
+        fits.push_back(read_fit(path));
+        if (comma == std::string::npos) break;
+        start = comma + 1;
+    }
+    const double low = options.number("low-mhz", 4.4) * 1e6, high = options.number("high-mhz", 18) * 1e6;
+    const double most_peaking = options.number("peaking-db", 2);
+    options.check_all_used();
+    if (!(low > 0 && high > low)) throw UsageError("--low-mhz and --high-mhz must give a range");
+
+    for (int index = 0; index < channel_count; ++index) {
+        const std::string prefix = "ch" + std::to_string(index) + "_";
+        int first = -1, last = -1, best = -1;
+        double best_spare = -std::numeric_limits<double>::infinity();
+        for (int code = 1; code < pump_code_count; ++code) {
+            bool inside = true;
+            double spare = std::numeric_limits<double>::infinity();
+            for (const LoopFit& each : fits) {
+                const Response response = closed_loop_response(linear_loop(each, lock_point(each, index), code));
+                const std::string name = each.corner + "_" + prefix + "icp" + std::to_string(code) + "_";
+                figure(name + "bw_mhz", response.bandwidth / 1e6);
+                figure(name + "peaking_db", response.peaking_db);
+                inside = inside && response.bandwidth >= low && response.bandwidth <= high && response.peaking_db <= most_peaking;
+                spare = std::min(spare, std::min(response.bandwidth / low, high / response.bandwidth) - 1);
+            }
+            if (inside) {
+                if (first < 0) first = code;
+                last = code;
+                if (spare > best_spare) {
+                    best_spare = spare;
+                    best = code;
+                }
+            }
+        }
+        figure(prefix + "icp_fit", fit.pump_code[index]);
+        figure(prefix + "icp_low", first);
+        figure(prefix + "icp_high", last);
+        figure(prefix + "icp_best", best);
+        if (best >= 0) figure(prefix + "icp_best_spare_pct", 100 * best_spare);
+    }
+}
+
 void step(const LoopFit& fit, Options& options) {
     const int index = options.integer("channel", 3, 0, 3);
     const double error = options.number("error-ps", -100) * 1e-12;
     const int cycles = options.integer("cycles", 400, 1, 1000000);
-    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    const int icp = icp_of(options, fit, index);
 
     // A band, code or VCTRL given here replaces the model's own lock point, so that the step
     // starts where a transistor run started.
@@ -205,7 +264,7 @@ void check(const LoopFit& fit, Options& options) {
     const int index = options.integer("channel", 3, 0, 3);
     const double size = options.number("step-ps", 10) * 1e-12;
     const int cycles = options.integer("cycles", 400, 16, 1000000);
-    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    const int icp = icp_of(options, fit, index);
     const std::string trace = options.text("trace", "");
     options.check_all_used();
     if (size == 0) throw UsageError("--step-ps must not be zero");
@@ -259,13 +318,13 @@ void check(const LoopFit& fit, Options& options) {
 
 void settle(const LoopFit& fit, Options& options) {
     const auto channels = channels_of(options);
-    const int icp = options.integer("icp", icp_reset_code, 0, pump_code_count - 1);
+    const int icp = options.integer("icp", -1, -1, pump_code_count - 1);
     const double tolerance = options.number("tolerance-ps", 5) * 1e-12;
     options.check_all_used();
     const int cycles = 4000;
     double worst = 0;
     for (int index : channels) {
-        PresetRun run(fit, index, icp, fit.vmid, 0);
+        PresetRun run(fit, index, icp < 0 ? fit.pump_code[index] : icp, fit.vmid, 0);
         run.options.stop = run.options.ref_start + (cycles - 0.5) * reference_period;
         const RunRecord record = run.simulator.run(run.options);
         const auto errors = phase_errors(record);
@@ -327,12 +386,12 @@ int lock(const LoopFit& fit, Options& options) {
 }
 
 // JITTER BUDGET
-// Every channel at its lock point with the pump at code 8, as the noise benches ran it
+// Every channel at its lock point and its own pump code
 
 constexpr double jitter_low = 1e6, jitter_high = 200e6;
 constexpr double ripple_amplitude = 0.02, ripple_frequency = 10e6;
 
-LinearLoop noise_loop(const LoopFit& fit, int index) { return linear_loop(fit, lock_point(fit, index), icp_reset_code); }
+LinearLoop noise_loop(const LoopFit& fit, int index) { return linear_loop(fit, lock_point(fit, index), fit.pump_code[index]); }
 
 void jitter(const LoopFit& fit, const NoiseFile& noise, Options& options) {
     options.check_all_used();
@@ -414,6 +473,7 @@ int main(int count, char** words) {
             throw UsageError(command + " needs a noise file after the command");
         Options options(count, words, with_noise ? 4 : 3);
         if (command == "analysis") analysis(fit, options);
+        else if (command == "codes") codes(fit, options);
         else if (command == "step") step(fit, options);
         else if (command == "check") check(fit, options);
         else if (command == "settle") settle(fit, options);

@@ -31,10 +31,25 @@ void LoopSimulator::preset(const AnalogState& state, int tspc_count) {
 
 // ANALOG STATE
 
+// The pulses carry the law's wide slopes, and the rest of the law's charge lands when the reset
+// ends. The pump runs the law of the channel that the TSPC's modulus selects.
 double LoopSimulator::pump_current() const {
     if (!outputs_.pump_en) return 0;
-    const int code = bits(outputs_.icp, 0xf);
-    return (up_ ? fit_.pump_up[code] : 0.0) - (down_ ? fit_.pump_down[code] : 0.0);
+    return (up_ ? law_.up.wide : 0.0) - (down_ ? law_.down.wide : 0.0);
+}
+
+void LoopSimulator::pump_settings() { law_ = fit_.pump(bits(outputs_.mod, 3), bits(outputs_.icp, 0xf)); }
+
+void LoopSimulator::pulse_charge() {
+    if (!outputs_.pump_en) return;
+    const double reset = fit_.pfd_reset;
+    const double charge = law_.zero - (law_.up.wide - law_.down.wide) * reset + law_.up.extra(now_ - up_start_ - reset) -
+                          law_.down.extra(now_ - down_start_ - reset);
+    if (outputs_.hold) {
+        state_.v1 = state_.v2 = state_.v2 + charge / (fit_.c1() + fit_.c2());
+    } else {
+        state_.v2 += charge / fit_.c2();
+    }
 }
 
 double LoopSimulator::ilfd_own_frequency(const AnalogState& x) const {
@@ -167,7 +182,10 @@ void LoopSimulator::ilfd_edge() {
 void LoopSimulator::div_edge(bool rising) {
     if (rising) {
         record_.div_edges.push_back(now_);
-        if (!resetting_) down_ = true;
+        if (!resetting_ && !down_) {
+            down_ = true;
+            down_start_ = now_;
+        }
         detector_check();
     }
     if (options_.div_spread <= 0) {
@@ -194,6 +212,7 @@ void LoopSimulator::detector_check() {
 void LoopSimulator::evaluate() {
     const ControlOutputs before = outputs_;
     outputs_ = controller_.evaluate(inputs_, now_);
+    pump_settings();
     ++record_.events;
     if (outputs_.hold && !before.hold) {
         const double total = fit_.c1() + fit_.c2();
@@ -243,6 +262,7 @@ void LoopSimulator::read() {
     record_.reads.push_back(ReadResult{now_, request.address, seen.reg_rdata, seen});
     inputs_.reg_addr = address;
     outputs_ = controller_.evaluate(inputs_, now_);
+    pump_settings();
 }
 
 // EVENTS
@@ -285,10 +305,14 @@ void LoopSimulator::handle(Kind kind) {
         else logic_ref(false);
         break;
     case Kind::ref_detector:
-        if (!resetting_) up_ = true;
+        if (!resetting_ && !up_) {
+            up_ = true;
+            up_start_ = now_;
+        }
         detector_check();
         break;
     case Kind::pfd_reset:
+        pulse_charge();
         up_ = down_ = resetting_ = false;
         break;
     case Kind::power_good:

@@ -116,6 +116,8 @@ private:
     AnalogState integrate(const AnalogState& x, double h) const;
     double crossing(const AnalogState& from, double h, double AnalogState::*phase) const;
     double pump_current() const;
+    void pump_settings();
+    void pulse_charge();
     double ilfd_own_frequency(const AnalogState& x) const;
     double ref_time(long index) const;
     bool ref_missing(long index) const;
@@ -150,6 +152,8 @@ private:
     int ilfd_count_ = 0; // ring edges since the last ILFD edge, while dividing
     int tspc_count_ = 0;
     bool up_ = false, down_ = false, resetting_ = false;
+    double up_start_ = 0, down_start_ = 0;
+    PumpLaw law_;
     long ref_index_ = 0;
     double next_ref_ = 0;       // the rising edge already queued
     double last_div_seen_ = 0;  // the latest div edge queued for the logic

@@ -32,7 +32,10 @@ package strobe_pkg;
 
   // REGISTER RESET VALUES
   localparam logic [1:0] RESET_CHANNEL = 2'd3;
-  localparam logic [3:0] RESET_ICP     = 4'd8;
+  localparam logic [3:0] RESET_ICP0    = 4'd5;   // 4.0 GHz
+  localparam logic [3:0] RESET_ICP1    = 4'd6;   // 4.8 GHz
+  localparam logic [3:0] RESET_ICP2    = 4'd7;   // 5.6 GHz
+  localparam logic [3:0] RESET_ICP3    = 4'd8;   // 6.4 GHz
 
   // COUNTS AND TARGETS
   localparam int                     COUNT_WIDTH  = 10;

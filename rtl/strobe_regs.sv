@@ -50,7 +50,7 @@ module strobe_regs
       run            <= 1'b1;
       hold_request   <= 1'b0;
       output_enable  <= 1'b1;
-      icp_code       <= {4{RESET_ICP}};
+      icp_code       <= {RESET_ICP3, RESET_ICP2, RESET_ICP1, RESET_ICP0};
       override_band  <= '0;
       override_code  <= '0;
       override_force <= 1'b0;

@@ -10,6 +10,7 @@
 #include <ostream>
 #include <sstream>
 
+#include "pump_charge.hpp"
 #include "waveform.hpp"
 
 namespace strobe {
@@ -23,7 +24,7 @@ constexpr double settle_band = 5e-3;  // precharge is timed to within this of th
 const std::map<std::string, std::size_t> record_sizes = {
     {"corner", 4}, {"sweep", 5}, {"dropout", 1}, {"ceiling", 3}, {"held", 1}, {"precharge", 2}, {"leakage", 1},
     {"values", 3}, {"rail", 1}, {"free", 3},  {"edges", 4},   {"below", 4},   {"pump", 3},  {"reset", 2},     {"pole", 1},
-    {"charge", 3}};
+    {"charge", 4}};
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
@@ -222,39 +223,46 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     const double leak = -table.one("leakage")[0]; // drawn from VCTRL
     const auto values = table.one("values");
 
-    // POLE AND OFFSET
-    // The model settles at offset - t_reset (Iup - Idn) / Idn + T I_leak / Idn, which is set to
-    // the transistors' static error at the channel's pump code.
-    double offset = 0;
+    // POLE AND CHARGE LAW
     figures.pole = 1e12;
+    std::ostringstream pump_keys, pump_figures;
     if (!provisional) {
         figures.pole = table.one("pole")[0];
         if (!(figures.pole > 0)) table.fail("the regulator pole must be positive");
-        // The charge is linear in the offset on each side of zero, with its own slope on each, so
-        // the zero is placed between the two runs that straddle it.
-        auto charges = table.all("charge");
-        if (charges.size() < 2) table.fail("the offset needs two or more charge records");
-        const int code = index_of(charges[0][0], pump_codes, table, "charge code");
-        std::sort(charges.begin(), charges.end(), [](const auto& a, const auto& b) { return a[1] < b[1]; });
-        bool placed = false;
-        for (std::size_t index = 0; index < charges.size(); ++index) {
-            if (charges[index][0] != charges[0][0] || code == 0) table.fail("the charge records need one pump code, not 0");
-            if (index > 0 && charges[index][1] == charges[index - 1][1]) table.fail("two charge records at one offset");
-            if (index == 0 || placed) continue;
-            const auto &before = charges[index - 1], &after = charges[index];
-            if (before[2] <= 0 && after[2] >= 0 && after[2] > before[2]) {
-                figures.static_error = before[1] + (after[1] - before[1]) * -before[2] / (after[2] - before[2]);
-                placed = true;
-            }
+        std::vector<ChargeRun> runs;
+        for (const auto& entry : table.all("charge")) {
+            ChargeRun run;
+            run.channel = index_of(entry[0], 4, table, "charge channel");
+            run.code = index_of(entry[1], pump_codes, table, "charge code");
+            run.point = {entry[2], entry[3] * period};
+            runs.push_back(run);
         }
-        if (!placed) table.fail("the charge does not rise through zero between two offsets");
-        offset = figures.static_error + reset * (up[code] - down[code]) / down[code] - period * leak / down[code];
+        try {
+            const ChargeKeys keys = write_charge_keys(runs, leak, period, 3, pump_keys, pump_figures);
+            figures.static_error = keys.static_error;
+        } catch (const MeasureError& error) {
+            table.fail(error.what());
+        }
+        figures.pump = pump_figures.str();
+    } else {
+        // Code 8's steady currents with no extra charge, which the lock points never read
+        const int code = 8;
+        auto repeated = [](double value, const char* format) { return join(std::vector<double>(4, value), format); };
+        pump_keys << "pump_gain_code = " << repeated(code, "%.0f") << "\n";
+        pump_keys << "pump_gain_zero_fc = " << repeated((up[code] - down[code]) * reset * 1e15, "%.5f") << "\n";
+        pump_keys << "pump_gain_up_ua = " << repeated(up[code] * 1e6, "%.4f") << "\n";
+        pump_keys << "pump_gain_down_ua = " << repeated(down[code] * 1e6, "%.4f") << "\n";
+        pump_keys << "pump_wide_up_ua = " << repeated(up[code] * 1e6, "%.4f") << "\n";
+        pump_keys << "pump_wide_down_ua = " << repeated(down[code] * 1e6, "%.4f") << "\n";
+        pump_keys << "pump_knee_up_ps = " << repeated(10, "%.3f") << "\n";
+        pump_keys << "pump_knee_down_ps = " << repeated(10, "%.3f") << "\n";
+        pump_keys << "pump_offset_ps = 0.0000\n";
     }
 
     // FIT FILE
     auto row = [&](const std::string& key, const std::string& value) { out << key << " = " << value << "\n"; };
     out << "# Loop model at " << records.corner << ", fitted to the block runs of the model bench.\n";
-    if (provisional) out << "# Provisional: the pole and the offset stand in until they are measured at the lock point.\n";
+    if (provisional) out << "# Provisional: the pole, the offset and the pump stand in until they are measured at the lock points.\n";
 
     out << "\n# CORNER\n";
     row("corner", records.corner);
@@ -297,8 +305,9 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     row("ilfd_below_pull_frac", formatted(pull, "%.4f"));
 
     out << "\n# DETECTOR AND PUMP\n";
-    if (!provisional) out << "# Static error of the transistors " << formatted(figures.static_error * 1e12, "%.3f") << " ps\n";
+    if (!provisional) out << "# Static error of the transistors at 6.4 GHz " << formatted(figures.static_error * 1e12, "%.3f") << " ps\n";
     row("pfd_reset_ps", formatted(reset * 1e12, "%.3f"));
+    out << "# Steady currents at VMID\n";
     std::vector<double> up_ua, down_ua;
     for (int code = 0; code < pump_codes; ++code) {
         up_ua.push_back(up[code] * 1e6);
@@ -306,7 +315,8 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     }
     row("pump_up_ua", join(up_ua, "%.4f"));
     row("pump_down_ua", join(down_ua, "%.4f"));
-    row("pump_offset_ps", formatted(offset * 1e12, "%.3f"));
+    if (!provisional) out << "# Charge law of each channel at its lock and pump code, from the detector and pump's charge runs\n";
+    out << pump_keys.str();
 
     out << "\n# FILTER\n";
     row("filter_r_ohm", formatted(values[0], "%.6g"));

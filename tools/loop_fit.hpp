@@ -24,7 +24,8 @@ namespace strobe {
 //   pump CODE UP_A DOWN_A                       current into VCTRL steered up, and steered down
 //   reset UP_DUTY DOWN_DUTY                     detector pulses with ref and div together
 //   pole HZ                                     regulator pole from the tone run
-//   charge CODE OFFSET_S MEAN_A                 mean current of a settled cycle, div less ref fixed
+//   charge CHANNEL CODE OFFSET_S MEAN_A         mean current of a settled cycle, div less ref fixed,
+//                                               at the channel's lock and pump code
 // '#' starts a comment. A record of an unknown kind, a short or long one, or a field that is not
 // a number in full is an error that names the line.
 struct LoopRecords {
@@ -37,13 +38,15 @@ LoopRecords read_loop_records(std::istream& in, const std::string& source);
 
 // Figures beside the fit, for the bench to print
 struct LoopFitFigures {
-    double static_error = 0; // s, div less ref where the cycle's charge is zero
+    double static_error = 0; // s, div less ref where the 6.4 GHz channel's charge is zero
     double pole = 0;         // Hz
     double gain = 0, offset = 0;
+    std::string pump;        // "name = value" lines of each channel's charge law
 };
 
-// Writes the fit. A provisional fit has no pole and no charge records; it carries a 1 THz pole
-// and a zero offset and says so, and serves only to place the lock points.
+// Writes the fit. A provisional fit has no pole and no charge records. It carries a 1 THz pole, a
+// zero offset and the steady currents of code 8 as every channel's law, says so, and serves only
+// to place the lock points.
 LoopFitFigures write_loop_fit(const LoopRecords& table, std::ostream& out, bool provisional);
 
 } // namespace strobe

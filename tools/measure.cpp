@@ -13,6 +13,7 @@
 #include "lock_range.hpp"
 #include "loop_fit.hpp"
 #include "noise.hpp"
+#include "pump_charge.hpp"
 #include "raw_file.hpp"
 #include "tone.hpp"
 #include "trajectory.hpp"
@@ -30,6 +31,7 @@ const char* usage =
     "       measure transfer RAW IN OUT FREQ FROM TO\n"
     "       measure spur RAW SIGNAL FREQ FROM TO GAIN_HZ_PER_V\n"
     "       measure loop-fit TABLE FIT [provisional]\n"
+    "       measure pump-charge TABLE KEYS LEAK_A\n"
     "       measure edges RAW SIGNAL LEVEL rising|falling\n"
     "       measure phases RAW REF DIV LEVEL [FROM]\n"
     "       measure sample RAW SIGNAL STEP\n"
@@ -198,6 +200,30 @@ int run(int count, char** words) {
         print("reg_pole_mhz", found.pole / 1e6);
         print("reg_gain_v_per_v", found.gain);
         print("reg_offset_mv", found.offset * 1e3);
+        std::printf("%s", found.pump.c_str());
+        return 0;
+    }
+
+    // Each channel's charge law from the charge records of a table, as fit-file lines in KEYS
+    if (command == "pump-charge" && count == 5) {
+        std::ifstream in(words[2], std::ios::binary);
+        if (!in) throw MeasureError(std::string(words[2]) + ": cannot open the table");
+        const LoopRecords table = read_loop_records(in, words[2]);
+        std::vector<ChargeRun> runs;
+        for (const auto& entry : table.records) {
+            if (entry.first != "charge") throw MeasureError(std::string(words[2]) + ":" + std::to_string(entry.second.first) + ": only charge records belong here");
+            const auto& fields = entry.second.second;
+            if (fields[0] != std::floor(fields[0]) || fields[1] != std::floor(fields[1]))
+                throw MeasureError(std::string(words[2]) + ":" + std::to_string(entry.second.first) + ": channel and code are whole numbers");
+            runs.push_back(ChargeRun{static_cast<int>(fields[0]), static_cast<int>(fields[1]), {fields[2], fields[3] * 2.5e-9}});
+        }
+        std::ostringstream keys, figures;
+        const ChargeKeys found = write_charge_keys(runs, number(words[4]), 2.5e-9, 3, keys, figures);
+        std::ofstream out(words[3], std::ios::binary);
+        if (!(out << keys.str()) || !out.flush()) throw MeasureError(std::string(words[3]) + ": cannot write the keys");
+        std::printf("%s", figures.str().c_str());
+        print("static_error_ps", found.static_error * 1e12);
+        print("offset_ps", found.offset * 1e12);
         return 0;
     }
 

@@ -13,6 +13,7 @@ step=${2:-0}
 source "$(dirname "$0")/../lib/common.sh"
 bench_setup loop
 source "$root/bench/lib/preset.sh"
+source "$root/bench/model/charge.sh"
 model=$root/build/model/strobe_model
 [ -x "$tools/measure" ] || die "missing $tools/measure; run make tools first"
 
@@ -20,7 +21,7 @@ model=$root/build/model/strobe_model
 channel_ghz=6.4
 ratio=16
 modulus_code=3
-pump_code=${PUMP_CODE:-8}
+pump_code=${PUMP_CODE:-$(icp_reset_codes | awk '{ print $4 }')} # ICP3's reset value
 period=2.5e-9
 release=0.5e-9                # gate reset, held low for the operating point
 warmup=6e-9                   # pump held off while the ring starts and the ILFD locks
@@ -327,26 +328,6 @@ fit_pump_runs() {
     done
 }
 
-# Net charge of the third cycle with div on ref, 20 ps either side and 100 ps ahead, at the lock
-# with the loop's pump code. The static error lies where the charge crosses zero, as in the pump
-# bench.
-fit_offset_runs() {
-    local values=$run_dir/fit_offset.values first second stop offset
-    first=$(calc "200e-12 - 40e-12 + 2 * $period")
-    second=$(calc "200e-12 - 40e-12 + 3 * $period")
-    stop=$(calc "200e-12 + 3 * $period - 20e-12")
-    echo "echo \"* offset\" > $values"
-    echo "alterparam control=$vctrl_lock"
-    for offset in 0:0 m20:-20p p20:20p m100:-100p; do
-        echo "alterparam offset=${offset#*:}"
-        echo "reset"
-        echo "tran 1p $stop 0 20p"
-        echo "meas tran charge integ i(vsense) from=$first to=$second"
-        echo "let charge_fc = 1e15*charge"
-        values_line "charge_${offset%%:*}_fc" charge_fc "$values"
-    done
-}
-
 # Segments one to three at VMID and all four with VCTRL at the supply into the ring's resistance,
 # then the closed-loop response from VCTRL at the lock
 fit_regulator_runs() {
@@ -436,11 +417,8 @@ fit_decks() {
     fit_pump_runs >"$runs_file"
     fill_deck "$root/bench/pump/currents.sp" "$run_dir/fit_pump.sp"
     run_deck fit_pump
-    runs_file=$run_dir/fit_offset.runs
-    fit_offset_runs >"$runs_file"
-    fill_deck "$root/bench/pump/spe.sp" "$run_dir/fit_offset.sp" -e "s|@SEEDLINE@|* nominal devices|" -e "s|@MISMATCH@|0|" \
-        -e "s|@ENABLE@|{vdd}|" -e "s|@NODESET@|$root/bench/pump/guess.inc|"
-    run_deck fit_offset
+    charge_deck fit_charge "$pump_code" "$vctrl_lock"
+    run_deck fit_charge
     runs_file=$run_dir/fit_regulator.runs
     fit_regulator_runs >"$runs_file"
     fill_deck "$root/bench/loop/fit_regulator.sp" "$run_dir/fit_regulator.sp"
@@ -453,7 +431,7 @@ fit_decks() {
 }
 
 make_fit() {
-    local out=$1 points grid ring free up down value
+    local out=$1 points grid ring free up down value name
     [ -x "$model" ] || die "missing $model; run make model first"
 
     # Ring and regulator line from the preset's three runs through the regulator
@@ -476,33 +454,27 @@ make_fit() {
         for (i = 1; i <= n; i++) printf "%.5f%s", r[i] * f[5] / channel, i < n ? " " : "\n"
     }')
 
-    # The model's pump is a current gated by the detector's pulses, but a short pulse carries more
-    # charge per ps than the steady current (the steering nodes' charge), by 25% for the down side
-    # at tt and 70% at ss. So the loop's own code takes the charge per ps of the step's errors: the
-    # down side from the 100 ps lead the step starts with, the up side from the 20 ps lag of its
-    # overshoot. The other codes keep their steady currents.
-    read -r charge_zero charge_lag charge_lead charge_step <<<"$(fit_value fit_offset charge_0_fc) $(fit_value fit_offset charge_p20_fc) $(fit_value fit_offset charge_m20_fc) $(fit_value fit_offset charge_m100_fc)"
-    up_lock=$(calc "($charge_lag - $charge_zero) / 20 * 1e3")
-    down_lock=$(calc "($charge_zero - $charge_step) / 100 * 1e3")
-    spe=$(awk -v z="$charge_zero" -v lag="$charge_lag" -v lead="$charge_lead" \
-        'BEGIN { if (z > 0) printf "%.4f\n", -20 * z / (z - lead); else printf "%.4f\n", 20 * z / (z - lag) }')
     figure fit_up_steady_ua "$(fit_value fit_pump "up$pump_code")"
     figure fit_down_steady_ua "$(fit_value fit_pump "down$pump_code")"
-    figure fit_up_ua "$up_lock"
-    figure fit_down_ua "$down_lock"
     # Code 0 turns every unit off, so it is not run.
-    up="0 $(for value in $(seq 1 15); do printf '%.4f ' "$([ "$value" = "$pump_code" ] && echo "$up_lock" || fit_value fit_pump "up$value")"; done)"
-    down="0 $(for value in $(seq 1 15); do printf '%.4f ' "$([ "$value" = "$pump_code" ] && echo "$down_lock" || fit_value fit_pump "down$value")"; done)"
+    up="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "up$value")"; done)"
+    down="0 $(for value in $(seq 1 15); do printf '%.4f ' "$(fit_value fit_pump "down$value")"; done)"
     leak=$(fit_value fit_filter leak_na)
     if awk -v l="$leak" 'BEGIN { exit !(l < 0) }'; then
         log "fit: VCTRL is fed $leak nA with hold low, which the model cannot take; the fit draws none"
         leak=0
     fi
     reset_ps=$(reset_pulse)
-    # The model settles at offset - t_reset (Iup - Idn) / Idn + T I_leak / Idn, which is set to the
-    # static error of the pump and detector at the lock
-    offset=$(calc "$spe + $reset_ps * ($up_lock - $down_lock) / $down_lock - 2500 * $leak * 1e-3 / $down_lock")
-    figure fit_static_error_ps "$spe"
+
+    # The pump's charge law at the lock, as the model bench fits it. Only channel 3 is run, so the
+    # other channels repeat its runs.
+    for value in 0 1 2 3; do charge_records fit_charge "$value" "$pump_code"; done >"$run_dir/fit_charge.table"
+    "$tools/measure" pump-charge "$run_dir/fit_charge.table" "$run_dir/fit_charge.keys" "$(calc "$leak * 1e-9")" \
+        >"$run_dir/fit_charge.out" || die "no charge law from $run_dir/fit_charge.table"
+    for name in gain_ua gain_up_ua gain_down_ua wide_up_ua wide_down_ua residual_ac; do
+        figure "fit_pump_$name" "$(value_of "ch3_pump_$name" "$run_dir/fit_charge.out")"
+    done
+    figure fit_static_error_ps "$(value_of static_error_ps "$run_dir/fit_charge.out")"
 
     {
         echo "# Loop model at $corner for the 6.4 GHz channel, from the loop bench's own runs."
@@ -540,11 +512,11 @@ make_fit() {
         echo "ilfd_below_pull_frac = 0.361"
         echo
         echo "# DETECTOR AND PUMP"
-        echo "# Reset pulse from the settling run, static error $spe ps at the lock"
+        echo "# Reset pulse from the settling run, steady currents and the charge law at the lock"
         echo "pfd_reset_ps = $reset_ps"
         echo "pump_up_ua = ${up% }"
         echo "pump_down_ua = ${down% }"
-        echo "pump_offset_ps = $offset"
+        cat "$run_dir/fit_charge.keys"
         echo
         echo "# FILTER"
         echo "filter_r_ohm = $(filter_value Rzero)"

@@ -6,6 +6,7 @@ set +o pipefail
 bench_setup model
 set -o pipefail
 here=$root/bench/model
+source "$here/charge.sh"
 model=$root/build/model/strobe_model
 model_rtl=$root/build/model/rtl/strobe_model_rtl
 for program in "$tools/measure" "$model" "$model_rtl"; do
@@ -30,8 +31,7 @@ cscale=$(header_param cscale)
 [ -n "$vdd" ] && [ -n "$rscale" ] && [ -n "$cscale" ] || die "the corner header sets no vdd, rscale or cscale"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 echo "corner $corner $rscale $cscale $vdd" >>"$table"
-period=2.5e-9
-pump_code=8 # ICP reset value, the code every channel runs unless a register is written
+read -r -a icp_codes <<<"$(icp_reset_codes)" # each channel runs its ICP register's reset value
 calc() { awk "BEGIN { print $* }"; }
 
 # MEASUREMENTS
@@ -125,7 +125,7 @@ fill_deck "$here/pump.sp" "$run_dir/pump.sp"
 # DETECTOR RESET
 # ref and div together for two whole periods; both pulses last the reset delay.
 runs_file=$run_dir/reset.runs
-transient reset 5.3n 2p "v(up) v(dn)" "$(bits i "$pump_code" 4)" "alterparam offset=0" "alterparam control=$vmid" >"$runs_file"
+transient reset 5.3n 2p "v(up) v(dn)" "$(bits i "${icp_codes[3]}" 4)" "alterparam offset=0" "alterparam control=$vmid" >"$runs_file"
 fill_deck "$here/detector.sp" "$run_dir/reset.sp"
 
 # SOFT START
@@ -296,9 +296,9 @@ record values "$(filter_value Rzero)" "$(filter_value C1)" "$(filter_value C2)"
 
 model_figure() { figure_of "$1" <"$2" || die "the model printed no $1 in $2"; }
 
-# LOCK POINT OF THE 6.4 GHZ CHANNEL
-# The regulator's pole and the detector's offset are measured where the model puts this channel's
-# lock, so the fit is first written without them.
+# LOCK POINTS
+# The regulator's pole and the pump's charge are measured where the model puts each lock, so the
+# fit is first written without them.
 "$tools/measure" loop-fit "$table" "$run_dir/provisional.txt" provisional >/dev/null || die "no provisional fit from $table"
 "$model" "$run_dir/provisional.txt" analysis >"$run_dir/provisional.out" || die "the model cannot place the lock points, see $run_dir/provisional.out"
 lock_band=$(model_figure ch3_band "$run_dir/provisional.out")
@@ -306,8 +306,8 @@ lock_code=$(model_figure ch3_code "$run_dir/provisional.out")
 lock_vctrl=$(model_figure ch3_vctrl_v "$run_dir/provisional.out")
 
 # REGULATOR POLE
-# A 5 mV tone at 200 MHz on VCTRL, the ring running and the ILFD injected as in lock. The phase of
-# VREG against VCTRL over four periods gives the single pole.
+# A 5 mV tone at 200 MHz on VCTRL at the 6.4 GHz lock, the ring running and the ILFD injected as
+# in lock. The phase of VREG against VCTRL over four periods gives the single pole.
 tone_frequency=200e6
 runs_file=$run_dir/tone.runs
 transient tone 22n 2p "$regulated_vectors" "$(bits b "$lock_band")" "$(bits c "$lock_code")" "alterparam injection=1" \
@@ -315,28 +315,26 @@ transient tone 22n 2p "$regulated_vectors" "$(bits b "$lock_band")" "$(bits c "$
     "alterparam v5=$lock_vctrl" "alterparam v6=$lock_vctrl" "alterparam tone=5m" "alterparam ftone=$tone_frequency" >"$runs_file"
 fill_deck "$here/regulated.sp" "$run_dir/tone.sp"
 
-# DETECTOR OFFSET
-# Net charge of the third cycle, which the second matches, at div-less-ref offsets of -20, 0 and
-# 20 ps, at the lock point with the channel's pump code. The charge is linear on each side of
-# zero with its own slope, so the zero is placed between the two runs that straddle it, and it
-# is the transistors' settled error. It runs beside the tone.
-runs_file=$run_dir/offset.runs
-: >"$runs_file"
-for offset in -20 0 20; do
-    transient "offset$offset" "$(calc "200e-12 + 3 * $period - 20e-12")" "1p 20p" "i(vsense)" "$(bits i "$pump_code" 4)" \
-        "alterparam offset=${offset}p" "alterparam control=$lock_vctrl" >>"$runs_file"
+# PUMP CHARGE
+# Net charge of a settled cycle against div-less-ref error at each channel's lock VCTRL and ICP
+# reset code. The fit takes each channel's charge law from them, and the zero of the 6.4 GHz
+# channel's law is the transistors' settled error. They run beside the tone.
+for channel in 0 1 2 3; do
+    charge_deck "charge_ch$channel" "${icp_codes[$channel]}" "$(model_figure "ch${channel}_vctrl_v" "$run_dir/provisional.out")"
 done
-fill_deck "$here/detector.sp" "$run_dir/offset.sp"
-run_decks tone offset
+run_decks tone charge_ch0 charge_ch1 charge_ch2 charge_ch3
 "$tools/measure" transfer "$run_dir/tone.raw" vctrl vreg "$tone_frequency" 2e-9 22e-9 >"$run_dir/tone.out" \
     || die "no single pole from the tone run"
 record pole "$(figure_of pole_hz <"$run_dir/tone.out")"
 
-for offset in -20 0 20; do
-    record charge "$pump_code" "${offset}e-12" "$(mean "$run_dir/offset$offset.raw" "i(vsense)" \
-        "$(calc "200e-12 - 40e-12 + 2 * $period")" "$(calc "200e-12 - 40e-12 + 3 * $period")")"
+for channel in 0 1 2 3; do
+    charge_records "charge_ch$channel" "$channel" "${icp_codes[$channel]}" >>"$table"
 done
 "$tools/measure" loop-fit "$table" "$fit" >"$run_dir/fit.out" || die "no fit from $table"
+
+# PUMP CODES
+# Every channel's bandwidth at every code on this fit, for choosing the ICP reset values
+"$model" "$fit" codes >"$run_dir/codes.out" || die "the model's code table failed, see $run_dir/codes.out"
 
 # MODEL
 "$model" "$fit" analysis >"$run_dir/analysis.out" || die "the model's analysis failed, see $run_dir/analysis.out"
@@ -362,7 +360,7 @@ cat "$run_dir/noise_circuits.txt" "$run_dir/noise_oscillators.txt" >>"$run_dir/n
 cat "$run_dir/circuits.out" "$run_dir/oscillators.out"
 grep -E '^(#|(ch[0-3]_)?(jitter|ripple)[a-z_]* = )' "$run_dir/jitter.out" || die "the model printed no jitter, see $run_dir/jitter.out"
 for channel in 0 1 2 3; do
-    for name in band code vctrl_v kvco_ghz_per_v icp_ua bw_mhz peaking_db; do
+    for name in band code vctrl_v kvco_ghz_per_v icp icp_ua bw_mhz peaking_db; do
         echo "ch${channel}_$name = $(model_figure "ch${channel}_$name" "$run_dir/analysis.out")"
     done
     echo "ch${channel}_lock_us = $(model_figure "ch${channel}_lock_us" "$run_dir/lock.out")"
@@ -370,6 +368,8 @@ done
 echo "bw_min_mhz = $(model_figure bw_min_mhz "$run_dir/analysis.out")"
 echo "bw_max_mhz = $(model_figure bw_max_mhz "$run_dir/analysis.out")"
 echo "peaking_db = $(model_figure peaking_db "$run_dir/analysis.out")"
+grep -E '^ch[0-3]_pump_(gain|wide)[a-z_]* = ' "$run_dir/fit.out" || die "the fit printed no pump gain, see $run_dir/fit.out"
+grep -E '^ch[0-3]_icp_(low|high|best)[a-z_]* = ' "$run_dir/codes.out" || die "the model printed no code range, see $run_dir/codes.out"
 echo "lock_us = $(model_figure lock_us "$run_dir/lock.out")"
 echo "check_diff_pct = $(model_figure check_worst_diff_pct "$run_dir/check.out")"
 echo "static_error_ps = $(figure_of static_error_ps <"$run_dir/fit.out")"

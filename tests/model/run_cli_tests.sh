@@ -35,6 +35,32 @@ expect bw_max_mhz 10.7 10.9 "$out"
 expect peaking_db 0.7 0.9 "$out"
 expect bw_min_mhz 14 16 "$("$model" "$fit" analysis --icp 12)"
 
+# PUMP CODES
+# A copy that pumps twice as hard reaches code 8's bandwidth at code 4, so the codes inside the
+# limits on both are fewer than on either, whichever fit comes first.
+out=$("$model" "$fit" codes)
+expect tt_ch3_icp8_bw_mhz 9.77 9.79 "$out"
+expect tt_ch0_icp15_bw_mhz 19.7 19.9 "$out"
+expect ch3_icp_low 4 4 "$out"
+expect ch3_icp_high 14 14 "$out"
+expect ch0_icp_high 13 13 "$out"
+expect ch0_icp_fit 8 8 "$out"
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+awk '/^pump_(gain|wide)_(up|down)_ua =/ { for (i = 3; i <= NF; i++) $i *= 2 } { print }' "$fit" >"$scratch/double.txt"
+for order in "$fit $scratch/double.txt" "$scratch/double.txt $fit"; do
+    read -r first second <<<"$order"
+    out=$("$model" "$first" codes --with "$second")
+    expect ch3_icp_low 4 4 "$out"
+    expect ch3_icp_high 7 7 "$out"
+    expect ch0_icp_high 6 6 "$out"
+    expect ch0_icp_best 5 5 "$out"
+    expect ch0_icp_best_spare_pct 31.7 31.9 "$out"
+done
+out=$("$model" "$fit" codes --low-mhz 100 --high-mhz 200)
+expect ch2_icp_low -1 -1 "$out"
+expect ch2_icp_best -1 -1 "$out"
+
 steps=$("$model" "$fit" step --cycles 50)
 [ "$(head -n 1 <<<"$steps")" = "time_s,phase_error_ps" ] || { echo "FAIL step header"; failures=$((failures + 1)); }
 expect rows 50 50 "rows = $(tail -n +2 <<<"$steps" | wc -l)"
@@ -46,7 +72,8 @@ expect check_first_event_ps -10.01 -9.99 "$out"
 expect check_worst_diff_pct 0 20 "$out"
 
 # JITTER BUDGET OF THE EXAMPLE NOISE FILE
-# The windows are loose, since make fits rewrites the ss fit.
+# The windows are loose, since make fits rewrites the ss fit. The in-band level falls as its pump
+# gain rises (-97.2 dBc/Hz at 1 MHz on the charge-law fit).
 noise=$cases/noise_example.txt
 out=$("$model" "$cases/fit_ss.txt" jitter "$noise")
 expect jitter_ps 2.5 4 "$out"
@@ -61,7 +88,7 @@ grep -q '^# .*BSIM-CMG' <<<"$out" || { echo "FAIL the jitter output does not nam
 spectrum=$("$model" "$cases/fit_ss.txt" spectrum "$noise" --channel 3)
 [ "$(head -n 1 <<<"$spectrum" | cut -d, -f1,11)" = "frequency_hz,total_dbc_per_hz" ] || { echo "FAIL spectrum header"; failures=$((failures + 1)); }
 expect rows 47 47 "rows = $(tail -n +2 <<<"$spectrum" | wc -l)"
-expect total_at_1mhz -95 -85 "total_at_1mhz = $(sed -n 2p <<<"$spectrum" | cut -d, -f11)"
+expect total_at_1mhz -100 -90 "total_at_1mhz = $(sed -n 2p <<<"$spectrum" | cut -d, -f11)"
 
 # BAD COMMAND LINES AND INPUTS
 expect_failure 2 "unknown command" "$model" "$fit" bandwidth
@@ -69,6 +96,9 @@ expect_failure 2 "fit file and a command" "$model" "$fit"
 expect_failure 2 "unknown option" "$model" "$fit" analysis --icq 8
 expect_failure 2 "channel" "$model" "$fit" step --channel 4
 expect_failure 2 "icp" "$model" "$fit" analysis --icp 1,2
+expect_failure 2 "range" "$model" "$fit" codes --low-mhz 20 --high-mhz 10
+expect_failure 2 "commas" "$model" "$fit" codes --with "$fit,"
+expect_failure 1 "cannot open" "$model" "$fit" codes --with "$cases/no_such_fit.txt"
 expect_failure 1 "cannot open" "$model" "$cases/no_such_fit.txt" analysis
 expect_failure 2 "needs a noise file" "$model" "$fit" jitter
 expect_failure 2 "needs a noise file" "$model" "$fit" spectrum --channel 3

@@ -67,6 +67,45 @@ void good_file(const std::string& path) {
     near(lock_point(fit, 0).kvco / 1e9, 18.7, 0.05, "channel 0 Kvco (GHz/V)");
 }
 
+// Channel 0 run at code 7 with a law of its own, the others at code 8 with the steady currents
+void pump_laws() {
+    const std::string text = replaced("pump_gain_code = 8 8 8 8", "pump_gain_code = 7 8 8 8");
+    std::string laws = text;
+    auto swap = [&](const std::string& key, const std::string& first) {
+        const auto at = laws.find("\n" + key + " = ") + key.size() + 4;
+        laws.replace(at, laws.find(' ', at) - at, first);
+    };
+    swap("pump_gain_up_ua", "25");
+    swap("pump_wide_up_ua", "14");
+    swap("pump_gain_down_ua", "22");
+    swap("pump_wide_down_ua", "13");
+    swap("pump_knee_up_ps", "5");
+    swap("pump_gain_zero_fc", "0.02");
+    const LoopFit fit = from_text("laws.txt", laws);
+    check(fit.pump_code[0] == 7 && fit.pump_code[3] == 8, "codes of the charge runs");
+    const PumpLaw own = fit.pump(0, 7);
+    near(own.small_signal() * 1e6, 23.5, 1e-9, "channel 0 slope about zero at its own code (uA)");
+    near(own.charge(5e-12) * 1e18, 20 + 14 * 5 + 11 * 5 * (1 - std::exp(-1.0)), 1e-6, "channel 0 charge 5 ps ahead (aC)");
+    const PumpLaw scaled = fit.pump(0, 14);
+    near(scaled.up.gain / own.up.gain, 27.8400 / 13.9200, 1e-9, "code 14 scales the up side by the steady currents");
+    near(scaled.down.wide / own.down.wide, 27.7600 / 13.8800, 1e-9, "code 14 scales the down side by the steady currents");
+    near(scaled.up.knee, own.up.knee, 0, "a code keeps the knee");
+    near(fit.pump(3, 8).up.gain * 1e6, 15.9086, 1e-9, "channel 3 at its own code (uA)");
+    near(fit.pump(1, 0).small_signal(), 0, 0, "code 0 pumps nothing");
+
+    throws<FitError>([] { from_text("code0.txt", replaced("pump_gain_code = 8 8 8 8", "pump_gain_code = 0 8 8 8")); }, "pump_gain_code",
+                     "charge runs at code 0");
+    throws<FitError>([] { from_text("code_half.txt", replaced("pump_gain_code = 8 8 8 8", "pump_gain_code = 8 7.5 8 8")); },
+                     "pump_gain_code", "a code that is not whole");
+    throws<FitError>([] { from_text("three.txt", replaced("pump_knee_up_ps = 10 10 10 10", "pump_knee_up_ps = 10 10 10")); },
+                     "pump_knee_up_ps", "a law key short of a channel");
+    throws<FitError>([] { from_text("gain.txt", replaced("pump_gain_down_ua = 15.8629", "pump_gain_down_ua = -15.8629")); },
+                     "pump_gain_down_ua", "a negative gain");
+    throws<FitError>([] { from_text("knee.txt", replaced("pump_knee_down_ps = 10", "pump_knee_down_ps = 0")); }, "pump_knee_down_ps",
+                     "a knee of zero");
+    throws<FitError>([] { from_text("no_wide.txt", without_line("pump_wide_up_ua")); }, "pump_wide_up_ua", "a missing wide slope");
+}
+
 // f = 2 + 3 (v - 0.4) + 5 (v - 0.4)^2 GHz
 void ring_curve() {
     auto exact = [](double v) { return 1e9 * (2 + 3 * (v - 0.4) + 5 * (v - 0.4) * (v - 0.4)); };
@@ -152,6 +191,7 @@ int main(int count, char** words) {
     good_file(path);
     ring_curve();
     ilfd_tracking();
+    pump_laws();
     broken_files();
     committed_fits(words[1]);
     return checks::summary("test_fit");

@@ -64,7 +64,7 @@ struct StepRun {
 // Channel 3 from its lock point, ref placed so that the first error is the given one
 StepRun phase_step(double error, int cycles, const LoopFit& with = fit) {
     const OperatingPoint point = lock_point(with, 3);
-    PresetController controller(point.band, point.code, 3, icp_reset_code, 0);
+    PresetController controller(point.band, point.code, 3, with.pump_code[3], 0);
     LoopSimulator simulator(with, controller);
     AnalogState start;
     start.v1 = start.v2 = point.vctrl;
@@ -109,17 +109,54 @@ void step_sign() {
 // stronger up source moves the error earlier by 24.5 ps x 0.1 x 15.9086 / 15.8629.
 void pump_mismatch() {
     LoopFit strong = fit;
-    for (auto& current : strong.pump_up) current *= 1.1;
+    PumpLaw& law = strong.pump_law[3];
+    law.zero += 0.1 * law.up.wide * strong.pfd_reset;
+    law.up.gain *= 1.1;
+    law.up.wide *= 1.1;
     const StepRun run = phase_step(0, 800, strong);
     const StepRun even = phase_step(0, 800);
     near((even.errors.back() - run.errors.back()) * 1e12, 2.4570, 0.01, "mismatch times the reset pulse (ps)");
+}
+
+// The charge of the first cycle, which the filter's two capacitors hold between them, is the
+// law's charge at the detector's error. The law here gains 60% and 50% near zero.
+void pulse_charge() {
+    LoopFit bent = fit;
+    PumpLaw& law = bent.pump_law[3];
+    law.up = PumpSide{1.6 * law.up.wide, law.up.wide, 6e-12};
+    law.down = PumpSide{1.5 * law.down.wide, law.down.wide, 12e-12};
+    law.zero = 40e-18;
+    const OperatingPoint point = lock_point(bent, 3);
+    for (double error : {-50e-12, -4e-12, 3e-12, 30e-12}) {
+        PresetController controller(point.band, point.code, 3, bent.pump_code[3], 0);
+        LoopSimulator simulator(bent, controller);
+        AnalogState start;
+        start.v1 = start.v2 = point.vctrl;
+        start.vreg = vreg_target(bent, point.vctrl, segment_count);
+        simulator.preset(start);
+        RunOptions options;
+        options.ref_start = 16 / bent.ring_frequency(point.band, start.vreg) - error;
+        options.stop = options.ref_start + 0.4 * reference_period;
+        simulator.run(options);
+        const double held = bent.c1() * (simulator.state().v1 - point.vctrl) + bent.c2() * (simulator.state().v2 - point.vctrl);
+        const double expected = law.charge(error - bent.pump_offset) - bent.filter_leak * simulator.now();
+        near(held * 1e18, expected * 1e18, 0.05, "charge of a cycle at " + std::to_string(error * 1e12) + " ps (aC)");
+    }
+
+    PumpLaw check_law;
+    check_law.zero = 1e-18;
+    check_law.up = PumpSide{30e-6, 10e-6, 5e-12};
+    check_law.down = PumpSide{20e-6, 12e-6, 10e-12};
+    near(check_law.charge(5e-12) * 1e18, 1 + 50 + 20 * 5 * (1 - std::exp(-1.0)), 1e-9, "law 5 ps ahead (aC)");
+    near(check_law.charge(-10e-12) * 1e18, 1 - 120 - 8 * 10 * (1 - std::exp(-1.0)), 1e-9, "law 10 ps behind (aC)");
+    near(check_law.small_signal() * 1e6, 25, 1e-12, "slope about zero (uA)");
 }
 
 // Above the upper edge the ILFD passes the ring, so each div edge takes half the ring edges.
 void pass_through() {
     LoopFit narrow = fit;
     for (auto& edge : narrow.ilfd_lock_high[5]) edge = 0.9;
-    PresetController controller(5, 3, 3, icp_reset_code, 1.0);
+    PresetController controller(5, 3, 3, narrow.pump_code[3], 1.0);
     LoopSimulator simulator(narrow, controller);
     AnalogState start;
     start.v1 = start.v2 = 0.45;
@@ -135,7 +172,7 @@ void pass_through() {
 // Ref stopped for 100 ns in lock: no ref edge inside the gap, and the div edges go on.
 void ref_gap() {
     const OperatingPoint point = lock_point(fit, 3);
-    PresetController controller(point.band, point.code, 3, icp_reset_code, 0);
+    PresetController controller(point.band, point.code, 3, fit.pump_code[3], 0);
     LoopSimulator simulator(fit, controller);
     AnalogState start;
     start.v1 = start.v2 = point.vctrl;
@@ -380,6 +417,7 @@ int main(int count, char** words) {
     ilfd_states();
     step_sign();
     pump_mismatch();
+    pulse_charge();
     pass_through();
     ref_gap();
     precharge();

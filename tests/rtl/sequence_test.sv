@@ -51,6 +51,7 @@ module sequence_test;
   int         last_change = 0;
   state_t     last_state = ST_START;
   logic [6:0] last_settings = '0;
+  logic [3:0] icp_read;
 
   strobe_ctrl dut (.*);
 
@@ -531,6 +532,49 @@ module sequence_test;
                      gated));
   endtask
 
+  // ICP0 to ICP3 reset to their own values, each at its own address, and the pump takes the
+  // register of the channel that runs
+  task automatic read_icp(input int index);
+    @(negedge ref_clk);
+    reg_addr = 3'(3 + index);
+    #10;
+    icp_read = reg_rdata[3:0];
+    reg_addr = 3'd1;
+  endtask
+
+  task automatic icp_registers();
+    logic [3:0][3:0] reset_codes;
+    logic [3:0][3:0] seen;
+    logic [3:0][3:0] after;
+    logic            ok;
+    logic            own_code;
+    logic            written;
+    reset_codes = {RESET_ICP3, RESET_ICP2, RESET_ICP1, RESET_ICP0};
+    standin_defaults();
+    power_up();
+    for (int index = 0; index < 4; index++) begin
+      read_icp(index);
+      seen[index] = icp_read;
+    end
+    ok = (seen == reset_codes) && ((seen[0] != seen[1]) || (seen[1] != seen[2]) || (seen[2] != seen[3]));
+    own_code = (mod == 2'd3) && (icp == RESET_ICP3);
+    write_reg(3'd0, ctrl_value(0, 1'b1, 1'b0));
+    wait_state(ST_FREE, 400);
+    own_code = own_code && (mod == 2'd0) && (icp == RESET_ICP0);
+    write_reg(3'd4, 8'h0C);
+    for (int index = 0; index < 4; index++) begin
+      read_icp(index);
+      after[index] = icp_read;
+    end
+    written = (after == {seen[3], seen[2], 4'd12, seen[0]}) && (icp == RESET_ICP0);
+    power_up();
+    read_icp(1);
+    written = written && (icp_read == RESET_ICP1);
+    report("icp_registers", ok && own_code && written,
+           $sformatf("ICP0 to ICP3 read %0d %0d %0d %0d after reset, pump code follows the channel %0b, one write moves one register %0b",
+                     seen[0], seen[1], seen[2], seen[3], own_code, written));
+  endtask
+
   task automatic override_release();
     int   lock_cycles;
     logic ok;
@@ -570,6 +614,7 @@ module sequence_test;
     loss_after_channel_change();
     override_release();
     output_enable();
+    icp_registers();
 
     if (cases == 0) $display("SEQUENCE TEST FAIL: no case ran");
     else if (failures != 0) $display("SEQUENCE TEST FAIL: %0d of %0d cases failed", failures, cases);

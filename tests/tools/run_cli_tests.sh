@@ -210,5 +210,32 @@ same "a run with errors" "failed: gate_errors = 2" "$("$measure" worked 0 "$work
 fails "a status that is not a number" worked ok "$work/ring.log"
 fails "a missing bench log" judge ring "$work/absent.log" "${config[@]}"
 
+# PUMP CHARGE LAW
+# A straight pump of 16 uA up and 20 uA down with 40 aC ahead aligned puts the zero 2 ps behind.
+# Channel 2 runs at code 7 and pumps half as hard.
+for channel in 0 1 2 3; do
+    for error in -100 -40 -20 -10 -5 0 5 10 20 40 100; do
+        awk -v c="$channel" -v e="$error" 'BEGIN {
+            s = c == 2 ? 0.5 : 1; q = s * (40e-18 + (e > 0 ? 16e-6 : 20e-6) * e * 1e-12)
+            printf "charge %d %d %de-12 %.12g\n", c, c == 2 ? 7 : 8, e, q / 2.5e-9 }'
+    done
+done >"$work/charge.table"
+out=$("$measure" pump-charge "$work/charge.table" "$work/charge.keys" 0)
+expect ch3_pump_gain_ua 17.99 18.01 "$out"
+expect ch2_pump_gain_down_ua 9.99 10.01 "$out"
+expect ch2_pump_code 7 7 "$out"
+expect static_error_ps -2.001 -1.999 "$out"
+expect offset_ps -1e-9 1e-9 "$out"
+same "codes in the keys" "pump_gain_code = 8 8 7 8" "$(grep '^pump_gain_code' "$work/charge.keys")"
+expect pump_wide_up_ua 15.99 16.01 "$(grep '^pump_wide_up_ua' "$work/charge.keys")"
+expect offset_ps -0.1251 -0.1249 "$("$measure" pump-charge "$work/charge.table" "$work/charge.keys" 1e-9)"
+grep -v '^charge 1 ' "$work/charge.table" >"$work/three.table"
+fails "a table without channel 1" pump-charge "$work/three.table" "$work/charge.keys" 0
+sed 's/^charge 0 8 5e-12 /charge 0 8 5e-12x /' "$work/charge.table" >"$work/garbled.table"
+fails "a garbled charge" pump-charge "$work/garbled.table" "$work/charge.keys" 0
+{ cat "$work/charge.table"; echo "pole 5e8"; } >"$work/other.table"
+fails "a record that is no charge" pump-charge "$work/other.table" "$work/charge.keys" 0
+fails "a table that is not there" pump-charge "$work/absent.table" "$work/charge.keys" 0
+
 echo "command tests: $checks checks, $failures failed"
 [ "$failures" -eq 0 ]

@@ -38,7 +38,7 @@ void throws(const std::function<void()>& action, const std::string& text, const 
 
 double free_hz(int band, int code) { return (2e9 + 0.1e9 * band) * std::pow(1.04, code); }
 
-// VREG = 0.99 VCTRL + 5 mV, a static error of 3 ps at code 8 between runs at 0 and 20 ps, the lock range of code 4 from 0.9 to
+// VREG = 0.99 VCTRL + 5 mV, a static error of 3 ps, the lock range of code 4 from 0.9 to
 // 1.2 of twice its free frequency in band 2 and from 0.8 to 1.3 in band 5, and the below run
 // 40% of the way from half the input to the free frequency.
 std::string good_table(const std::string& edges_order = "25") {
@@ -65,10 +65,14 @@ std::string good_table(const std::string& edges_order = "25") {
     text << "below 5 3 " << input << " " << half + 0.4 * (free_hz(5, 3) - half) << "\n";
     for (int code = 1; code < 16; ++code) text << "pump " << code << " " << 2e-6 * code << " " << -1.99e-6 * code << "\n";
     text << "reset 0.0098 0.0098\npole 5.5e8\n";
-    // 6400 A/s of offset above zero and 9000 A/s below it, so a line through the outer runs misses
-    text << "charge 8 20e-12 " << 6400 * 17e-12 << "\n";
-    text << "charge 8 -20e-12 " << -6400 * 3e-12 - 9000 * 20e-12 << "\n";
-    text << "charge 8 0 " << -6400 * 3e-12 << "\n";
+    // A straight pump of 16 uA up and 22.5 uA down, 48 aC short with edges aligned, so the charge
+    // is zero 3 ps ahead. Channel 1 runs at code 7 and pumps twice as hard.
+    for (int channel = 0; channel < 4; ++channel)
+        for (int error : {-100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100}) {
+            const double scale = channel == 1 ? 2 : 1;
+            const double charge = scale * (-48e-18 + (error > 0 ? 16e-6 : 22.5e-6) * error * 1e-12);
+            text << "charge " << channel << " " << (channel == 1 ? 7 : 8) << " " << error << "e-12 " << charge / 2.5e-9 << "\n";
+        }
     return text.str();
 }
 
@@ -119,7 +123,12 @@ void known_answers() {
     near(values(fit, "pump_down_ua")[8], 15.92, 1e-4, "down current at code 8 (uA)");
     near(values(fit, "pump_up_ua")[0], 0, 0, "code 0 is off");
     near(figures.static_error * 1e12, 3, 1e-6, "static error (ps)");
-    near(value(fit, "pump_offset_ps"), 3 + 24.5 * (16 - 15.92) / 15.92 - 2500 * 0.05e-3 / 15.92, 1e-3, "offset (ps)");
+    near(value(fit, "pump_offset_ps"), -0.125e-18 / 16e-6 * 1e12, 1e-4, "offset of 0.05 nA over a period (ps)");
+    check(values(fit, "pump_gain_code") == std::vector<double>{8, 7, 8, 8}, "codes of the charge runs");
+    near(values(fit, "pump_gain_up_ua")[0], 16, 1e-3, "channel 0 up gain (uA)");
+    near(values(fit, "pump_wide_down_ua")[1], 45, 1e-3, "channel 1 down slope (uA)");
+    near(values(fit, "pump_gain_zero_fc")[1], -0.096, 1e-6, "channel 1 charge aligned (fC)");
+    check(figures.pump.find("ch1_pump_gain_ua = ") != std::string::npos, "the channels' figures come with the fit");
     near(value(fit, "ilfd_below_pull_frac"), 0.4, 1e-4, "pull below the range");
 
     // edges: measured bands as given, between them on the line, beyond them the nearest
@@ -134,6 +143,7 @@ void known_answers() {
     const std::string provisional = fit_of(good_table(), true);
     near(value(provisional, "reg_bandwidth_mhz"), 1e6, 1, "provisional pole (MHz)");
     near(value(provisional, "pump_offset_ps"), 0, 0, "provisional offset");
+    near(values(provisional, "pump_gain_up_ua")[2], 16, 1e-4, "provisional law at code 8's steady current (uA)");
     check(provisional.find("Provisional") != std::string::npos, "a provisional fit says so");
 }
 
@@ -155,9 +165,13 @@ void bad_tables() {
     throws([&] { fit_of(without(good, "sweep 6 0.5"), false); }, "five sweep points", "a missing sweep point");
     throws([&] { fit_of(without(good, "pump 9"), false); }, "codes 1 to 15", "a missing pump code");
     throws([&] { fit_of(good + "edges 2 4 3e9 4e9\n", false); }, "twice", "edges of one band twice");
-    throws([&] { fit_of(without(without(good, "charge 8 20e-12"), "charge 8 -20e-12"), false); }, "two or more charge", "one charge record");
-    throws([&] { fit_of(without(good, "charge 8 20e-12"), false); }, "rise through zero", "charges all on one side of zero");
-    throws([&] { fit_of(good + "charge 8 0 1e-9\n", false); }, "one offset", "two charges at one offset");
+    std::string no_channel = good;
+    while (no_channel.find("\ncharge 2 ") != std::string::npos) no_channel = without(no_channel, "charge 2 ");
+    throws([&] { fit_of(no_channel, false); }, "channel 2", "a channel without charge runs");
+    throws([&] { fit_of(without(good, "charge 3 8 0e-12"), false); }, "aligned", "no aligned run");
+    throws([&] { fit_of(good + "charge 0 8 0e-12 1e-9\n", false); }, "two charge runs", "two charges at one offset");
+    throws([&] { fit_of(good + "charge 0 9 1e-12 1e-9\n", false); }, "two codes", "a channel at two codes");
+    throws([&] { fit_of(good + "charge 4 8 1e-12 1e-9\n", false); }, "charge channel", "a fifth channel");
     std::string garbled = good;
     garbled.replace(garbled.find("dropout 0.62"), 12, "dropout 0.6x");
     throws([&] { fit_of(garbled, false); }, "not a number", "a garbled number");
