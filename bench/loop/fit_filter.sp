@@ -4,7 +4,7 @@ strobe_filter and strobe_bias: leakage from VCTRL with hold low, and the prechar
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
-.param control={vmid_nom} forcing=1 held=0 hold_at=1n
+.param control={vmid} forcing=1 held=0 hold_at=1n
 
 * SUPPLY AND HOLD
 vsupply vdd 0 {vdd}

@@ -4,7 +4,7 @@ strobe_ldo and strobe_bias from VCTRL into the ring's resistance, for the loop m
 .include @ROOT@/ip/strobe_window.inc
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
-.param control={vmid_nom} s0=1 s1=1 s2=1 s3=1 rring=150
+.param control={vmid} s0=1 s1=1 s2=1 s3=1 rring=150
 
 * SUPPLY, CONTROL AND SEGMENTS
 vsupply vdd 0 {vdd}

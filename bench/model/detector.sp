@@ -6,7 +6,7 @@ detector and pump on the loop filter, ref and div a fixed offset apart
 .include @CELLS@
 .include @KIT@
 
-.param control={vmid_nom} i0=0 i1=0 i2=0 i3=1 offset=0 first=200p period=2.5n edge=15p
+.param control={vmid} i0=0 i1=0 i2=0 i3=1 offset=0 first=200p period=2.5n edge=15p
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

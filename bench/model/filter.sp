@@ -6,7 +6,7 @@ loop filter with its bias, held and free
 .include @CELLS@
 .include @KIT@
 
-.param level={vmid_nom} forcing=1e15 start=0 hold_at=1n held=1 edge=20p
+.param level={vmid} forcing=1e15 start=0 hold_at=1n held=1 edge=20p
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ ILFD on its rail, injected from a clock through kit inverters or running free
 .include @CELLS@
 .include @KIT@
 
-.param vr={vmid_nom} fin=6.4g drive=0 injection=0 b0=0 b1=0 b2=0 c0=0 c1=0 c2=0
+.param vr={vmid} fin=6.4g drive=0 injection=0 b0=0 b1=0 b2=0 c0=0 c1=0 c2=0
 .param sweep=0 lead=1n seg=2n edge=15p
 
 * SUPPLIES

@@ -5,7 +5,7 @@ charge pump held in one steering state, its current into a fixed VCTRL
 .include @ROOT@/ip/strobe_devices.inc
 .include @CELLS@
 
-.param control={vmid_nom} i0=0 i1=0 i2=0 i3=1 upward=1
+.param control={vmid} i0=0 i1=0 i2=0 i3=1 upward=1
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

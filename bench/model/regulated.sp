@@ -7,7 +7,7 @@ regulator, ring and ILFD from VCTRL, as the loop holds them
 .include @KIT@
 
 .param b0=0 b1=0 b2=0 c0=0 c1=0 c2=1 injection=0
-.param v1={vmid_nom} v2={vmid_nom} v3={vmid_nom} v4={vmid_nom} v5={vmid_nom} v6={vmid_nom} first=5n dwell=3.5n
+.param v1={vmid} v2={vmid} v3={vmid} v4={vmid} v5={vmid} v6={vmid} first=5n dwell=3.5n
 .param tone=0 ftone=200meg
 .param sweep=0 lead=1n seg=2n
 .param soft=0 on0=0.5n on1=5n on2=9.5n on3=14n

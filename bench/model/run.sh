@@ -20,7 +20,6 @@ fit=$run_dir/fit.txt
 : >"$table"
 
 # SETTINGS
-window() { awk -v name="$1" '$1 == ".param" { split($2, kv, "="); if (kv[1] == name) print kv[2] }' "$root/ip/strobe_window.inc"; }
 header_param() { grep -o "$1=[-0-9.eE+]*" "$header" | head -n 1 | cut -d= -f2; }
 vlo=$(window vctrl_lo)
 vhi=$(window vctrl_hi)
@@ -77,7 +76,7 @@ ilfd_vectors="v(inj) v(ilfd_out) v($core_p) v($core_n)"
 # FILTER
 # Leakage with VCTRL forced at VMID and hold low, then the precharge from empty capacitors. The
 # held level is where the follower leaves VCTRL, which is what calibration runs at.
-vmid=$(window vmid_nom)
+vmid=$(window vmid)
 runs_file=$run_dir/filter.runs
 {
     transient leakage 2n 10p "i(vforce)" "alterparam level=$vmid" "alterparam forcing=1m" "alterparam start=$vmid" "alterparam held=0"
