@@ -56,7 +56,9 @@ $(BUILD)/tests/test_%: $(OBJ)/tests/tools/test_%.o $(TOOL_OBJECTS)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 test-tools: $(TOOL_TESTS) $(BUILD)/tools/measure $(BUILD)/spice/.spiceinit
-	for program in $(TOOL_TESTS); do $$program || exit 1; done
+	# the unit programs write their scratch files where they start
+	rm -rf $(BUILD)/scratch && mkdir -p $(BUILD)/scratch
+	for program in $(TOOL_TESTS); do (cd $(BUILD)/scratch && $(CURDIR)/$$program) || exit 1; done
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice tests/tools/run_cli_tests.sh
 
 # The wire scale must reach every deck, whichever way a bench writes it
