@@ -6,7 +6,7 @@ fault below was shown with a worked case, and the plan was changed to carry its 
 of the plan added the cases R1 to R4. The last column names the test or run that shows the fix holds.
 Where that test belongs to work that is not built yet, the row says so, and the item stands in
 ``signoff/pending``. The cases DR12 to DR16 come from the review after the first loop locked at tt
-on transistors.
+on transistors, and DR17 to DR22 from the review after the jitter budget.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +184,45 @@ on transistors.
        method set each edge.
      - The divider bench's run count and CPU time in its log (about 220 runs and 12 CPU-minutes a
        corner), the lock-edge tool's tests with a beating record, and CI's wall time.
+   * - DR17
+     - The detector's reset was taken from its inner nodes, ahead of the loaded output drivers. At
+       ss the pulse was 18.6 ps and the outputs peaked at 86% of the supply, and with doubled wire
+       loads at 0.421 V (up) and 0.345 V (dn). With ref 10 ps ahead dn never crossed half the supply,
+       so the loop saw no detector pulses at ss with doubled wire loads. The reset bias stack also
+       starved the detector's idle nodes at ss and -40 C, where the pump deck found no start.
+     - serious
+     - The reset is a NOR of upb and dnb after their drivers and wire loads, and up and dn follow
+       them through one light stage. The bias stack is gone, and the second nodes are held by long
+       always-on keepers.
+     - The project's own rows detector_peak (signoff bench ``pump``) and detector_peak_2x (signoff
+       bench ``detector``, doubled wire loads), gain_linearity from the pump's sweep of -20 to
+       +20 ps, static_phase_error, and lock at ss in ``make wires``.
+   * - DR18
+     - The model fitted the pump from steady currents at VMID, while the loop sees the charge of
+       short pulses about zero error, 25% (tt) to 70% (ss) larger. At ff channel 0 the model's
+       bandwidth was 20.3 MHz on the charge, over the 20 MHz limit.
+     - serious
+     - The pump gain of each channel and corner is the slope of net charge against phase error about
+       zero, from the detector and pump's charge runs at that channel's lock VCTRL and code, in one
+       fit that the model and loop benches share. ICP0 to ICP3 reset to per-channel codes chosen
+       on that fit.
+     - bandwidth_low, bandwidth_high, peaking, jitter and lock_time from the model bench at every
+       corner, model_agreement from the loop bench, and the logic case ``icp_registers``.
+   * - DR19
+     - The benches held the control at a fixed 0.45 V, while the bias sets VMID to 9/14 of the
+       supply (0.4275 V at ss, 0.4725 V at ff). At ss the divider bench picked bands 3, 5, 7 and 7,
+       where the logic's search picks 4, 6, 7 and 7.
+     - moderate
+     - VMID is 9/14 of the corner's supply in every deck, read through one evaluating reader, and
+       the divider bench picks each channel's band with the logic's own search.
+     - The divider bench at every corner, which prints its bands beside those of the logic in the
+       model on the committed fit, and the window reader's tests.
+   * - DR22
+     - With doubled wire loads the gate's shortest pulse was 38.9% at ss, the smallest ILFD code
+       step 2.69% at ff, and the model bench stopped at ff on the ILFD kick run's coverage.
+     - moderate
+     - The gate's synchroniser is clocked on ck_n and its latch stages are wider. The trim
+       capacitors are sized for their step with doubled wires. The kick runs place their kicks from
+       the oscillator's own period, and the coverage check is back at 0.2 of a cycle.
+     - min_pulse, divider_step_min and the model rows at every corner in ``make wires``, whose
+       table of margins at both scales is in the datasheet.

@@ -77,6 +77,20 @@ Bias, regulator and filter
   charge has spread into C1, and the same cycles go from -105 to -100 ps. The loop bench no longer starts
   with uic: every run starts from its own operating point, and there is no kick (Loop bring-up,
   VCTRL kick at the start).
+- **Regulator noise over seeds.** On nominal devices VREG noise was at most 3.48 nV/rtHz, but over
+  16 fixed seeds at the loop's point the worst read 6.22 at tt, 4.13 at ss and 12.8 at ff. A seed's
+  offset in the second stage unbalances the first, which then passes the bias line's noise through
+  the 56 times tail mirror. The tail gates now take the line through 80 MOhm and 0.7 pF (a 2.2 to
+  3.9 kHz corner), with a transmission gate that shorts the resistor until seg3 so the capacitor
+  charges with the line at power-up.
+- **Filter alone at ff.** With the filter in place seed 9 still read 4.06 nV/rtHz at ff. The line
+  device's own threshold error moves the tail currents by -40 to +43% there, and a low seed put the
+  slvt second-stage pair in triode, whose output branch then set the noise. The pair is now lvt,
+  which gives about 60 mV more gate drive.
+- **Filter capacitor against start-up.** With 2 pF (40 MOhm) the line was still 21 mV short at ss
+  when seg3 opened the bypass, an error that would have stayed on the tails for about 80 us. With
+  1 pF it held -1.56 mV at ss_cold, and the loop deck there needed an operating-point retry. 0.7 pF
+  with 80 MOhm keeps the same R times C squared, so the same noise, and holds -0.08 mV.
 
 Detector and pump
 -----------------
@@ -154,6 +168,26 @@ schematic, at the corner named.
   with it scaled with 25 ps. The pull-up is no longer starved: 18.6 ps at ss, 17.4 at tt and 15.4 at
   ff (``make bench-pfd``), with the pump switches driven to 85% of vdd or more at ss. Near zero the
   charge grows 1.04 to 1.35 times faster with phase than at 20 ps, so there is no dead zone.
+- **Reset ahead of the drivers (DR17).** That reset was driven from up_second and dn_second, ahead
+  of the loaded output drivers, so it could end before the outputs had swung. At ss with doubled
+  wire loads up and dn peaked at 0.421 and 0.345 V, and with ref 10 ps ahead dn never crossed half
+  the supply. The reset is now a NOR of upb and dnb after their drivers and wire loads. Every
+  output then stays beyond 95% of the supply for 9.9 ps or more at every corner at both wire
+  scales (``make bench-pfd``).
+- **Old drivers behind the new reset.** With the reset already on upb and dnb, the old drivers
+  still peaked at 91 to 93% (up) and 81 to 87% (dn) at ss with doubled wire loads. They could not
+  swing the heavier wires in time, and they were widened.
+- **Old output order behind the new reset.** With up one stage from up_second and dn three, every
+  output reached 95%, but up (and dn) switched a whole loaded stage after the other output of its
+  pair. The pump's tail floated in that gap, and the up source lost current at the window top. The
+  worst seed read 26.0 ps at tt and 32.6 ps at ss and -40 C. Both sides now share one chain, with
+  upb (dnb) from the first inverter and up (dn) one light stage later, and the worst seed fell to
+  14.4 ps at tt.
+- **Detector start at ss and -40 C.** The reset bias's three diodes carried 55 nA there, against
+  616 nA at ss and 125 C, so the keepers and the reset feed had about 0.18 V of gate drive. The
+  idle nodes floated, and every start of the pump deck failed (timestep too small, NaN spreading
+  from node en). The detector now has no bias-fed device. Its keepers are long PMOS devices with
+  their gates at ground (3 to 10 uA), and the pump bench starts there with no retry.
 
 TSPC divider and gate
 ---------------------
@@ -423,9 +457,10 @@ From ``make crossings`` (schematic, wscale 1).
   detector bench now starts from that op, with an .ic on every node, only when the plain start
   fails. A uic or short pseudo-transient start left the reset bias unsettled and gave 34 to 41 ps
   reset pulses instead of 25.7 ps.
-- **Pump bench start at ss_cold (open).** The op of the pump's start deck fails too, source stepping
-  included, and a 2 ns pseudo-transient start gave an unsettled state (spe near 3.5 ns). The pump at
-  ss_cold stands in ``signoff/pending``.
+- **Pump bench start at ss_cold.** The op of the pump's start deck failed too, source stepping
+  included, and a 2 ns pseudo-transient start gave an unsettled state (spe near 3.5 ns). The cause
+  was the detector's reset bias at -40 C (see the detector's start at ss and -40 C above). With the
+  bias stack gone the pump bench starts at ss_cold with no retry.
 - **Gate ripple at the end of a run.** The ripple check counted the last ck_out edge, cut off by
   the end of the run, as ripple (36% at ss_cold, 25% at ss_low_rc). It now leaves out a trailing
   edge that moves steadily away from its rail. A runt inside the run, or a bump that turns back at
@@ -452,10 +487,40 @@ From ``make bench-noise CORNER=c`` (schematic, estimates with BSIM-CMG default n
 Doubled wire loads
 ------------------
 
-From ``make wires`` (schematic, wscale 2). These are open and stand in ``signoff/pending``.
+From ``make wires`` and ``signoff sim signoff/nova_strobe.toml BENCH --corner C -D wscale=2``
+(schematic, wscale 2).
 
-- **ILFD code step.** The smallest code step falls to 2.69% at ff (3.37% at wscale 1), under the 3%
-  that the 64-cycle count needs. The trim capacitors' step shrinks against the heavier core nodes.
-- **Gate pulse at ss.** The shortest output pulse falls to 38.9% of the period at ss.
-- **Detector at ss.** With ref and div together the detector gives no down pulse, so the loop and
-  model benches stop at ss.
+- **ILFD code step.** The smallest code step fell to 2.69% at ff (3.37% at wscale 1). An open trim
+  switch leaves its plates' wire and junction in series with the capacitor, and that load costs a
+  small capacitor the largest share of its step. Bit 0 lost 14% and bit 2 5%, so the bits were no
+  longer binary. Every code capacitor is now sized for its step with doubled wires, and the band
+  shares follow the period that each segment adds at mid-code. The fixed loads and band pairs give
+  back the added mid-code load, so code 3 moved by under 0.3%.
+- **ILFD shares refitted once.** Scaling every code capacitor by one factor spread the step over
+  the bands (3.32% in band 7 to 3.73% in band 0 at ff) and took the largest step to 6.48% at ss,
+  because the shares are the smallest capacitors. They were refitted segment by segment.
+- **Gate pulse at ss.** The shortest pulse fell to 38.9% of the period in one loss-of-reference
+  block. rst_n took en2 low just before the master latch opened, the master took 62 ps to pass
+  it, and the gating latch 78 ps more, past the next rising ck (74 ps after the falling one). gate
+  glitched back high and the AND started that pulse 35 ps late. The disable path ran through 1-fin
+  series PMOS pairs, which the doubled wires slowed by 40 to 50%. The flops were also clocked on
+  ck, so en2 landed on the edge where the master closes. The flops are now clocked on ck_n and the
+  latch stages are wider, and ck falling to gate falling is 30 ps.
+- **Gate's first fix.** Flops on ck_n with 2-fin latch stacks passed the bench at 46.44%, but a
+  sweep of the rst_n edge in 0.25 to 4 ps steps found gate falling only 10 ps before ck rose. The
+  latch's PMOS pair went to 3 fins. Stronger master keepers were tried, gave nothing and loaded
+  both clocks, and were taken out.
+- **Kick run coverage.** The model bench stopped at ff on the ILFD's kick run of channel 0, whose
+  kicks left 0.254 of the cycle without a point. The kicks were timed from the model's period
+  estimate, 0.57% off there, and drifted over about 100 cycles. The run now stops four cycles in,
+  reads the oscillator's own period and last edge, and places the kicks from them. The coverage
+  check, which had been set at 0.25 of a cycle when it was written, is back at 0.2.
+- **Kick times cut to six digits.** ngspice's ``$&`` expansion rounds to six digits, so the altered
+  kick list missed its time steps. The kick list is now altered from a loaded vector, and a check
+  that every kick's corners are time steps of the run catches it.
+- **Kick chain broken by a short step.** One step landed 1.3e-17 s short of a kick's peak at ss,
+  and ngspice then dropped every later corner of that PWL source. Each kick now has two sources,
+  whose first corners ngspice always schedules.
+- **Kick run length.** With the wscale-1 period at wscale 2 the last kicks left too few steady
+  edges. The placement now sets the stop time, two cycles after the last kick, under 1.25 times the
+  estimated length, and the mean VREG is taken up to the last kick.
