@@ -7,9 +7,10 @@ detector path noise: the ref inverters and both flip-flop inputs, each at its ow
 .include @KIT@
 
 * KLU gives wrong .noise results, so this deck keeps the default solver. With ref or div held, the
-* detector's precharged nodes float and the operating point fails at ff, so every node gets 1 TOhm
-* to ground, whose noise lies far under the stages'. 10 GOhm fails at ff as well.
-.options sparse rshunt=1e12
+* detector's precharged nodes float and the operating point fails at ff, so every node gets 10 TOhm
+* to ground, whose noise lies far under the stages'. With the reset after the drivers the DC sweeps
+* at ff failed at 1 TOhm and 100 GOhm and ran at 10 GOhm and 10 TOhm.
+.options sparse rshunt=1e13
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}

@@ -191,7 +191,11 @@ osc_ring() {
             "$charge" "$vectors" xring.ring1
     } >"$runs_file"
     fill_deck "$root/bench/model/regulated.sp" "$run_dir/$name.sp" -e "/^\.control\$/i .include $run_dir/$name.inc"
+    # The regulator's filtered tail node can leave this start singular (ff, channel 2). A retry
+    # with 1 TOhm from every node, under 1 pA, starts it and moves no edge.
+    retry_options=("rshunt=1e12")
     run_deck "$name"
+    retry_options=()
     "$tools/measure" isf "$run_dir/$name.raw" ring_out "$half" "$osc_ring_start" "$osc_skip" "$run_dir/$name.kicks" \
         "$run_dir/$name.isf" >"$run_dir/$name.out" || die "no ISF from $name"
     [ -n "$suffix" ] && return 0
