@@ -244,6 +244,70 @@ corner. Rows not met or not built stand in ``signoff/pending``.
 The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 78.9 deg at
 every corner and load (ldo bench). The flow rows are not built yet.
 
+Static phase error
+------------------
+
+The detector's reset is a NOR of upb and dnb taken after their drivers and wire loads, so the pulse
+cannot end before the outputs have swung. It is 24.0, 33.4 and 17.8 ps at tt, ss and ff (27.8, 39.3
+and 20.2 ps with doubled wire loads). The plan budgets the static phase error at a 35 ps pulse as
+3.5 ps of up and down mismatch, 14 ps of random mismatch at the worst of 16 seeds, 4 ps of path
+skew and 3 ps of leakage and charge sharing, 24.5 ps in all against 30 ps. Our own split below is
+taken from the pump bench's runs (signoff bench ``pump``, schematic). The mismatch term is the
+pulse times the steady up and down mismatch at the worst point of the window, the random term
+is the largest seeded error less the nominal one, the skew comes from the detector bench's
+output skews, and charge sharing is what is left of the nominal error. The terms carry signs and
+partly cancel, so they do not add to the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulse (ps)
+     - Up and down mismatch (ps)
+     - Random, worst of 16 (ps)
+     - Path skew (ps)
+     - Charge sharing (ps)
+     - Leakage (ps)
+     - static_phase_error (ps)
+   * - tt
+     - 24.0
+     - 4.1 (17%)
+     - -15.6
+     - 4.7
+     - 0.6
+     - under 0.01
+     - 14.43
+   * - ss
+     - 33.4
+     - 9.6 (29%)
+     - -16.6
+     - 6.0
+     - -5.0
+     - under 0.01
+     - 21.17
+   * - ff
+     - 17.8
+     - 1.9 (10.5%)
+     - -11.8
+     - 3.7
+     - 0.0
+     - under 0.01
+     - 9.94
+   * - ss, doubled wire loads
+     - 39.3
+     - 11.3 (29%)
+     - -18.7
+     - 5.7
+     - -4.8
+     - under 0.01
+     - 23.65
+
+The mismatch and random terms are well above the plan's 10% and 40% of the pulse, and the
+worst seed is seed 15 at the low end of the window at every corner. The total stays met untrimmed
+at every corner at both wire scales. The pump bench's sweep of phase error from -20 to +20 ps at
+the lock point shows no dead zone: the smallest local slope is 0.92, 0.95 and 0.91 of the
+end-to-end slope at tt, ss and ff (own row gain_linearity, at least 0.7).
+
 Jitter budget
 -------------
 
@@ -392,34 +456,40 @@ CORNER=tt``) unless a signoff bench is named.
      - tt
      - Run
    * - ILFD
-     - lock range at band 4, code 3, VREG = 0.45 V, as input frequency
-     - 3.086 to 7.791 GHz (86.5%)
-     - ``make bench-ilfd``
+     - lock range of each channel at its kept code, as a share of the centre (16 seeds' nominal)
+     - 70 to 81%
+     - signoff bench ``divider``
    * - ILFD
      - hold of the ring's frequency at the kept code, VREG 0.35 to 0.55 V (injection off, then the
        upper edge at each point)
      - 30.3 to 34.6%
      - ``make bench-ilfd``
    * - ILFD
-     - step of one trim code, smallest and largest over all bands at VMID; power in lock
-     - 3.59 to 4.71%; 60.5 uW
-     - ``make bench-ilfd``
+     - step of one trim code, smallest and largest over all bands at VMID and the lock points
+     - 3.47 to 6.07%
+     - signoff bench ``divider``
    * - TSPC
      - highest input frequency of the worst modulus
      - 12.2 GHz
      - ``make bench-tspc``
    * - PFD
-     - reset pulse width at tt, ss, ff
-     - 17.4, 18.6, 15.4 ps
+     - reset pulse width at tt, ss, ff; the same with doubled wire loads
+     - 24.0, 33.4, 17.8 ps; 27.8, 39.3, 20.2 ps
+     - ``make bench-pfd``
+   * - PFD
+     - shortest time any output stays beyond 95% of the supply, aligned and 5 ps either way, at
+       tt, ss, ff; the same with doubled wire loads
+     - 13.0, 17.1, 9.9 ps; 13.3, 17.6, 10.2 ps
      - ``make bench-pfd``
    * - Pump
-     - up and down current at code 8 at the 6.4 GHz lock point (steady)
-     - 16.66 and 15.01 uA
-     - signoff bench ``loop``, fit runs
+     - charge slope about zero error at the 6.4 GHz lock point and ICP3's reset code 8, mean of
+       the up and down sides
+     - 26.1 uA
+     - signoff bench ``loop``, charge runs
    * - Regulator
-     - VREG noise density, largest from 1 to 200 MHz, nominal; worst of 16 seeds
-     - 2.16; 6.22 nV/rtHz
-     - ``make bench-ldo``
+     - VREG noise density, largest from 1 to 200 MHz, over the nominal sweep and 16 seeds
+     - 2.81 nV/rtHz
+     - signoff bench ``ldo``
    * - Filter
      - precharge settling to VMID at tt, ss, ff
      - 91.8, 163.5, 50.1 ns
@@ -433,8 +503,8 @@ Loop
 ----
 
 The loop bench (``bash bench/loop/run.sh``, signoff bench ``loop``) presets the band from the band
-search with VCTRL held, the ILFD code nearest half the channel at the lock VREG and pump code 8
-(16 uA), starts VCTRL at the lock voltage found through the regulator and ring, and enables the pump
+search with VCTRL held, the ILFD code nearest half the channel at the lock VREG and ICP3's reset
+code 8, starts VCTRL at the lock voltage found through the regulator and ring, and enables the pump
 with div 100 ps ahead of ref. Every run starts from its own operating point. Under signoff it is
 the fallback pair: a settling run with behavioural oscillator and dividers fitted at the corner
 around the transistor detector, pump, filter, bias and regulator, then ten reference cycles on
@@ -494,7 +564,10 @@ Channels at tt
 --------------
 
 The ring bench gives the band and VREG at which each channel runs at tt (``make bench-ring``).
-Kvco grows with frequency as N does, so one pump code serves every channel to within about 1.5x.
+Kvco grows with frequency as N does, and each channel's pump register resets to its own code
+(ICP0 to ICP3 at 5, 6, 7 and 8), chosen on the model bench's charge fit at tt, ss and ff so that
+every channel's bandwidth stays between 4.4 and 18 MHz. The model bench prints the codes that
+meet this at each corner (ch0 5 to 6, ch1 5 to 8, ch2 5 to 9, ch3 7 to 11 over the three corners).
 
 .. list-table::
    :header-rows: 1
@@ -556,9 +629,12 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench once at the four crossings of the
-specification's ranges (``bench/crossings.txt``), at wscale 1. Every block works at every crossing
-except the pump at ss_cold, whose bench finds no operating point there. That case stands in
-``signoff/pending``. Every row judged by these benches is met except replica_deviation, which is
-out of reach at every corner too.
+specification's ranges (``bench/crossings.txt``), at wscale 1. The table below comes from the
+run made before the detector's reset moved after its drivers, and it was not made again since. In
+that run every block worked at every crossing except the pump at ss_cold, whose bench found no
+operating point. The cause was the detector's old reset bias, and with it gone the pump bench
+starts at ss_cold with no retry and reads 19.66 ps of static phase error
+(``CORNER=ss_cold bash bench/pump/run.sh``, schematic). Every row judged by these benches is met
+except replica_deviation, which is out of reach at every corner too.
 
 .. include:: tables/crossings.rst

@@ -45,7 +45,12 @@ All quantities are in SI units inside the model. The fit file's keys are listed 
        later, and both currents flow until then. The detector's ref input lags the pin by the fitted
        offset.
    * - Pump
-     - Up and down currents for each code 0 to 15, gated by pump_en.
+     - Each channel carries the charge law of the detector and pump, fitted at its lock VCTRL and
+       ICP reset code from 11 charge runs (0, 5, 10, 20, 40 and 100 ps either way). With ref
+       ahead by e, the net charge of a cycle is q0 + wide e + (gain - wide) knee (1 - exp(-e/knee)),
+       and with div ahead the mirror, with its own three figures. The pulses carry the far slope
+       and the rest lands on C2 when the reset ends. Other codes scale the law by the steady up
+       and down currents of codes 0 to 15. The pump is gated by pump_en.
    * - Filter
      - C2 on VCTRL, R in series with C1, and the leakage current drawn from VCTRL. R and the
        capacitors are the nominal values times rscale and cscale. In hold R is shorted, so C1 and
@@ -124,8 +129,11 @@ Linear analysis
 
 Each channel is analysed at its lock point. The band is the one whose crossing of the channel
 frequency lies nearest VMID, as the band search finds it, and the code is the middle of the run of
-codes that hold the channel there (the lower middle for an even run). The pump code defaults to the
-ICP registers' reset value, 8 (16 uA).
+codes that hold the channel there (the lower middle for an even run). Each channel's pump code
+defaults to its ICP register's reset value (5, 6, 7 and 8 for channels 0 to 3), and Icp in the
+linear analysis is the mean of the two slopes of the charge law at zero error. ``strobe_model FIT
+codes --with FIT,FIT`` prints each channel's bandwidth and peaking at codes 1 to 15 and the codes
+that keep every channel inside 4.4 to 18 MHz on every fit given.
 
 The open loop is
 
@@ -177,7 +185,9 @@ corner. Every run is at the corner's devices, supply, temperature and passives.
   supply rejection at 10 MHz come from the regulator bench's own decks at the 6.4 GHz lock point's
   load.
 
-Each channel is taken at its lock point with the pump at code 8, as in the analysis. Every source
+Each channel is taken at its lock point with its own pump code, as in the analysis. The pump's
+own .noise is still taken at code 8 and channel 3's lock VCTRL for every channel, which
+overstates it for the channels at lower codes. Every source
 goes through its own transfer to the phase at ck_out:
 
 .. list-table::
@@ -364,7 +374,7 @@ Every error names the key (and the line, where there is one).
    * - ``pump_offset_ps``
      - 1
      - lag of the detector's ref input, chosen so that the model settles at the transistors'
-       static phase error at the 6.4 GHz lock point, for the pump code 8
+       static phase error at the 6.4 GHz lock point, at the zero of that channel's charge law
    * - ``filter_r_ohm``, ``filter_c1_pf``, ``filter_c2_pf``
      - 1 each
      - nominal values, before rscale and cscale
@@ -545,7 +555,7 @@ Results at every corner
 -----------------------
 
 Model figures from the fits that ``make fits`` wrote from the model bench at tt, ss and ff
-(``tests/cases/fit_CORNER.txt``), with pump code 8 on every channel; signoff bench ``model`` makes
+(``tests/cases/fit_CORNER.txt``), with each channel at its ICP reset code; signoff bench ``model`` makes
 the same figures from its own fits. Lock time runs from power-good through both searches to the
 lock flag; bandwidth and peaking come from each channel's closed-loop response at its lock point.
 
