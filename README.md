@@ -16,30 +16,34 @@ bias (beta multiplier, V/R pump reference, VMID) -> pump, regulator, filter foll
 
 ## Results
 
-Figures at tt, ss and ff. Schematic figures come from transistor netlists with junction areas and
-estimated wire loads; model figures from the loop model fitted at that corner to the schematic's
-block runs. None comes from a layout. Each names its signoff bench, run by
-`signoff sim signoff/nova_strobe.toml BENCH --corner C` and by `signoff run`. The full table, with
+Figures at tt, ss and ff from one clean-clone run of `bash .ci/run` (`signoff run` whole, at
+wscale 1). Schematic figures come from transistor netlists with junction areas and estimated wire
+loads; model figures from the loop model fitted at that corner to the schematic's block runs,
+with the pump's charge law from the detector and pump's own charge runs. None comes from a layout.
+Each names its signoff bench, run by `signoff sim signoff/nova_strobe.toml BENCH --corner C` and by
+`signoff run`. The full table, with
 limits and more figures, is in `doc/datasheet.rst`.
 
 | figure | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|
 | loop locked at 6.4 GHz (lock) | 1 | 1 | 1 | schematic | loop (fallback pair) |
-| phase error at the detector over the last 16 cycles | 4.2 to 5.2 ps | 6.4 to 6.9 ps | 4.0 to 5.8 ps | schematic | loop |
-| power in lock | 3.46 mW | 3.12 mW | 4.65 mW | schematic | loop |
-| model against the transistors after a 100 ps step (model_agreement) | 9.1% | 9.9% | 2.8% | model and schematic | loop |
+| phase error at the detector over the last 16 cycles | 7.6 to 9.0 ps | 15.8 to 17.4 ps | 5.3 to 6.5 ps | schematic | loop |
+| power in lock | 3.46 mW | 3.11 mW | 4.58 mW | schematic | loop |
+| model against the transistors after a 100 ps step (model_agreement) | 5.7% | 5.9% | 2.5% | model and schematic | loop |
 | ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | 1.896 to 7.667 GHz | 3.222 to 15.606 GHz | schematic | ring |
-| divider hold at the worst channel, 16 seeds (divider_hold) | 24.9% | 26.8% | 11.0% | schematic | divider |
-| smallest ILFD code step (divider_step_min) | 3.61% | 3.74% | 3.37% | schematic | divider |
-| static phase error, worst of 16 seeds | 16.5 ps | 12.6 ps | 18.3 ps | schematic | pump |
-| gate shortest pulse, share of the period | 48.9% | 47.9% | 49.4% | schematic | gate |
-| VREG noise, largest from 1 to 200 MHz, nominal devices | 2.16 nV/rtHz | 3.48 nV/rtHz | 1.77 nV/rtHz | schematic | ldo |
-| lock time from power-good, worst channel | 7.25 us | 7.70 us | 8.13 us | model | model |
-| loop bandwidth, smallest to largest channel | 9.5 to 10.5 MHz | 5.4 to 7.4 MHz | 11.2 to 19.1 MHz | model | model |
-| peaking, worst channel | 0.80 dB | 0.94 dB | 0.90 dB | model | model |
-| integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.03 ps | 2.50 ps | 2.12 ps | model on .noise and impulse sensitivity | model |
-| reference spur below the carrier (stretch, estimate) | 75.7 dB | 78.2 dB | 73.2 dB | schematic, settling run | loop |
-| added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 34.0 ps | 63.5 ps | 31.6 ps | model | model |
+| divider hold at the worst channel, 16 seeds (divider_hold) | 25.5% | 29.5% | 11.4% | schematic | divider |
+| smallest ILFD code step (divider_step_min) | 3.47% | 3.54% | 3.34% | schematic | divider |
+| static phase error, worst of 16 seeds | 14.4 ps | 21.2 ps | 9.9 ps | schematic | pump |
+| detector's smallest output peak, aligned and 5 ps either way (detector_peak; with doubled wires) | 102.8% (102.2%) | 102.0% (101.5%) | 103.4% (102.7%) | schematic | pump (detector) |
+| smallest slope of charge against phase error over -20 to +20 ps, share of the end-to-end slope | 0.92 | 0.95 | 0.94 | schematic | pump |
+| gate shortest pulse, share of the period | 48.9% | 47.8% | 49.4% | schematic | gate |
+| VREG noise, largest from 1 to 200 MHz, nominal sweep and 16 seeds | 2.81 nV/rtHz | 3.40 nV/rtHz | 2.87 nV/rtHz | schematic | ldo |
+| lock time from power-good, worst channel | 7.25 us | 7.86 us | 8.85 us | model | model |
+| loop bandwidth, smallest to largest channel | 7.1 to 10.7 MHz | 5.1 to 6.5 MHz | 12.7 to 12.9 MHz | model | model |
+| peaking, worst channel | 0.94 dB | 0.97 dB | 0.84 dB | model | model |
+| integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.34 ps | 2.86 ps | 2.44 ps | model on .noise and impulse sensitivity | model |
+| reference spur below the carrier (stretch, estimate) | 75.3 dB | 76.5 dB | 72.8 dB | schematic, settling run | loop |
+| added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 31.1 ps | 58.9 ps | 31.3 ps | model | model |
 | logic bench cases; failures | 35; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
@@ -55,9 +59,10 @@ is unmet and out of reach after three recorded attempts.
 | 2 | 5.6 | 14 | 2.8 | 7 |
 | 3 | 6.4 | 16 | 3.2 | 8 |
 
-The control logic (`rtl/strobe_ctrl.sv`) calibrates the band and ILFD code from power-good; the
-loop bench presets the band, ILFD code and pump code instead, and the model and logic benches run
-the logic.
+The control logic (`rtl/strobe_ctrl.sv`) calibrates the band and ILFD code from power-good, and each
+channel's pump register resets to its own code (ICP0 to ICP3 at 5, 6, 7 and 8). The loop bench
+presets the band, ILFD code and pump code instead, and the model and logic benches run the logic.
+VMID is the bias divider's 9/14 of the supply in every bench.
 
 ## Commands
 
@@ -80,6 +85,9 @@ make crossings   # each block's shortest bench at the crossings of bench/crossin
 `make wires` reads the wscale-1 values that `make test` or `make signoff` leaves in `build/signoff/nova_strobe`.
 Any bench takes the wire scale from `WSCALE` (default 1), for example `make bench-ring WSCALE=2`, and a crossing's
 name serves as a corner (`make bench-ldo CORNER=ss_cold`).
+
+Every target builds what it calls before it simulates, and a bench prints a line on stderr as each
+run starts, with the count of runs before it. `make loop` takes about 10 minutes on a free machine.
 
 `bash .ci/run` installs what is missing and calls `make test`, which compiles every source once and
 builds and tests side by side on every core before signoff starts. Block benches run one corner at a
