@@ -130,44 +130,44 @@ corner. Rows not met or not built stand in ``signoff/pending``.
      - ring
    * - divider_hold (%)
      - at least 5
-     - 24.86
-     - 26.77
-     - 10.98
+     - 25.51
+     - 29.47
+     - 11.40
      - schematic, 16 seeds
      - divider
    * - divider_step
      - at most 0.333
-     - 0.0608
-     - 0.0665
-     - 0.0572
+     - 0.0782
+     - 0.0857
+     - 0.0706
      - schematic
      - divider
    * - divider_step_min (%)
      - at least 3
-     - 3.605
-     - 3.737
-     - 3.368
+     - 3.474
+     - 3.537
+     - 3.342
      - schematic
      - divider
    * - static_phase_error (ps)
      - at most 30
-     - 16.54
-     - 12.58
-     - 18.32
+     - 14.43
+     - 21.17
+     - 9.94
      - schematic, 16 seeds
      - pump
    * - min_pulse (%)
      - at least 40
-     - 48.86
-     - 47.88
-     - 49.37
+     - 48.85
+     - 47.80
+     - 49.39
      - schematic
      - gate
    * - power (mW), tt row
      - at most 20
      - 3.46
-     - 3.12
-     - 4.65
+     - 3.11
+     - 4.58
      - schematic
      - loop, transistor run
    * - lock
@@ -179,70 +179,75 @@ corner. Rows not met or not built stand in ``signoff/pending``.
      - loop, fallback pair
    * - model_agreement (%)
      - at most 20
-     - 9.12
-     - 9.93
-     - 2.77
+     - 5.74
+     - 5.95
+     - 2.50
      - model against schematic
      - loop
    * - lock_time (us)
      - at most 10
      - 7.25
-     - 7.70
-     - 8.13
+     - 7.86
+     - 8.85
      - model
      - model
    * - bandwidth_low (MHz)
      - at least 4
-     - 9.46
-     - 5.37
-     - 11.20
+     - 7.11
+     - 5.09
+     - 12.66
      - model
      - model
    * - bandwidth_high (MHz)
      - at most 20
-     - 10.49
-     - 7.36
-     - 19.10
+     - 10.66
+     - 6.51
+     - 12.90
      - model
      - model
    * - peaking (dB)
      - at most 2
-     - 0.80
      - 0.94
-     - 0.90
+     - 0.97
+     - 0.84
      - model
      - model
    * - logic_failures; logic_cases
      - 0; at least 8
-     - 0; 35
+     - 0.00
      - no corner
      - no corner
      - model with the Verilated logic, on the fits of tt, ss and ff
      - logic
    * - vreg_noise (nV/rtHz), own row
      - at most 4
-     - 2.16
-     - 3.48
-     - 1.77
-     - schematic, nominal devices, default noise parameters
+     - 2.81
+     - 3.40
+     - 2.87
+     - schematic, nominal sweep and 16 seeds, default noise parameters
      - ldo
    * - vreg_bandwidth (MHz), own row
      - at least 150
-     - 738
-     - 193
-     - 1272
+     - 792
+     - 203
+     - 1510
      - schematic
      - ldo
    * - replica_deviation (mV), own row
      - at most 5
-     - 34.94
-     - 32.73
-     - 35.70
+     - 55.99
+     - 53.41
+     - 57.25
      - schematic, 16 seeds; unmet, out of reach
      - pump
 
-The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 78.9 deg at
-every corner and load (ldo bench). The flow rows are not built yet.
+The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 76.4 deg at
+every corner and load (ldo bench). The detector's own rows are met at every corner: detector_peak
+(at least 95%) reads 102.84, 102.00 and 103.43% at tt, ss and ff in the pump bench, and
+detector_peak_2x 102.23, 101.47 and 102.71% in the detector bench with doubled wire loads.
+gain_linearity (at least 0.7) reads 0.923, 0.951 and 0.937. The jitter row (at most 4 ps) reads
+2.34, 2.86 and 2.44 ps (model). The flow rows are not built yet. Every figure here comes from one
+clean-clone run of ``bash .ci/run`` on the present design.
 
 Static phase error
 ------------------
@@ -524,41 +529,43 @@ when run alone.
      - ff
    * - preset band and ILFD code; VCTRL (V)
      - 5, 2; 0.4522
-     - 7, 2; 0.4819
-     - 0, 1; 0.4574
+     - 7, 2; 0.4818
+     - 0, 1; 0.4575
    * - locked
      - 1
      - 1
      - 1
    * - phase error at the detector over the last 16 cycles (ps)
-     - 4.16 to 5.16
-     - 6.43 to 6.90
-     - 3.98 to 5.78
+     - 7.57 to 9.03
+     - 15.75 to 17.41
+     - 5.34 to 6.53
    * - drift across them (ps)
-     - -1.22
-     - -0.46
-     - -1.21
+     - -0.95
+     - -1.40
+     - -0.81
    * - ten transistor cycles: counts; error first to last (ps)
-     - 16; -110.4 to -48.3
-     - 16; -110.2 to -70.7
-     - 16; -109.8 to -35.3
+     - 16; -110.2 to -49.0
+     - 16; -109.9 to -72.7
+     - 16; -109.8 to -35.0
    * - model against the settling run; against the ten cycles (% of the step)
-     - 9.12; 5.17
-     - 9.93; 3.77
-     - 2.77; 1.56
+     - 5.74; 4.55
+     - 5.95; 4.10
+     - 2.50; 0.94
    * - power from the supply (mW)
      - 3.46
-     - 3.12
-     - 4.65
-   * - runs; CPU s (clean-clone ``bash .ci/run``)
-     - 54; 920
-     - 54; 930
-     - 54; 988
+     - 3.11
+     - 4.58
+   * - runs; CPU s (clean-clone ``bash .ci/run``, a loaded machine)
+     - 61; 1301
+     - 61; 1196
+     - 61; 1198
 
-260 ns after the step the settled error still carries the filter zero's tail (R C1 is 240 ns): the
-pump bench's static error at the 6.4 GHz lock point is -0.16, -1.93 and 1.37 ps at tt, ss and ff,
-and the model from the same start reads 3.3, 5.0 and 6.1 ps over the same window, within 1.7 ps of
-the runs (Design failures, Loop bring-up, settled error against the pump bench).
+260 ns after the step the settled error still carries the filter zero's tail (R C1 is 240 ns). The
+pump's charge law is steep about zero and flatter beyond a few ps (at ss the far slope is about
+0.4 of the slope at zero), so the large step settles more slowly than the small-signal bandwidth
+suggests, and at ss the last window still holds 16.7 ps. The model from the same start settles to
+1.9 ps at tt once the tail has gone. With doubled wire loads the same window at ss holds 20.4 ps,
+over the bench's 20 ps lock window, which stands in ``signoff/pending``.
 
 Channels at tt
 --------------
