@@ -324,7 +324,7 @@ phase noise from the impulse sensitivity (20 and 16 charge kicks in one transien
 from .noise, the filter resistor is 4kTR, and the reference is an assumed white floor of
 -150 dBc/Hz at 400 MHz. The model bench passes each source through its own transfer of the fitted
 closed loop and integrates from 1 to 200 MHz on every channel (the loop model's notes give the
-method). The figures below come from ``signoff run signoff/nova_strobe.toml`` on this state
+method). The figures below come from the clean-clone run of ``bash .ci/run`` on the present design
 (model bench, wscale 1). The worst channel is the 4.0 GHz one at every corner.
 
 .. list-table::
@@ -335,49 +335,51 @@ method). The figures below come from ``signoff run signoff/nova_strobe.toml`` on
      - ss
      - ff
    * - filter resistor
-     - 1.76
-     - 2.06
-     - 1.84
+     - 2.05
+     - 2.38
+     - 2.16
    * - regulator (VREG)
-     - 0.86
-     - 1.18
-     - 0.92
+     - 0.95
+     - 1.30
+     - 1.00
    * - ring
-     - 0.49
-     - 0.76
-     - 0.45
+     - 0.55
+     - 0.86
+     - 0.50
    * - pump
-     - 0.18
-     - 0.15
-     - 0.18
+     - 0.25
+     - 0.23
+     - 0.22
    * - gate and output buffer
      - 0.07
      - 0.11
      - 0.04
-   * - reference (assumed)
-     - 0.06
-     - 0.05
-     - 0.08
    * - detector
-     - 0.04
-     - 0.06
      - 0.03
+     - 0.05
+     - 0.03
+   * - reference (assumed)
+     - 0.05
+     - 0.04
+     - 0.07
+   * - TSPC
+     - 0.02
+     - 0.03
+     - 0.02
    * - ILFD
      - 0.03
-     - 0.04
-     - 0.05
-   * - TSPC
      - 0.03
-     - 0.04
-     - 0.02
-   * - total, root-sum-square (jitter row, at most 4 ps at ss)
-     - 2.03
-     - 2.50
-     - 2.12
+     - 0.05
+   * - total, root-sum-square (jitter row, at most 4 ps)
+     - 2.34
+     - 2.86
+     - 2.44
 
-At ss the 6.4 GHz channel reads 2.12 ps. The filter resistor is the largest source at every corner,
-as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The plot shows the output
-phase noise by source at 6.4 GHz and ss from the same run.
+At ss the 6.4 GHz channel reads 2.06 ps. The filter resistor is the largest source at every corner,
+as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The 4.0 GHz channel now runs
+at ICP0's reset code 5 and the lowest bandwidth, so it takes more of the resistor's and the
+regulator's noise than before. The plot shows the output phase noise by source at 6.4 GHz and ss
+from an earlier run, before the pump's charge law, and was not redrawn.
 
 .. image:: plots/phase_noise_ss.png
    :width: 600
