@@ -387,16 +387,16 @@ from an earlier run, before the pump's charge law, and was not redrawn.
 Stretch rows
 ------------
 
-The reference spur (reference_spur, at least 35 dB below the carrier) is 75.7 dB at tt, 78.2 dB at
-ss and 73.2 dB at ff. It is an estimate from the 400 MHz ripple on VCTRL over the last 16 reference
+The reference spur (reference_spur, at least 35 dB below the carrier) is 75.3 dB at tt, 76.5 dB at
+ss and 72.8 dB at ff. It is an estimate from the 400 MHz ripple on VCTRL over the last 16 reference
 periods of the loop bench's settling run, carried to ck_out by Kvco. In that run the detector, pump,
 filter, bias and regulator are transistors and the oscillator and dividers are behavioural, because
 the ten cycles on transistors alone are a phase-step response and never settle. Taken from VREG
-through the ring's gain it reads 76.4, 80.4 and 73.6 dB.
+through the ring's gain it read 76.4, 80.4 and 73.6 dB in an earlier run.
 
 Added jitter under 20 mV of supply ripple at 10 MHz (ripple_jitter, at most 15 ps peak-to-peak) is
-34.0 ps at tt, 63.5 ps at ss and 31.6 ps at ff, from the model on the regulator's supply rejection at
-10 MHz at the 6.4 GHz lock point (40.4, 33.7 and 43.1 dB). The row is not met. Only the path
+31.1 ps at tt, 58.9 ps at ss and 31.3 ps at ff, from the model on the regulator's supply rejection at
+10 MHz at the 6.4 GHz lock point (41.1, 34.0 and 44.5 dB). The row is not met. Only the path
 through VREG is modelled. Meeting 15 ps at ss would need about 46 dB of rejection at 10 MHz, or
 decoupling on VREG, which the regulator does not have.
 
@@ -415,38 +415,46 @@ Noise figures are estimates with BSIM-CMG's default noise parameters.
      - ss
      - ff
    * - VREG noise at 1 MHz (nV/rtHz)
-     - 2.08
-     - 2.93
-     - 1.69
+     - 2.04
+     - 2.88
+     - 1.62
    * - VREG noise at 10 MHz (nV/rtHz)
-     - 2.03
-     - 2.84
-     - 1.66
+     - 2.00
+     - 2.80
+     - 1.60
    * - VREG noise at 100 MHz (nV/rtHz)
-     - 2.02
-     - 2.81
-     - 1.66
+     - 1.99
+     - 2.77
+     - 1.59
    * - VREG noise at 200 MHz (nV/rtHz)
-     - 2.01
-     - 2.73
-     - 1.65
-   * - VREG noise, largest over the loads, 1 to 200 MHz (vreg_noise, nV/rtHz)
-     - 2.16
-     - 3.48
-     - 1.77
-   * - VREG noise, worst of 16 seeds (nV/rtHz, own pending item vreg_noise_mismatch)
-     - 6.22
-     - 4.13
-     - 12.79
+     - 1.98
+     - 2.71
+     - 1.59
+   * - VREG noise, largest over the loads, 1 to 200 MHz, nominal devices (nV/rtHz)
+     - 2.10
+     - 3.40
+     - 1.66
+   * - VREG noise, worst of 16 seeds at the loop's point (nV/rtHz)
+     - 2.81
+     - 3.32
+     - 2.87
+   * - vreg_noise, the larger of the two (nV/rtHz)
+     - 2.81
+     - 3.40
+     - 2.87
    * - supply rejection at 10 MHz, smallest over the loads (dB)
-     - 38.0
-     - 25.6
-     - 42.2
+     - 38.6
+     - 26.0
+     - 43.7
    * - supply rejection at 10 MHz at the 6.4 GHz lock point, model bench (dB)
-     - 40.4
-     - 33.7
-     - 43.1
+     - 41.1
+     - 34.0
+     - 44.5
 
+The regulator's tail mirrors take the bias line through 80 MOhm and 0.7 pF (a 2.2 to 3.9 kHz
+corner), which keeps the line's noise out of the tails when a seed's offset unbalances the first
+stage. A transmission gate shorts the resistor until seg3, so the capacitor charges with the line
+at power-up.
 
 Blocks at tt
 ------------
