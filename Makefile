@@ -162,6 +162,8 @@ $(MODEL_RTL_DIR)/strobe_model_rtl: $(MODEL_RTL) model/rtl_controller.cpp $(OBJ)/
 	@for file in $(MODEL_RTL); do test -f $$file || { echo "model-rtl: $$file is missing, so there is no logic to Verilate" >&2; exit 1; }; done
 	@command -v $(VERILATOR) >/dev/null || { echo "model-rtl: $(VERILATOR) is not installed" >&2; exit 1; }
 	@mkdir -p $(MODEL_RTL_DIR)
+	# Verilator's own make does not follow model/*.hpp, so the wrapper's object goes first
+	rm -f $(MODEL_RTL_DIR)/rtl_controller.o
 	$(VERILATOR_BUILD) -Mdir $(MODEL_RTL_DIR) -o strobe_model_rtl \
 	    $(MODEL_RTL) $(CURDIR)/model/rtl_controller.cpp $(addprefix $(CURDIR)/,$(OBJ)/model/main.o $(MODEL_OBJECTS))
 
@@ -182,6 +184,7 @@ logic-bench: $(LOGIC_DIR)/strobe_logic_bench
 $(LOGIC_DIR)/strobe_logic_bench: $(LOGIC_RTL) bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
 	@command -v $(VERILATOR) >/dev/null || { echo "logic-bench: $(VERILATOR) is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC_DIR)
+	rm -f $(LOGIC_DIR)/cases.o $(LOGIC_DIR)/rtl_controller.o
 	$(VERILATOR_BUILD) -Mdir $(LOGIC_DIR) -o strobe_logic_bench \
 	    $(LOGIC_RTL) $(addprefix $(CURDIR)/,bench/logic/cases.cpp model/rtl_controller.cpp $(MODEL_OBJECTS))
 
