@@ -620,25 +620,27 @@ Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands for the layout
 step. ``make wires`` runs ``signoff run signoff/nova_strobe.toml -D wscale=2`` and sets it against
-the wscale-1 run of the same state (both made on this state, 2,709 s and 2,638 s of wall time run
-side by side). The table below is generated from the two runs. Rows that did not run at every
+the wscale-1 run of the same design (2,349 s and about 1,980 s of wall time, partly overlapped).
+The table below is generated from the two runs. Rows that did not run at every
 corner at wscale 2 have no figure there, and the paragraph after the table gives what their logs
 hold.
 
-- At wscale 2 the ring's range, the band overlap, divider_hold (9.1% at ff), divider_step, the
-  static phase error (17.1 ps at ss), power, the regulator rows and the logic hold their limits.
-- divider_step_min falls to 2.84, 2.92 and 2.69% against 3%, and min_pulse to 38.9% at ss against
-  40%. Both stand in ``signoff/pending`` with these figures.
-- At ss the detector gives no down pulse when ref and div arrive together, so the loop bench's
-  settling run and the model bench stop there. At ff the model bench stops in the ILFD's kick run,
-  whose kicks leave 0.254 of the cycle without a point against its coverage check's 0.25. Both
-  stand in ``signoff/pending``.
-- From the logs at tt: the loop locks with model_agreement 11.4% (9.1% at wscale 1) and 3.49 mW,
-  the model's bandwidth is 9.45 to 10.49 MHz with 0.80 dB of peaking, lock time 7.25 us and jitter
-  2.03 ps, all within 0.1% of wscale 1. At ff the loop locks with model_agreement 3.1%.
-- The gate's tt run at wscale 2 reports ck_out ripple of 39% and two gate errors. This is the
-  end-of-run artefact that the gate measurement now leaves out (Design failures, Crossings), and
-  the run was made before that fix.
+- At wscale 2 every row measured at tt, ss and ff holds its limit except lock at ss and ff. The
+  detector's outputs swing fully (detector_peak_2x 101.47% at ss), divider_step_min reads 3.535,
+  3.575 and 3.291%, min_pulse 48.30, 46.45 and 49.17%, and static_phase_error 16.21, 23.65 and
+  10.60 ps. The model bench runs through at every corner (bandwidth 4.95 to 13.05 MHz, jitter
+  2.89 ps at ss).
+- At ss the loop bench's settling run ends 260 ns after the pump is enabled with 19.8 to 21.6 ps
+  of error over the last 16 cycles, over its 20 ps lock window. The same run taken to 400 ns reads
+  16.2 ps with -0.94 ps of drift and locks (``CORNER=ss WSCALE=2 SETTLE_NS=400 bash
+  bench/loop/run.sh fallback``). The pump's charge law is flatter beyond a few ps, so the 100 ps
+  step settles more slowly than before.
+- At ff the settling run's phase error is 7.8 to 8.8 ps with -1.03 ps of drift, but one reference
+  period at the detector holds 17 ck_out edges. The edges are evenly spaced at 156.2 ps, so the
+  loop is still 0.03% fast while it pulls in, and a ck_out edge lies within a picosecond of the
+  ref edge, where the count of 16 per period flips. The count at the pin is 16.
+- Both lock misses stand in ``signoff/pending``. The tables come from the clean-clone run at
+  wscale 1 and ``make wires`` on the same design, run one after the other.
 
 .. include:: tables/wire_loads.rst
 
