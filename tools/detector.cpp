@@ -23,14 +23,7 @@ OutputPeak output_peak(const std::vector<double>& time, const std::vector<double
     // EXCURSION FROM THE IDLE RAIL
     // Low-going outputs are turned over, so that both kinds rise from 0 towards the supply.
     auto excursion = [&](double level) { return swing == Swing::high ? level : supply - level; };
-    auto at = [&](double moment) {
-        const auto upper = std::upper_bound(time.begin(), time.end(), moment);
-        if (upper == time.begin()) return value.front();
-        if (upper == time.end()) return value.back();
-        const std::size_t point = upper - time.begin();
-        const double step = time[point] - time[point - 1];
-        return step > 0 ? value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step : value[point];
-    };
+    auto at = [&](double moment) { return level_at(time, value, moment); };
 
     // PEAK AND DWELL
     const double threshold = share * supply;

@@ -21,15 +21,6 @@ std::string at_time(const char* what, double time) {
     return text;
 }
 
-double level_at(const std::vector<double>& time, const std::vector<double>& value, double moment) {
-    const auto upper = std::upper_bound(time.begin(), time.end(), moment);
-    if (upper == time.begin()) return value.front();
-    if (upper == time.end()) return value.back();
-    const std::size_t point = upper - time.begin();
-    const double step = time[point] - time[point - 1];
-    return value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step;
-}
-
 // A run can stop while ck_out is still on its way from one rail to the other. The points after
 // the last one near a rail are left out of the ripple when the output moves steadily away from
 // that rail to the end, because that stretch is an unfinished edge. A bump that turns back before

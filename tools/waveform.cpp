@@ -37,6 +37,15 @@ double frequency(const std::vector<double>& rising) {
     return static_cast<double>(rising.size() - 1) / (rising.back() - rising.front());
 }
 
+double level_at(const std::vector<double>& time, const std::vector<double>& value, double moment) {
+    const auto upper = std::upper_bound(time.begin(), time.end(), moment);
+    if (upper == time.begin()) return value.front();
+    if (upper == time.end()) return value.back();
+    const std::size_t point = upper - time.begin();
+    const double step = time[point] - time[point - 1];
+    return step > 0 ? value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step : value[point];
+}
+
 double average(const std::vector<double>& time, const std::vector<double>& value, double from, double to) {
     if (time.size() != value.size() || time.size() < 2) throw MeasureError("too few points to average");
     if (!(to > from)) throw MeasureError("empty averaging window");
@@ -47,14 +56,7 @@ double average(const std::vector<double>& time, const std::vector<double>& value
     from = std::max(from, time.front());
     to = std::min(to, time.back());
     if (!(to > from)) throw MeasureError("empty averaging window");
-    auto at = [&](double moment) {
-        const auto upper = std::upper_bound(time.begin(), time.end(), moment);
-        if (upper == time.begin()) return value.front();
-        if (upper == time.end()) return value.back();
-        const std::size_t point = upper - time.begin();
-        const double step = time[point] - time[point - 1];
-        return step > 0 ? value[point - 1] + (value[point] - value[point - 1]) * (moment - time[point - 1]) / step : value[point];
-    };
+    auto at = [&](double moment) { return level_at(time, value, moment); };
     double area = 0, last_time = from, last_value = at(from);
     for (std::size_t point = 0; point < time.size(); ++point) {
         if (time[point] <= from) continue;

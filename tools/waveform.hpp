@@ -24,6 +24,9 @@ std::vector<double> window(const std::vector<double>& edges, double from, double
 // Mean frequency over the whole periods between the first and last edge
 double frequency(const std::vector<double>& rising);
 
+// v at a moment, interpolated linearly, held at the end values outside the run
+double level_at(const std::vector<double>& time, const std::vector<double>& value, double moment);
+
 // Time average of v over [from, to], trapezoidal, with the ends interpolated
 double average(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 

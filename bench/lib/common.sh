@@ -422,6 +422,36 @@ run_decks() {
     parallel_parts "${parts[@]}"
 }
 
+# DETECTOR OUTPUT PEAKS
+# detector_peaks RAW TAG SUPPLY FROM TO: each of up, upb, dn and dnb over [FROM, TO] as a share of
+# the supply, upb and dnb measured down from it, with the time each spends beyond 95% of it as the
+# spare, appended to peaks.out of the run folder
+detector_peaks() {
+    local raw=$1 tag=$2 supply=$3 from=$4 to=$5 output signal
+    for output in up:high upb:low dn:high dnb:low; do
+        signal=${output%%:*}
+        "$tools/measure" peak "$raw" "$signal" "${output#*:}" "$supply" "$from" "$to" 0.95 \
+            >"$run_dir/peak_${signal}_$tag.out" || die "no peak of $signal in $raw"
+        awk -v signal="$signal" -v tag="$tag" '
+            $1 == "peak_pct" { printf "%s_peak_%s_pct = %.2f\n", signal, tag, $3 }
+            $1 == "dwell_s" { printf "%s_spare_%s_ps = %.2f\n", signal, tag, 1e12 * $3 }' \
+            "$run_dir/peak_${signal}_$tag.out" >>"$run_dir/peaks.out"
+    done
+}
+
+# detector_peak_figures COUNT: every line of peaks.out, then the smallest peak and spare, of which
+# there must be COUNT each
+detector_peak_figures() {
+    cat "$run_dir/peaks.out"
+    awk -v want="$1" -v bench="$bench_name" '
+    $1 ~ /_peak_/ { if (peaks++ == 0 || $3 < low) low = $3 }
+    $1 ~ /_spare_/ { if (spares++ == 0 || $3 < spare) spare = $3 }
+    END {
+        if (peaks != want || spares != want) { print bench ": " peaks " peaks and " spares " spares, expected " want " of each" > "/dev/stderr"; exit 1 }
+        printf "peak_pct = %.2f\npeak_spare_ps = %.2f\n", low, spare
+    }' "$run_dir/peaks.out"
+}
+
 # values_of NAME: the "name = number" lines that a deck printed
 values_of() { grep -E '^[a-z_][a-z_0-9]* += +[-+0-9.eE]+[[:space:]]*$' "$run_dir/$1.log" || true; }
 

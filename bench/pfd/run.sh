@@ -44,27 +44,11 @@ awk "${arguments[@]}" '
     }'
 
 # OUTPUT PEAKS
-# upb and dnb are measured down from the supply, and the spare is the time beyond 95% of it.
 supply=$(value_in zero supply_v)
 : >"$run_dir/peaks.out"
 for name in zero lead5 lag5; do
-    for output in up:high upb:low dn:high dnb:low; do
-        signal=${output%%:*}
-        "$tools/measure" peak "$run_dir/$name.raw" "$signal" "${output#*:}" "$supply" 90e-12 400e-12 0.95 \
-            >"$run_dir/peak_${signal}_$name.out" || die "no peak of $signal in $run_dir/$name.raw"
-        awk -v signal="$signal" -v name="$name" '
-            $1 == "peak_pct" { printf "%s_peak_%s_pct = %.2f\n", signal, name, $3 }
-            $1 == "dwell_s" { printf "%s_spare_%s_ps = %.2f\n", signal, name, 1e12 * $3 }' \
-            "$run_dir/peak_${signal}_$name.out" >>"$run_dir/peaks.out"
-    done
+    detector_peaks "$run_dir/$name.raw" "$name" "$supply" 90e-12 400e-12
 done
-cat "$run_dir/peaks.out"
-awk '
-    $1 ~ /_peak_/ { if (peaks++ == 0 || $3 < low) low = $3 }
-    $1 ~ /_spare_/ { if (spares++ == 0 || $3 < spare) spare = $3 }
-    END {
-        if (peaks != 12 || spares != 12) { print "pfd: " peaks " peaks and " spares " spares, expected 12 of each" > "/dev/stderr"; exit 1 }
-        printf "peak_pct = %.2f\npeak_spare_ps = %.2f\n", low, spare
-    }' "$run_dir/peaks.out"
+detector_peak_figures 12
 echo "transistors = $(grep -c '^N' "$root/ip/strobe_pfd.sp")"
 bench_totals

@@ -334,31 +334,15 @@ awk -v lead="$(awk '$1 == "20e-12" { print $2 }' "$run_dir/charges.txt")" -v lag
 [ -n "$(tool_value "$run_dir/gain.out" linearity)" ] || die "the charge gain printed no linearity"
 
 # OUTPUT PEAKS
-# Each output over the last cycle of its run, upb and dnb measured down from the supply, with the
-# time each spends beyond 95% of the supply as the spare.
+# Each output over the last cycle of its run
 peak_from=$(cycle_start "$sweep_cycles")
 peak_to=$(stop_after "$sweep_cycles")
 : >"$run_dir/peaks.out"
 for offset in $peak_offsets; do
     tag=$(offset_tag "$offset")
-    for output in up:high upb:low dn:high dnb:low; do
-        signal=${output%%:*}
-        "$tools/measure" peak "$run_dir/outputs_$tag.raw" "$signal" "${output#*:}" "$supply" "$peak_from" "$peak_to" 0.95 \
-            >"$run_dir/peak_${signal}_$tag.out" || die "no peak of $signal in $run_dir/outputs_$tag.raw"
-        awk -v signal="$signal" -v tag="$tag" '
-            $1 == "peak_pct" { printf "%s_peak_%s_pct = %.2f\n", signal, tag, $3 }
-            $1 == "dwell_s" { printf "%s_spare_%s_ps = %.2f\n", signal, tag, 1e12 * $3 }' \
-            "$run_dir/peak_${signal}_$tag.out" >>"$run_dir/peaks.out"
-    done
+    detector_peaks "$run_dir/outputs_$tag.raw" "$tag" "$supply" "$peak_from" "$peak_to"
 done
-cat "$run_dir/peaks.out"
-awk '
-    $1 ~ /_peak_/ { if (peaks++ == 0 || $3 < low) low = $3 }
-    $1 ~ /_spare_/ { if (spares++ == 0 || $3 < spare) spare = $3 }
-    END {
-        if (peaks != 12 || spares != 12) { print "pump: " peaks " peaks and " spares " spares, expected 12 of each" > "/dev/stderr"; exit 1 }
-        printf "peak_pct = %.2f\npeak_spare_ps = %.2f\n", low, spare
-    }' "$run_dir/peaks.out"
+detector_peak_figures 12
 
 # HOLD AND RELEASE FIGURES
 for key in hold_charge_ac hold_leak_na release_charge_ac release_step_pct; do
