@@ -332,7 +332,9 @@ int run(int count, char** words) {
         if (static_cast<int>(reference.size()) < cycles + 1) throw MeasureError("fewer reference cycles than the lock window");
         reference.erase(reference.begin(), reference.end() - (cycles + 1));
         const auto errors = phase_errors(reference, edges(plot, words[4], level, Edge::rising));
-        const auto counts = counts_per_cycle(reference, edges(plot, words[5], level, Edge::rising));
+        const auto fast = edges(plot, words[5], level, Edge::rising);
+        const auto counts = counts_per_cycle(reference, fast);
+        const auto output_cycles = cycles_per_cycle(reference, fast);
 
         double lowest = 1e300, highest = -1e300;
         for (double error : errors) {
@@ -354,6 +356,8 @@ int run(int count, char** words) {
         print("drift_ps", moved * 1e12);
         print("count_min", fewest);
         print("count_max", most);
+        print("cycles_min", *std::min_element(output_cycles.begin(), output_cycles.end()));
+        print("cycles_max", *std::max_element(output_cycles.begin(), output_cycles.end()));
         print("locked", locked ? 1 : 0);
         return 0;
     }

@@ -106,14 +106,30 @@ std::vector<double> phase_errors(const std::vector<double>& reference, const std
     return errors;
 }
 
-std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast) {
+// Phase of the fast clock at moment, in its cycles from its first edge: the edge index before
+// moment plus the share of that period gone. Beyond either end it runs on at the end period for
+// at most one cycle, so a clock that has stopped gains no cycles.
+static double fast_phase(const std::vector<double>& fast, double moment) {
+    const auto next = std::upper_bound(fast.begin(), fast.end(), moment);
+    if (next == fast.begin()) return -std::min((fast[0] - moment) / (fast[1] - fast[0]), 1.0);
+    const std::size_t index = static_cast<std::size_t>(next - fast.begin()) - 1;
+    if (next == fast.end())
+        return static_cast<double>(index) + std::min((moment - fast[index]) / (fast[index] - fast[index - 1]), 1.0);
+    return static_cast<double>(index) + (moment - fast[index]) / (fast[index + 1] - fast[index]);
+}
+
+std::vector<double> cycles_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast) {
     if (reference.size() < 2) throw MeasureError("fewer than two reference edges");
+    if (fast.size() < 2) throw MeasureError("fewer than two fast edges");
+    std::vector<double> cycles;
+    for (std::size_t index = 0; index + 1 < reference.size(); ++index)
+        cycles.push_back(fast_phase(fast, reference[index + 1]) - fast_phase(fast, reference[index]));
+    return cycles;
+}
+
+std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast) {
     std::vector<int> counts;
-    for (std::size_t index = 0; index + 1 < reference.size(); ++index) {
-        const auto first = std::lower_bound(fast.begin(), fast.end(), reference[index]);
-        const auto last = std::lower_bound(fast.begin(), fast.end(), reference[index + 1]);
-        counts.push_back(static_cast<int>(last - first));
-    }
+    for (double cycles : cycles_per_cycle(reference, fast)) counts.push_back(static_cast<int>(std::lround(cycles)));
     return counts;
 }
 

@@ -44,7 +44,14 @@ PulseWidths pulse_widths(const std::vector<double>& rising, const std::vector<do
 // An edge with no divided edge within half a reference period is an error.
 std::vector<double> phase_errors(const std::vector<double>& reference, const std::vector<double>& divided);
 
-// Fast edges in each interval [reference[k], reference[k + 1])
+// Fast cycles in each interval from reference[k] to reference[k + 1]: the fast clock's phase at
+// the later edge less its phase at the earlier, each phase the count of fast edges before it plus
+// the share of the fast period gone. A fast edge that lies within a picosecond of a reference edge
+// then counts once, whichever side of it the edge's jitter puts it.
+std::vector<double> cycles_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast);
+
+// Those cycles to the nearest whole count: 16 for an output at 16 times the reference, 15 where
+// one fast edge is missing
 std::vector<int> counts_per_cycle(const std::vector<double>& reference, const std::vector<double>& fast);
 
 // Mean |dv/dt| of the edges that cross level inside [from, to], each over the span from level - span

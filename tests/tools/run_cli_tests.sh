@@ -54,6 +54,7 @@ checks=$((checks + 1))
 out=$("$measure" lock "$work/known.raw" ref div out 0.35 16 16 20 2)
 expect phase_error_max_ps 24.9 25.1 "$out"
 expect count_min 16 16 "$out"
+expect cycles_min 15.999 16.001 "$out"
 expect locked 0 0 "$out"
 expect locked 1 1 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 16 30 2)"
 expect locked 0 0 "$("$measure" lock "$work/known.raw" ref div out 0.35 16 15 30 2)"

@@ -110,6 +110,28 @@ int main(int count, char** words) {
     counts = counts_per_cycle(reference_edges, fast_edges);
     check(counts[1] == 15, "a missing fast edge shows as a count of 15");
 
+    // A fast edge within a picosecond of each reference edge, the reference edges jittered by
+    // +-0.4 ps about it: an interval with both of its end edges inside once read 17
+    std::vector<double> jittered, aligned;
+    for (int index = 0; index < 9; ++index) jittered.push_back(1e-9 + index * 2.5e-9 + (index % 2 ? 0.4e-12 : -0.4e-12));
+    for (int index = 0; index < 8 * 16 + 1; ++index) aligned.push_back(1e-9 + index * 156.25e-12);
+    counts = counts_per_cycle(jittered, aligned);
+    sixteen = counts.size() == 8;
+    for (int value_count : counts) sixteen = sixteen && value_count == 16;
+    check(sixteen, "a fast edge on the reference edge counts once, whichever side of it the jitter falls");
+    const auto cycles = cycles_per_cycle(jittered, aligned);
+    near(cycles[0], 16 + 0.8e-12 / 156.25e-12, 1e-9, "the cycles carry the share of a period between the edges");
+
+    // An output at 17 times the reference reads 17, and a clock that stops gains no cycles
+    std::vector<double> seventeen, stopped;
+    for (int index = 0; index < 8 * 17 + 1; ++index) seventeen.push_back(1.03e-9 + index * 2.5e-9 / 17);
+    counts = counts_per_cycle(jittered, seventeen);
+    check(counts[3] == 17, "an output at 17 times the reference reads 17");
+    for (int index = 0; index < 40; ++index) stopped.push_back(1.03e-9 + index * 156.25e-12);
+    counts = counts_per_cycle(jittered, stopped);
+    check(counts[0] == 16 && counts[1] == 16 && counts[3] == 0 && counts[7] == 0, "a clock stopped after 40 edges reads 16, 16, then 0");
+    throws<MeasureError>([&] { counts_per_cycle(jittered, {1e-9}); }, "a single fast edge");
+
     // DRIFT
     std::vector<double> moments, ramp, flat;
     for (int index = 0; index < 16; ++index) {
