@@ -45,10 +45,11 @@ void LoopSimulator::pulse_charge() {
     const double reset = fit_.pfd_reset;
     const double charge = law_.zero - (law_.up.wide - law_.down.wide) * reset + law_.up.extra(now_ - up_start_ - reset) -
                           law_.down.extra(now_ - down_start_ - reset);
+    // The pump's devices leave saturation at the rails, so VCTRL stays between them
     if (outputs_.hold) {
-        state_.v1 = state_.v2 = state_.v2 + charge / (fit_.c1() + fit_.c2());
+        state_.v1 = state_.v2 = std::clamp(state_.v2 + charge / (fit_.c1() + fit_.c2()), 0.0, fit_.vdd);
     } else {
-        state_.v2 += charge / fit_.c2();
+        state_.v2 = std::clamp(state_.v2 + charge / fit_.c2(), 0.0, fit_.vdd);
     }
 }
 
@@ -62,7 +63,9 @@ double LoopSimulator::ilfd_own_frequency(const AnalogState& x) const {
 
 AnalogState LoopSimulator::rates(const AnalogState& x) const {
     AnalogState rate;
-    const double current = pump_current() - fit_.filter_leak;
+    double current = pump_current();
+    if ((current > 0 && x.v2 >= fit_.vdd) || (current < 0 && x.v2 <= 0)) current = 0;
+    current -= fit_.filter_leak;
     if (outputs_.hold) {
         // R is shorted, so C1 and C2 move together towards the follower's VMID
         rate.v2 = (fit_.vmid - x.v2) / fit_.precharge_tau + current / (fit_.c1() + fit_.c2());

@@ -28,6 +28,7 @@ const char* usage =
     "       measure freq RAW SIGNAL LEVEL FROM TO\n"
     "       measure duty RAW SIGNAL LEVEL FROM TO\n"
     "       measure average RAW SIGNAL FROM TO\n"
+    "       measure width RAW SIGNAL LEVEL FROM TO\n"
     "       measure transfer RAW IN OUT FREQ FROM TO\n"
     "       measure spur RAW SIGNAL FREQ FROM TO GAIN_HZ_PER_V\n"
     "       measure loop-fit TABLE FIT [provisional]\n"
@@ -260,6 +261,10 @@ int run(int count, char** words) {
     }
     if (command == "average" && count == 6) {
         print("average", average(time, plot[words[3]], number(words[4]), number(words[5])));
+        return 0;
+    }
+    if (command == "width" && count == 7) {
+        print("width_s", time_above(time, plot[words[3]], number(words[4]), number(words[5]), number(words[6])));
         return 0;
     }
     if (command == "transfer" && count == 8) {

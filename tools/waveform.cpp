@@ -69,6 +69,26 @@ double average(const std::vector<double>& time, const std::vector<double>& value
     return area / (to - from);
 }
 
+double time_above(const std::vector<double>& time, const std::vector<double>& value, double level, double from, double to) {
+    if (time.size() != value.size() || time.size() < 2) throw MeasureError("too few points for a time above a level");
+    if (!(to > from) || from < time.front() || to > time.back()) throw MeasureError("window outside the run");
+    auto above = [level](double start, double end, double first, double second) {
+        if (first >= level && second >= level) return end - start;
+        if (first < level && second < level) return 0.0;
+        const double crossing = start + (level - first) / (second - first) * (end - start);
+        return first >= level ? crossing - start : end - crossing;
+    };
+    double total = 0, last_time = from, last_value = level_at(time, value, from);
+    for (std::size_t point = 0; point < time.size(); ++point) {
+        if (time[point] <= from) continue;
+        if (time[point] >= to) break;
+        total += above(last_time, time[point], last_value, value[point]);
+        last_time = time[point];
+        last_value = value[point];
+    }
+    return total + above(last_time, to, last_value, level_at(time, value, to));
+}
+
 PulseWidths pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling) {
     PulseWidths widths;
     widths.shortest_high = widths.shortest_low = 1e300;

@@ -30,6 +30,10 @@ double level_at(const std::vector<double>& time, const std::vector<double>& valu
 // Time average of v over [from, to], trapezoidal, with the ends interpolated
 double average(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 
+// Time that v spends at or above level inside [from, to], with the crossings interpolated. A pulse
+// that never reaches the level reads zero.
+double time_above(const std::vector<double>& time, const std::vector<double>& value, double level, double from, double to);
+
 struct PulseWidths {
     double shortest_high = 0; // as a share of the period it sits in
     double shortest_low = 0;

@@ -420,6 +420,41 @@ void expect_cal_fail(const std::string& name, const LoopFit& fit, int index) {
     report(name, problems, detail);
 }
 
+// RELEASED SHORT OF THE CHANNEL
+
+// Every band and the ILFD run slower by one factor, so that band 7 at the regulator's ceiling
+// reaches 97% of channel 3. The search ends in band 7 and releases the loop, whose windows then
+// count 31 of the 32 cycles, and lock must never be declared.
+void short_of_channel(const LoopFit& tt) {
+    const double ceiling = tt.vdd - tt.reg_dropout;
+    const double scale = 0.97 * channel(3).ratio * 400e6 / tt.ring_frequency(band_count - 1, ceiling);
+    LoopFit fit = tt;
+    for (int band = 0; band < band_count; ++band) {
+        const RingCurve& curve = tt.ring[band];
+        std::vector<double> vreg, frequency;
+        for (int point = 0; point < 5; ++point) {
+            vreg.push_back(curve.low() + point * (curve.high() - curve.low()) / 4);
+            frequency.push_back(scale * curve.frequency(vreg.back()));
+        }
+        fit.ring[band] = RingCurve(vreg, frequency);
+        for (double& free : fit.ilfd_free[band]) free *= scale;
+    }
+
+    Loop loop(fit, cold_start(3));
+    loop.wait(search_limit);
+    const Tally all = tally(loop.record());
+    const Settled now = settled(loop.record());
+    std::string problems;
+    if (all.lock) problems += ", lock was declared";
+    if (all.gate) problems += ", the output gate was enabled";
+    if (!all.pump) problems += ", the loop was never released";
+    if (loop.outputs().band != band_count - 1) problems += format(", band %d at the end", loop.outputs().band);
+    problems += all.faults();
+    report("short_of_channel_no_lock", problems,
+           format("ring scaled by %.4f, %.2f divided cycles a 32-cycle window at the end; ", scale, 32 * now.ring / (channel(3).ratio * 400e6)) +
+               describe(loop));
+}
+
 // With its lock edges above every input and no pull below them, every code runs at its own
 // frequency with injection on (DR1).
 void free_running(const LoopFit& tt) {
@@ -719,6 +754,7 @@ int main(int count, char** words) {
             run_case("no_code_passes" + suffix, [&] { no_code_passes(corner("tt"), index); });
             run_case("divider_never_locks" + suffix, [&] { never_locks(corner("tt"), index); });
         }
+        run_case("short_of_channel_no_lock", [&] { short_of_channel(corner("tt")); });
         run_case("aligned_edges_10000_cycles", [&] { aligned_edges(corner("tt")); });
         run_case("loss_in_first_trial", [&] { loss_in_first_trial(corner("tt")); });
         run_case("loss_in_channel_change_ss", [&] { loss_in_channel_change(corner("ss")); });

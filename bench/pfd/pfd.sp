@@ -43,12 +43,6 @@ Cw_vctrl vctrl 0 {cwire_block*cscale}
 .options method=trap
 .tran 1p 400p 0 1p
 
-.meas tran up_ps trig v(up) val={vdd/2} rise=1 targ v(up) val={vdd/2} fall=1
-.meas tran dn_ps trig v(dn) val={vdd/2} rise=1 targ v(dn) val={vdd/2} fall=1
-.meas tran up_skew_rise trig v(up) val={vdd/2} rise=1 targ v(upb) val={vdd/2} fall=1
-.meas tran up_skew_fall trig v(up) val={vdd/2} fall=1 targ v(upb) val={vdd/2} rise=1
-.meas tran dn_skew_rise trig v(dn) val={vdd/2} rise=1 targ v(dnb) val={vdd/2} fall=1
-.meas tran dn_skew_fall trig v(dn) val={vdd/2} fall=1 targ v(dnb) val={vdd/2} rise=1
 .meas tran supply_v param='vdd'
 .meas tran end_v find v(vdd) at=400p
 

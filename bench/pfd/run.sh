@@ -25,11 +25,29 @@ parallel_parts "run_in_turn zero lead5 lag5 lead2" "run_in_turn lead20 lag20 lag
 for name in "${names[@]}"; do value_in "$name" end_v >/dev/null; done
 
 # FIGURES
-# up and dn trail upb and dnb by one light stage by design, so every skew is negative.
-keys="up_ps dn_ps supply_v up_skew_rise up_skew_fall dn_skew_rise dn_skew_fall"
+# A pulse is its time above half the supply, so one that never gets there reads 0 ps. up and dn
+# trail upb and dnb by one light stage by design, so every skew is negative.
+supply=$(value_in zero supply_v)
+half=$(awk -v v="$supply" 'BEGIN { print v / 2 }')
+width_of() {
+    "$tools/measure" width "$run_dir/$1.raw" "$2" "$half" 0 400e-12 | awk '$1 == "width_s" { print $3 }'
+}
+skew_of() {
+    "$tools/measure" delay "$run_dir/zero.raw" "$1" "$2" "$3" "$4" "$half" 0 400e-12 | awk '$1 == "delay_s" { print -$3 }'
+}
 arguments=()
 for name in zero lead20 lag20 lead2 lag2; do
-    for key in $keys; do arguments+=(-v "${name}_$key=$(value_in "$name" "$key")"); done
+    for side in up dn; do
+        width=$(width_of "$name" "v($side)")
+        [ -n "$width" ] || die "no width of $side in $name"
+        arguments+=(-v "${name}_${side}_ps=$width")
+    done
+done
+for side in up dn; do
+    rise=$(skew_of "v(${side}b)" falling "v($side)" rising)
+    fall=$(skew_of "v(${side}b)" rising "v($side)" falling)
+    [ -n "$rise" ] && [ -n "$fall" ] || die "no skew of $side against ${side}b in zero"
+    arguments+=(-v "zero_${side}_skew_rise=$rise" -v "zero_${side}_skew_fall=$fall")
 done
 awk "${arguments[@]}" '
     BEGIN {
@@ -44,7 +62,6 @@ awk "${arguments[@]}" '
     }'
 
 # OUTPUT PEAKS
-supply=$(value_in zero supply_v)
 : >"$run_dir/peaks.out"
 for name in zero lead5 lag5; do
     detector_peaks "$run_dir/$name.raw" "$name" "$supply" 90e-12 400e-12

@@ -99,6 +99,14 @@ int main(int count, char** words) {
     near(errors.back(), -40e-12, 1e-15, "divided edge 40 ps early reads -40 ps");
     throws<MeasureError>([&] { phase_errors(reference_edges, {1.3e-9}); }, "reference edges without a divided edge");
 
+    // TIME ABOVE A LEVEL
+    const std::vector<double> pulse_time{0, 10e-12, 20e-12, 40e-12, 50e-12, 100e-12};
+    const std::vector<double> pulse_value{0, 0, 0.7, 0.7, 0, 0};
+    near(time_above(pulse_time, pulse_value, 0.35, 0, 100e-12), 30e-12, 1e-18, "a 10 ps rise, 20 ps at the top and a 10 ps fall spend 30 ps above half");
+    near(time_above(pulse_time, pulse_value, 0.35, 30e-12, 100e-12), 15e-12, 1e-18, "a window from the flat top takes the part inside it");
+    near(time_above(pulse_time, pulse_value, 0.8, 0, 100e-12), 0, 1e-24, "a pulse that never reaches the level reads zero");
+    throws<MeasureError>([&] { time_above(pulse_time, pulse_value, 0.35, 0, 200e-12); }, "a window beyond the run");
+
     // COUNTS PER REFERENCE CYCLE
     const Wave fast = square(156.25e-12, 0.5, 30e-12, 20e-9);
     auto fast_edges = crossings(fast.time, fast.value, 0.35, Edge::rising, 0.07);
