@@ -81,7 +81,8 @@ standalone_netlist() {
 }
 
 # RUN FOLDER, HEADER AND CELLS
-# bench_setup NAME [CELL...]: without cells, outside signoff, every leaf cell is simulated.
+# bench_setup NAME [CELL...]: without cells, outside signoff, every leaf cell is simulated. RUN_TAG
+# gives runs of one bench at one corner folders of their own, since each run empties its folder.
 bench_setup() {
     bench_name=$1
     shift
@@ -92,7 +93,7 @@ bench_setup() {
         cells=$SIGNOFF_NETLIST
     else
         corner=${CORNER:-tt}
-        run_dir=$root/build/bench/$bench_name/$corner
+        run_dir=$root/build/bench/$bench_name/$corner${RUN_TAG:+-$RUN_TAG}
         rm -rf "$run_dir"
         mkdir -p "$run_dir"
         header=$run_dir/header.spice
@@ -388,10 +389,17 @@ run_deck_parallel() {
 # parallel_parts PART...: each PART is a command line of a shell function, such as "edge_chain
 # lower", run at once in its own subshell. Shell variables set by a part are lost, so a part hands
 # its results on through files. Counts and CPU seconds come back through the part's totals file.
+# BENCH_PARTS caps the parts that run at once (unset: all), for benches that share a few cores.
 parallel_parts() {
-    local part label pids=() labels=() failed=() index runs seconds words
+    local part label pids=() labels=() failed=() index runs seconds words limit=${BENCH_PARTS:-0} next=0
     [ $# -gt 0 ] || die "no parts to run"
+    [[ $limit =~ ^[0-9]+$ ]] || die "BENCH_PARTS must be a whole number, not '$limit'"
     for part in "$@"; do
+        # The oldest part is waited for first, so a slot may stay idle while a later part ends early
+        if [ "$limit" -gt 0 ] && [ $((${#pids[@]} - next)) -ge "$limit" ]; then
+            wait "${pids[$next]}" || failed+=("${@:next+1:1}")
+            next=$((next + 1))
+        fi
         label=part_${part//[^A-Za-z0-9_]/_}
         rm -f "$run_dir/$label.totals"
         (
@@ -404,7 +412,7 @@ parallel_parts() {
         pids+=($!)
         labels+=("$label")
     done
-    for index in "${!pids[@]}"; do
+    for ((index = next; index < ${#pids[@]}; index++)); do
         wait "${pids[$index]}" || failed+=("${@:index+1:1}")
     done
     for label in "${labels[@]}"; do

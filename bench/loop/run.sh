@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
-# Closed loop at 6.4 GHz (channel 3, N = 16) from preset codes and voltages with a 100 ps phase error.
+# Closed loop at channel CHANNEL (0 to 3, 3 unless set: 6.4 GHz, N = 16) from preset codes and
+# voltages with a 100 ps phase error.
 #
 #   run.sh full        the whole transistor deck until the error has settled
 #   run.sh fallback    settling run with behavioural oscillator and dividers fitted at this corner,
-#                      then ten reference cycles on transistors alone, started in lock
+#                      then ten reference cycles on transistors alone, started in lock (channel 3)
 #   run.sh preset      only the band and code that the loop would start from
+#   run.sh power       the ten transistor cycles alone, for their counts and supply power
 #   run.sh bringup K   the transistor deck with blocks still behavioural: K = 1 ring, ILFD and TSPC;
 #                      2 ILFD and TSPC; 3 TSPC
 set -euo pipefail
@@ -18,10 +20,13 @@ model=$root/build/model/strobe_model
 [ -x "$tools/measure" ] || die "missing $tools/measure; run make tools first"
 
 # SETTINGS
-channel_ghz=6.4
-ratio=16
-modulus_code=3
-pump_code=${PUMP_CODE:-$(icp_reset_codes | awk '{ print $4 }')} # ICP3's reset value
+channel=${CHANNEL:-3}
+[[ $channel =~ ^[0-3]$ ]] || die "CHANNEL is 0, 1, 2 or 3, not '$channel'"
+channels_ghz=(4.0 4.8 5.6 6.4)
+channel_ghz=${channels_ghz[$channel]}
+ratio=$((10 + 2 * channel))
+modulus_code=$channel
+pump_code=${PUMP_CODE:-$(icp_reset_codes | awk -v channel="$channel" '{ print $(channel + 1) }')} # the channel's ICP reset value
 period=2.5e-9
 release=0.5e-9                # gate reset, held low for the operating point
 warmup=6e-9                   # pump held off while the ring starts and the ILFD locks
@@ -260,6 +265,16 @@ check_lock() {
         "$polarity_ps" 1000 >"$run_dir/$name.pin" || die "no pin window in $name"
     sed 's/^/detector: /' "$run_dir/$name.lock" >>"$run_dir/loop.log"
     sed 's/^/pin: /' "$run_dir/$name.pin" >>"$run_dir/loop.log"
+}
+
+# Counts over the transistor run's ten cycles. Its tolerances are opened so that only the counts
+# are judged, and its locked line means nothing.
+transistor_counts() {
+    "$tools/measure" lock "$run_dir/transistor.raw" xpll.ref_buf xpll.div ck_out "$half" 10 "$ratio" 1000 1000 \
+        >"$run_dir/transistor.lock" || die "no counts in the transistor run"
+    grep -v '^locked ' "$run_dir/transistor.lock" | sed 's/^/transistor: /' >>"$run_dir/loop.log"
+    count_min=$(value_of count_min "$run_dir/transistor.lock")
+    count_max=$(value_of count_max "$run_dir/transistor.lock")
 }
 
 window_power() {
@@ -557,6 +572,8 @@ model_step() {
 }
 
 # MAIN
+# The fallback's model fit and step are of the 6.4 GHz channel alone
+[ "$mode" != fallback ] || [ "$channel" = 3 ] || die "fallback runs channel 3 alone, not channel $channel"
 log "loop bench at $corner, mode $mode $step"
 preset
 pick_code
@@ -569,6 +586,23 @@ figure pump_code "$pump_code"
 case $mode in
     preset)
         bench_totals
+        exit 0
+        ;;
+    power)
+        # The fallback's ten transistor cycles alone, with power over the last four
+        stop=$(calc "$warmup + 10.4 * $period")
+        settled_run transistor "" "$stop"
+        transistor_counts
+        figure channel "$channel"
+        figure channel_ghz "$channel_ghz"
+        figure ratio "$ratio"
+        figure transistor_count_min "$count_min"
+        figure transistor_count_max "$count_max"
+        figure power_mw "$(window_power transistor "$stop" 4)"
+        echo "run: transistor at $corner, channel $channel, gives the counts and power_mw; log in $run_dir/loop.log"
+        bench_totals
+        awk -v lo="$count_min" -v hi="$count_max" -v n="$ratio" 'BEGIN { exit !(lo == n && hi == n) }' \
+            || die "counts of $count_min to $count_max per reference cycle, not $ratio, so power_mw is not channel $channel's"
         exit 0
         ;;
     full)
@@ -591,16 +625,11 @@ case $mode in
         check_lock settle
         settle_locked=$(value_of locked "$run_dir/settle.lock")
 
-        "$tools/measure" lock "$run_dir/transistor.raw" xpll.ref_buf xpll.div ck_out "$half" 10 "$ratio" 1000 1000 \
-            >"$run_dir/transistor.lock" || die "no counts in the transistor run"
-        # Its tolerances are opened so that only the counts are judged; its locked line means nothing.
-        grep -v '^locked ' "$run_dir/transistor.lock" | sed 's/^/transistor: /' >>"$run_dir/loop.log"
+        transistor_counts
         first_error=$(awk -F, 'NR == 2 { print $2 }' "$run_dir/transistor.phases")
         last_error=$(awk -F, 'END { print $2 }' "$run_dir/transistor.phases")
         vctrl_start=$(average_of transistor xpll.vctrl "$(calc "$warmup - 1e-9")" "$warmup")
         vctrl_end=$(average_of transistor xpll.vctrl "$(calc "$stop - $period")" "$stop")
-        count_min=$(value_of count_min "$run_dir/transistor.lock")
-        count_max=$(value_of count_max "$run_dir/transistor.lock")
         count_ok=$(awk -v lo="$count_min" -v hi="$count_max" -v n="$ratio" 'BEGIN { print (lo == n && hi == n) ? 1 : 0 }')
         sign_ok=$(awk -v a="$vctrl_start" -v b="$vctrl_end" -v e0="$first_error" -v e1="$last_error" \
             'BEGIN { print ((e0 < 0 && b < a) || (e0 > 0 && b > a)) && (e1 * e1 < e0 * e0) ? 1 : 0 }')
@@ -652,7 +681,7 @@ case $mode in
         power=$(window_power "bringup$step" "$(calc "$warmup + $settle")" "$window_cycles")
         ;;
     *)
-        die "mode is full, fallback, preset or bringup"
+        die "mode is full, fallback, preset, power or bringup"
         ;;
 esac
 
