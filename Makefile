@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots clean
 
 all: tools
 
@@ -239,6 +239,27 @@ bench-divider: tools model-rtl
 
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh
+
+# POWER PER CHANNEL AT TT (outside CI)
+# The loop bench's ten transistor cycles at every channel, three channels at once and one deck at
+# a time within each, then the table. A run's log and exit status stay in build/power/, and its
+# decks in build/bench/loop/tt-chK.
+POWER_CHANNELS := 0 1 2 3
+POWER_RUNS := $(foreach channel,$(POWER_CHANNELS),$(BUILD)/power/ch$(channel).status)
+
+.PHONY: power-runs
+
+power: tools
+	rm -rf $(BUILD)/power
+	$(MAKE) -j3 power-runs
+	bash doc/tables/make_power_table.sh
+
+power-runs: $(POWER_RUNS)
+
+$(BUILD)/power/ch%.status:
+	@mkdir -p $(@D)
+	status=0; CORNER=tt CHANNEL=$* RUN_TAG=ch$* BENCH_PARTS=1 bash bench/loop/run.sh power >$(BUILD)/power/ch$*.log 2>&1 \
+	    || status=$$?; echo $$status >$@
 
 # CROSSINGS (outside CI)
 # Each block's shortest bench at every crossing of bench/crossings.txt, two runs at a time, the gate
