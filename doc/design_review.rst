@@ -223,6 +223,8 @@ on transistors, and DR17 to DR22 from the review after the jitter budget.
      - moderate
      - The gate's synchroniser is clocked on ck_n and its latch stages are wider. The trim
        capacitors are sized for their step with doubled wires. The kick runs place their kicks from
-       the oscillator's own period, and the coverage check is back at 0.2 of a cycle.
-     - min_pulse, divider_step_min and the model rows at every corner in ``make wires``, whose
-       table of margins at both scales is in the datasheet.
+       the oscillator's own period, and the coverage check is back at 0.2 of a cycle. The loop
+       bench's settling run lasts 400 ns, for the filter zero's tail at ss, and its output count per
+       reference period comes from the output's phase at each ref edge.
+     - min_pulse, divider_step_min, lock and the model rows at every corner in ``make wires``,
+       whose table of margins at both scales is in the datasheet.

@@ -524,3 +524,18 @@ From ``make wires`` and ``signoff sim signoff/nova_strobe.toml BENCH --corner C 
 - **Kick run length.** With the wscale-1 period at wscale 2 the last kicks left too few steady
   edges. The placement now sets the stop time, two cycles after the last kick, under 1.25 times the
   estimated length, and the mean VREG is taken up to the last kick.
+- **Lock at ss, settling run too short.** At ss the settling run ended 260 ns after the pump's
+  enable with 19.8 to 21.6 ps of error over its last 16 cycles, over the bench's 20 ps lock window
+  (make wires on 538baa0). The 100 ps step overshoots to about 22 ps within 170 ns and then returns
+  on the filter zero's tail (R C1 is 240 ns), which the pump's flatter charge law beyond a few ps
+  makes slower. The settling run is now 400 ns long at every scale. A run with a 2 ps largest time
+  step, which would have cost less, gave the same 16.2 ps at wscale 2 but a stepped, noisy error at
+  wscale 1 (11.96 ps held for 12 cycles, drift -2.2 ps), so the step stays at 1 ps.
+- **Lock at ff, output count at a reference edge.** At ff one reference period of the last 16 held
+  17 ck_out edges at the detector, with a ck_out edge within a picosecond of the ref edge (make
+  wires on 538baa0). The count took the edges in each interval between two ref edges, so an edge
+  that the run's picosecond jitter put on either side was counted in both neighbouring periods.
+  The count is now the output's phase at the later ref edge less its phase at the earlier, each
+  phase the edges before it plus the share of the period gone, rounded to a whole count. The same
+  run then reads 16.0003 to 16.0007 cycles a period and locks. The tools' tests hold a case with the
+  ref edges jittered by 0.4 ps about an output edge, which the old count read as 17.
