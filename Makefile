@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots datasheet-tables clean
 
 all: tools
 
@@ -297,6 +297,12 @@ pending:
 
 plots: tools
 	bash doc/plots/make_plots.sh
+
+# DATASHEET TABLES from the last signoff run (make test or make signoff); RUN names it in the tables
+RUN ?= the last signoff run
+datasheet-tables:
+	python3 doc/tables/make_rows_table.py $(BUILD)/signoff/nova_strobe doc/tables/rows.rst "$(RUN)"
+	bash doc/tables/make_startup_table.sh $(BUILD)/signoff/nova_strobe doc/tables/startup.rst "$(RUN)"
 
 # The test command of the README and of CI: everything built and every own test run side by side,
 # then the pending list, then signoff whole, whose last line is the verdict

@@ -11,6 +11,78 @@ Every figure below names the run that made it and says whether it comes from the
 (transistor netlists with junction areas and estimated wire loads) or from the loop model fitted to
 the schematic's block runs at that corner. Nothing is drawn yet, so no figure comes from a layout.
 
+Block diagram
+-------------
+
+::
+
+                       strobe_pll (analog)
+      ref --> buffer --+--> detector --up/dn--> pump --> filter --VCTRL--> regulator
+                       |        ^                                              |
+                       |        |                                             VREG
+                       |        |                                              v
+                       |       div <-- TSPC /5..8 <-- ILFD /2 <------------- ring --> gate --> ck_out
+                       |        |                                         (8 bands)    ^
+                       v        v                                                      |
+      pg -------> strobe_ctrl (digital): band, code, inj_en, mod, icp, pump_en, hold, seg,
+      registers <->             gate_en, gate_rst_n; lock, lor, cal_fail
+
+The ILFD and the ring share VREG, so the divider's free-running frequency follows the ring. The
+control logic runs on ref and on div, calibrates the band and the ILFD code with VCTRL held, and
+releases the loop. Its sequences and states are in the control logic's description.
+
+Integration ports
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.7 V and ground; the IP draws 3.2 to 3.5 mW at tt in lock (table below)
+   * - ref
+     - input
+     - 400 MHz reference, rail to rail
+   * - ck_out
+     - output
+     - 4.0, 4.8, 5.6 or 6.4 GHz, low while gated; characterised into 50 fF
+   * - pg
+     - input
+     - power-good, asynchronous, active high; its rise starts calibration on the channel in CTRL
+   * - reg_wr, reg_addr[2:0], reg_wdata[7:0]
+     - input
+     - register write, sampled on the rising edge of ref
+   * - reg_rdata[7:0]
+     - output
+     - combinational read of reg_addr
+   * - lock, lor, cal_fail
+     - output
+     - the flags of STATUS, lor sticky; lock and lor stay right while ref is missing
+
+Register map
+------------
+
+.. include:: tables/registers.rst
+
+Start-up
+--------
+
+With run set at reset, the rise of pg alone takes the loop to lock on the channel in CTRL. The
+sequence soft-starts the regulator, searches the band in three binary steps and the ILFD code in
+each trial band, counts every code of the final band, then releases the loop and declares lock
+after four good lock windows. ck_out starts with a whole pulse once lock is declared and output
+enable is set.
+
+.. include:: tables/startup.rst
+
+Power per channel
+-----------------
+
+.. include:: tables/power_channels.rst
+
 Operating conditions
 --------------------
 
@@ -91,163 +163,17 @@ loop bench they are pins driven through 1 kOhm.
 Rows at every corner
 --------------------
 
-Figures of the specification's rows at tt, ss and ff. Schematic rows come from the signoff benches
-(``signoff sim signoff/nova_strobe.toml BENCH --corner C``, the same commands that ``signoff run``
-runs); model rows from the model bench, which fits the loop model to its own block runs at that
-corner. Rows not met or not built stand in ``signoff/pending``.
+Every row of the specification, and the project's own rows, at tt, ss and ff. Schematic rows come
+from the signoff benches (``signoff sim signoff/nova_strobe.toml BENCH --corner C`` runs one by
+hand), model rows from the model bench, which fits the loop model to its own block runs at that
+corner, and flow rows from the OpenROAD flow of the control logic. The table is generated from
+one clean-clone run of ``bash .ci/run`` by ``make datasheet-tables``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 12 12 12 12 12 18
+.. include:: tables/rows.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Source
-     - Bench
-   * - ring_low (GHz)
-     - at most 4.0
-     - 2.369
-     - 1.896
-     - 3.222
-     - schematic
-     - ring
-   * - ring_high (GHz)
-     - at least 6.4
-     - 10.915
-     - 7.667
-     - 15.606
-     - schematic
-     - ring
-   * - band_overlap (%)
-     - at least 20
-     - 90.54
-     - 87.01
-     - 92.75
-     - schematic
-     - ring
-   * - divider_hold (%)
-     - at least 5
-     - 25.51
-     - 29.47
-     - 11.40
-     - schematic, 16 seeds
-     - divider
-   * - divider_step
-     - at most 0.333
-     - 0.0782
-     - 0.0857
-     - 0.0706
-     - schematic
-     - divider
-   * - divider_step_min (%)
-     - at least 3
-     - 3.474
-     - 3.537
-     - 3.342
-     - schematic
-     - divider
-   * - static_phase_error (ps)
-     - at most 30
-     - 14.43
-     - 21.17
-     - 9.94
-     - schematic, 16 seeds
-     - pump
-   * - min_pulse (%)
-     - at least 40
-     - 48.85
-     - 47.80
-     - 49.39
-     - schematic
-     - gate
-   * - power (mW), tt row
-     - at most 20
-     - 3.46
-     - 3.11
-     - 4.58
-     - schematic
-     - loop, transistor run
-   * - lock
-     - 1
-     - 1
-     - 1
-     - 1
-     - schematic
-     - loop, fallback pair
-   * - model_agreement (%)
-     - at most 20
-     - 5.74
-     - 5.95
-     - 2.50
-     - model against schematic
-     - loop
-   * - lock_time (us)
-     - at most 10
-     - 7.25
-     - 7.86
-     - 8.85
-     - model
-     - model
-   * - bandwidth_low (MHz)
-     - at least 4
-     - 7.11
-     - 5.09
-     - 12.66
-     - model
-     - model
-   * - bandwidth_high (MHz)
-     - at most 20
-     - 10.66
-     - 6.51
-     - 12.90
-     - model
-     - model
-   * - peaking (dB)
-     - at most 2
-     - 0.94
-     - 0.97
-     - 0.84
-     - model
-     - model
-   * - logic_failures; logic_cases
-     - 0; at least 8
-     - 0.00
-     - no corner
-     - no corner
-     - model with the Verilated logic, on the fits of tt, ss and ff
-     - logic
-   * - vreg_noise (nV/rtHz), own row
-     - at most 4
-     - 2.81
-     - 3.40
-     - 2.87
-     - schematic, nominal sweep and 16 seeds, default noise parameters
-     - ldo
-   * - vreg_bandwidth (MHz), own row
-     - at least 150
-     - 792
-     - 203
-     - 1510
-     - schematic
-     - ldo
-   * - replica_deviation (mV), own row
-     - at most 5
-     - 55.99
-     - 53.41
-     - 57.25
-     - schematic, 16 seeds; unmet, out of reach
-     - pump
-
-The regulator's phase margin (own row vreg_phase_margin, at least 50 deg) is at least 76.4 deg at
-every corner and load (ldo bench). The detector's own rows are met at every corner: detector_peak
-(at least 95%) reads 102.84, 102.00 and 103.43% at tt, ss and ff in the pump bench, and
-detector_peak_2x 102.23, 101.47 and 102.71% in the detector bench with doubled wire loads.
-gain_linearity (at least 0.7) reads 0.923, 0.951 and 0.937. The jitter row (at most 4 ps) reads
-2.34, 2.86 and 2.44 ps (model). The flow rows are not built yet. Every figure here comes from one
-clean-clone run of ``bash .ci/run`` on the present design.
+replica_deviation is out of reach after three recorded attempts, and
+ripple_jitter is a stretch row that is not met. Both stand in ``signoff/pending`` with their best
+figures.
 
 Static phase error
 ------------------
@@ -514,6 +440,12 @@ CORNER=tt``) unless a signoff bench is named.
      - 48.86%
      - signoff bench ``gate``
 
+The ring's tuning curves at tt, every band over the control window, are drawn by ``make plots``
+from the ring bench's run in the same clean-clone run as the rows table (schematic).
+
+.. image:: plots/ring_tuning_tt.png
+   :width: 600
+
 Loop
 ----
 
@@ -576,6 +508,13 @@ pump's charge law is steep about zero and flatter beyond a few ps (at ss the far
 suggests, and at ss the last window still holds 16.7 ps. The model from the same start settles to
 1.9 ps at tt once the tail has gone. With doubled wire loads the same window at ss holds 20.4 ps,
 over the bench's 20 ps lock window, which stands in ``signoff/pending``.
+
+The lock transient at tt shows VCTRL and the phase error at the detector through the settling run
+and the ten transistor cycles, with the model's step from the same start, drawn by ``make plots``
+from the loop bench's runs in the same clean-clone run as the rows table (schematic and model).
+
+.. image:: plots/lock_transient_tt.png
+   :width: 600
 
 Channels at tt
 --------------
