@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup bench-noise bench-model bench-loop bench-logic signoff pending plots flow plots-flow clean
 
 all: tools
 
@@ -276,6 +276,15 @@ pending:
 
 plots: tools
 	bash doc/plots/make_plots.sh
+
+# OPENROAD FLOW OF THE CONTROL LOGIC
+# make flow runs the stock ASAP7 flow into build/flow and times it at slow and fast, and
+# make plots-flow draws the routed layout from that run.
+flow:
+	bash flow/run.sh
+
+plots-flow:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
 
 # The test command of the README and of CI: everything built and every own test run side by side,
 # then the pending list, then signoff whole, whose last line is the verdict
