@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots datasheet-tables clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots datasheet-tables flow plots-flow clean
 
 all: tools
 
@@ -303,6 +303,15 @@ RUN ?= the last signoff run
 datasheet-tables:
 	python3 doc/tables/make_rows_table.py $(BUILD)/signoff/nova_strobe doc/tables/rows.rst "$(RUN)"
 	bash doc/tables/make_startup_table.sh $(BUILD)/signoff/nova_strobe doc/tables/startup.rst "$(RUN)"
+
+# OPENROAD FLOW OF THE CONTROL LOGIC
+# make flow runs the stock ASAP7 flow into build/flow and times it at slow and fast, and
+# make plots-flow draws the routed layout from that run.
+flow:
+	bash flow/run.sh
+
+plots-flow:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
 
 # The test command of the README and of CI: everything built and every own test run side by side,
 # then the pending list, then signoff whole, whose last line is the verdict
