@@ -73,6 +73,7 @@ make loop      # the closed loop at typical, 6.4 GHz, and its result (CORNER=ss 
 make test      # the CI command: builds the tools, tests them, runs signoff whole, prints signoff/pending
 make rtl       # lint, synthesis, the Icarus reset test and the directed sequences of the control logic
 make fits      # the model bench at tt, ss and ff, writing the fits in tests/cases/ that the logic bench reads
+make flow      # the stock OpenROAD flow of the control logic, timed at slow and fast with a 5% derate
 ```
 
 Two longer runs stay outside CI and write their tables in `doc/tables/`:
@@ -80,7 +81,10 @@ Two longer runs stay outside CI and write their tables in `doc/tables/`:
 ```
 make wires       # signoff whole with doubled wire loads (-D wscale=2), then the margins at wscale 1 and 2 in wire_loads.rst
 make crossings   # each block's shortest bench at the crossings of bench/crossings.txt, two at a time, into crossings.rst
+make power       # the transistor loop at every channel at tt, into power_channels.rst
 ```
+
+`make datasheet-tables RUN="..."` writes the datasheet's rows and start-up tables from the last signoff run.
 
 `make wires` reads the wscale-1 values that `make test` or `make signoff` leaves in `build/signoff/nova_strobe`.
 Any bench takes the wire scale from `WSCALE` (default 1), for example `make bench-ring WSCALE=2`, and a crossing's
@@ -113,5 +117,6 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | `tools/` | C++17 measurement tool (`measure`) on ngspice raw files |
 | `tests/` | tests of the tools, the model and the logic, with known-answer decks and the committed fits (`make fits`) in `tests/cases/` |
 | `sizing/` | gm/ID and inverter delay tables and their generator |
+| `flow/` | the OpenROAD flow script of the control logic, its constraints and the plot of the routed logic |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, control-logic rules and plots |
