@@ -175,6 +175,48 @@ replica_deviation is out of reach after three recorded attempts, and
 ripple_jitter is a stretch row that is not met. Both stand in ``signoff/pending`` with their best
 figures.
 
+Control logic layout
+--------------------
+
+``strobe_ctrl`` goes through the stock OpenROAD flow of the ASAP7 platform by ``flow/run.sh``
+(signoff bench ``flow``, ``make flow``): synthesis through read_slang, floorplan, placement, clock
+tree and routing, then timing of the routed design with its parasitics at the slow and at the fast
+corner, one corner loaded at a time, with a 5% derate early and late. ref is constrained at 2.5 ns
+and div at 400 ps, above the 2.39 GHz that band 7 passed through at VMID gives at ff. Each crossing
+ends in its synchroniser and is bounded by one div period with its hold check false. In the
+clean-clone run on commit cd1868a the routed logic has no routing violation, and its worst slack is
+33 ps of setup and 53 ps of hold at slow, and 206 ps of setup and 19 ps of hold at fast. The
+placed logic has about 4,000 instances (282 flip-flops) in 447 um2 of cells on a die about 35 um
+square. The plot below is drawn by ``make plots-flow`` from the flow's final GDS (layout).
+
+.. image:: plots/routed_logic.png
+   :width: 400
+
+Faults
+------
+
+Four planted slips, each a patch that signoff applies to a copy of the project, show that the rows
+catch what they aim at. All four were caught in the clean-clone run on commit cd1868a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - pump_bank2_half_fins
+     - the pump's 4-unit source and sink drawn with 2 fins
+     - bandwidth_low (model), 3.42 MHz at ss
+   * - pfd_reset_before_drivers
+     - the detector's reset taken from up_second and dn_second, ahead of the drivers
+     - detector_peak_2x (schematic), 63.1% at ss
+   * - lock_window_31
+     - a lock window that also takes 31 counts
+     - logic_failures (logic bench case short_of_channel_no_lock), 1 failure
+   * - flow_no_derate
+     - the derate dropped from the control logic's constraints
+     - flow_derate (flow), 0%
+
 Static phase error
 ------------------
 
@@ -441,7 +483,8 @@ CORNER=tt``) unless a signoff bench is named.
      - signoff bench ``gate``
 
 The ring's tuning curves at tt, every band over the control window, are drawn by ``make plots``
-from the ring bench's run in the same clean-clone run as the rows table (schematic).
+from an earlier ring bench run (schematic), on a design older than the present one. It was not
+redrawn, because gnuplot is not installed on the machine that made the present figures.
 
 .. image:: plots/ring_tuning_tt.png
    :width: 600
@@ -478,13 +521,13 @@ when run alone.
      - 1
      - 1
    * - phase error at the detector over the last 16 cycles (ps)
-     - 7.57 to 9.03
-     - 15.75 to 17.41
-     - 5.34 to 6.53
+     - 5.16 to 6.17
+     - 11.56 to 12.56
+     - 2.68 to 3.98
    * - drift across them (ps)
-     - -0.95
-     - -1.40
-     - -0.81
+     - -1.08
+     - -0.31
+     - -1.00
    * - ten transistor cycles: counts; error first to last (ps)
      - 16; -110.2 to -49.0
      - 16; -109.9 to -72.7
@@ -498,20 +541,23 @@ when run alone.
      - 3.11
      - 4.58
    * - runs; CPU s (clean-clone ``bash .ci/run``, a loaded machine)
-     - 61; 1301
-     - 61; 1196
-     - 61; 1198
+     - 61; 1122
+     - 61; 1123
+     - 61; 1182
 
-260 ns after the step the settled error still carries the filter zero's tail (R C1 is 240 ns). The
-pump's charge law is steep about zero and flatter beyond a few ps (at ss the far slope is about
-0.4 of the slope at zero), so the large step settles more slowly than the small-signal bandwidth
-suggests, and at ss the last window still holds 16.7 ps. The model from the same start settles to
-1.9 ps at tt once the tail has gone. With doubled wire loads the same window at ss holds 20.4 ps,
-over the bench's 20 ps lock window, which stands in ``signoff/pending``.
+The settling run lasts 400 ns after the pump's enable. The 100 ps step overshoots to about 19 ps
+at ss within 170 ns and then returns on the filter zero's tail (R C1 is 240 ns). The pump's
+charge law is steep about zero and flatter beyond a few ps (at ss the far slope is about 0.4 of
+the slope at zero), so the large step settles more slowly than the small-signal bandwidth
+suggests. The ck_out count per reference period is taken from the output's phase at each ref edge,
+so an output edge that lies on a ref edge counts once. Every figure in this table is from the
+clean-clone run of ``bash .ci/run`` on commit cd1868a, which took 2,302 s of wall time.
 
 The lock transient at tt shows VCTRL and the phase error at the detector through the settling run
 and the ten transistor cycles, with the model's step from the same start, drawn by ``make plots``
-from the loop bench's runs in the same clean-clone run as the rows table (schematic and model).
+from the loop bench's runs on commit a6c7ba2 (schematic and model), before the detector and pump
+changes. It was not redrawn, because gnuplot is not installed on the machine that made the present
+figures.
 
 .. image:: plots/lock_transient_tt.png
    :width: 600
@@ -558,28 +604,20 @@ Doubled wire loads
 ------------------
 
 Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands for the layout
-step. ``make wires`` runs ``signoff run signoff/nova_strobe.toml -D wscale=2`` and sets it against
-the wscale-1 run of the same design (2,349 s and about 1,980 s of wall time, partly overlapped).
-The table below is generated from the two runs. Rows that did not run at every
-corner at wscale 2 have no figure there, and the paragraph after the table gives what their logs
-hold.
+step. ``make wires`` runs ``signoff run signoff/nova_strobe.toml -D wscale=2``, and the table below
+sets it against the wscale-1 run. The wscale-2 run is ``make wires`` on commit 113a219 (1,778 s of
+wall time, SIGNOFF OPEN), and the wscale-1 run is the clean-clone run on commit cd1868a. The two
+commits differ in no circuit, only in the faults, the flow, the loop bench's channel setting and
+the detector bench's pulse measurement. The flow rows were not built at 113a219, so they have no
+wscale-2 figure.
 
-- At wscale 2 every row measured at tt, ss and ff holds its limit except lock at ss and ff. The
-  detector's outputs swing fully (detector_peak_2x 101.47% at ss), divider_step_min reads 3.535,
-  3.575 and 3.291%, min_pulse 48.30, 46.45 and 49.17%, and static_phase_error 16.21, 23.65 and
-  10.60 ps. The model bench runs through at every corner (bandwidth 4.95 to 13.05 MHz, jitter
-  2.89 ps at ss).
-- At ss the loop bench's settling run ends 260 ns after the pump is enabled with 19.8 to 21.6 ps
-  of error over the last 16 cycles, over its 20 ps lock window. The same run taken to 400 ns reads
-  16.2 ps with -0.94 ps of drift and locks (``CORNER=ss WSCALE=2 SETTLE_NS=400 bash
-  bench/loop/run.sh fallback``). The pump's charge law is flatter beyond a few ps, so the 100 ps
-  step settles more slowly than before.
-- At ff the settling run's phase error is 7.8 to 8.8 ps with -1.03 ps of drift, but one reference
-  period at the detector holds 17 ck_out edges. The edges are evenly spaced at 156.2 ps, so the
-  loop is still 0.03% fast while it pulls in, and a ck_out edge lies within a picosecond of the
-  ref edge, where the count of 16 per period flips. The count at the pin is 16.
-- Both lock misses stand in ``signoff/pending``. The tables come from the clean-clone run at
-  wscale 1 and ``make wires`` on the same design, run one after the other.
+- Every row measured at tt, ss and ff holds its limit at wscale 2, lock at every corner included,
+  except replica_deviation, which is out of reach at both scales.
+- Lock at wscale 2 reads 8.25 to 8.75 ps at tt, 15.70 to 16.66 ps at ss and 4.75 to 5.76 ps at ff
+  over the last 16 cycles, with at most 1.01 ps of drift.
+- The detector's outputs swing fully (detector_peak_2x 101.47% at ss), divider_step_min reads
+  3.535, 3.575 and 3.291%, min_pulse 48.30, 46.45 and 49.17%, and static_phase_error 16.21,
+  23.65 and 10.60 ps.
 
 .. include:: tables/wire_loads.rst
 

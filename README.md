@@ -16,8 +16,8 @@ bias (beta multiplier, V/R pump reference, VMID) -> pump, regulator, filter foll
 
 ## Results
 
-Figures at tt, ss and ff from one clean-clone run of `bash .ci/run` (`signoff run` whole, at
-wscale 1). Schematic figures come from transistor netlists with junction areas and estimated wire
+Figures at tt, ss and ff from one clean-clone run of `bash .ci/run` on commit cd1868a (`signoff run` whole, at
+wscale 1, 2,302 s of wall time). Schematic figures come from transistor netlists with junction areas and estimated wire
 loads; model figures from the loop model fitted at that corner to the schematic's block runs,
 with the pump's charge law from the detector and pump's own charge runs. None comes from a layout.
 Each names its signoff bench, run by `signoff sim signoff/nova_strobe.toml BENCH --corner C` and by
@@ -27,7 +27,7 @@ limits and more figures, is in `doc/datasheet.rst`.
 | figure | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|
 | loop locked at 6.4 GHz (lock) | 1 | 1 | 1 | schematic | loop (fallback pair) |
-| phase error at the detector over the last 16 cycles | 7.6 to 9.0 ps | 15.8 to 17.4 ps | 5.3 to 6.5 ps | schematic | loop |
+| phase error at the detector over the last 16 cycles | 5.2 to 6.2 ps | 11.6 to 12.6 ps | 2.7 to 4.0 ps | schematic | loop |
 | power in lock | 3.46 mW | 3.11 mW | 4.58 mW | schematic | loop |
 | model against the transistors after a 100 ps step (model_agreement) | 5.7% | 5.9% | 2.5% | model and schematic | loop |
 | ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | 1.896 to 7.667 GHz | 3.222 to 15.606 GHz | schematic | ring |
@@ -42,9 +42,10 @@ limits and more figures, is in `doc/datasheet.rst`.
 | loop bandwidth, smallest to largest channel | 7.1 to 10.7 MHz | 5.1 to 6.5 MHz | 12.7 to 12.9 MHz | model | model |
 | peaking, worst channel | 0.94 dB | 0.97 dB | 0.84 dB | model | model |
 | integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.34 ps | 2.86 ps | 2.44 ps | model on .noise and impulse sensitivity | model |
-| reference spur below the carrier (stretch, estimate) | 75.3 dB | 76.5 dB | 72.8 dB | schematic, settling run | loop |
+| reference spur below the carrier (stretch, estimate) | 80.6 dB | 80.9 dB | 81.7 dB | schematic, settling run | loop |
 | added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 31.1 ps | 58.9 ps | 31.3 ps | model | model |
-| logic bench cases; failures | 35; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
+| logic bench cases; failures | 36; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
+| control logic routed; worst setup and hold slack, slow and fast, 5% derate | 0 violations; 33 and 53 ps slow, 206 and 19 ps fast | | | flow | flow |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints. The pump's replica node (own row replica_deviation)
