@@ -546,10 +546,7 @@ when run alone.
      - 61; 1182
 
 The settling run lasts 400 ns after the pump's enable. The 100 ps step overshoots to about 19 ps
-at ss within 170 ns and then returns on the filter zero's tail (R C1 is 240 ns). The pump's
-charge law is steep about zero and flatter beyond a few ps (at ss the far slope is about 0.4 of
-the slope at zero), so the large step settles more slowly than the small-signal bandwidth
-suggests. The ck_out count per reference period is taken from the output's phase at each ref edge,
+at ss within 170 ns and then returns on the filter zero's tail (R C1 is 240 ns). The ck_out count per reference period is taken from the output's phase at each ref edge,
 so an output edge that lies on a ref edge counts once. Every figure in this table is from the
 clean-clone run of ``bash .ci/run`` on commit cd1868a, which took 2,302 s of wall time.
 

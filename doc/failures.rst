@@ -527,8 +527,7 @@ From ``make wires`` and ``signoff sim signoff/nova_strobe.toml BENCH --corner C 
 - **Lock at ss, settling run too short.** At ss the settling run ended 260 ns after the pump's
   enable with 19.8 to 21.6 ps of error over its last 16 cycles, over the bench's 20 ps lock window
   (make wires on 538baa0). The 100 ps step overshoots to about 22 ps within 170 ns and then returns
-  on the filter zero's tail (R C1 is 240 ns), which the pump's flatter charge law beyond a few ps
-  makes slower. The settling run is now 400 ns long at every scale. A run with a 2 ps largest time
+  on the filter zero's tail (R C1 is 240 ns). The settling run is now 400 ns long at every scale. A run with a 2 ps largest time
   step, which would have cost less, gave the same 16.2 ps at wscale 2 but a stepped, noisy error at
   wscale 1 (11.96 ps held for 12 cycles, drift -2.2 ps), so the step stays at 1 ps.
 - **Lock at ff, output count at a reference edge.** At ff one reference period of the last 16 held

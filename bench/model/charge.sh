@@ -1,5 +1,5 @@
 # Errors of the runs (ps, div less ref). The near ones give the slope about zero that the locked
-# loop sees, and the far ones the slope in a phase step, which at ss is under half of it.
+# loop sees, and the far ones the slope in a phase step.
 charge_errors=(-100 -40 -20 -10 -5 0 5 10 20 40 100)
 charge_period=2.5e-9
 

@@ -15,6 +15,8 @@ value_in() { awk -v key="$2" '$1 == key && $2 == "=" { print $3; exit }' "$1"; }
     echo
     echo "Power-good to the lock flag on the loop model with the Verilated control logic, fitted at each"
     echo "corner to that corner's block runs (model bench, $run_name). Both searches are included."
+    echo "Channels 0 to 2 are written in CTRL as soon as the register reset is released. A later write"
+    echo "delays lock by as much."
     echo
     echo ".. list-table::"
     echo "   :header-rows: 1"
