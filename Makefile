@@ -18,7 +18,7 @@ TOOL_SOURCES := $(filter-out tools/measure.cpp,$(wildcard tools/*.cpp))
 TOOL_OBJECTS := $(patsubst %.cpp,$(OBJ)/%.o,$(TOOL_SOURCES))
 TOOL_TESTS := $(patsubst tests/tools/%.cpp,$(BUILD)/tests/%,$(wildcard tests/tools/test_*.cpp))
 
-.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic signoff pending plots datasheet-tables flow plots-flow clean
+.PHONY: all tools test test-build test-checks test-tools test-wires test-parallel test-window tables loop loop-bringup power bench-noise bench-model bench-loop bench-logic bench-pullin signoff pending plots datasheet-tables flow plots-flow clean
 
 all: tools
 
@@ -236,6 +236,10 @@ bench-logic: logic-bench
 # The divider bench prints the band that the logic picks in the model beside its own
 bench-divider: tools model-rtl
 	CORNER=$(CORNER) bash bench/divider/run.sh
+
+# The detector's pull-in cases compare the transistors with the model's detector
+bench-pullin: tools model
+	CORNER=$(CORNER) bash bench/pfd/run.sh pullin
 
 bench-%: tools
 	CORNER=$(CORNER) bash bench/$*/run.sh

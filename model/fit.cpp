@@ -321,6 +321,11 @@ LoopFit fit_from(const FitFile& file) {
 
     // DETECTOR AND PUMP
     fit.pfd_reset = positive("pfd_reset_ps") * 1e-12;
+    const auto blind = file.numbers("pfd_blind_ps", 2);
+    for (double value : blind)
+        if (!(value * 1e-12 >= fit.pfd_reset)) fail("pfd_blind_ps", "a blind time must be at least the reset pulse");
+    fit.pfd_blind_ref = blind[0] * 1e-12;
+    fit.pfd_blind_div = blind[1] * 1e-12;
     auto currents = [&](const std::string& key, std::array<double, pump_code_count>& into) {
         const auto current = file.numbers(key, pump_code_count);
         for (int code = 0; code < pump_code_count; ++code) {

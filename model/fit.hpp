@@ -97,6 +97,7 @@ struct LoopFit {
     double ilfd_below_pull = 0;
 
     double pfd_reset = 0;
+    double pfd_blind_ref = 0, pfd_blind_div = 0; // an edge this soon after the edge that starts a reset is lost
 
     std::array<double, pump_code_count> pump_up{}, pump_down{}; // steady, which scale the laws
     std::array<int, channel_count> pump_code{};                 // of each channel's charge runs

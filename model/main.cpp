@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <limits>
 #include <map>
 #include <memory>
@@ -11,6 +12,7 @@
 
 #include "blocks.hpp"
 #include "controller.hpp"
+#include "detector.hpp"
 #include "fit.hpp"
 #include "linear.hpp"
 #include "noise.hpp"
@@ -31,7 +33,11 @@ const char* usage =
     "  settle     settling from VMID with preset codes                --channel C|all --icp C --tolerance-ps T\n"
     "  lock       power-good to lock flag with the Verilated logic    --channel C|all --limit-us U\n"
     "  jitter     jitter by source from 1 to 200 MHz, ripple jitter    NOISE\n"
-    "  spectrum   output phase noise by source, as CSV                 NOISE --channel C\n";
+    "  spectrum   output phase noise by source, as CSV                 NOISE --channel C\n"
+    "       strobe_model detector [OPTION VALUE]...\n"
+    "  detector   mean pump current of the model's detector over a     --ref FILE --div FILE --from S --to S\n"
+    "             window, on rising edges listed one a line            --up-ua U --down-ua D --reset-ps R\n"
+    "                                                                 --blind-ref-ps B --blind-div-ps B\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -461,10 +467,59 @@ void spectrum(const LoopFit& fit, const NoiseFile& noise, Options& options) {
     }
 }
 
+// DETECTOR ON STEADY CURRENTS
+
+std::vector<double> edge_times(const std::string& path) {
+    if (path.empty()) throw UsageError("--ref and --div name the edge files");
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::vector<double> times;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        char* end = nullptr;
+        const double time = std::strtod(line.c_str(), &end);
+        while (end && (*end == ' ' || *end == '\t' || *end == '\r')) ++end;
+        if (end == line.c_str() || *end != '\0' || !std::isfinite(time))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": '" + line + "' is not a time");
+        times.push_back(time);
+    }
+    return times;
+}
+
+void detector(Options& options) {
+    const auto ref = edge_times(options.text("ref", "")), div = edge_times(options.text("div", ""));
+    const double up = options.number("up-ua", 0) * 1e-6, down = options.number("down-ua", 0) * 1e-6;
+    DetectorTiming timing;
+    timing.reset = options.number("reset-ps", 0) * 1e-12;
+    timing.blind_ref = options.number("blind-ref-ps", -1) * 1e-12;
+    timing.blind_div = options.number("blind-div-ps", -1) * 1e-12;
+    const double from = options.number("from", -1), to = options.number("to", -1);
+    options.check_all_used();
+    if (!(up > 0 && down > 0)) throw UsageError("--up-ua and --down-ua must be positive");
+    if (!(timing.reset > 0)) throw UsageError("--reset-ps must be positive");
+    if (!(timing.blind_ref >= timing.reset && timing.blind_div >= timing.reset))
+        throw UsageError("--blind-ref-ps and --blind-div-ps must be given, at least the reset pulse");
+    if (!(from >= 0 && to > from)) throw UsageError("--from and --to must give a window");
+    if (ref.empty() && div.empty()) throw std::runtime_error("neither edge file holds an edge");
+    const DetectorRun run = detector_current(steady_law(up, down, timing.reset), timing, ref, div, from, to);
+    figure("mean_ua", run.mean * 1e6);
+    figure("up_pulses", run.up_pulses);
+    figure("down_pulses", run.down_pulses);
+    figure("resets", run.resets);
+}
+
 } // namespace
 
 int main(int count, char** words) {
     try {
+        if (count >= 2 && std::string(words[1]) == "detector") {
+            Options options(count, words, 2);
+            detector(options);
+            return 0;
+        }
         if (count < 3) throw UsageError("a fit file and a command are needed");
         const LoopFit fit = read_fit(words[1]);
         const std::string command = words[2];

@@ -31,20 +31,14 @@ void LoopSimulator::preset(const AnalogState& state, int tspc_count) {
 
 // ANALOG STATE
 
-// The pulses carry the law's wide slopes, and the rest of the law's charge lands when the reset
-// ends. The pump runs the law of the channel that the TSPC's modulus selects.
-double LoopSimulator::pump_current() const {
-    if (!outputs_.pump_en) return 0;
-    return (up_ ? law_.up.wide : 0.0) - (down_ ? law_.down.wide : 0.0);
-}
+// The pump runs the law of the channel that the TSPC's modulus selects.
+double LoopSimulator::pump_current() const { return outputs_.pump_en ? detector_.current(law_) : 0.0; }
 
 void LoopSimulator::pump_settings() { law_ = fit_.pump(bits(outputs_.mod, 3), bits(outputs_.icp, 0xf)); }
 
 void LoopSimulator::pulse_charge() {
     if (!outputs_.pump_en) return;
-    const double reset = fit_.pfd_reset;
-    const double charge = law_.zero - (law_.up.wide - law_.down.wide) * reset + law_.up.extra(now_ - up_start_ - reset) -
-                          law_.down.extra(now_ - down_start_ - reset);
+    const double charge = detector_.reset_charge(law_, fit_.pfd_reset, now_);
     // The pump's devices leave saturation at the rails, so VCTRL stays between them
     if (outputs_.hold) {
         state_.v1 = state_.v2 = std::clamp(state_.v2 + charge / (fit_.c1() + fit_.c2()), 0.0, fit_.vdd);
@@ -185,11 +179,7 @@ void LoopSimulator::ilfd_edge() {
 void LoopSimulator::div_edge(bool rising) {
     if (rising) {
         record_.div_edges.push_back(now_);
-        if (!resetting_ && !down_) {
-            down_ = true;
-            down_start_ = now_;
-        }
-        detector_check();
+        if (detector_.div_rise(now_)) queue_.push(now_ + fit_.pfd_reset, Kind::pfd_reset);
     }
     if (options_.div_spread <= 0) {
         logic_div(rising);
@@ -200,14 +190,6 @@ void LoopSimulator::div_edge(bool rising) {
     const double draw = static_cast<double>(random_() >> 11) * 0x1.0p-53;
     last_div_seen_ = std::max(last_div_seen_, now_ + draw * options_.div_spread);
     queue_.push(last_div_seen_, rising ? Kind::logic_div_rise : Kind::logic_div_fall);
-}
-
-// Both flip-flops set: the reset lands after the pulse width, and both currents flow until then.
-void LoopSimulator::detector_check() {
-    if (up_ && down_ && !resetting_) {
-        resetting_ = true;
-        queue_.push(now_ + fit_.pfd_reset, Kind::pfd_reset);
-    }
 }
 
 // CONTROLLER
@@ -308,15 +290,11 @@ void LoopSimulator::handle(Kind kind) {
         else logic_ref(false);
         break;
     case Kind::ref_detector:
-        if (!resetting_ && !up_) {
-            up_ = true;
-            up_start_ = now_;
-        }
-        detector_check();
+        if (detector_.ref_rise(now_)) queue_.push(now_ + fit_.pfd_reset, Kind::pfd_reset);
         break;
     case Kind::pfd_reset:
         pulse_charge();
-        up_ = down_ = resetting_ = false;
+        detector_.reset_lands();
         break;
     case Kind::power_good:
         inputs_.pg = true;
@@ -356,7 +334,9 @@ void LoopSimulator::start(const RunOptions& options) {
     record_ = RunRecord{};
     queue_ = EventQueue<Kind>{};
     random_.seed(options.seed);
-    up_ = down_ = resetting_ = done_ = false;
+    detector_.set_blind(fit_.pfd_blind_ref, fit_.pfd_blind_div);
+    detector_.clear_all();
+    done_ = false;
     ref_index_ = 0;
     last_div_seen_ = now_;
     pg_edges_ = 0;

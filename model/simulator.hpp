@@ -7,6 +7,7 @@
 
 #include "blocks.hpp"
 #include "controller.hpp"
+#include "detector.hpp"
 #include "events.hpp"
 
 namespace strobe::model {
@@ -133,7 +134,6 @@ private:
     void ring_edge();
     void ilfd_edge();
     void div_edge(bool rising);
-    void detector_check();
 
     const LoopFit& fit_;
     Controller& controller_;
@@ -151,8 +151,7 @@ private:
     IlfdState ilfd_ = IlfdState::divide;
     int ilfd_count_ = 0; // ring edges since the last ILFD edge, while dividing
     int tspc_count_ = 0;
-    bool up_ = false, down_ = false, resetting_ = false;
-    double up_start_ = 0, down_start_ = 0;
+    PhaseDetector detector_;
     PumpLaw law_;
     long ref_index_ = 0;
     double next_ref_ = 0;       // the rising edge already queued

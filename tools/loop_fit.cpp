@@ -24,7 +24,7 @@ constexpr double settle_band = 5e-3;  // precharge is timed to within this of th
 const std::map<std::string, std::size_t> record_sizes = {
     {"corner", 4}, {"sweep", 5}, {"dropout", 1}, {"ceiling", 3}, {"held", 1}, {"precharge", 2}, {"leakage", 1},
     {"values", 3}, {"rail", 1}, {"free", 3},  {"edges", 4},   {"below", 4},   {"pump", 3},  {"reset", 2},     {"pole", 1},
-    {"charge", 4}};
+    {"charge", 4}, {"blind", 2}};
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
@@ -214,6 +214,9 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     if (std::find(seen.begin(), seen.end(), false) != seen.end()) table.fail("the pump needs codes 1 to 15");
     const auto duty = table.one("reset");
     const double reset = 0.5 * (duty[0] + duty[1]) * period;
+    const auto blind = table.one("blind");
+    for (double gap : blind)
+        if (!(gap >= reset)) table.fail("a blind time under the reset pulse");
 
     // FILTER
     const double held = table.one("held")[0];
@@ -307,6 +310,8 @@ LoopFitFigures write_loop_fit(const LoopRecords& records, std::ostream& out, boo
     out << "\n# DETECTOR AND PUMP\n";
     if (!provisional) out << "# Static error of the transistors at 6.4 GHz " << formatted(figures.static_error * 1e12, "%.3f") << " ps\n";
     row("pfd_reset_ps", formatted(reset * 1e12, "%.3f"));
+    out << "# Blind time of ref and div after the edge that starts a reset\n";
+    row("pfd_blind_ps", join(std::vector<double>{blind[0] * 1e12, blind[1] * 1e12}, "%.1f"));
     out << "# Steady currents at VMID\n";
     std::vector<double> up_ua, down_ua;
     for (int code = 0; code < pump_codes; ++code) {

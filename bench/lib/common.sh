@@ -335,6 +335,7 @@ run_deck() {
     # grep -c exits 1 on a count of 0, which would end the bench here without a word
     analyses=$(grep -Eic "$analysis_pattern" "$deck" || true)
     [ "$analyses" -gt 0 ] || die "$deck holds no analysis"
+    local tries=0
     for options in "" "${retry_options[@]}"; do
         if [ -n "$options" ]; then
             sed "1a .options $options" "$deck" >"$attempt"
@@ -345,6 +346,9 @@ run_deck() {
             [ -n "$options" ] && echo "$name: ran with .options $options" >>"$run_dir/retries.log"
             return 0
         fi
+        # A failed attempt's log is kept beside the deck, since the next attempt writes NAME.log
+        tries=$((tries + 1))
+        cp "$log" "$run_dir/$name.failed$tries.log" 2>/dev/null || true
     done
     if [ -n "$start_fallback" ] && grep -Eiq "$op_failure_pattern" "$log"; then
         "$start_fallback" "$name"

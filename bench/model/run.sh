@@ -13,8 +13,9 @@ for program in "$tools/measure" "$model" "$model_rtl"; do
     [ -x "$program" ] || die "missing $program; run make tools model model-rtl first"
 done
 kit_cells INVx2_ASAP7_75t_R
-# An operating point that fails is tried again with KLU, which moves no figure here.
-retry_options=("klu")
+# An operating point that fails is tried again with KLU, which moves no figure here, and then with
+# a 10 GOhm shunt on every node, which the detector and pump's deck needs at ff.
+retry_options=("klu" "rshunt=1e10")
 table=$run_dir/measured.txt
 fit=$run_dir/fit.txt
 : >"$table"
@@ -137,8 +138,16 @@ transient softstart 18.5n 2p "$regulated_vectors" "$(bits b 0)" "$(bits c 0)" "a
     "alterparam v6=$held" >"$runs_file"
 fill_deck "$here/regulated.sp" "$run_dir/softstart.sp"
 
+# DETECTOR BLIND TIMES
+# The detector on its pump at VMID, an edge of each input at a gap after the other input's edge
+# that starts a reset, halved down to the gap at which it sets its flop again.
+source "$root/bench/pfd/blind.sh"
+blind_half=$half
+
 # The eight bands, the soft start, the pump and the detector run at once.
-run_decks sweep_b0 sweep_b1 sweep_b2 sweep_b3 sweep_b4 sweep_b5 sweep_b6 sweep_b7 softstart pump reset
+parallel_parts "run_deck sweep_b0" "run_deck sweep_b1" "run_deck sweep_b2" "run_deck sweep_b3" "run_deck sweep_b4" \
+    "run_deck sweep_b5" "run_deck sweep_b6" "run_deck sweep_b7" "run_deck softstart" "run_deck pump" "run_deck reset" \
+    "blind_search ref" "blind_search div"
 # The model takes the precharge as exponential, with the time to come within 5 mV of the level.
 within=$("$tools/measure" edges "$run_dir/precharge.raw" vctrl "$(calc "$held - 0.005")" rising | head -n 1)
 [ -n "$within" ] || die "VCTRL never came within 5 mV of its held level"
@@ -197,6 +206,7 @@ done
 up_duty=$("$tools/measure" duty "$run_dir/reset.raw" up "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no up pulses in the reset run"
 down_duty=$("$tools/measure" duty "$run_dir/reset.raw" dn "$half" 0.1e-9 5.3e-9 | figure_of duty_mean) || die "no down pulses in the reset run"
 record reset "$up_duty" "$down_duty"
+record blind "$(awk '{ print $1 * 1e-12 }' "$run_dir/blind_ref.out")" "$(awk '{ print $1 * 1e-12 }' "$run_dir/blind_div.out")"
 
 # LOCK EDGES
 # Code 4 of four bands, injected through the kit driver on the held rail. Each run lasts 1 ns and

@@ -90,6 +90,42 @@ spectrum=$("$model" "$cases/fit_ss.txt" spectrum "$noise" --channel 3)
 expect rows 47 47 "rows = $(tail -n +2 <<<"$spectrum" | wc -l)"
 expect total_at_1mhz -100 -90 "total_at_1mhz = $(sed -n 2p <<<"$spectrum" | cut -d, -f11)"
 
+# DETECTOR ON STEADY CURRENTS
+# div at 0.8 times ref: up from 0 to 1 ns and from 2.5 to 6 ns, each plus the 30 ps reset, against
+# two down pulses of the reset alone, over 7.5 ns; then div at 1.2 times ref, which pumps down
+printf '0\n2.5e-9\n5.0e-9\n' >"$scratch/ref.txt"
+printf '1.0e-9\n6.0e-9\n' >"$scratch/div.txt"
+steady=(--up-ua 10 --down-ua 8 --reset-ps 30 --blind-ref-ps 30 --blind-div-ps 30)
+out=$("$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" "${steady[@]}" --from 0 --to 7.5e-9)
+expect mean_ua 6.0159 6.0161 "$out"
+expect resets 2 2 "$out"
+awk 'BEGIN { for (k = 0; k < 20; k++) printf "%.6e\n", 0.3e-9 + k * 2.5e-9 }' >"$scratch/ref_fast.txt"
+awk 'BEGIN { for (k = 0; k < 24; k++) printf "%.6e\n", 0.1e-9 + k * 2.5e-9 / 1.2 }' >"$scratch/div_fast.txt"
+out=$("$model" detector --ref "$scratch/ref_fast.txt" --div "$scratch/div_fast.txt" "${steady[@]}" --from 0.3e-9 --to 37.8e-9)
+expect mean_ua -4.617 -4.615 "$out"
+out=$("$model" detector --ref "$scratch/ref.txt" --div /dev/null "${steady[@]}" --from 0 --to 7.5e-9)
+expect mean_ua 10 10 "$out"
+printf '0\n2.5e-9\n' >"$scratch/ref_two.txt"
+printf '1.0e-9\n1.06e-9\n' >"$scratch/div_late.txt"
+out=$("$model" detector --ref "$scratch/ref_two.txt" --div "$scratch/div_late.txt" --up-ua 10 --down-ua 8 --reset-ps 30 \
+    --blind-ref-ps 100 --blind-div-ps 100 --from 0 --to 2.5e-9)
+expect down_pulses 1 1 "$out"
+expect mean_ua 4.0239 4.0241 "$out"
+printf '1.0e-9\n6.0e-9 ns\n' >"$scratch/garbled.txt"
+expect_failure 1 "garbled.txt:2" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/garbled.txt" "${steady[@]}" --from 0 --to 7.5e-9
+printf '6.0e-9\n1.0e-9\n' >"$scratch/backwards.txt"
+expect_failure 1 "do not rise" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/backwards.txt" "${steady[@]}" --from 0 --to 7.5e-9
+expect_failure 1 "cannot open" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/no_such.txt" "${steady[@]}" --from 0 --to 7.5e-9
+expect_failure 2 "edge files" "$model" detector --ref "$scratch/ref.txt" "${steady[@]}" --from 0 --to 7.5e-9
+expect_failure 2 "down-ua" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" --up-ua 10 --reset-ps 30 --from 0 --to 7.5e-9
+expect_failure 2 "blind" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" --up-ua 10 --down-ua 8 --reset-ps 30 \
+    --blind-ref-ps 30 --from 0 --to 7.5e-9
+expect_failure 2 "blind" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" --up-ua 10 --down-ua 8 --reset-ps 30 \
+    --blind-ref-ps 20 --blind-div-ps 30 --from 0 --to 7.5e-9
+expect_failure 2 "window" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" "${steady[@]}" --from 7.5e-9 --to 0
+expect_failure 2 "unknown option" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/div.txt" "${steady[@]}" --from 0 --to 7.5e-9 --fit x
+expect_failure 1 "neither edge file" "$model" detector --ref /dev/null --div /dev/null "${steady[@]}" --from 0 --to 7.5e-9
+
 # BAD COMMAND LINES AND INPUTS
 expect_failure 2 "unknown command" "$model" "$fit" bandwidth
 expect_failure 2 "fit file and a command" "$model" "$fit"

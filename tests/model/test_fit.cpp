@@ -54,6 +54,8 @@ void good_file(const std::string& path) {
     near(fit.r(), 1500, 1e-9, "R (ohm)");
     near(fit.pump_up[8] * 1e6, 15.9086, 1e-6, "up current at code 8 (uA)");
     near(fit.pfd_reset * 1e12, 24.5, 1e-9, "reset pulse (ps)");
+    near(fit.pfd_blind_ref * 1e12, 105, 1e-9, "ref's blind time (ps)");
+    near(fit.pfd_blind_div * 1e12, 110, 1e-9, "div's blind time (ps)");
     near(fit.reg_bandwidth / 1e6, 594, 1e-9, "regulator pole (MHz)");
     near(fit.reg_dropout * 1e3, 39, 1e-9, "dropout (mV)");
 
@@ -148,6 +150,9 @@ void broken_files() {
                      "negative leakage");
     throws<FitError>([] { from_text("unknown.txt", good_text + "filter_r3_ohm = 100\n"); }, "filter_r3_ohm", "unknown key");
     throws<FitError>([] { from_text("twice.txt", good_text + "pfd_reset_ps = 25\n"); }, "pfd_reset_ps", "key given twice");
+    throws<FitError>([] { from_text("blind.txt", replaced("pfd_blind_ps = 105 110", "pfd_blind_ps = 105 20")); }, "pfd_blind_ps",
+                     "a blind time under the reset pulse");
+    throws<FitError>([] { from_text("blind.txt", without_line("pfd_blind_ps")); }, "pfd_blind_ps", "no blind times");
     throws<FitError>([] { from_text("edges.txt", replaced("ilfd_band2_lock_high_frac = 1.2455", "ilfd_band2_lock_high_frac = 0.4")); },
                      "ilfd_band2_lock_high_frac", "upper lock edge under the lower");
     throws<FitError>([] { from_text("no_track.txt", without_line("ilfd_band6_track_ghz")); }, "ilfd_band6_track_ghz",

@@ -405,6 +405,69 @@ void run_in_steps() {
     check(simulator.record().ref_edges.size() - before == 38 - 8, "the gap leaves out eight ref edges");
 }
 
+// The detector on steady currents of 10 uA up and 8 uA down with a 30 ps reset
+void detector_sweep() {
+    const double up = 10e-6, down = 8e-6, reset = 30e-12, period = 2.5e-9;
+    const PumpLaw law = steady_law(up, down, reset);
+    const DetectorTiming timing{reset, reset, reset};
+    std::vector<double> ref, aligned, none;
+    for (int k = 0; k < 5; ++k) ref.push_back(0.1e-9 + k * period);
+
+    // div stopped: up holds through every ref fall
+    const DetectorRun held = detector_current(law, timing, ref, none, 0.1e-9, 10.1e-9);
+    near(held.mean * 1e6, 10, 1e-9, "div stopped gives the whole up current (uA)");
+    check(held.up_pulses == 1 && held.resets == 0, "div stopped: one up pulse and no reset");
+    near(detector_current(law, timing, none, ref, 0.1e-9, 10.1e-9).mean * 1e6, -8, 1e-9, "ref stopped gives the whole down current (uA)");
+
+    // Aligned edges: both currents for the reset pulse each cycle
+    const DetectorRun even = detector_current(law, timing, ref, ref, 0.1e-9, 10.1e-9);
+    near(even.mean * 1e9, (up - down) * reset / period * 1e9, 1e-6, "aligned edges give the overlap only (nA)");
+    check(even.resets == 4, "aligned edges reset once a cycle in the window");
+
+    // Worked by hand: up from 0 to 1 ns and from 2.5 to 6 ns, each plus the reset, against two
+    // down pulses of the reset alone, over 7.5 ns: (10 x 4.56 - 8 x 0.06) fC / 7.5 ns
+    const std::vector<double> slow{1.0e-9, 6.0e-9}, three{0, 2.5e-9, 5.0e-9};
+    const DetectorRun hand = detector_current(law, timing, three, slow, 0, 7.5e-9);
+    near(hand.mean * 1e6, 45.12 / 7.5, 1e-9, "div slow, worked by hand (uA)");
+    check(hand.up_pulses == 2 && hand.down_pulses == 2 && hand.resets == 2, "div slow: two pulses each side");
+
+    // div at 1.25 times ref: net down, and by the mirror of the slow case
+    std::vector<double> fast;
+    for (int k = 0; k < 25; ++k) fast.push_back(0.05e-9 + k * period / 1.25);
+    std::vector<double> fast_ref;
+    for (int k = 0; k < 20; ++k) fast_ref.push_back(0.3e-9 + k * period);
+    const double net = detector_current(law, timing, fast_ref, fast, 0.3e-9, 0.3e-9 + 15 * period).mean;
+    check(net < -0.5 * down, "div fast gives net down current");
+    const double mirrored = detector_current(steady_law(down, up, reset), timing, fast, fast_ref, 0.3e-9, 0.3e-9 + 15 * period).mean;
+    near(net * 1e9, -mirrored * 1e9, 1e-6, "swapping ref and div with the currents turns the sign (nA)");
+
+    // A ref edge that meets the reset is lost: 40 ps up and 30 ps down in 2.5 ns
+    const DetectorRun lost = detector_current(law, timing, {0, 0.03e-9}, {0.01e-9}, 0, period);
+    near(lost.mean * 1e9, (up * 40e-12 - down * 30e-12) / period * 1e9, 1e-6, "an edge during the reset is lost (nA)");
+    check(lost.up_pulses == 1, "the lost edge starts no pulse");
+
+    // Blind for 100 ps after the edge that starts a reset: div 60 ps after that edge is lost and
+    // 140 ps after it is not. ref at 0 and 2.5 ns, div at 1 ns resets, then div again.
+    const DetectorTiming blind{reset, 100e-12, 100e-12};
+    const DetectorRun lost_div = detector_current(law, blind, {0, 2.5e-9}, {1e-9, 1.06e-9}, 0, 2.5e-9);
+    check(lost_div.down_pulses == 1, "a div edge 60 ps after the reset's start is lost");
+    near(lost_div.mean * 1e9, (up * (1e-9 + reset) - down * reset) / period * 1e9, 1e-6, "the lost edge carries no charge (nA)");
+    const DetectorRun kept_div = detector_current(law, blind, {0, 2.5e-9}, {1e-9, 1.14e-9}, 0, 2.5e-9);
+    check(kept_div.down_pulses == 2, "a div edge 140 ps after the reset's start sets its flop");
+    near(kept_div.mean * 1e9, (up * (1e-9 + reset) - down * (reset + 2.5e-9 - 1.14e-9)) / period * 1e9, 1e-6,
+         "the kept edge holds down to the window's end (nA)");
+    const DetectorTiming blind_ref_only{reset, 100e-12, reset};
+    check(detector_current(law, blind_ref_only, {0, 2.5e-9}, {1e-9, 1.06e-9}, 0, 2.5e-9).down_pulses == 2,
+          "each input takes its own blind time");
+    checks::throws<std::invalid_argument>([&] { detector_current(law, DetectorTiming{reset, -1e-12, reset}, ref, none, 0, 1e-9); },
+                                          "negative", "a negative blind time");
+
+    checks::throws<std::invalid_argument>([&] { detector_current(law, timing, {1e-9, 0.5e-9}, none, 0, 2e-9); }, "do not rise",
+                                          "edges out of order");
+    checks::throws<std::invalid_argument>([&] { detector_current(law, timing, ref, none, 2e-9, 1e-9); }, "window", "an empty window");
+    checks::throws<std::invalid_argument>([&] { steady_law(10e-6, 0, reset); }, "positive", "no down current");
+}
+
 } // namespace
 
 int main(int count, char** words) {
@@ -425,5 +488,6 @@ int main(int count, char** words) {
     register_read();
     logic_delays();
     run_in_steps();
+    detector_sweep();
     return checks::summary("test_simulator");
 }

@@ -64,7 +64,7 @@ std::string good_table(const std::string& edges_order = "25") {
     const double input = 0.5 * 2 * free_hz(5, 3), half = input / 2;
     text << "below 5 3 " << input << " " << half + 0.4 * (free_hz(5, 3) - half) << "\n";
     for (int code = 1; code < 16; ++code) text << "pump " << code << " " << 2e-6 * code << " " << -1.99e-6 * code << "\n";
-    text << "reset 0.0098 0.0098\npole 5.5e8\n";
+    text << "reset 0.0098 0.0098\nblind 105e-12 110e-12\npole 5.5e8\n";
     // A straight pump of 16 uA up and 22.5 uA down, 48 aC short with edges aligned, so the charge
     // is zero 3 ps ahead. Channel 1 runs at code 7 and pumps twice as hard.
     for (int channel = 0; channel < 4; ++channel)
@@ -119,6 +119,8 @@ void known_answers() {
     near(value(fit, "filter_leak_na"), 0.05, 1e-4, "leakage drawn from VCTRL (nA)");
     near(value(fit, "filter_c1_pf"), 160, 1e-9, "C1 (pF)");
     near(value(fit, "pfd_reset_ps"), 24.5, 1e-3, "reset pulse (ps)");
+    near(values(fit, "pfd_blind_ps")[0], 105, 1e-9, "ref's blind time (ps)");
+    near(values(fit, "pfd_blind_ps")[1], 110, 1e-9, "div's blind time (ps)");
     near(values(fit, "pump_up_ua")[8], 16, 1e-4, "up current at code 8 (uA)");
     near(values(fit, "pump_down_ua")[8], 15.92, 1e-4, "down current at code 8 (uA)");
     near(values(fit, "pump_up_ua")[0], 0, 0, "code 0 is off");
@@ -161,6 +163,8 @@ void bad_tables() {
     throws([&] { fit_of(good + "held 0.45 0.46\n", false); }, "held takes 1", "a long record");
     throws([&] { fit_of(good + "held 0.45\n", false); }, "one 'held'", "a record given twice");
     throws([&] { fit_of(without(good, "pole"), false); }, "one 'pole'", "no pole in a final fit");
+    throws([&] { fit_of(without(good, "blind"), false); }, "one 'blind'", "no blind times");
+    throws([&] { fit_of(without(good, "blind") + "blind 105e-12 10e-12\n", false); }, "blind time under", "a blind time under the reset pulse");
     throws([&] { fit_of(without(good, "free 3 5"), false); }, "every band and code", "a missing free-running code");
     throws([&] { fit_of(without(good, "sweep 6 0.5"), false); }, "five sweep points", "a missing sweep point");
     throws([&] { fit_of(without(good, "pump 9"), false); }, "codes 1 to 15", "a missing pump code");
