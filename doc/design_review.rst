@@ -6,7 +6,8 @@ fault below was shown with a worked case, and the plan was changed to carry its 
 of the plan added the cases R1 to R4. The last column names the test or run that shows the fix holds.
 Where that test belongs to work that is not built yet, the row says so, and the item stands in
 ``signoff/pending``. The cases DR12 to DR16 come from the review after the first loop locked at tt
-on transistors, and DR17 to DR22 from the review after the jitter budget.
+on transistors, DR17 to DR22 from the review after the jitter budget, and DR24 from the review
+after the flow and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +194,7 @@ on transistors, and DR17 to DR22 from the review after the jitter budget.
      - serious
      - The reset is a NOR of upb and dnb after their drivers and wire loads, and up and dn follow
        them through one light stage. The bias stack is gone, and the second nodes are held by long
-       always-on keepers.
+       keepers (DR24).
      - The project's own rows detector_peak (signoff bench ``pump``) and detector_peak_2x (signoff
        bench ``detector``, doubled wire loads), gain_linearity from the pump's sweep of -20 to
        +20 ps, static_phase_error, and lock at ss in ``make wires``.
@@ -228,3 +229,9 @@ on transistors, and DR17 to DR22 from the review after the jitter budget.
        reference period comes from the output's phase at each ref edge.
      - min_pulse, divider_step_min, lock and the model rows at every corner in ``make wires``,
        whose table of margins at both scales is in the datasheet.
+   * - DR24
+     - A flop lost its set state when its input fell, so pull-in current was weak or of the wrong
+       sign.
+     - serious
+     - A latch device holds the set node until reset, and the keeper is off while set.
+     - detector_hold, detector_pullin_error

@@ -188,6 +188,15 @@ schematic, at the corner named.
   idle nodes floated, and every start of the pump deck failed (timestep too small, NaN spreading
   from node en). The detector now has no bias-fed device. Its keepers are long PMOS devices with
   their gates at ground (3 to 10 uA), and the pump bench starts there with no retry.
+- **Set state lost when the input fell (DR24).** Each flop's second node was held low only by the
+  eval stack, which conducts only while its input is high, and the always-on keeper lifted it once
+  the input fell. With div held still, up was set for 55.9, 59.2 and 53.6% of the time at tt, ss
+  and ff (signoff bench ``detector``, doubled wire loads), where a tri-state detector holds it for
+  the whole time. With div 5 to 12.5% fast at ff, channel 0's mean pump current was +0.64 to
+  +0.69 uA where a latch on the same edges gives -6.1 to -6.9 uA (signoff bench ``pullin``). A latch device from the second node to the eval stack's lower node now holds the
+  node until the reset clears the first node, and the keeper is off while the flop is set. Both
+  take their gates from up (dn). On up_early they added 0.9 ps to the reset pulse at ss with
+  doubled wire loads (40.2 ps), and on up 0.2 ps.
 
 TSPC divider and gate
 ---------------------
@@ -410,6 +419,19 @@ Loop model
   because a short pulse carries more charge per ps than the steady current. The loop bench's fit
   takes the loop's own code from the charge per ps at the step's errors (Loop bring-up, model
   slower than the transistors after the step).
+- **Detector without a blind time.** With the detector's held state mended, the model's detector
+  still gave up to 72% more pull-in current than the transistors at tt (channel 0, div at 1.5
+  times ref, -7.44 against -4.33 uA, signoff bench ``pullin``). A div edge 107 ps after the ref
+  edge that started a reset was lost, because the flop's first node precharges through two 1-fin
+  devices only once the reset has ended, while the model lost only edges inside the 24 ps reset.
+  The model's detector now loses an edge within the blind time measured on the transistors
+  (``pfd_blind_ps``, 108.5, 150.7 and 82.7 ps at tt, ss and ff), and the worst case at tt reads
+  9.6%, a div edge 106 ps after the ref edge that the transistors set late and the model loses.
+- **Detector decks at ff.** With the held set state an idle flop has a set and a clear solution at
+  DC, and the operating points of the model bench's reset, charge and detector-noise decks failed
+  at ff. The reset and charge decks are retried with a 10 GOhm shunt on every node, the
+  detector's edge deck carries that shunt, and its noise deck's shunt went from 10 TOhm to
+  10 GOhm, with each flop given its state as a guess.
 - **Fit without the ILFD's curve.** After the model took the ILFD's free-running output against
   VREG from the fit, the loop bench's own fit, which lacked that key, stopped the model's step at
   every corner. The loop bench now writes the curve from the ring's, scaled to the ILFD's

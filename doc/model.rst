@@ -41,9 +41,11 @@ All quantities are in SI units inside the model. The fit file's keys are listed 
      - Divides the ILFD output by 5 + mod. div is high for the first half of the count (rounded
        down).
    * - Detector
-     - Tri-state, rising edges only. When both flip-flops are set, the reset lands one reset pulse
-       later, and both currents flow until then. The detector's ref input lags the pin by the fitted
-       offset.
+     - Tri-state, rising edges only. A set flip-flop holds until the reset, whatever its input
+       does. When both are set, the reset lands one reset pulse later, and both currents flow until
+       then. An edge that comes within its input's blind time of the edge that started the reset is
+       lost, because on the transistors a flop's first node precharges only once the reset has
+       ended. The detector's ref input lags the pin by the fitted offset.
    * - Pump
      - Each channel carries the charge law of the detector and pump, fitted at its lock VCTRL and
        ICP reset code from 11 charge runs (0, 5, 10, 20, 40 and 100 ps either way). With ref
@@ -65,6 +67,13 @@ The settled error (div less ref) is then
 which is 8.448 ps for the hand-made tt fit (8.5 ps offset, 0.07 ps from the 0.3% current mismatch,
 0.02 ps from 0.12 nA of leakage). The fit should therefore carry the offset that makes this sum
 equal the transistors' settled error.
+
+Away from lock the detector is checked against the transistors by the signoff bench ``pullin``. It
+runs the detector and pump as the loop wires them, with VCTRL held at VMID and div from the TSPC at
+0.875 to 1.7 times ref, at each channel's modulus and ICP reset code. The edges at the detector's
+pins go to ``strobe_model detector`` with the pump's steady currents, the reset pulse and the blind
+times of the same run, and the two mean currents over whole beats must agree within 20% (own row
+detector_pullin_error).
 
 Simulator
 ---------
@@ -368,6 +377,10 @@ Every error names the key (and the line, where there is one).
    * - ``pfd_reset_ps``
      - 1
      - detector reset pulse
+   * - ``pfd_blind_ps``
+     - 2
+     - blind time of ref and of div, from the edge that starts a reset, found by halving the gap
+       to a second edge down to 2.5 ps on the detector and its pump at VMID
    * - ``pump_up_ua``, ``pump_down_ua``
      - 16 each
      - currents of codes 0 to 15
@@ -438,6 +451,12 @@ Figures are printed as ``name = value``.
        pump, vreg, resistor, buffer and reference, then ``jitter_ps``, ``jitter_channel`` and
        ``jitter_SOURCE_ps`` at the worst channel, ``chC_ripple_jitter_ps``, ``ripple_jitter_ps`` and
        ``ripple_channel``
+   * - ``detector``
+     - the model's detector alone, without a fit file, driven by the rising edges of ref and div
+       listed one a line (``--ref``, ``--div``), with steady up and down currents, the reset pulse
+       and both blind times, over a window (``--from``, ``--to``)
+     - ``mean_ua``, the mean pump current over the window, up positive, with ``up_pulses``,
+       ``down_pulses`` and ``resets`` in it
    * - ``spectrum NOISE``
      - output phase noise of one channel (``--channel``, default 3), 20 points a decade from 1 to
        200 MHz
@@ -554,10 +573,11 @@ stop the bench.
 Results at every corner
 -----------------------
 
-Model figures from the fits that ``make fits`` wrote from the model bench at tt, ss and ff
-(``tests/cases/fit_CORNER.txt``), with each channel at its ICP reset code; signoff bench ``model`` makes
-the same figures from its own fits. Lock time runs from power-good through both searches to the
-lock flag; bandwidth and peaking come from each channel's closed-loop response at its lock point.
+Model figures from the fits in ``tests/cases/fit_CORNER.txt``, which signoff sim of the model bench
+wrote at tt, ss and ff on the detector that holds its set state, with each channel at its ICP
+reset code; signoff bench ``model`` makes the same figures from its own fits. Lock time runs from
+power-good through both searches and the release from VMID to the lock flag. Bandwidth and
+peaking come from each channel's closed-loop response at its lock point.
 
 .. list-table::
    :header-rows: 1
@@ -570,22 +590,21 @@ lock flag; bandwidth and peaking come from each channel's closed-loop response a
    * - tt
      - 0, 2, 4, 5
      - 7.25
-     - 9.46 to 10.49
-     - 0.80
+     - 7.38 to 11.11
+     - 0.92
    * - ss
      - 4, 6, 7, 7
-     - 7.70
-     - 5.37 to 7.36
-     - 0.94
+     - 7.94
+     - 5.27 to 6.73
+     - 0.95
    * - ff
      - 0, 0, 0, 0
-     - 8.13
-     - 11.20 to 19.10
-     - 0.90
+     - 8.93
+     - 13.28 to 13.49
+     - 0.81
 
 The specification asks for 4 to 20 MHz of bandwidth and at most 2 dB of peaking. The slow corner's
-6.4 GHz channel sits nearest the lower bandwidth limit, because band 7 at ss runs at the lowest
-ring gain of any channel.
+4.0 GHz channel, at its reset code 5, sits nearest the lower bandwidth limit.
 
 Not built yet
 -------------

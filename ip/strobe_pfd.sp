@@ -25,13 +25,17 @@
 .param dvt_dn_out_n={agauss(0,sigma_vt,1)}
 
 * UP FLOP
+* Once up is set, Nup_latch holds up_second low through Nup_gate whatever ref does, until the
+* reset clears up_first, and the keeper is off. Both take their gates from up, not up_early, to
+* keep the reset path's load as it was.
 Nup_charge_gate up_charge reset vdd vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ precharge only, blocked while reset is high so a late reset never fights it
 Nup_charge up_first ref up_charge vdd pmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ ref-gated device next to up_first, so ref high isolates the node
 Nup_clear up_first reset vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*dvt_up_clear} asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)} $ 8 fins: clears up_first while reset is still ramping
 Nup_hold up_second up_first vdd vdd pmos_lvt l=21n nfin=12 delvtrand={mismatch*dvt_up_hold} asej={ajn(12)} adej={ajn(12)} psej={pjn(12)} pdej={pjn(12)} $ 12 fins: lifts up_second quickly, ends the pulse
 Nup_eval up_second ref up_series vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*dvt_up_eval} asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ stacked pull-down, 4 fins keep the load on ref small
 Nup_gate up_series up_first vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*dvt_up_gate} asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ as the eval device
-Nup_keep up_second vss vdd vdd pmos_lvt l=252n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ always on and long: 3 to 10 uA at half the supply hold up_second while ref is low, and the eval stack wins easily
+Nup_keep up_second up vdd vdd pmos_lvt l=252n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ holds up_second high while idle and is off while up is high; long, so the eval stack wins in the few ps before up rises
+Nup_latch up_second up up_series vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ holds up_second low through Nup_gate after ref falls, until the reset clears up_first; 1 fin, since nothing opposes it but leakage
 
 * UP OUTPUTS
 * up_second drives one inverter only. Its output feeds upb directly and up through a small
@@ -53,7 +57,8 @@ Ndn_clear dn_first reset vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*dvt_d
 Ndn_hold dn_second dn_first vdd vdd pmos_lvt l=21n nfin=12 delvtrand={mismatch*dvt_dn_hold} asej={ajn(12)} adej={ajn(12)} psej={pjn(12)} pdej={pjn(12)} $ mirror of the up flop
 Ndn_eval dn_second div dn_series vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*dvt_dn_eval} asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ mirror of the up flop
 Ndn_gate dn_series dn_first vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*dvt_dn_gate} asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)} $ mirror of the up flop
-Ndn_keep dn_second vss vdd vdd pmos_lvt l=252n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ mirror of the up flop
+Ndn_keep dn_second dn vdd vdd pmos_lvt l=252n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ mirror of the up flop
+Ndn_latch dn_second dn dn_series vss nmos_lvt l=21n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)} $ mirror of the up flop
 
 * DOWN OUTPUTS
 * The same chain as the up side, with dnb in upb's place and dn in up's. The pump's down switches

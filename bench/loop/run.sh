@@ -16,6 +16,7 @@ source "$(dirname "$0")/../lib/common.sh"
 bench_setup loop
 source "$root/bench/lib/preset.sh"
 source "$root/bench/model/charge.sh"
+source "$root/bench/pfd/blind.sh"
 model=$root/build/model/strobe_model
 [ -x "$tools/measure" ] || die "missing $tools/measure; run make tools first"
 
@@ -443,6 +444,9 @@ fit_decks() {
     fill_deck "$root/bench/loop/fit_filter.sp" "$run_dir/fit_filter.sp"
     run_deck fit_filter
     runs_file=
+    blind_half=$half
+    blind_search ref
+    blind_search div
 }
 
 make_fit() {
@@ -527,8 +531,9 @@ make_fit() {
         echo "ilfd_below_pull_frac = 0.361"
         echo
         echo "# DETECTOR AND PUMP"
-        echo "# Reset pulse from the settling run, steady currents and the charge law at the lock"
+        echo "# Reset pulse from the settling run, blind times, steady currents and the charge law at the lock"
         echo "pfd_reset_ps = $reset_ps"
+        echo "pfd_blind_ps = $(cat "$run_dir/blind_ref.out") $(cat "$run_dir/blind_div.out")"
         echo "pump_up_ua = ${up% }"
         echo "pump_down_ua = ${down% }"
         cat "$run_dir/fit_charge.keys"

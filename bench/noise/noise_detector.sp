@@ -7,10 +7,10 @@ detector path noise: the ref inverters and both flip-flop inputs, each at its ow
 .include @KIT@
 
 * KLU gives wrong .noise results, so this deck keeps the default solver. With ref or div held, the
-* detector's precharged nodes float and the operating point fails at ff, so every node gets 10 TOhm
-* to ground, whose noise lies far under the stages'. With the reset after the drivers the DC sweeps
-* at ff failed at 1 TOhm and 100 GOhm and ran at 10 GOhm and 10 TOhm.
-.options sparse rshunt=1e13
+* detector's precharged nodes float and the operating point fails at ff, so every node gets 10 GOhm
+* to ground, whose noise lies far under the stages'. With the held set state the DC sweeps at ff
+* fail at 10 TOhm.
+.options sparse rshunt=1e10
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}
@@ -65,6 +65,15 @@ Cw_dn_up dn_up 0 {cwire_block*cscale}
 Cw_dn_upb dn_upb 0 {cwire_block*cscale}
 Cw_dn_dn dn_dn 0 {cwire_block*cscale}
 Cw_dn_dnb dn_dnb 0 {cwire_block*cscale}
+
+* Each flop holds its set state through a latch device and a keeper gated by its output, so an
+* idle flop has a set and a clear solution at DC. Every idle flop starts clear, and the loaded
+* flop of the second inverter starts set, as its swept input leaves it, so no sweep flips a flop.
+.nodeset v(xsecond_pfd.up_second)=0 v(xsecond_pfd.up_early)={vdd} v(xsecond_pfd.up_mid)=0 v(second_up)={vdd} v(second_upb)=0
+.nodeset v(xsecond_pfd.dn_second)={vdd} v(xsecond_pfd.dn_early)=0 v(xsecond_pfd.dn_mid)={vdd} v(second_dn)=0 v(second_dnb)={vdd}
+.nodeset v(xsecond_pfd.dn_first)={vdd} v(xsecond_pfd.reset)=0
+.nodeset v(xup_pfd.dn_second)={vdd} v(xup_pfd.dn_early)=0 v(xup_pfd.dn_mid)={vdd} v(up_dn)=0 v(up_dnb)={vdd} v(xup_pfd.dn_first)={vdd}
+.nodeset v(xdn_pfd.up_second)={vdd} v(xdn_pfd.up_early)=0 v(xdn_pfd.up_mid)={vdd} v(dn_up)=0 v(dn_upb)={vdd} v(xdn_pfd.up_first)={vdd}
 
 .control
 * A failed meas stops the bench through the run's error check, so no stale trip point is used.

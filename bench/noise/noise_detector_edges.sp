@@ -59,7 +59,8 @@ Cw_ibias_pump ibias_pump 0 {cwire_block*cscale}
 .nodeset v(xpump.dump)={control} v(xpump.buffer_out)={vdd-0.25} v(xpump.buffer_mirror)={vdd-0.25}
 .nodeset v(xpump.vbp)={vdd-0.45} v(xpump.vbn)=0.5
 
-.options method=trap
+* With the detector's held set state the start fails at ff without a 10 GOhm shunt on every node.
+.options method=trap rshunt=1e10
 .control
 tran 1p 3.2n
 write @RUN@/noise_detector_edges.raw v(ref_n) v(ref_buf) v(div) v(xpfd.up_second) v(xpfd.dn_second)

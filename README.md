@@ -97,7 +97,9 @@ run starts, with the count of runs before it. `make loop` takes about 10 minutes
 `bash .ci/run` installs what is missing and calls `make test`, which compiles every source once and
 builds and tests side by side on every core before signoff starts. Block benches run one corner at a
 time (`make bench-ring CORNER=tt`, and likewise `bench-ldo`, `bench-bias`, `bench-filter`,
-`bench-pfd`, `bench-pump`, `bench-ilfd`, `bench-tspc`, `bench-gate`). `make tables` regenerates the
+`bench-pfd`, `bench-pump`, `bench-ilfd`, `bench-tspc`, `bench-gate`). `make bench-pfd` runs the
+detector's edge pairs and held state, and `make bench-pullin` its pull-in cases against the model's
+detector, which signoff runs as the benches `detector` and `pullin`. `make tables` regenerates the
 sizing tables, and `doc/plots/make_plots.sh` redraws the plots from the last ring and loop runs.
 
 ## Sign-off
