@@ -220,15 +220,21 @@ catch what they aim at. All four were caught in the clean-clone run on commit cd
 Static phase error
 ------------------
 
-The detector's reset is a NOR of upb and dnb taken after their drivers and wire loads, so the pulse
-cannot end before the outputs have swung. It is 24.0, 33.4 and 17.8 ps at tt, ss and ff (27.8, 39.3
-and 20.2 ps with doubled wire loads). The plan budgets the static phase error at a 35 ps pulse as
+Each of the detector's flops holds its set state until the reset, whatever its input does. A latch
+device holds the set node low once up (dn) has risen, and the node's keeper is off while the flop
+is set. The reset is a NOR of upb and dnb taken after their drivers and wire loads, so the pulse
+cannot end before the outputs have swung. It is 24.0, 33.5 and 19.3 ps at tt, ss and ff (27.8, 39.5
+and 22.1 ps with doubled wire loads). After the edge that starts a reset, neither flop can be set
+again for a blind time of @BLIND@ ps at tt, ss and ff, while its first node precharges, and the
+loop model's detector carries that time. The plan budgets the static phase error at a 35 ps pulse as
 3.5 ps of up and down mismatch, 14 ps of random mismatch at the worst of 16 seeds, 4 ps of path
 skew and 3 ps of leakage and charge sharing, 24.5 ps in all against 30 ps. Our own split below is
-taken from the pump bench's runs (signoff bench ``pump``, schematic). The mismatch term is the
-pulse times the steady up and down mismatch at the worst point of the window, the random term
-is the largest seeded error less the nominal one, the skew comes from the detector bench's
-output skews, and charge sharing is what is left of the nominal error. The terms carry signs and
+taken from the pump bench's runs (signoff bench ``pump``, schematic) in the clean-clone run on
+commit cd1868a, before the flops held their set state. With the held state static_phase_error
+reads 14.33, 21.13 and 9.82 ps at tt, ss and ff (@SPERUN@), and the split was not taken again.
+The mismatch term is the pulse times the steady up and down mismatch at the worst point of the
+window, the random term is the largest seeded error less the nominal one, the skew comes from the
+detector bench's output skews, and charge sharing is what is left of the nominal error. The terms carry signs and
 partly cancel, so they do not add to the total.
 
 .. list-table::
@@ -278,8 +284,8 @@ partly cancel, so they do not add to the total.
 The mismatch and random terms are well above the plan's 10% and 40% of the pulse, and the
 worst seed is seed 15 at the low end of the window at every corner. The total stays met untrimmed
 at every corner at both wire scales. The pump bench's sweep of phase error from -20 to +20 ps at
-the lock point shows no dead zone: the smallest local slope is 0.92, 0.95 and 0.91 of the
-end-to-end slope at tt, ss and ff (own row gain_linearity, at least 0.7).
+the lock point shows no dead zone: the smallest local slope is 0.916, 0.936 and 0.870 of the
+end-to-end slope at tt, ss and ff (own row gain_linearity, at least 0.7, @SPERUN@).
 
 Jitter budget
 -------------
@@ -457,13 +463,27 @@ CORNER=tt``) unless a signoff bench is named.
      - ``make bench-tspc``
    * - PFD
      - reset pulse width at tt, ss, ff; the same with doubled wire loads
-     - 24.0, 33.4, 17.8 ps; 27.8, 39.3, 20.2 ps
-     - ``make bench-pfd``
+     - 24.0, 33.5, 19.3 ps; 27.8, 39.5, 22.1 ps
+     - ``make bench-pfd``; signoff bench ``detector``
    * - PFD
      - shortest time any output stays beyond 95% of the supply, aligned and 5 ps either way, at
        tt, ss, ff; the same with doubled wire loads
-     - 13.0, 17.1, 9.9 ps; 13.3, 17.6, 10.2 ps
-     - ``make bench-pfd``
+     - 13.1, 17.2, 11.0 ps; 13.4, 17.8, 11.5 ps
+     - ``make bench-pfd``; signoff bench ``detector``
+   * - PFD
+     - share of four cycles in which up stays set with div held still, and dn with ref held
+       still, the worse of the two, at tt, ss, ff with doubled wire loads (detector_hold)
+     - 1.000, 1.000, 1.000
+     - signoff bench ``detector``
+   * - PFD
+     - blind time after the edge that starts a reset, the same for ref and div, at tt, ss, ff
+     - @BLIND@ ps
+     - signoff bench ``pullin``
+   * - PFD
+     - worst difference of the model's detector from the transistors in the mean pull-in current,
+       36 cases a corner, at tt, ss, ff (detector_pullin_error)
+     - @PULLIN@%
+     - signoff bench ``pullin``
    * - Pump
      - charge slope about zero error at the 6.4 GHz lock point and ICP3's reset code 8, mean of
        the up and down sides

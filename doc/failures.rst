@@ -425,8 +425,13 @@ Loop model
   edge that started a reset was lost, because the flop's first node precharges through two 1-fin
   devices only once the reset has ended, while the model lost only edges inside the 24 ps reset.
   The model's detector now loses an edge within the blind time measured on the transistors
-  (``pfd_blind_ps``, 108.5, 150.7 and 82.7 ps at tt, ss and ff), and the worst case at tt reads
-  9.6%, a div edge 106 ps after the ref edge that the transistors set late and the model loses.
+  (``pfd_blind_ps``, 108.5, 150.7 and 82.7 ps at tt, ss and ff).
+- **Pull-in case with an edge at the blind time.** In a clean-clone run channel 0 at 1.5 times ref
+  read 41.6% at tt. Its lattice put a div edge 106 ps after a ref edge that started a reset, where
+  the transistors set the flop late, while an earlier run with a looser charge tolerance had lost
+  that edge at 107 ps, and the blind time is 108.5 ps to within 1.25 ps. A case with an edge within
+  5 ps of its blind time now runs again with div moved by half the step between its phases,
+  which keeps the ratio and the whole beats; at tt 14 of the 36 cases move.
 - **Detector decks at ff.** With the held set state an idle flop has a set and a clear solution at
   DC, and the operating points of the model bench's reset, charge and detector-noise decks failed
   at ff. The reset and charge decks are retried with a 10 GOhm shunt on every node, the

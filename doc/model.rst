@@ -73,7 +73,10 @@ runs the detector and pump as the loop wires them, with VCTRL held at VMID and d
 0.875 to 1.7 times ref, at each channel's modulus and ICP reset code. The edges at the detector's
 pins go to ``strobe_model detector`` with the pump's steady currents, the reset pulse and the blind
 times of the same run, and the two mean currents over whole beats must agree within 20% (own row
-detector_pullin_error).
+detector_pullin_error). An edge within 5 ps of its blind time is set late or lost on the
+transistors by a fraction of a ps, so a case with such an edge runs again with div moved by half
+(then a quarter, then three quarters) of the step between its phases against ref, before any
+comparison, and the bench prints the move.
 
 Simulator
 ---------

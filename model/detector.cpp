@@ -74,6 +74,7 @@ DetectorRun detector_current(const PumpLaw& law, const DetectorTiming& timing, c
     const double reset = timing.reset;
     if (!(reset > 0)) throw std::invalid_argument("the reset pulse must be positive");
     if (!(timing.blind_ref >= 0 && timing.blind_div >= 0)) throw std::invalid_argument("a blind time cannot be negative");
+    if (!(timing.margin >= 0)) throw std::invalid_argument("the margin cannot be negative");
     if (!(from >= 0 && to > from)) throw std::invalid_argument("the window must end after it starts");
     check_edges(ref, "ref");
     check_edges(div, "div");
@@ -101,12 +102,14 @@ DetectorRun detector_current(const PumpLaw& law, const DetectorTiming& timing, c
         const bool in_window = event.time >= from;
         switch (event.payload) {
         case Kind::ref: {
+            if (std::abs(event.time - detector.reset_start() - timing.blind_ref) < timing.margin) ++run.near_blind;
             const bool was_set = detector.up();
             if (detector.ref_rise(event.time)) queue.push(event.time + reset, Kind::reset);
             if (!was_set && detector.up() && in_window) ++run.up_pulses;
             break;
         }
         case Kind::div: {
+            if (std::abs(event.time - detector.reset_start() - timing.blind_div) < timing.margin) ++run.near_blind;
             const bool was_set = detector.down();
             if (detector.div_rise(event.time)) queue.push(event.time + reset, Kind::reset);
             if (!was_set && detector.down() && in_window) ++run.down_pulses;

@@ -21,6 +21,7 @@ public:
     bool up() const { return up_; }
     bool down() const { return down_; }
     bool resetting() const { return resetting_; }
+    double reset_start() const { return reset_start_; }
 
     // The pulses carry the law's wide slopes, and the rest of the law's charge lands with the reset.
     double current(const PumpLaw& law) const;
@@ -41,11 +42,13 @@ PumpLaw steady_law(double up, double down, double reset);
 struct DetectorRun {
     double mean = 0; // A, up positive
     int up_pulses = 0, down_pulses = 0, resets = 0;
+    int near_blind = 0; // edges within the margin of their blind time, over the whole run
 };
 
 struct DetectorTiming {
     double reset = 0;                     // s
     double blind_ref = 0, blind_div = 0;  // s, from the edge that starts a reset
+    double margin = 0;                    // s, for near_blind
 };
 
 // The detector from both flops clear at time zero, driven by the rising edges at its pins, and

@@ -37,7 +37,8 @@ const char* usage =
     "       strobe_model detector [OPTION VALUE]...\n"
     "  detector   mean pump current of the model's detector over a     --ref FILE --div FILE --from S --to S\n"
     "             window, on rising edges listed one a line            --up-ua U --down-ua D --reset-ps R\n"
-    "                                                                 --blind-ref-ps B --blind-div-ps B\n";
+    "                                                                 --blind-ref-ps B --blind-div-ps B\n"
+    "                                                                 [--margin-ps M: count edges this near their blind time]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -496,12 +497,14 @@ void detector(Options& options) {
     timing.reset = options.number("reset-ps", 0) * 1e-12;
     timing.blind_ref = options.number("blind-ref-ps", -1) * 1e-12;
     timing.blind_div = options.number("blind-div-ps", -1) * 1e-12;
+    timing.margin = options.number("margin-ps", 0) * 1e-12;
     const double from = options.number("from", -1), to = options.number("to", -1);
     options.check_all_used();
     if (!(up > 0 && down > 0)) throw UsageError("--up-ua and --down-ua must be positive");
     if (!(timing.reset > 0)) throw UsageError("--reset-ps must be positive");
     if (!(timing.blind_ref >= timing.reset && timing.blind_div >= timing.reset))
         throw UsageError("--blind-ref-ps and --blind-div-ps must be given, at least the reset pulse");
+    if (!(timing.margin >= 0)) throw UsageError("--margin-ps cannot be negative");
     if (!(from >= 0 && to > from)) throw UsageError("--from and --to must give a window");
     if (ref.empty() && div.empty()) throw std::runtime_error("neither edge file holds an edge");
     const DetectorRun run = detector_current(steady_law(up, down, timing.reset), timing, ref, div, from, to);
@@ -509,6 +512,7 @@ void detector(Options& options) {
     figure("up_pulses", run.up_pulses);
     figure("down_pulses", run.down_pulses);
     figure("resets", run.resets);
+    figure("near_blind", run.near_blind);
 }
 
 } // namespace

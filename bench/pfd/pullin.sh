@@ -74,31 +74,57 @@ reset_ps=$(
 [ -n "$reset_ps" ] || die "no reset pulse in the aligned pair"
 printf 'reset_ps = %s\nblind_ref_ps = %s\nblind_div_ps = %s\n' "$reset_ps" "$blind_ref_ps" "$blind_div_ps"
 : >"$run_dir/pullin.out"
+# case_compare NAME: the window of whole beats, the transistors' mean current, and the model's
+# detector on the same edges, as "FROM TO TRANSISTORS MODEL NEAR"
+case_compare() {
+    local name=$1 from to transistors
+    case_edges "$name" ref_buf
+    case_edges "$name" div
+    from=$(nth_edge "$name" ref_buf "$lead_cycles")
+    to=$(nth_edge "$name" ref_buf $((lead_cycles + ref_edges)))
+    transistors=$(mean_current "$name" "$from" "$to")
+    [ -n "$transistors" ] || die "no mean current in $name"
+    "$model" detector --ref "$run_dir/${name}_ref_buf.edges" --div "$run_dir/${name}_div.edges" --up-ua "$up_ua" \
+        --down-ua "$down_ua" --reset-ps "$reset_ps" --blind-ref-ps "$blind_ref_ps" --blind-div-ps "$blind_div_ps" \
+        --margin-ps "$blind_margin_ps" --from "$from" --to "$to" >"$run_dir/${name}_model.out" \
+        || die "the model's detector failed on $name, see $run_dir/${name}_model.out"
+    echo "$from $to $transistors $(awk '$1 == "mean_ua" { m = $3 } $1 == "near_blind" { n = $3 } END { print m, n }' "$run_dir/${name}_model.out")"
+}
+# An edge within 5 ps of its blind time after a reset's start is set late or lost on the
+# transistors by a fraction of a ps (at tt an edge 106 to 107 ps after the ref edge went either
+# way with the blind time at 108.5 ps, found to 2.5 ps), which no blind time can resolve. Such a
+# case runs again with div moved by half, then a quarter and three quarters of the step between
+# its phases against ref, which keeps the ratio and the whole beats. The move is chosen before any
+# comparison is made, and the bench prints it.
+blind_margin_ps=5
 for channel in 0 1 2 3; do
     up_ua=$(steady_mean up "$channel")
     down_ua=$(steady_mean down "$channel" | awk '{ print -$1 }')
     awk -v u="$up_ua" -v d="$down_ua" 'BEGIN { exit !(u > 0 && d > 0) }' || die "steady currents of '$up_ua' and '$down_ua' uA on channel $channel"
     printf 'ch%d_up_ua = %.3f\nch%d_down_ua = %.3f\n' "$channel" "$up_ua" "$channel" "$down_ua"
+    modulus=$((channel + 5))
     for ratio in "${ratios[@]}"; do
         read -r div_edges ref_edges <<<"$ratio"
         name=ch${channel}_${div_edges}_$ref_edges
-        case_edges "$name" ref_buf
-        case_edges "$name" div
-        from=$(nth_edge "$name" ref_buf "$lead_cycles")
-        to=$(nth_edge "$name" ref_buf $((lead_cycles + ref_edges)))
-        transistors=$(mean_current "$name" "$from" "$to")
-        [ -n "$transistors" ] || die "no mean current in $name"
-        "$model" detector --ref "$run_dir/${name}_ref_buf.edges" --div "$run_dir/${name}_div.edges" --up-ua "$up_ua" \
-            --down-ua "$down_ua" --reset-ps "$reset_ps" \
-            --blind-ref-ps "$blind_ref_ps" --blind-div-ps "$blind_div_ps" --from "$from" --to "$to" >"$run_dir/${name}_model.out" \
-            || die "the model's detector failed on $name, see $run_dir/${name}_model.out"
-        model_mean=$(awk '$1 == "mean_ua" { print $3 }' "$run_dir/${name}_model.out")
-        [ -n "$model_mean" ] || die "the model's detector gave no mean current for $name"
+        moved=
+        for move in 0 0.5 0.25 0.75; do
+            if [ "$move" != 0 ]; then
+                clock_period=$(calc "$period * $ref_edges / ($div_edges * $modulus)")
+                stop=$(calc "913.7e-12 + ($lead_cycles + $ref_edges) * $period")
+                clock_first=$(calc "300e-12 + $move * $period / $div_edges")
+                case_deck "$name" "${icp_codes[$channel]}" "$modulus" 200p "$clock_first" "$clock_period" "$stop"
+                run_deck "$name"
+            fi
+            read -r from to transistors model_mean near <<<"$(case_compare "$name")"
+            [ -n "$near" ] || die "the model's detector gave no figures for $name"
+            if [ "$near" = 0 ]; then moved=$move; break; fi
+        done
+        [ -n "$moved" ] || die "$name keeps an edge within ${blind_margin_ps} ps of its blind time at every move"
         # A transistor mean under 1 pA counts as 1 pA, so that the error stays a number
-        awk -v n="$name" -v p="$div_edges" -v q="$ref_edges" -v t="$transistors" -v l="$model_mean" 'BEGIN {
+        awk -v n="$name" -v p="$div_edges" -v q="$ref_edges" -v t="$transistors" -v l="$model_mean" -v m="$moved" 'BEGIN {
             floor = 1e-6
             error = 100 * (l - t) / (t < 0 ? (-t > floor ? -t : floor) : (t > floor ? t : floor))
-            printf "%s_ratio = %.4f\n%s_ua = %.4f\n%s_model_ua = %.4f\n%s_error_pct = %.2f\n", n, p / q, n, t, n, l, n, error
+            printf "%s_ratio = %.4f\n%s_move = %s\n%s_ua = %.4f\n%s_model_ua = %.4f\n%s_error_pct = %.2f\n", n, p / q, n, m, n, t, n, l, n, error
         }' >>"$run_dir/pullin.out"
     done
 done

@@ -111,6 +111,12 @@ out=$("$model" detector --ref "$scratch/ref_two.txt" --div "$scratch/div_late.tx
     --blind-ref-ps 100 --blind-div-ps 100 --from 0 --to 2.5e-9)
 expect down_pulses 1 1 "$out"
 expect mean_ua 4.0239 4.0241 "$out"
+expect near_blind 0 0 "$out"
+out=$("$model" detector --ref "$scratch/ref_two.txt" --div "$scratch/div_late.txt" --up-ua 10 --down-ua 8 --reset-ps 30 \
+    --blind-ref-ps 60 --blind-div-ps 60 --margin-ps 5 --from 0 --to 2.5e-9)
+expect near_blind 1 1 "$out"
+expect_failure 2 "margin" "$model" detector --ref "$scratch/ref_two.txt" --div "$scratch/div_late.txt" --up-ua 10 --down-ua 8 \
+    --reset-ps 30 --blind-ref-ps 60 --blind-div-ps 60 --margin-ps -1 --from 0 --to 2.5e-9
 printf '1.0e-9\n6.0e-9 ns\n' >"$scratch/garbled.txt"
 expect_failure 1 "garbled.txt:2" "$model" detector --ref "$scratch/ref.txt" --div "$scratch/garbled.txt" "${steady[@]}" --from 0 --to 7.5e-9
 printf '6.0e-9\n1.0e-9\n' >"$scratch/backwards.txt"

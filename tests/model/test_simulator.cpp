@@ -456,6 +456,12 @@ void detector_sweep() {
     check(kept_div.down_pulses == 2, "a div edge 140 ps after the reset's start sets its flop");
     near(kept_div.mean * 1e9, (up * (1e-9 + reset) - down * (reset + 2.5e-9 - 1.14e-9)) / period * 1e9, 1e-6,
          "the kept edge holds down to the window's end (nA)");
+    // div 98 ps after the reset's start lies within a 5 ps margin of its 100 ps blind time, and
+    // the same edge at 106 ps does not
+    const DetectorTiming near{reset, 100e-12, 100e-12, 5e-12};
+    check(detector_current(law, near, {0, 2.5e-9}, {1e-9, 1.098e-9}, 0, 2.5e-9).near_blind == 1, "an edge 2 ps short of its blind time is near it");
+    check(detector_current(law, near, {0, 2.5e-9}, {1e-9, 1.106e-9}, 0, 2.5e-9).near_blind == 0, "an edge 6 ps past its blind time is not");
+    check(detector_current(law, blind, {0, 2.5e-9}, {1e-9, 1.098e-9}, 0, 2.5e-9).near_blind == 0, "no margin, no near edge");
     const DetectorTiming blind_ref_only{reset, 100e-12, reset};
     check(detector_current(law, blind_ref_only, {0, 2.5e-9}, {1e-9, 1.06e-9}, 0, 2.5e-9).down_pulses == 2,
           "each input takes its own blind time");
