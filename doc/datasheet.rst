@@ -83,6 +83,11 @@ Power per channel
 
 .. include:: tables/power_channels.rst
 
+The four runs are ``make power`` on commit 5521d01, before the detector's flops held their set
+state, which is the only circuit change since, and they were not made again. On the present design
+the loop bench reads 3.40 mW at 6.4 GHz and tt (signoff bench ``loop``, in the clean-clone run of
+``bash .ci/run`` on commit 404f15c).
+
 Operating conditions
 --------------------
 
@@ -184,7 +189,7 @@ tree and routing, then timing of the routed design with its parasitics at the sl
 corner, one corner loaded at a time, with a 5% derate early and late. ref is constrained at 2.5 ns
 and div at 400 ps, above the 2.39 GHz that band 7 passed through at VMID gives at ff. Each crossing
 ends in its synchroniser and is bounded by one div period with its hold check false. In the
-clean-clone run on commit cd1868a the routed logic has no routing violation, and its worst slack is
+clean-clone run on commit 404f15c the routed logic has no routing violation, and its worst slack is
 33 ps of setup and 53 ps of hold at slow, and 206 ps of setup and 19 ps of hold at fast. The
 placed logic has about 4,000 instances (282 flip-flops) in 447 um2 of cells on a die about 35 um
 square. The plot below is drawn by ``make plots-flow`` from the flow's final GDS (layout).
@@ -196,7 +201,7 @@ Faults
 ------
 
 Four planted slips, each a patch that signoff applies to a copy of the project, show that the rows
-catch what they aim at. All four were caught in the clean-clone run on commit cd1868a.
+catch what they aim at. All four were caught in the clean-clone run on commit 404f15c.
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +211,10 @@ catch what they aim at. All four were caught in the clean-clone run on commit cd
      - Row that catches it
    * - pump_bank2_half_fins
      - the pump's 4-unit source and sink drawn with 2 fins
-     - bandwidth_low (model), 3.42 MHz at ss
+     - bandwidth_low (model), 3.54 MHz at ss
    * - pfd_reset_before_drivers
      - the detector's reset taken from up_second and dn_second, ahead of the drivers
-     - detector_peak_2x (schematic), 63.1% at ss
+     - detector_peak_2x (schematic), 62.8% at ss
    * - lock_window_31
      - a lock window that also takes 31 counts
      - logic_failures (logic bench case short_of_channel_no_lock), 1 failure
@@ -221,21 +226,22 @@ Static phase error
 ------------------
 
 Each of the detector's flops holds its set state until the reset, whatever its input does. A latch
-device holds the set node low once up (dn) has risen, and the node's keeper is off while the flop
-is set. The reset is a NOR of upb and dnb taken after their drivers and wire loads, so the pulse
-cannot end before the outputs have swung. It is 24.0, 33.5 and 19.3 ps at tt, ss and ff (27.8, 39.5
-and 22.1 ps with doubled wire loads). After the edge that starts a reset, neither flop can be set
-again for a blind time of @BLIND@ ps at tt, ss and ff, while its first node precharges, and the
+device holds the set node low once up (dn) has risen, and the node's keeper is off while the flop is
+set. The reset is a NOR of upb and dnb taken after their drivers and wire loads, so the pulse cannot
+end before the outputs have swung. It is 24.0, 33.5 and 19.3 ps at tt, ss and ff (27.8, 39.5 and
+22.1 ps with doubled wire loads). After the edge that starts a reset, neither flop can be set again
+for a blind time of 108.5, 150.7 and 82.7 ps at tt, ss and ff while its first node precharges
+(signoff bench ``pullin`` in the clean-clone run of ``bash .ci/run`` on commit 404f15c), and the
 loop model's detector carries that time. The plan budgets the static phase error at a 35 ps pulse as
-3.5 ps of up and down mismatch, 14 ps of random mismatch at the worst of 16 seeds, 4 ps of path
-skew and 3 ps of leakage and charge sharing, 24.5 ps in all against 30 ps. Our own split below is
-taken from the pump bench's runs (signoff bench ``pump``, schematic) in the clean-clone run on
-commit cd1868a, before the flops held their set state. With the held state static_phase_error
-reads 14.33, 21.13 and 9.82 ps at tt, ss and ff (@SPERUN@), and the split was not taken again.
-The mismatch term is the pulse times the steady up and down mismatch at the worst point of the
-window, the random term is the largest seeded error less the nominal one, the skew comes from the
-detector bench's output skews, and charge sharing is what is left of the nominal error. The terms carry signs and
-partly cancel, so they do not add to the total.
+3.5 ps of up and down mismatch, 14 ps of random mismatch at the worst of 16 seeds, 4 ps of path skew
+and 3 ps of leakage and charge sharing, 24.5 ps in all against 30 ps. Our own split below is taken
+from the pump bench's runs (signoff bench ``pump``, schematic) in the clean-clone run on commit
+cd1868a, before the flops held their set state, and was not taken again. With the held state
+static_phase_error reads 14.33, 21.13 and 9.82 ps at tt, ss and ff (pump bench, in the same run on
+commit 404f15c). The mismatch term is the pulse times the steady up and down mismatch at the worst
+point of the window, the random term is the largest seeded error less the nominal one, the skew
+comes from the detector bench's output skews, and charge sharing is what is left of the nominal
+error. The terms carry signs and partly cancel, so they do not add to the total.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +291,8 @@ The mismatch and random terms are well above the plan's 10% and 40% of the pulse
 worst seed is seed 15 at the low end of the window at every corner. The total stays met untrimmed
 at every corner at both wire scales. The pump bench's sweep of phase error from -20 to +20 ps at
 the lock point shows no dead zone: the smallest local slope is 0.916, 0.936 and 0.870 of the
-end-to-end slope at tt, ss and ff (own row gain_linearity, at least 0.7, @SPERUN@).
+end-to-end slope at tt, ss and ff (own row gain_linearity, at least 0.7, in the clean-clone run of
+``bash .ci/run`` on commit 404f15c).
 
 Jitter budget
 -------------
@@ -298,7 +305,7 @@ phase noise from the impulse sensitivity (20 and 16 charge kicks in one transien
 from .noise, the filter resistor is 4kTR, and the reference is an assumed white floor of
 -150 dBc/Hz at 400 MHz. The model bench passes each source through its own transfer of the fitted
 closed loop and integrates from 1 to 200 MHz on every channel (the loop model's notes give the
-method). The figures below come from the clean-clone run of ``bash .ci/run`` on the present design
+method). The figures below come from the clean-clone run of ``bash .ci/run`` on commit 404f15c
 (model bench, wscale 1). The worst channel is the 4.0 GHz one at every corner.
 
 .. list-table::
@@ -309,19 +316,19 @@ method). The figures below come from the clean-clone run of ``bash .ci/run`` on 
      - ss
      - ff
    * - filter resistor
-     - 2.05
-     - 2.38
-     - 2.16
+     - 2.02
+     - 2.35
+     - 2.12
    * - regulator (VREG)
-     - 0.95
-     - 1.30
-     - 1.00
+     - 0.94
+     - 1.29
+     - 0.98
    * - ring
      - 0.55
-     - 0.86
-     - 0.50
+     - 0.85
+     - 0.49
    * - pump
-     - 0.25
+     - 0.24
      - 0.23
      - 0.22
    * - gate and output buffer
@@ -345,14 +352,14 @@ method). The figures below come from the clean-clone run of ``bash .ci/run`` on 
      - 0.03
      - 0.05
    * - total, root-sum-square (jitter row, at most 4 ps)
-     - 2.34
-     - 2.86
-     - 2.44
+     - 2.31
+     - 2.82
+     - 2.40
 
-At ss the 6.4 GHz channel reads 2.06 ps. The filter resistor is the largest source at every corner,
-as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The 4.0 GHz channel now runs
-at ICP0's reset code 5 and the lowest bandwidth, so it takes more of the resistor's and the
-regulator's noise than before. The plot shows the output phase noise by source at 6.4 GHz and ss
+At ss the 6.4 GHz channel reads 2.04 ps. The filter resistor is the largest source at every corner,
+as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The 4.0 GHz channel runs at
+ICP0's reset code 5 and the lowest bandwidth, so it takes the most of the resistor's and the
+regulator's noise. The plot shows the output phase noise by source at 6.4 GHz and ss
 from an earlier run, before the pump's charge law, and was not redrawn.
 
 .. image:: plots/phase_noise_ss.png
@@ -361,16 +368,18 @@ from an earlier run, before the pump's charge law, and was not redrawn.
 Stretch rows
 ------------
 
-The reference spur (reference_spur, at least 35 dB below the carrier) is 75.3 dB at tt, 76.5 dB at
-ss and 72.8 dB at ff. It is an estimate from the 400 MHz ripple on VCTRL over the last 16 reference
+The reference spur (reference_spur, at least 35 dB below the carrier) is 80.6 dB at tt, 80.9 dB at
+ss and 82.5 dB at ff (loop bench, in the clean-clone run of ``bash .ci/run`` on commit 404f15c). It
+is an estimate from the 400 MHz ripple on VCTRL over the last 16 reference
 periods of the loop bench's settling run, carried to ck_out by Kvco. In that run the detector, pump,
 filter, bias and regulator are transistors and the oscillator and dividers are behavioural, because
 the ten cycles on transistors alone are a phase-step response and never settle. Taken from VREG
-through the ring's gain it read 76.4, 80.4 and 73.6 dB in an earlier run.
+through the ring's gain it reads 81.2, 82.9 and 82.8 dB in the same run.
 
 Added jitter under 20 mV of supply ripple at 10 MHz (ripple_jitter, at most 15 ps peak-to-peak) is
-31.1 ps at tt, 58.9 ps at ss and 31.3 ps at ff, from the model on the regulator's supply rejection at
-10 MHz at the 6.4 GHz lock point (41.1, 34.0 and 44.5 dB). The row is not met. Only the path
+31.2 ps at tt, 59.2 ps at ss and 31.0 ps at ff (model bench, in the same run), from the model on the
+regulator's supply rejection at 10 MHz at the 6.4 GHz lock point (41.1, 34.0 and 44.5 dB). The worst
+channel is the 4.0 GHz one at tt and ff and the 4.8 GHz one at ss. The row is not met. Only the path
 through VREG is modelled. Meeting 15 ps at ss would need about 46 dB of rejection at 10 MHz, or
 decoupling on VREG, which the regulator does not have.
 
@@ -434,7 +443,8 @@ Blocks at tt
 ------------
 
 Block figures at tt from the schematic, each from the block's own bench (``make bench-NAME
-CORNER=tt``) unless a signoff bench is named.
+CORNER=tt``) unless a signoff bench is named. A signoff bench's figure is from the clean-clone run
+of ``bash .ci/run`` on commit 404f15c.
 
 .. list-table::
    :header-rows: 1
@@ -477,18 +487,18 @@ CORNER=tt``) unless a signoff bench is named.
      - signoff bench ``detector``
    * - PFD
      - blind time after the edge that starts a reset, the same for ref and div, at tt, ss, ff
-     - @BLIND@ ps
+     - 108.5, 150.7, 82.7 ps
      - signoff bench ``pullin``
    * - PFD
      - worst difference of the model's detector from the transistors in the mean pull-in current,
        36 cases a corner, at tt, ss, ff (detector_pullin_error)
-     - @PULLIN@%
+     - 0.62, 0.95, 0.41%
      - signoff bench ``pullin``
    * - Pump
      - charge slope about zero error at the 6.4 GHz lock point and ICP3's reset code 8, mean of
        the up and down sides
-     - 26.1 uA
-     - signoff bench ``loop``, charge runs
+     - 18.3 uA (18.25 up, 18.36 down)
+     - signoff bench ``loop``, charge runs (fit_pump_gain_ua)
    * - Regulator
      - VREG noise density, largest from 1 to 200 MHz, over the nominal sweep and 16 seeds
      - 2.81 nV/rtHz
@@ -499,7 +509,7 @@ CORNER=tt``) unless a signoff bench is named.
      - ``make bench-ldo``
    * - Gate
      - shortest output high or low time, share of the period, with the channel change at 16 phases
-     - 48.86%
+     - 48.85%
      - signoff bench ``gate``
 
 The ring's tuning curves at tt, every band over the control window, are drawn by ``make plots``
@@ -521,8 +531,7 @@ around the transistor detector, pump, filter, bias and regulator, then ten refer
 transistors alone, which must count 16 every cycle and move VCTRL so as to shrink the error. The
 whole transistor deck (``make loop MODE=full``) took 2,308 CPU s at tt and 2,334 CPU s at ss, over
 20 CPU-minutes, so signoff keeps the fallback pair. The settling run and the ten transistor cycles
-start from the same preset and run side by side, so the bench takes about 590 s of wall time at tt
-when run alone.
+start from the same preset and run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -543,32 +552,37 @@ when run alone.
    * - phase error at the detector over the last 16 cycles (ps)
      - 5.16 to 6.17
      - 11.56 to 12.56
-     - 2.68 to 3.98
+     - 2.70 to 3.63
    * - drift across them (ps)
-     - -1.08
-     - -0.31
-     - -1.00
+     - -1.31
+     - -0.66
+     - -0.05
    * - ten transistor cycles: counts; error first to last (ps)
-     - 16; -110.2 to -49.0
-     - 16; -109.9 to -72.7
-     - 16; -109.8 to -35.0
+     - 16; -109.5 to -48.0
+     - 16; -109.9 to -72.6
+     - 16; -109.8 to -34.8
    * - model against the settling run; against the ten cycles (% of the step)
-     - 5.74; 4.55
-     - 5.95; 4.10
-     - 2.50; 0.94
+     - 5.70; 5.03
+     - 5.78; 4.10
+     - 3.69; 0.96
+   * - pump's charge slope about zero error, mean of up and down (fit_pump_gain_ua, uA)
+     - 18.31
+     - 13.43
+     - 23.12
    * - power from the supply (mW)
-     - 3.46
+     - 3.40
      - 3.11
      - 4.58
    * - runs; CPU s (clean-clone ``bash .ci/run``, a loaded machine)
-     - 61; 1122
-     - 61; 1123
-     - 61; 1182
+     - 79; 2994
+     - 79; 2692
+     - 79; 2943
 
-The settling run lasts 400 ns after the pump's enable. The 100 ps step overshoots to about 19 ps
-at ss within 170 ns and then returns on the filter zero's tail (R C1 is 240 ns). The ck_out count per reference period is taken from the output's phase at each ref edge,
-so an output edge that lies on a ref edge counts once. Every figure in this table is from the
-clean-clone run of ``bash .ci/run`` on commit cd1868a, which took 2,302 s of wall time.
+The settling run lasts 400 ns after the pump's enable. The 100 ps step overshoots to 18.5 ps at ss
+164 ns after the enable and then returns on the filter zero's tail (R C1 is 240 ns). The ck_out
+count per reference period is taken from the output's phase at each ref edge, so an output edge that
+lies on a ref edge counts once. Every figure in this table is from the clean-clone run of ``bash
+.ci/run`` on commit 404f15c, which took 6,107 s of wall time.
 
 The lock transient at tt shows VCTRL and the phase error at the detector through the settling run
 and the ten transistor cycles, with the model's step from the same start, drawn by ``make plots``

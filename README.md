@@ -16,8 +16,8 @@ bias (beta multiplier, V/R pump reference, VMID) -> pump, regulator, filter foll
 
 ## Results
 
-Figures at tt, ss and ff from one clean-clone run of `bash .ci/run` on commit cd1868a (`signoff run` whole, at
-wscale 1, 2,302 s of wall time). Schematic figures come from transistor netlists with junction areas and estimated wire
+Figures at tt, ss and ff from one clean-clone run of `bash .ci/run` on commit 404f15c (`signoff run` whole, at
+wscale 1, 6,107 s of wall time). Schematic figures come from transistor netlists with junction areas and estimated wire
 loads; model figures from the loop model fitted at that corner to the schematic's block runs,
 with the pump's charge law from the detector and pump's own charge runs. None comes from a layout.
 Each names its signoff bench, run by `signoff sim signoff/nova_strobe.toml BENCH --corner C` and by
@@ -27,23 +27,25 @@ limits and more figures, is in `doc/datasheet.rst`.
 | figure | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|
 | loop locked at 6.4 GHz (lock) | 1 | 1 | 1 | schematic | loop (fallback pair) |
-| phase error at the detector over the last 16 cycles | 5.2 to 6.2 ps | 11.6 to 12.6 ps | 2.7 to 4.0 ps | schematic | loop |
-| power in lock | 3.46 mW | 3.11 mW | 4.58 mW | schematic | loop |
-| model against the transistors after a 100 ps step (model_agreement) | 5.7% | 5.9% | 2.5% | model and schematic | loop |
+| phase error at the detector over the last 16 cycles | 5.2 to 6.2 ps | 11.6 to 12.6 ps | 2.7 to 3.6 ps | schematic | loop |
+| power in lock | 3.40 mW | 3.11 mW | 4.58 mW | schematic | loop |
+| model against the transistors after a 100 ps step (model_agreement) | 5.7% | 5.8% | 3.7% | model and schematic | loop |
 | ring range, band 0 at 0.35 V to band 7 at 0.55 V | 2.369 to 10.915 GHz | 1.896 to 7.667 GHz | 3.222 to 15.606 GHz | schematic | ring |
 | divider hold at the worst channel, 16 seeds (divider_hold) | 25.5% | 29.5% | 11.4% | schematic | divider |
 | smallest ILFD code step (divider_step_min) | 3.47% | 3.54% | 3.34% | schematic | divider |
-| static phase error, worst of 16 seeds | 14.4 ps | 21.2 ps | 9.9 ps | schematic | pump |
+| static phase error, worst of 16 seeds | 14.3 ps | 21.1 ps | 9.8 ps | schematic | pump |
 | detector's smallest output peak, aligned and 5 ps either way (detector_peak; with doubled wires) | 102.8% (102.2%) | 102.0% (101.5%) | 103.4% (102.7%) | schematic | pump (detector) |
-| smallest slope of charge against phase error over -20 to +20 ps, share of the end-to-end slope | 0.92 | 0.95 | 0.94 | schematic | pump |
+| smallest slope of charge against phase error over -20 to +20 ps, share of the end-to-end slope | 0.92 | 0.94 | 0.87 | schematic | pump |
+| share of time up (dn) stays set with div (ref) held still, doubled wires (detector_hold) | 1.000 | 1.000 | 1.000 | schematic | detector |
+| model's detector against the transistors, mean pull-in current, 36 cases (detector_pullin_error) | 0.62% | 0.95% | 0.41% | model and schematic | pullin |
 | gate shortest pulse, share of the period | 48.9% | 47.8% | 49.4% | schematic | gate |
 | VREG noise, largest from 1 to 200 MHz, nominal sweep and 16 seeds | 2.81 nV/rtHz | 3.40 nV/rtHz | 2.87 nV/rtHz | schematic | ldo |
-| lock time from power-good, worst channel | 7.25 us | 7.86 us | 8.85 us | model | model |
-| loop bandwidth, smallest to largest channel | 7.1 to 10.7 MHz | 5.1 to 6.5 MHz | 12.7 to 12.9 MHz | model | model |
-| peaking, worst channel | 0.94 dB | 0.97 dB | 0.84 dB | model | model |
-| integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.34 ps | 2.86 ps | 2.44 ps | model on .noise and impulse sensitivity | model |
-| reference spur below the carrier (stretch, estimate) | 80.6 dB | 80.9 dB | 81.7 dB | schematic, settling run | loop |
-| added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 31.1 ps | 58.9 ps | 31.3 ps | model | model |
+| lock time from power-good, worst channel | 7.25 us | 7.94 us | 8.93 us | model | model |
+| loop bandwidth, smallest to largest channel | 7.4 to 11.1 MHz | 5.3 to 6.7 MHz | 13.3 to 13.5 MHz | model | model |
+| peaking, worst channel | 0.92 dB | 0.95 dB | 0.81 dB | model | model |
+| integrated jitter 1 to 200 MHz, worst channel (estimate, BSIM-CMG default noise parameters) | 2.31 ps | 2.82 ps | 2.40 ps | model on .noise and impulse sensitivity | model |
+| reference spur below the carrier (stretch, estimate) | 80.6 dB | 80.9 dB | 82.5 dB | schematic, settling run | loop |
+| added jitter under 20 mV ripple at 10 MHz (stretch, not met) | 31.2 ps | 59.2 ps | 31.0 ps | model | model |
 | logic bench cases; failures | 36; 0 (no corner, fits of all three) | | | model with the Verilated logic | logic |
 | control logic routed; worst setup and hold slack, slow and fast, 5% derate | 0 violations; 33 and 53 ps slow, 206 and 19 ps fast | | | flow | flow |
 
