@@ -359,8 +359,9 @@ method). The figures below come from the clean-clone run of ``bash .ci/run`` on 
 At ss the 6.4 GHz channel reads 2.04 ps. The filter resistor is the largest source at every corner,
 as the design review's DR9 and DR13 foresaw (2.0 ps planned at ss). The 4.0 GHz channel runs at
 ICP0's reset code 5 and the lowest bandwidth, so it takes the most of the resistor's and the
-regulator's noise. The plot shows the output phase noise by source at 6.4 GHz and ss
-from an earlier run, before the pump's charge law, and was not redrawn.
+regulator's noise. The plot shows the output phase noise by source at 6.4 GHz and ss (model),
+drawn by ``doc/plots/make_plots.sh noise`` from the model bench's noise and fit files at ss in the
+same run.
 
 .. image:: plots/phase_noise_ss.png
    :width: 600
@@ -512,9 +513,9 @@ of ``bash .ci/run`` on commit 404f15c.
      - 48.85%
      - signoff bench ``gate``
 
-The ring's tuning curves at tt, every band over the control window, are drawn by ``make plots``
-from an earlier ring bench run (schematic), on a design older than the present one. It was not
-redrawn, because gnuplot is not installed on the machine that made the present figures.
+The ring's tuning curves at tt, every band over the control window, are drawn by
+``doc/plots/make_plots.sh ring`` from the ring bench's tuning file at tt (signoff bench ``ring``,
+schematic) in the clean-clone run of ``bash .ci/run`` on commit 404f15c.
 
 .. image:: plots/ring_tuning_tt.png
    :width: 600
@@ -585,10 +586,9 @@ lies on a ref edge counts once. Every figure in this table is from the clean-clo
 .ci/run`` on commit 404f15c, which took 6,107 s of wall time.
 
 The lock transient at tt shows VCTRL and the phase error at the detector through the settling run
-and the ten transistor cycles, with the model's step from the same start, drawn by ``make plots``
-from the loop bench's runs on commit a6c7ba2 (schematic and model), before the detector and pump
-changes. It was not redrawn, because gnuplot is not installed on the machine that made the present
-figures.
+and the ten transistor cycles, with the model's step from the same start, drawn by
+``doc/plots/make_plots.sh loop`` from the loop bench's runs at tt (signoff bench ``loop``,
+schematic and model) in the same run as the table.
 
 .. image:: plots/lock_transient_tt.png
    :width: 600

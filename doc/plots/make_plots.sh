@@ -16,13 +16,15 @@ case $which in ring | loop | both | noise) ;; *) echo "make_plots: draw ring, lo
 
 # RING TUNING CURVES
 if [ "$which" = ring ] || [ "$which" = both ]; then
-tuning=$root/build/bench/ring/tt/tuning.csv
+# RING_TUNING and RING_RUN take the tuning file of another run of the ring bench at tt and its name.
+tuning=${RING_TUNING:-$root/build/bench/ring/tt/tuning.csv}
+ring_run=${RING_RUN:-make bench-ring CORNER=tt}
 [ -s "$tuning" ] || { echo "make_plots: no $tuning; run make bench-ring CORNER=tt" >&2; exit 1; }
 gnuplot <<PLOT
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/ring_tuning_tt.png"
 set datafile separator ","
-set title "Ring tuning at tt, schematic (make bench-ring CORNER=tt)"
+set title "Ring tuning at tt, schematic ($ring_run)" noenhanced
 set xlabel "VCTRL (V), applied as VREG; the regulator holds VREG within 1.6 mV of VCTRL (make bench-ldo)"
 set ylabel "frequency (GHz)"
 set key left top
